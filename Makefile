@@ -7,6 +7,7 @@ SIM      = $(SIGNOFF) sim $(CONFIG) $(1) --corner tt --samples 0
 all: sim
 
 include sizing/Makefile.inc
+include layout/Makefile.inc
 
 # The typical figures of the three main benches (schematic, tt, no mismatch samples).
 sim:

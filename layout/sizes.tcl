@@ -1,0 +1,21 @@
+# Device sizes from a block's schematic, so that each drawn device has its schematic's size by
+# construction (LVS does not compare resistor bodies). Sourced by the layout scripts.
+#   size CELL INST PARAM   the value of PARAM (w, l, ng, b) of instance INST in cells/CELL.spice,
+#                          in um for w and l; an error when the instance or the parameter is missing.
+
+proc size {cell inst param} {
+    set root [expr {[info exists ::env(ROOT)] ? $::env(ROOT) : [pwd]}]
+    set fh [open [file join $root cells $cell.spice]]
+    set text [read $fh]
+    close $fh
+    foreach line [split $text \n] {
+        if {[string tolower [lindex $line 0]] ne [string tolower $inst]} continue
+        foreach word [lrange $line 1 end] {
+            if {[regexp -nocase "^${param}=(\[0-9.eE+-\]+)(u?)\$" $word -> value unit]} {
+                return [expr {$value * 1.0}]
+            }
+        }
+        error "size: $inst in cells/$cell.spice has no $param"
+    }
+    error "size: no instance $inst in cells/$cell.spice"
+}
