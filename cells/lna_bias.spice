@@ -17,7 +17,7 @@
 * EN (static 1.2 V logic, high = on): low pulls vb, vcas and vbb to vss, sinks IREF to vss at the
 * pin, and lifts the PMOS mirror's gate to vdd.
 * Power at tt, 1.2 V: IREF + the copy branch + Mbb's branch = 3 x 125 uA, 0.45 mW.
-.subckt lna_bias iref en vb vcas vbb vdd vss
+.subckt lna_bias iref en enb vb vcas vbb vdd vss
 
 * --- EN inverter: makes enb for the NMOS pull-downs and the VCAS switch; drives gates only
 * small: static logic, gate loads only

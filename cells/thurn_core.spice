@@ -5,8 +5,8 @@
 .subckt thurn_core rfin src out rfout iref en vdd vss
 Xcore rfin src out vb vcas vss lna_core
 Xload out vdd vss lna_load
-Xbuf out rfout vbb vdd vss lna_buf
-Xbias iref en vb vcas vbb vdd vss lna_bias
+Xbuf out rfout vbb enb vdd vss lna_buf
+Xbias iref en enb vb vcas vbb vdd vss lna_bias
 * Estimated wire loads (ideal C, to be replaced by extraction): each a route of ~100 um of
 * Metal3-Metal5 at ~0.1 fF/um to ground.
 * The tank spans M2, Ct, M3 and the Ld feed: ~150 um, the longest net (design review R6).
