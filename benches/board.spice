@@ -13,6 +13,6 @@ X1 m rfin ind_board l={lg}
 * reference (a PMOS mirror fed from vdd) loses its current as the pin rises to within about
 * 0.15 V of the supply; this model collapses it there, so a bias that lifts IREF too near vdd
 * (design review of the plan, second round, case 1) shows as lost bias, never as a pass.
-.subckt iref_source vdd out iref=125u
+.subckt iref_source vdd out iref=220u
 B1 vdd out I = {iref} * 0.5 * (1 + tanh((v(vdd) - v(out) - 0.15) / 0.025))
 .ends iref_source

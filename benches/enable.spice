@@ -23,7 +23,7 @@ xpad rfin 0 rf_pad
 xload rfout 0 load_50
 xmix rfout 0 mixer_in
 * the reference from vdd into IREF, measured by a 0 V source
-xref vdd irefs iref_source iref=125u
+xref vdd irefs iref_source
 vir irefs iref 0
 xdut rfin rfout en iref vdd 0 thurn
 

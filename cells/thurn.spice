@@ -1,19 +1,20 @@
-* thurn: the top, a parent: the drawn core with the two on-chip spirals and their feeds
-* (architecture: thurn). Ls and Ld are the fixture's ind_chip (Q 10, outside the drawn core);
-* Magic extracts no inductance, so the feeds keep these estimates (design review R6).
-* Ports: rfin (RFIN pad), rfout (RFOUT pad), en, iref, vdd, vss.
+* thurn: the core with the two on-chip spirals and their feeds
 .include cells/thurn_core.spice
 .subckt thurn rfin rfout en iref vdd vss
-Xc rfin src out rfout iref en vdd vss thurn_core
-* Ls: 1.0 nH spiral from M1's sources to ground, the sizing script's choice (`make sizing`),
-* through a 100 um feed (~60 pH of 10 um Metal5 over its return, ~10 fF to substrate).
-* Ls adds its own loss term -j (wT/w0) R_Ls to the gate branch, which is why Re(Zin) saturates.
-Lfs src ls_a 60p
+Xc rfin src out rfout iref en lsg vdd vss thurn_core
+* Ls feed, estimated (Magic extracts no inductance): 100 um of 10 um TopMetal2 over its return,
+* ~60 pH and ~10 fF; 0.11 ohm at 11 mohm/sq and ~0.04 ohm of via stack down to M1's source strap
+Rfs src ls_r 0.15 tc1=3.9e-3
+Lfs ls_r ls_a 60p
 Cfs ls_a vss 10f
-XLs ls_a vss ind_chip l=1.0n
-* Ld: 2.0 nH spiral from vdd to the tank, through a 100 um feed (~60 pH, ~10 fF). Its Q of 10
-* (741 ohm in parallel at 5.9 GHz) beside Rp sets the tank.
-Lfd out ld_a 60p
+* Ls: 1.0 nH spiral from M1's sources to ground, the sizing script's choice (`make sizing`)
+XLs ls_a lsg ind_chip l=1.0n
+* Ls's ground return: 50 um of 10 um TopMetal2 to the vss ring; Rmb's ground (vsl) joins here
+Rgs lsg vss 0.06 tc1=3.9e-3
+* Ld feed, estimated as Ls's: 100 um of 10 um TopMetal2, ~60 pH, ~10 fF, 0.15 ohm with vias
+Rfd out ld_r 0.15 tc1=3.9e-3
+Lfd ld_r ld_a 60p
 Cfd ld_a vss 10f
+* Ld: 2.0 nH spiral from vdd to the tank; its Q of 10 (741 ohm in parallel) beside Rp sets the tank
 XLd vdd ld_a ind_chip l=2.0n
 .ends thurn

@@ -2,11 +2,11 @@
 * wiring between them (architecture: Blocks and ports). Until it is drawn its wires are the
 * estimated loads below (ideal C, estimates, not extraction); they go when its layout arrives.
 * Ports: rfin (pad node, M1's gate), src (to Ls), out (tank, to Ld), rfout, iref, en, vdd, vss.
-.subckt thurn_core rfin src out rfout iref en vdd vss
+.subckt thurn_core rfin src out rfout iref en vsl vdd vss
 Xcore rfin src out vb vcas vss lna_core
 Xload out vdd vss lna_load
 Xbuf out rfout vbb enb vdd vss lna_buf
-Xbias iref en enb vb vcas vbb vdd vss lna_bias
+Xbias iref en enb vb vcas vbb vsl vdd vss lna_bias
 * Estimated wire loads (ideal C, to be replaced by extraction): each a route of ~100 um of
 * Metal3-Metal5 at ~0.1 fF/um to ground.
 * The tank spans M2, Ct, M3 and the Ld feed: ~150 um, the longest net (design review R6).
