@@ -15,11 +15,13 @@ sim:
 	$(call SIM,noise)
 	$(call SIM,power)
 
-# The sizing tests, then the whole sign-off; only SIGNOFF PASS is signed off.
-test: sizing-test signoff
+# The sizing tests, the layouts and the rules script, then the sign-off of every configuration
+# in signoff/ (the LNA and each drawn block); only SIGNOFF PASS is signed off.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: sizing-test rules signoff
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+signoff: layout
+	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
 
 clean:
 	rm -rf build spec

@@ -4,7 +4,7 @@
 * Input match: a DC block Cdc then the off-chip Lg (ind_board: Q 30) into the RFIN pad.
 * Cdc is a large 0402 C0G part; its reactance at 5.9 GHz is under 3 ohm and is absorbed in Lg.
 * Lg is the sizing script's choice (make sizing), retuned on the extracted core as a board change.
-.subckt board_in src rfin lg=3.28n cdc=10p
+.subckt board_in src rfin lg=3.05n cdc=10p
 C1 src m {cdc}
 X1 m rfin ind_board l={lg}
 .ends board_in

@@ -1,6 +1,7 @@
 Thurn sp bench: S-parameters with 50 ohm ports, the mixer model in parallel at RFOUT
-* Rows s21, s11, k, b1 (and s21_mismatch). Two sweeps (design review R8): a linear one over the
-* band, 16 points 5 MHz apart with 5.9 GHz exactly, then 0.1-20 GHz at 100 points a decade.
+* Rows s21, s11, k, b1, s21_mismatch, s11_centre, s21_centre. Three sweeps: 16 points 5 MHz apart
+* over the band with 5.9 GHz exactly; 4.5-7.5 GHz in 10 MHz steps for the frequencies of S11's
+* minimum and S21's peak (where the slope of each crosses zero); 0.1-20 GHz at 100 points a decade.
 .include benches/spec_fixture.spice
 .include benches/board.spice
 .include cells/thurn.spice
@@ -23,6 +24,30 @@ let s21db = db(S_2_1)
 let s11db = db(S_1_1)
 meas sp s21_db find s21db at=5.9e9
 meas sp s11_db max s11db from=5.85e9 to=5.925e9
+sp lin 301 4.5e9 7.5e9
+let m11 = real(db(S_1_1))
+let m21 = real(db(S_2_1))
+let fr = real(frequency)
+let i = 1
+let i11 = 0
+let i21 = 0
+while i < length(fr)
+  if m11[i] < m11[i11]
+    let i11 = i
+  end
+  if m21[i] > m21[i21]
+    let i21 = i
+  end
+  let i = i + 1
+end
+if i11 = 0 or i11 = length(fr) - 1 or i21 = 0 or i21 = length(fr) - 1
+  echo "error: S11's minimum or S21's peak lies at an end of 4.5-7.5 GHz"
+  quit 1
+end
+let s11_min_ghz = fr[i11] / 1e9
+let s21_peak_ghz = fr[i21] / 1e9
+echo "s11_min_ghz = $&s11_min_ghz"
+echo "s21_peak_ghz = $&s21_peak_ghz"
 sp dec 100 0.1e9 20e9
 let s11m = mag(S_1_1)
 let s22m = mag(S_2_2)
