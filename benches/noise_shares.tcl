@@ -1,8 +1,11 @@
-# Post script of the noise bench: the largest noise contributions as shares of F - 1 (design
-# review R4, R5), grouped by block, beside the budget's shares (architecture: Budgets).
-# Reads noise_contrib.txt, which the noise deck writes with `print all` in $SIGNOFF_DIR.
-# share = (output noise of the group / total output noise)^2 * (F - 1).
-# Any unread line or missing vector is an error (non-zero exit), never a zero.
+# Noise shares of F - 1 by block
+#
+# Post script of the noise bench: the noise contributions as shares of F - 1, grouped by block,
+# share = (output noise of the group / total output noise)^2 * (F - 1). Reads noise_contrib.txt,
+# which the noise deck writes with `print all`, and cells.spice, the run's netlist of the blocks,
+# both in $SIGNOFF_DIR. Inside lna_core a device is M1 when its gate is on rfin and M2 when its
+# gate is on vcas: extracted netlists hold one device a finger under other names.
+# Any unread line, missing vector or unclassified lna_core device is an error (non-zero exit).
 
 set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
 set path [file join $dir noise_contrib.txt]
@@ -21,6 +24,45 @@ foreach need {onoise_spectrum fm1} {
     if {![dict exists $vals $need]} { puts stderr "noise_shares: no $need"; exit 1 }
 }
 set total [dict get $vals onoise_spectrum]
+
+# lna_core's devices by role, from the run's netlist (continuation lines joined)
+set cpath [file join $dir cells.spice]
+if {![file readable $cpath]} { puts stderr "noise_shares: no $cpath"; exit 1 }
+set fh [open $cpath]
+set lines {}
+foreach line [split [read $fh] "\n"] {
+    if {[string match "+*" $line] && [llength $lines]} {
+        lset lines end "[lindex $lines end] [string range $line 1 end]"
+    } else {
+        lappend lines $line
+    }
+}
+close $fh
+set role [dict create]
+set inside 0
+foreach line $lines {
+    set words [string tolower [string trim $line]]
+    if {[string match ".subckt lna_core *" $words]} { set inside 1; continue }
+    if {!$inside} continue
+    if {[string match ".ends*" $words]} break
+    if {![string match "x*" $words]} continue
+    set model [lsearch -inline -regexp [lrange $words 1 end] {^(sg13_lv_nmos|sg13_lv_pmos|rppd|rsil|cap_cmim)$}]
+    set nodes [lrange $words 1 [expr {[lsearch -exact $words $model] - 1}]]
+    set name [lindex $words 0]
+    switch -- $model {
+        sg13_lv_nmos {
+            switch -- [lindex $nodes 1] {
+                rfin { dict set role $name m1 }
+                vcas { dict set role $name m2 }
+                default { puts stderr "noise_shares: lna_core device $name has its gate on [lindex $nodes 1]"; exit 1 }
+            }
+        }
+        rppd { dict set role $name riso }
+        cap_cmim { dict set role $name cvcas }
+        default { puts stderr "noise_shares: unread lna_core line: $line"; exit 1 }
+    }
+}
+if {![dict size $role]} { puts stderr "noise_shares: no lna_core in $cpath"; exit 1 }
 set fm1 [dict get $vals fm1]
 
 # A device's own line is the shortest name: its parts add a suffix (_idid, _thermal, ...).
@@ -37,12 +79,12 @@ foreach n $names {
 
 # Group by where the device sits; the budget's share of F - 1 at tt beside each.
 set groups {
-    m1    {*xcore.xm1_*}  0.40
-    m2    {*xcore.xm2_*}  0.05
-    riso  {*xcore.xriso*} 0.015
+    m1    {}              0.40
+    m2    {}              0.05
+    riso  {}              0.015
     lg    {*xbrd.*}       0.09
-    ls    {*xdut.xls.*}   0.04
-    tank  {*xdut.xld.* *xload.*} ""
+    ls    {*xdut.xls.* *xdut.rfs *xdut.rgs}   0.04
+    tank  {*xdut.xld.* *xdut.rfd *xload.*} ""
     buf   {*xbuf.*}       ""
     bias  {*xbias.*}      ""
 }
@@ -51,9 +93,16 @@ set shown 0.0
 foreach d $devices {
     set v [dict get $vals $d]
     set g other
-    foreach {name pats budget} $groups {
-        foreach p $pats { if {[string match $p $d]} { set g $name; break } }
-        if {$g ne "other"} break
+    if {[regexp {\.xcore\.([^.]+)\.} $d -> inst]} {
+        if {![dict exists $role $inst]} { puts stderr "noise_shares: $d is in no lna_core role"; exit 1 }
+        set g [dict get $role $inst]
+        if {$g eq "cvcas"} { set g other }
+    }
+    if {$g eq "other"} {
+        foreach {name pats budget} $groups {
+            foreach p $pats { if {[string match $p $d]} { set g $name; break } }
+            if {$g ne "other"} break
+        }
     }
     if {![dict exists $sums $g]} { dict set sums $g 0.0 }
     dict set sums $g [expr {[dict get $sums $g] + $v * $v}]

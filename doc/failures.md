@@ -4,7 +4,7 @@ Each design failure met while building Thurn: its cause, its fix, and the run th
 Runs named `signoff sim ... BENCH --corner tt --samples 0` are single runs at the typical corner
 on the schematic, made while designing.
 
-## 1. S21 of 6.7 dB with the first tank (issue 2, first cut)
+## 1. S21 of 6.7 dB with the first tank
 - Seen: `signoff sim signoff/thurn.toml sp --corner tt`: s21_db = 6.66 (limit >= 10, aim 14-18).
 - Cause: the tank was Rp = 82 ohm (rppd 4 x 1 um) beside Ld 1.2 nH, sized by a hand estimate that
   took M1's fT as 50 GHz; the matched input's Gm came out at ~35 mS (fT near 20-30 GHz at
@@ -14,7 +14,7 @@ on the schematic, made while designing.
 ## 2. The match could not reach 50 ohm with Ls alone
 - Seen: a tuning loop over Ls and Lg (ac probe of Zin at the board's port, tt) found Re(Zin)
   saturating near 42-44 ohm as Ls grew from 0.3 to 1.5 nH, and diverged to a negative Ls.
-- Cause: the 80 fF pad shunts the gate (design review R2), and Ls's series loss (Q 10) enters the
+- Cause: the 80 fF pad shunts the gate (review finding R2), and Ls's series loss (Q 10) enters the
   gate branch multiplied by gm Zgs as a negative reactance -j (wT/w0) R_Ls, so a larger Ls makes
   the branch more capacitive while it adds resistance: Re(Zin) has a maximum.
 - Fix: the match is set where Re(Zin) is near its maximum, Ls 0.9 nH and Lg 2.2 nH: Re(Zin)
@@ -50,7 +50,7 @@ on the schematic, made while designing.
 ## 7. A VCAS below the supply cannot be made at ss
 - Seen: lna_bias checks at ss_cold (a density sweep of M2 with body effect, plain ngspice).
 - Cause: M2's Vgs with body effect is 0.79-0.85 V at ss, so a VCAS giving M1 0.3 V would have
-  to be 1.03-1.15 V, at or above the 1.08 V supply (the second review's case 1, in another form).
+  to be 1.03-1.15 V, at or above the 1.08 V supply (the second review's case C1, in another form).
 - Fix: VCAS is the supply, switched by EN and filtered; the replica cascode Mbc shares it, so Mb
   and M1 see the same Vds at every supply, and M2 is widened to 144 fingers for Vds headroom.
 
@@ -90,3 +90,44 @@ on the schematic, made while designing.
 - Seen: `signoff sim ... sp` at the four corners: 20.1 dB at tt, 22.3 dB at ff_cold (aim 14-18).
 - Cause: the wider M3 loses less into 50 ohm beside the mixer.
 - Fix: Rp from 2.5 kohm to 0.69 kohm (rppd 1 x 2.5 um): 17.3 dB at tt, 13.6-18.7 dB over corners.
+
+## 14. M2's noise share did not fall with a narrower cascode
+- Seen: the noise bench at tt, ss_hot and ss_cold with M2 as 16 x 5, 6, 7 and 9 fingers
+  (`signoff sim ... noise` and `power`, schematic): share_m2 0.103, 0.101, 0.100, 0.103 at tt and
+  0.26, 0.23, 0.21, 0.20 at ss_hot; M1's Vds at ss_cold 0.20, 0.22, 0.24, 0.26 V.
+- Cause: M2's noise is 70% its channel noise, let through by the admittance at n1, where M1's
+  output conductance at 0.26-0.44 V of Vds weighs as much as the capacitance; a narrower M2 cuts
+  its capacitance but lowers M1's Vds, and the two cancel.
+- Fix: none in size: M2 stays 16 x 9 (the lowest NF at ss_hot); n1 is drawn short (lna_core's
+  layout). The share on the extraction is in the README.
+
+## 15. The follower's supply switch cost S21 without a decoupling capacitor
+- Seen: `signoff sim ... sp` with the switch Mhd (48 um, L 0.2 um) and no capacitor on M3's
+  drain: S21 12.0 dB at tt and 2.4 dB at ss_hot (17.3 and 13.6 dB before); M4's Vds 0.23 V at
+  ss_hot.
+- Cause: M3's drain no longer at AC ground, and the switch's resistance took M4's headroom.
+- Fix: Mhd 96 um at L 0.2 um with 2 pF of MIM on M3's drain: 16.3 dB at tt, 12.7 dB at ss_hot;
+  the supply current with EN low 0.63 uA at ff, 1.32 V, 125 C (8.1 uA at ff, 1.08 V, 125 C
+  before, the review's finding R18).
+
+## 16. A PMOS mirror feeding VB moved M1's current with the supply
+- Seen: `signoff sim ... power` at the four corners with IREF into a low-density diode, copied
+  through a PMOS mirror into Mb: the IREF pin 0.41 V below vdd at ss_cold, but M1's current
+  5.68-6.32 mA (6.03-6.07 before), and with long devices (L 2 um) still 5.75-6.39 mA.
+- Cause: the copy devices sit at Vds that follow the supply (the PMOS at 0.2 V under VB at ss),
+  and at 1.08 V there is no room for cascodes.
+- Fix: IREF stays in Mb under the replica cascode, which tracks M1; the pin is lowered by taking
+  Mb's source resistor out and lifting VB above the pin by Ix Rx instead (31 uA from the PMOS
+  mirror in 0.87 kohm of rsil): headroom 0.227 V at ss_cold, M1 5.91-6.08 mA.
+
+## 17. A wider M1 for a lower pin has no 50 ohm match
+- Seen: `tclsh sizing/lna_size.tcl -vodmax 0.29` (112 fingers): "no match: no Ls brings Re(Zin)
+  to 50 ohm with a capacitive gate".
+- Cause: with the 80 fF pad the gate branch's real part peaks below 50 ohm for a wider M1.
+- Fix: none by width; the bias took the pin down instead (16).
+
+## 18. The sp bench crashed on the slope of S11
+- Seen: `signoff sim ... sp`: ngspice exit code -11 at every corner after the 4.5-7.5 GHz sweep.
+- Cause: deriv() on the sp plot's vectors, whose frequency scale is complex.
+- Fix: the minimum and the peak are found by a loop over the points (10 MHz steps), with an
+  error when either lies at an end of the sweep.
