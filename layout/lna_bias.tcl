@@ -1,0 +1,414 @@
+# lna_bias layout: the bias of the Thurn LNA
+# From the bottom up: Rf, then Rx and Rc (horizontal bars, `bar 0`); the vss bus (Metal3); the vsl
+# bus (Metal4) under Mb/Mn; the NMOS row at y = 0; the channel, one Metal4 track a net; the PMOS
+# row; the vdd bus (Metal3); the MIMs, Cc and Cbb, then Cf on top. NMOS strips and gates rise on
+# Metal3 to their tracks (sources drop to vss or vsl); PMOS drains and gates drop on Metal5 (sources
+# rise to vdd); resistor heads rise on Metal5; MIM top plates come down on TopMetal1 to Metal5
+# islands on their tracks; the bottom plates (Metal5) join a vss rail on the right.
+# Matching: Mb and Mn are one 6-finger cell, fingers B B N N B B (drain strips x y x, sources vsl);
+# Mbc and Mnc three cells C C C | N N N | C C C (gates vcas); the PMOS mirror one 36-finger cell in
+# one n-well ring (vdd), drain strips D C D C D C D C X X C D C D C D C D (Mpd, Mpc, Mpx).
+# Coordinates in um. Every MOS but xinn has its own guard ring (substrate or n-well ties, LU.b);
+# xinn and Rx lean on their neighbours' rings.
+load lna_bias -silent
+snap internal
+
+proc q {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+proc rect {layer x1 y1 x2 y2} {
+    box values [q [expr {min($x1,$x2)}]]um [q [expr {min($y1,$y2)}]]um \
+        [q [expr {max($x1,$x2)}]]um [q [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+proc via {layer x y {h 0.1}} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+# Places gencell NAME of GEN with its box's left edge at xl and its centre at height cy;
+# returns its centre x, half width and half height.
+proc place {gen name xl cy params} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set hw [expr {($x2 - $x1) / 2.0}]
+    set hh [expr {($y2 - $y1) / 2.0}]
+    move to [q $xl]um [q [expr {$cy - $hh}]]um
+    select clear
+    return [list [expr {$xl + $hw}] $hw $hh]
+}
+proc pin {name layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# ---- Heights: buses, channel tracks, rows.
+set nets {x y vb iref vcas vc0 m vbb pg en enb}   ;# tracks from the bottom up
+set yc0 4.4
+set i 0
+foreach n $nets { set T($n) [expr {$yc0 + 1.2 * $i}]; set X($n) {}; incr i }
+set yvsl -4.0          ;# vsl bus centre (Metal4)
+set yss1 -6.2          ;# vss bus (Metal3)
+set yss2 -4.8
+set yp 21.3            ;# PMOS row centre
+set yvd1 [expr {$yp + 4.2}]   ;# vdd bus (Metal3)
+set yvd2 [expr {$yp + 5.7}]
+
+# Metal3 from y0 up to NET's track; Metal5 from y0 down (or up) to NET's track.
+proc up3 {net x y0} {
+    set t $::T($net)
+    rect metal3 [expr {$x-0.1}] $y0 [expr {$x+0.1}] [expr {$t+0.15}]
+    via via3 $x $t
+    lappend ::X($net) $x
+}
+proc to5 {net x y0} {
+    set t $::T($net)
+    set ye [expr {$y0 > $t ? $t - 0.15 : $t + 0.15}]
+    rect metal5 [expr {$x-0.1}] $y0 [expr {$x+0.1}] $ye
+    via via4 $x $t
+    lappend ::X($net) $x
+}
+# Strip metal2 half length of the generator's source/drain strips.
+proc stop {w l} { expr {($l < 0.42 && $w >= 0.58) ? $w / 2.0 - 0.135 : $w / 2.0 - 0.03} }
+# A via stack from Metal2 up to Metal5 over x1..x2, y1..y2, Metal3-4 pads e beyond it.
+proc stack25 {x1 y1 x2 y2 {e 0.05} {ex 0}} {
+    foreach v {via2 via3 via4} { rect $v $x1 $y1 $x2 $y2 }
+    foreach m {metal3 metal4} {
+        rect $m [expr {$x1-$ex}] [expr {$y1-$e}] [expr {$x2+$ex}] [expr {$y2+$e}]
+    }
+}
+
+# ---- NMOS: a cell with its guard ring at y = 0; strip nets left to right (vss and vsl drop to
+# their buses, the rest rise to tracks). The ring joins the vss bus at its lower left corner.
+# Returns the cell's centre x and half width.
+proc ncell {name xl w l nf nets {extra {guard 1}} {tie 1}} {
+    lassign [place sg13_lv_nmos $name $xl 0 [concat [list w $w l $l nf $nf] $extra]] cx hw hh
+    set p [expr {$l + 0.38}]
+    set st [stop $w $l]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set sx [expr {$cx + ($j - $nf / 2.0) * $p}]
+        set net [lindex $nets $j]
+        rect via2 [expr {$sx-0.1}] [expr {-$st+0.06}] [expr {$sx+0.1}] [expr {$st-0.06}]
+        if {$st < 0.36} {
+            # short strip: Metal2 widened outwards to its minimum area
+            set o [expr {$j < $nf / 2.0 ? -1 : 1}]
+            rect metal2 [expr {$sx - 0.1 * $o}] [expr {-$st}] [expr {$sx + 0.24 * $o}] $st
+        }
+        if {$net eq "vss"} {
+            rect metal3 [expr {$sx-0.1}] [expr {$::yss2-0.2}] [expr {$sx+0.1}] [expr {$st-0.01}]
+        } elseif {$net eq "vsl"} {
+            rect metal3 [expr {$sx-0.1}] [expr {$::yvsl-0.15}] [expr {$sx+0.1}] [expr {$st-0.01}]
+            via via3 $sx $::yvsl
+            lappend ::XV $sx
+        } else {
+            up3 $net $sx [expr {-$st+0.01}]
+        }
+    }
+    if {[dict get $extra guard] == 0 || !$tie} { return [list $cx $hw] }
+    set rl [expr {$cx - $hw + 0.46}]
+    set rb [expr {-$hh + 0.46}]
+    rect metal1 [expr {$rl-0.15}] [expr {$rb-0.15}] [expr {$rl+0.15}] [expr {$rb+0.15}]
+    via via1 $rl $rb
+    rect metal2 [expr {$rl-0.2}] [expr {$rb-0.2}] [expr {$rl+0.2}] [expr {$rb+0.2}]
+    via via2 $rl $rb
+    rect metal3 [expr {$rl-0.1}] [expr {$::yss2-0.2}] [expr {$rl+0.1}] [expr {$rb+0.15}]
+    return [list $cx $hw]
+}
+# The gate bar of NMOS fingers: Metal2 over the upper gate contacts from x0 (first gate) out to
+# xe, clear of the strips by 0.21 um; rises there to GATE's track. Its mirror image joins the
+# lower contacts (Metal2's minimum area).
+proc nbar {gate x0 xe w l} {
+    set st [stop $w $l]
+    set g1 [expr {$st + 0.21}]
+    set g2 [expr {max($g1 + 0.29, $w / 2.0 + 0.365)}]
+    rect metal2 [expr {$x0-0.1}] $g1 [expr {$xe+0.1}] $g2
+    rect metal2 [expr {$x0-0.1}] [expr {-$g2}] [expr {$xe+0.1}] [expr {-$g1}]
+    set gc [expr {($g1 + $g2) / 2.0}]
+    via via2 $xe $gc
+    up3 $gate $xe [expr {$gc-0.15}]
+}
+# One NMOS device of one finger: drain (left strip) and gate rise, source drops to vss.
+# Returns the left edge for the next cell.
+# Under 0.58 um at L 0.13 the generator's gate via lands too near the strips: such a device has
+# no gate via and no ring (its neighbours' rings tie the substrate); its gate rises on Metal1 from
+# the upper contact to a via clear of the strips.
+proc nsingle {inst drain gate xl} {
+    set w [size lna_bias $inst w]
+    set l [size lna_bias $inst l]
+    if {$w < 0.58 && $l < 0.42} {
+        lassign [ncell $inst $xl $w $l 1 [list $drain vss] {guard 0 viagate 0}] cx hw
+        set xe [expr {$cx + $hw + 0.6}]
+        set gy [expr {$w / 2.0 + 0.22}]
+        set gv [expr {$gy + 0.45}]
+        rect metal1 [expr {$cx-0.1}] $gy [expr {$cx+0.1}] [expr {$gv+0.15}]
+        rect metal1 [expr {$cx-0.2}] [expr {-$gy-0.15}] [expr {$cx+0.2}] [expr {-$gy+0.08}]
+        rect metal1 [expr {$cx-0.15}] [expr {$gv-0.15}] [expr {$cx+0.15}] [expr {$gv+0.15}]
+        via via1 $cx $gv
+        rect metal2 [expr {$cx-0.2}] [expr {$gv-0.15}] [expr {$xe+0.1}] [expr {$gv+0.15}]
+        via via2 $xe $gv
+        up3 $gate $xe [expr {$gv-0.15}]
+        return [expr {$cx + $hw + 1.4}]
+    }
+    lassign [ncell $inst $xl $w $l 1 [list $drain vss]] cx hw
+    set xe [expr {$cx + $hw - 0.46 + 0.7}]
+    nbar $gate $cx $xe $w $l
+    return [expr {$cx + $hw + 1.4}]
+}
+
+# ---- PMOS: a cell with its n-well guard ring at y = yp; strips on vdd rise to the vdd bus, the
+# rest drop on Metal5 to their tracks. The ring joins the vdd bus at its upper left corner.
+proc pcell {name xl w l nf nets} {
+    set yp $::yp
+    lassign [place sg13_lv_pmos $name $xl $yp [list w $w l $l nf $nf guard 1]] cx hw hh
+    set p [expr {$l + 0.38}]
+    set st [stop $w $l]
+    set ex [expr {$st < 0.5 ? 0.05 : 0}]    ;# wider Metal3-4 pads on short strips (min. area)
+    for {set j 0} {$j <= $nf} {incr j} {
+        set sx [expr {$cx + ($j - $nf / 2.0) * $p}]
+        set net [lindex $nets $j]
+        set y1 [expr {$yp - $st + 0.06}]
+        set y2 [expr {$yp + $st - 0.06}]
+        if {$net eq "vdd"} {
+            rect via2 [expr {$sx-0.1}] $y1 [expr {$sx+0.1}] $y2
+            rect metal3 [expr {$sx-0.1}] [expr {$y1-0.05}] [expr {$sx+0.1}] [expr {$::yvd1+0.2}]
+        } else {
+            stack25 [expr {$sx-0.1}] $y1 [expr {$sx+0.1}] $y2 0.05 $ex
+            to5 $net $sx [expr {$y2+0.05}]
+        }
+    }
+    set rl [expr {$cx - $hw + 0.46}]
+    set rt [expr {$yp + $hh - 0.46}]
+    rect metal1 [expr {$rl-0.15}] [expr {$rt-0.15}] [expr {$rl+0.15}] [expr {$rt+0.15}]
+    via via1 $rl $rt
+    rect metal2 [expr {$rl-0.2}] [expr {$rt-0.2}] [expr {$rl+0.2}] [expr {$rt+0.2}]
+    via via2 $rl $rt
+    rect metal3 [expr {$rl-0.1}] [expr {$rt-0.15}] [expr {$rl+0.1}] [expr {$::yvd1+0.2}]
+    return [list $cx $hw]
+}
+# The gate bar of PMOS fingers: Metal2 under the lower gate contacts from x0 out to xe, then a
+# stack to Metal5 and down to GATE's track; its mirror image joins the upper contacts.
+proc pbar {gate x0 xe w l} {
+    set yp $::yp
+    set st [stop $w $l]
+    set g1 [expr {$yp - $st - 0.21}]
+    set g2 [expr {min($g1 - 0.29, $yp - $w / 2.0 - 0.365)}]
+    rect metal2 [expr {$x0-0.1}] $g2 [expr {$xe+0.1}] $g1
+    rect metal2 [expr {$x0-0.1}] [expr {2*$yp - $g1}] [expr {$xe+0.1}] [expr {2*$yp - $g2}]
+    set gc [expr {($g1 + $g2) / 2.0}]
+    stack25 [expr {$xe-0.1}] [expr {$gc-0.1}] [expr {$xe+0.1}] [expr {$gc+0.1}] 0.1 0.1
+    to5 $gate $xe [expr {$gc+0.2}]
+}
+proc psingle {inst drain gate xl} {
+    set w [size lna_bias $inst w]
+    set l [size lna_bias $inst l]
+    lassign [pcell $inst $xl $w $l 1 [list $drain vdd]] cx hw
+    set xe [expr {$cx + $hw - 0.46 + 0.7}]
+    pbar $gate $cx $xe $w $l
+    return [expr {$cx + $hw + 2.0}]
+}
+
+# ---- Resistors: horizontal bars centred at (cx, cy); heads rise on Metal5 to their tracks (left
+# head first); the guard ring (the body, vss) joins the vss bus at xt.
+proc res {gen inst cx cy hd left right xt {guard 1}} {
+    set l [size lna_bias $inst l]
+    set params [list w [size lna_bias $inst w] l $l bar 0 guard $guard]
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen $inst {*}$params
+    select cell $inst
+    rotate 90
+    lassign [box values] x1 y1 x2 y2
+    move to [q [expr {$cx - ($x2-$x1)/2.0}]]um [q [expr {$cy - ($y2-$y1)/2.0}]]um
+    select clear
+    set h [expr {$l / 2.0 + $hd}]
+    set heads [list [expr {$cx - $h}] [expr {$cx + $h}]]
+    foreach hx $heads net [list $left $right] {
+        rect metal2 [expr {$hx-0.2}] [expr {$cy-0.2}] [expr {$hx+0.2}] [expr {$cy+0.2}]
+        stack25 [expr {$hx-0.1}] [expr {$cy-0.1}] [expr {$hx+0.1}] [expr {$cy+0.1}] 0.1 0.1
+        to5 $net $hx [expr {$cy-0.2}]
+    }
+    if {!$guard} { return $heads }
+    set rt [expr {$cy + 0.81}]
+    rect metal1 [expr {$xt-0.15}] [expr {$rt-0.15}] [expr {$xt+0.15}] [expr {$rt+0.15}]
+    via via1 $xt $rt
+    rect metal2 [expr {$xt-0.2}] [expr {$rt-0.2}] [expr {$xt+0.2}] [expr {$rt+0.2}]
+    via via2 $xt $rt
+    rect metal3 [expr {$xt-0.1}] [expr {$rt-0.15}] [expr {$xt+0.1}] [expr {$::yss1+0.2}]
+    return $heads
+}
+
+# ================================================================ NMOS row
+set XV {}
+set xl 4.0
+# Mb and Mn: unit fingers of one size, B B N N B B (Mb's drain strips at both ends, Mn's between).
+set ngb [expr {int([size lna_bias xmb ng])}]
+set ngn [expr {int([size lna_bias xmn ng])}]
+set wu  [expr {[size lna_bias xmb w] / $ngb}]
+set l1  [size lna_bias xmb l]
+if {abs($wu - [size lna_bias xmn w] / $ngn) > 1e-6 || $ngb != 2 * $ngn || $ngb % 4 != 0} {
+    error "Mb and Mn: not one unit finger in a 2:1 B B N N B B pattern"
+}
+set d {}
+for {set k 0} {$k < $ngb / 4} {incr k} { lappend d x }
+for {set k 0} {$k < $ngn / 2} {incr k} { lappend d y }
+for {set k 0} {$k < $ngb / 4} {incr k} { lappend d x }
+set s [list vsl]
+foreach n $d { lappend s $n vsl }
+set nf1 [expr {$ngb + $ngn}]
+lassign [ncell xmb_xmn $xl $wu $l1 $nf1 $s {guard 1 conn_gates 1}] cx hw
+set p1 [expr {$l1 + 0.38}]
+nbar iref [expr {$cx - ($nf1 / 2.0 - 0.5) * $p1}] [expr {$cx + $hw - 0.46 + 0.7}] $wu $l1
+set xvsl1 [expr {[lindex $XV 0] - 0.3}]
+set xvsl2 [expr {[lindex $XV end] + 0.3}]
+set xl [expr {$cx + $hw + 1.4}]
+
+# Mbc and Mnc: Mbc in two halves either side of Mnc, one gate bar over all three (vcas).
+set ngbc [expr {int([size lna_bias xmbc ng])}]
+set ngnc [expr {int([size lna_bias xmnc ng])}]
+set wc [expr {[size lna_bias xmbc w] / $ngbc}]
+set lc [size lna_bias xmbc l]
+if {abs($wc - [size lna_bias xmnc w] / $ngnc) > 1e-6 || $ngbc != 2 * $ngnc} {
+    error "Mbc and Mnc: not one unit finger in a C | N | C pattern"
+}
+proc alt {a b n} { set r {}; for {set k 0} {$k <= $n} {incr k} { lappend r [expr {$k % 2 ? $b : $a}] }; return $r }
+set pc [expr {$lc + 0.38}]
+lassign [ncell xmbc_a $xl $wc $lc $ngnc [alt x iref $ngnc] {guard 1 conn_gates 1}] cxa hw
+set xg0 [expr {$cxa - ($ngnc / 2.0 - 0.5) * $pc}]
+lassign [ncell xmnc [expr {$cxa + $hw}] $wc $lc $ngnc [alt y pg $ngnc] {guard 1 conn_gates 1} 0] cxn hw
+lassign [ncell xmbc_b [expr {$cxn + $hw}] $wc $lc $ngnc [lreverse [alt x iref $ngnc]] {guard 1 conn_gates 1} 0] cxb hw
+# the three rings' lower sides joined on Metal1 (the gate bar's Metal2 runs over them)
+set rb2 [expr {-[size lna_bias xmbc w] / $ngbc / 2.0 - 0.59}]
+rect metal1 [expr {$cxa - $hw + 0.38}] [expr {$rb2-0.08}] [expr {$cxb + $hw - 0.38}] [expr {$rb2+0.08}]
+nbar vcas $xg0 [expr {$cxb + $hw - 0.46 + 0.7}] $wc $lc
+set xl [expr {$cxb + $hw + 1.4}]
+
+# Switches, Mbb and the EN inverter's NMOS.
+set xl [nsingle xnis iref enb $xl]
+set xl [nsingle xncs vcas enb $xl]
+set xl [nsingle xnvb vb enb $xl]
+set xl [nsingle xnbb vbb enb $xl]
+set xl [nsingle xmbb vbb vbb $xl]
+set xl [nsingle xinn enb en $xl]
+
+# ================================================================ PMOS row
+set xl 20.0
+set xpl $xl
+set xl [psingle xinp enb en $xl]
+set xl [psingle xppu pg en $xl]
+set xl [psingle xpsw vc0 enb $xl]
+# The mirror: Mpd, Mpc and Mpx as unit fingers of one cell, sources on every even strip.
+set ngd [expr {int([size lna_bias xmpd ng])}]
+set ngc [expr {int([size lna_bias xmpc ng])}]
+set ngx [expr {int([size lna_bias xmpx ng])}]
+set wp  [expr {[size lna_bias xmpd w] / $ngd}]
+set lp  [size lna_bias xmpd l]
+foreach i {xmpc xmpx} {
+    if {abs([size lna_bias $i w] / [size lna_bias $i ng] - $wp) > 1e-6 || [size lna_bias $i l] != $lp} {
+        error "$i: not Mpd's unit finger"
+    }
+}
+if {$ngd != $ngc || $ngd % 4 != 0 || $ngx % 4 != 0} { error "mirror: no symmetric pattern" }
+set half {}
+for {set k 0} {$k < $ngd / 4} {incr k} { lappend half pg vbb }
+set d $half
+for {set k 0} {$k < $ngx / 2} {incr k} { lappend d m }
+set d [concat $d [lreverse $half]]
+set s [list vdd]
+foreach n $d { lappend s $n vdd }
+set nfp [expr {$ngd + $ngc + $ngx}]
+lassign [pcell xmp $xl $wp $lp $nfp $s] cx hw
+set ppp [expr {$lp + 0.38}]
+pbar pg [expr {$cx - ($nfp / 2.0 - 0.5) * $ppp}] [expr {$cx + $hw - 0.46 + 0.7}] $wp $lp
+set xpr [expr {$cx + $hw + 1.5}]
+# vdd bus over the row.
+rect metal3 [expr {$xpl - 0.5}] $yvd1 $xpr $yvd2
+
+# ================================================================ Resistors
+# Upper row: Rx (iref to m) and Rc (vc0 to vcas); lower row: Rf (vb to m).
+set yr1 -8.3
+set yr2 -11.1
+# Rx without a guard ring: the generator's ring sits 0.2 um from rsil's EXTBlock (EXTB.c); the
+# substrate under it is tied by the rings around.
+res rsil xrx 40.0 $yr1 0.2 iref m 40.0 0
+res rppd xrc 90.0 $yr1 0.24 vc0 vcas 90.0
+set hf_heads [res rppd xrf 50.5 $yr2 0.24 vb m 50.5]
+
+# ================================================================ MIMs
+# Lower row: Cc_1, Cc_2 (vcas), Cbb_1, Cbb_2 (vbb), right-aligned under the upper row Cf_1..4 (vb).
+# Bottom plates (Metal5, 0.6 um beyond the MIM) 1 um apart, bridged, and on the vss rail.
+set xm0 0.0
+set wf [size lna_bias xcf_1 w]
+set hf [expr {$wf / 2.0 + 0.6}]          ;# Cf's Metal5 half width
+set wcc [size lna_bias xcc_1 w]
+set hc [expr {$wcc / 2.0 + 0.6}]
+set ylo [expr {$yvd2 + 1.0 + $hc}]       ;# lower row centre
+set yhi [expr {$ylo + $hc + 1.0 + $hf}]  ;# upper row centre
+set xr  [expr {$xm0 + 8 * $hf + 3.0}]    ;# right edge of the MIMs
+set xcf {}
+for {set k 1} {$k <= 4} {incr k} {
+    set x1 [expr {$xm0 + ($k - 1) * (2 * $hf + 1.0)}]
+    place cap_cmim xcf_$k $x1 $yhi [list w [size lna_bias xcf_$k w] l [size lna_bias xcf_$k l]]
+    lappend xcf [expr {$x1 + $hf}]
+}
+set xlo {}
+set x1 [expr {$xr - 3.0}]
+foreach inst {xcc_1 xcc_2 xcbb_1 xcbb_2} { set x1 [expr {$x1 - [size lna_bias $inst w] - 1.2}] }
+foreach inst {xcc_1 xcc_2 xcbb_1 xcbb_2} {
+    set h [expr {[size lna_bias $inst w] / 2.0 + 0.6}]
+    place cap_cmim $inst $x1 $ylo [list w [size lna_bias $inst w] l [size lna_bias $inst l]]
+    lappend xlo [expr {$x1 + $h}]
+    set x1 [expr {$x1 + 2 * $h + 1.0}]
+}
+# Bottom plates: bridges within each row, between rows, and to the rail.
+set xrail1 [expr {$xr + 1.0}]
+set xrail2 [expr {$xr + 3.0}]
+for {set k 0} {$k < 3} {incr k} {
+    rect metal5 [expr {[lindex $xcf $k] + $hf - 0.5}] [expr {$yhi-2}] [expr {[lindex $xcf $k+1] - $hf + 0.5}] [expr {$yhi+2}]
+    rect metal5 [expr {[lindex $xlo $k] + $hc - 0.5}] [expr {$ylo-2}] [expr {[lindex $xlo $k+1] - $hc + 0.5}] [expr {$ylo+2}]
+}
+foreach x $xlo {
+    rect metal5 [expr {$x-2}] [expr {$ylo + $hc - 0.5}] [expr {$x+2}] [expr {$yhi - $hf + 0.5}]
+}
+rect metal5 [expr {$xr-0.5}] [expr {$yhi-2}] [expr {$xrail1+0.5}] [expr {$yhi+2}]
+rect metal5 [expr {$xr-0.5}] [expr {$ylo-2}] [expr {$xrail1+0.5}] [expr {$ylo+2}]
+rect metal5 $xrail1 [expr {$yss1}] $xrail2 [expr {$yhi + $hf}]
+# the rail down to the vss bus
+foreach v {via3 via4} { rect $v [expr {$xrail1+0.2}] [expr {$yss1+0.2}] [expr {$xrail2-0.2}] [expr {$yss2-0.2}] }
+rect metal4 [expr {$xrail1+0.1}] [expr {$yss1+0.1}] [expr {$xrail2-0.1}] [expr {$yss2-0.1}]
+rect metal3 -0.5 $yss1 $xrail2 $yss2
+
+# Top plates (TopMetal1): Cf's four joined (vb); Cc's two (vcas); Cbb's two (vbb).
+set tf [expr {$wf / 2.0 - 0.2}]
+set tc [expr {$wcc / 2.0 - 0.2}]
+for {set k 0} {$k < 3} {incr k} {
+    rect metal6 [expr {[lindex $xcf $k] + $tf - 1}] [expr {$yhi-2}] [expr {[lindex $xcf $k+1] - $tf + 1}] [expr {$yhi+2}]
+}
+foreach k {0 2} {
+    rect metal6 [expr {[lindex $xlo $k] + $tc - 1}] [expr {$ylo-2}] [expr {[lindex $xlo $k+1] - $tc + 1}] [expr {$ylo+2}]
+}
+# Each group comes down on a 2 um TopMetal1 strap to a Metal5 island on its track.
+proc drop {net x ytop} {
+    set t $::T($net)
+    rect metal6 [expr {$x-1}] [expr {$t-0.9}] [expr {$x+1}] $ytop
+    via via5 $x $t 0.31
+    rect metal5 [expr {$x-0.6}] [expr {$t-0.6}] [expr {$x+0.6}] [expr {$t+0.6}]
+    via via4 $x $t
+    lappend ::X($net) $x
+}
+drop vb [lindex $hf_heads 0] [expr {$yhi - $tf + 1}]
+drop vcas 30.0 [expr {$ylo - $tc + 1}]
+drop vbb 110.0 [expr {$ylo - $tc + 1}]
+
+# ================================================================ Buses and tracks
+rect metal4 $xvsl1 [expr {$yvsl-0.3}] $xvsl2 [expr {$yvsl+0.3}]
+foreach n $nets {
+    set xs [lsort -real $X($n)]
+    rect metal4 [expr {[lindex $xs 0] - 0.35}] [expr {$T($n)-0.25}] [expr {[lindex $xs end] + 0.35}] [expr {$T($n)+0.25}]
+}
+
+# ================================================================ Ports, on metal of this cell
+foreach n {iref en enb vb vcas vbb} {
+    set x0 [lindex [lsort -real $X($n)] 0]
+    pin $n metal4 [expr {$x0-0.3}] [expr {$T($n)-0.2}] [expr {$x0+0.3}] [expr {$T($n)+0.2}]
+}
+pin vsl metal4 $xvsl1 [expr {$yvsl-0.2}] [expr {$xvsl1+0.6}] [expr {$yvsl+0.2}]
+pin vss metal3 0 [expr {$yss1+0.2}] 1 [expr {$yss2-0.2}]
+pin vdd metal3 $xpl [expr {$yvd1+0.2}] [expr {$xpl+1}] [expr {$yvd2-0.2}]

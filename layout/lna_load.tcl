@@ -1,0 +1,73 @@
+# lna_load layout: tank capacitor Ct and damping resistor Rp
+# Ct (MIM) with Rp (rppd, upright) beside it on the right. Ct's top plate (TopMetal1) is out and
+# runs on over Rp's upper head; its bottom plate (Metal5) is vdd and runs on under Rp's lower
+# head. Rp's guard ring is its body, to vss. Coordinates in um; Ct's centre is the origin.
+load lna_load -silent
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+# Places gencell NAME of GEN centred at (cx, cy); returns its bounding box in um.
+proc place {gen name cx cy params} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$cx - ($x2 - $x1) / 2.0}]um [expr {$cy - ($y2 - $y1) / 2.0}]um
+    set bb [box values]
+    select clear
+    return $bb
+}
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+# A via stack from Metal2 up to Metal5 at (x, y), with landing pads on Metal3 and Metal4.
+proc stack25 {x y} {
+    foreach m {metal3 metal4} {
+        rect $m [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    }
+    foreach v {via2 via3 via4} {
+        rect $v [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# Devices: sizes from cells/lna_load.spice.
+set cw [size lna_load XCt w]
+set mh [expr {$cw / 2.0 + 0.6}]        ;# Ct's Metal5 half-width (the generator's MIM.c)
+set th [expr {$cw / 2.0 - 0.2}]        ;# Ct's TopMetal1 half-width
+place cap_cmim XCt 0 0 [list w $cw l [size lna_load XCt l]]
+
+set rl [size lna_load XRp l]
+set hd [expr {$rl / 2.0 + 0.24}]       ;# Rp's head centres above and below its centre
+set rp [list w [size lna_load XRp w] l $rl bar 0]
+lassign [place rppd XRp 0 0 $rp] x1 y1 x2 y2
+set rhw [expr {($x2 - $x1) / 2.0}]     ;# half the cell's width
+set rx [expr {$mh + 0.5 + $rhw}]       ;# 0.5 um from Ct's Metal5
+select cell XRp
+move to [expr {$rx - $rhw}]um ${y1}um
+select clear
+set gx [expr {$rx + $rhw - 0.46}]      ;# centre line of the guard ring's right side
+
+# vdd: Ct's bottom plate on Metal5 to Rp's lower head.
+rect metal5 [expr {$mh - 1.0}] [expr {-$hd - 0.5}] [expr {$rx + 0.5}] [expr {-$hd + 0.5}]
+stack25 $rx [expr {-$hd}]
+
+# out: Rp's upper head up to a Metal5 island, TopVia1, and Ct's top plate on TopMetal1.
+stack25 $rx $hd
+rect metal5 [expr {$rx - 0.6}] [expr {$hd - 0.6}] [expr {$rx + 0.6}] [expr {$hd + 0.6}]
+rect via5 [expr {$rx - 0.31}] [expr {$hd - 0.31}] [expr {$rx + 0.31}] [expr {$hd + 0.31}]
+rect metal6 [expr {$th - 1.0}] [expr {$hd - 0.9}] [expr {$rx + 0.9}] [expr {$hd + 0.9}]
+
+# vss: the guard ring's right side.
+rect metal1 [expr {$gx - 0.08}] -1.0 [expr {$gx + 0.08}] 1.0
+
+# Ports, on metal of this cell.
+pin out metal6 [expr {$rx - 0.6}] [expr {$hd - 0.6}] [expr {$rx + 0.6}] [expr {$hd + 0.6}]
+pin vdd metal5 [expr {$mh - 0.5}] [expr {-$hd - 0.3}] [expr {$mh + 0.3}] [expr {-$hd + 0.3}]
+pin vss metal1 [expr {$gx - 0.08}] -0.5 [expr {$gx + 0.08}] 0.5
