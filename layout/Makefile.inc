@@ -23,3 +23,31 @@ build/gds/%.gds: layout/%.tcl layout/sizes.tcl layout/extblock.py cells/%.spice
 	  || { grep -E 'LAYOUT FAILED|rror' build/layout/$*/magic.log | head -n 20; echo "layout: $* failed"; exit 1; }
 	@$(PYTHON_EXE) layout/extblock.py build/layout/$*/$*.gds
 	@cp build/layout/$*/$*.gds $@
+
+# The project's extraction of a block with RF transistors (signoff's extracted = "..."): Magic's
+# capacitance on the drawn GDS, flattened as signoff's is, with each RF transistor written back
+# as its schematic instance of ng fingers (layout/rfregroup.py).
+#   make build/extracted_own/NAME.spice
+OWN_EXTRACTED := lna_core lna_buf
+layout: $(OWN_EXTRACTED:%=build/extracted_own/%.spice)
+
+build/extracted_own/%.spice: build/gds/%.gds cells/%.spice layout/rfregroup.py
+	@mkdir -p build/extracted_own/$*
+	@rm -f build/extracted_own/$*/flat.spice $@
+	@cd build/extracted_own/$* && printf '%s\n' 'crashbackups stop' 'drc off' \
+	  'gds read $(CURDIR)/$<' 'load $*' 'select top cell' 'flatten $*_flat' 'load $*_flat' \
+	  'extract do local' 'ext2spice lvs' 'ext2spice hierarchy off' 'ext2spice subcircuit top on' \
+	  'ext2spice cthresh 0' 'extract no resistance' 'extract do aliases' 'extract all' \
+	  'ext2spice -o flat.spice' 'puts "EXTRACT WRITTEN"' 'quit -noprompt' \
+	  | $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1 || true
+	@grep -q '^EXTRACT WRITTEN' build/extracted_own/$*/magic.log && [ -s build/extracted_own/$*/flat.spice ] \
+	  || { tail -n 20 build/extracted_own/$*/magic.log; echo "extract: $* failed"; exit 1; }
+	@$(PYTHON_EXE) layout/rfregroup.py $* build/extracted_own/$*/flat.spice cells/$*.spice $@
+
+# The project's own measure of two kit rules (LU.b, wide-line space) on every drawn block, and its tests.
+.PHONY: rules rules-test
+rules: layout rules-test
+	$(PYTHON_EXE) layout/rules.py $(LAYOUTS:%=build/gds/%.gds)
+
+rules-test:
+	$(PYTHON_EXE) tests/rules_test.py
