@@ -1,38 +1,187 @@
-Second review of the plan: cases and what became of them
-=========================================================
+Thurn design review
+===================
 
-Cases found by reading the plan and the specification (issue "Cases from a second review of the
-plan"), each entered here where it held for the plan, with what the project did about it.
+The findings of the design reviews of Thurn (R1 to R20, and the two cases C1 and C2 of the review
+of the plan that followed R10), each with the case that fails without a fix, its severity, the fix,
+the test or run that covers it, and its state. "Run" names a bench or a row of a configuration in
+signoff/; `make test` runs them all in CI. Figures are from `signoff run` of every configuration on
+2026-12-24 (the run that the README's Results name), on extracted netlists unless marked
+"schematic". Severity: high, a specification row fails or a figure is false; medium, a margin or
+a project row; low, documentation or process.
 
-1. The cascode bias does not fit under a 1.08 V supply
-------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 20 6 22 18 12
 
-Held for the plan. Its replica stack made VCAS = Vgs1 + Vgs2, about 1.3 V at ss_cold, above the
-1.08 V supply; only an ideal reference current source can push IREF into such a stack, so an
-ideal source in the benches would hide the failure.
-
-What was done: lna_bias takes VB from the drain of a replica cascode: Mb (2 of M1's fingers)
-sits under Mbc (3 of M2's fingers), and the IREF pin is Mbc's drain and Mb's gate, so the pin sits
-at one Vgs (0.79 V at tt, 0.88 V at ss_cold), not at Vgs1 + Vgs2. The suggested VCAS near 0.95 V
-at ss_cold could not be made: M2's Vgs with body effect is 0.79-0.85 V at ss, so a VCAS that
-leaves M1 0.3 V would sit at or above 1.08 V. VCAS is instead the supply itself, switched by EN
-and filtered; Mbc's gate is on the same VCAS, so Mb and M1 see the same Vds at every supply, and
-M2 is widened to 144 fingers to leave M1 0.26 V at ss_cold. The benches feed IREF from
-benches/board.spice's iref_source, a model of a reference fed from vdd whose current collapses
-within about 0.15 V of the supply, so lost headroom shows as lost bias. The case is kept as two
-rows of the project's configuration, at every corner: iref_headroom (the pin at least 0.2 V below
-vdd; 0.204 V at ss_cold is the least) and core_current (M1 within 10% of 6 mA; 6.03-6.07 mA), in
-`signoff run signoff/thurn.toml` on 2026-12-23 on commit 5038f43.
-
-2. M1's gate resistance can vanish at extraction
-------------------------------------------------
-
-Held for the plan. M1's gate resistance lives only in model parameters (rfmode=1, ngcon and the
-kit's RGO of 40 ohm per instance). An extraction that returns plain devices, or one RF device per
-finger, drops most of it and reads the NF falsely low (the kit's RGO alone is 2.5 ohm at 16
-instances, about 0.05 of F; 5 ohm and 0.1 of F at 8).
-
-What was done: not built yet, since nothing is drawn in this step. The rule is written into
-lna_core's description (the extracted netlist must hold M1 as its 16 rfmode=1 instances of 6
-fingers with ngcon 2, and sign-off must fail otherwise), and the case stands in signoff/pending
-under the key extracted_m1_gate until the drawn core brings the check.
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - The kit adds a fixed 40 ohm gate resistance per rfmode=1 instance
+     - One M1 instance: RGO 40 ohm whatever its fingers; NF about 4 dB
+     - high
+     - M1 as 16 instances of 6 fingers (RGO/16 = 2.5 ohm); the sizing script's Rg is the kit's formula
+     - sizing bench, row sizing_rg_gap
+     - closed: 0.008% at tt
+   * - R2
+     - The match ignored the 80 fF pad
+     - Re(Zin) 17-20 ohm, S11 about -2 dB
+     - high
+     - The sizing script solves the match with the pad and Cgd's Miller load at the gate
+     - sizing bench (f0, S11 of the script's network beside ngspice's); rows s11, s11_centre
+     - closed: f0 gap 1.03% (row sizing_f0_gap)
+   * - R3
+     - Cgs and wT need the kit's capacitances; overlap and Cgd were missing
+     - Effective fT near 40 GHz, not 80
+     - high
+     - sizing/unit_device.sp writes the device table; wT = gm / (Cgs + (1 + gm1/gm2) Cgd)
+     - row sizing_f0_gap, sizing_nf_gap
+     - closed: NF gap 0.42 dB, f0 gap 1.03%
+   * - R4
+     - The M1 noise share was optimistic
+     - 0.45-0.5 of F - 1, not 0.34
+     - medium
+     - Shares and targets revised; the noise bench prints its shares by block
+     - noise bench's post script (benches/noise_shares.tcl), which classes extracted fingers by gate net
+     - closed: shares in the README
+   * - R5
+     - Riso of 10 kohm is too noisy
+     - 0.05 of F through Lg
+     - medium
+     - Riso 48 kohm of rppd; rppd checked for 4kTR alone
+     - share_riso in the noise bench (budget 0.015); row rppd_noise
+     - closed: share_riso 0.008 at tt
+   * - R6
+     - Wiring between blocks and the inductor feeds are never extracted
+     - 30-60 fF of tank route pulls f0 2.5-5% low; every "extracted" row on ideal top wiring
+     - high
+     - Blocks drawn and extracted; thurn_core keeps estimated loads between blocks until it is drawn
+       whole; feeds to Ls and Ld estimated with geometry and resistance (cells/thurn.spice)
+     - every bench on the blocks' extractions; signoff/pending row thurn_core
+     - open: the whole-core extraction (pending thurn_core)
+   * - R7
+     - The mirror and the cascode track the supply differently
+     - Core current moves 10-30% over the supply
+     - high
+     - Mb under a replica cascode on the same VCAS as M2; M4 and Mbb at L 0.5 um
+     - rows core_current, iref_headroom at every corner; S21 and power rows
+     - closed: M1 5.91-6.08 mA over the corners
+   * - R8
+     - One log sweep cannot resolve the 75 MHz S11 band
+     - One point or none in the band
+     - medium
+     - The sp bench sweeps the band in 16 points with 5.9 GHz exactly, then 0.1-20 GHz
+     - benches/sp.spice as written
+     - closed
+   * - R9
+     - The core-only IIP3 misses the buffer, which clips first
+     - IIP3 near -15 dBm against the core's -5 dBm
+     - medium
+     - A transistor two-tone bench beside the model's IIP3
+     - two_tone bench (not built)
+     - open: signoff/pending rows two_tone and iip3
+   * - R10
+     - The second step was overloaded
+     - Corners, four layouts and PEX with the first extracted NF at the very end
+     - low
+     - The corners were met on the schematic first; the four blocks drawn together, the core
+       assembled after
+     - the work's order
+     - closed
+   * - C1
+     - The cascode bias does not fit under a 1.08 V supply
+     - VCAS = Vgs1 + Vgs2 about 1.3 V at ss_cold; an ideal IREF source hides it
+     - high
+     - VCAS is the switched supply; IREF into Mb under the replica cascode, the pin at one Vgs; the
+       benches' reference collapses within 0.15 V of vdd (benches/board.spice)
+     - rows iref_headroom and core_current at every corner
+     - closed: see R13
+   * - C2
+     - M1's gate resistance can vanish at extraction
+     - A per-finger extraction drops RGO and reads the NF falsely low
+     - high
+     - The blocks with RF transistors are signed off on the project's extraction, which keeps each
+       RF instance (layout/rfregroup.py, `extracted` in signoff/thurn.toml and lna_core.toml)
+     - lna_core's rows gate_rg and gate_cg on its extraction; on signoff's per-finger netlist
+       gate_cg fails at every corner
+     - closed
+   * - R11
+     - A model fitted on blocks cannot hold 0.5 dB against the whole extracted core
+     - The tank moves 2-8% with route that only the whole-core extraction has
+     - high
+     - Fit the model on the extracted thurn_core through its ports
+     - model_s21 (not built)
+     - open: signoff/pending rows thurn:spec:model_s21, thurn_core
+   * - R12
+     - Extracted RF transistors are simulated finger by finger
+     - RGO/96 = 0.42 ohm, not 2.5 ohm; ng < 3 adds 40 nm to dlq
+     - high
+     - M1's Rg and Cg measured on lna_core alone on each netlist; lna_core and lna_buf signed off on
+       the project's extraction
+     - lna_core's rows gate_rg, gate_cg (benches/lna_core_gate.spice)
+     - closed: see the README's lna_core figures
+   * - R13
+     - The IREF pin's headroom at ss_cold was 0.5 sigma
+     - 0.204 V against 0.2 V; mismatch ran only at tt
+     - medium
+     - Mb's source resistor taken out and VB lifted above the pin by Ix Rx (31 uA from the mirror
+       in 0.87 kohm of rsil); Mb 4 fingers (IREF 220 uA)
+     - rows iref_headroom_mismatch and core_current_mismatch, 20 samples at ss_cold
+     - closed: headroom 0.227 V nominal, least of 20 samples 0.2195 V
+   * - R14
+     - LVS does not compare resistor bodies; Rp's comment named another resistor
+     - A resistor drawn from a wrong comment passes LVS
+     - medium
+     - Comments corrected; every drawn size is read from the schematic (layout/sizes.tcl)
+     - construction; signoff/pending row resistor_bodies ('tool:')
+     - closed by construction; the tool's gap stays listed
+   * - R15
+     - Capacitance-only extraction hides DC drops at M1's source
+     - 11-15 mV at 6 mA: M1 at 5.5-5.6 mA
+     - medium
+     - Feed estimates carry their series resistance (cells/thurn.spice); Mb's source returns at Ls's
+       ground point (port vsl)
+     - row core_current at every corner on the extraction
+     - closed: M1 5.91-6.08 mA
+   * - R16
+     - The input match and the tank sit low, and extraction lowers both
+     - S11's minimum at 5.6 GHz, S21's peak at 5.69-5.82 GHz on the schematic
+     - medium
+     - The sp bench prints both frequencies; Lg and a shunt C on the board and Ct on chip retuned on the
+       extraction
+     - rows s11_centre and s21_centre at tt
+     - see the README
+   * - R17
+     - M2's noise share is twice its budget
+     - 0.10 of F - 1 at tt, 0.20 at ss_hot, against 0.05
+     - medium
+     - M1's drain node drawn short (M2 straight above M1); M2's size swept 16 x 5 to 16 x 9 on the
+       schematic: the share did not move (doc/failures.md)
+     - the noise bench's shares on the extraction
+     - open: above the aim of 0.06 (signoff/pending row m2_noise_share)
+   * - R18
+     - Leakage at the fast, hot, low-supply crossing
+     - ff, 125 C, 1.08 V: 8.1 uA with EN low against 1 uA
+     - medium
+     - A supply switch over the follower (Mhd, with Cd), off with EN low
+     - row enable_i_off at -40 and 125 C at every corner; the crossings
+     - closed: 0.66 uA at ff_cold and 125 C
+   * - R19
+     - No planted fault came with the circuits
+     - Faults untested
+     - low
+     - A circuit fault (tests/faults/cout_decimal.patch, fails s21) and a layout fault
+       (tests/faults/in_strap_short.patch, fails lna_buf's lvs)
+     - the faults check of signoff/thurn.toml and signoff/lna_buf.toml
+     - closed; the model's fault comes with the model
+   * - R20
+     - Two review tables, and project files that spoke of issues and the plan's steps
+     - doc/review.md beside this file
+     - low
+     - One table, this file; the project speaks in its own terms
+     - reading the files
+     - closed

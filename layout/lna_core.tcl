@@ -1,12 +1,14 @@
 # lna_core layout: M1, M2, Riso and Cvcas
-# One row of 16 columns, each an M2 cell (9 fingers) straight above an M1 cell (6 fingers), so
-# that M1's three drain strips rise on Metal3 into M2's source strips (n1 is ~2.4 um of Metal3).
-# From the bottom up: Riso; the src bus (Metal3+4) that M1's source strips drop into; M1's gate
-# strap (Metal4+5, rfin, a TopMetal1 pad at its middle) on the M1 cells' lower gate contacts;
-# the n1 bar; M2's gate strap (Metal4+5, vcas) on the M2 cells' upper gate contacts; the out bus
-# (Metal3); a substrate-tie band (vss); the two Cvcas MIMs, bottom plates to the band, top
-# plates on TopMetal1 links down to the vcas strap. Every RF cell has its own guard ring
-# (substrate ties, LU.b).
+# One row of 16 columns, each an M2 cell (9 fingers) above an M1 cell (6 fingers); the cells of a
+# row share their guard rings' sides. Each source/drain strip has one via, at one end, and no
+# Metal2 along its length: M1's sources at their lower ends, down on Metal2 to the src bus; M1's
+# drains at their upper ends, up on Metal2 into M2's sources (n1; a Metal2 bar between the rows
+# joins the columns); M2's drains at their upper ends, up on Metal2 to the out bus. So no riser
+# runs beside another net's. Each gate ring is tapped at the middle of its right side by a via
+# stack to a strap along the row's middle, over the channels, where only the strips' via ends lie
+# under it: Metal5 for rfin, Metal4 for vcas. From the bottom up: Riso; the src bus (Metal2+3);
+# M1; M2; the out bus (Metal2+3); a substrate-tie band (vss); the two Cvcas MIMs, bottom plates
+# to the band, top plates on TopMetal1 links down to the vcas strap.
 # Coordinates in um; M1's row centre is y = 0, column i's M2 centre x = i * pitch.
 load lna_core -silent
 snap internal
@@ -15,7 +17,8 @@ proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
 }
-# Places gencell NAME of GEN centred at (cx, cy); rot turns it by degrees first.
+# Places gencell NAME of GEN centred at (cx, cy); rot turns it by degrees first. Returns its
+# half width and half height (Magic's box: the ring's centre line is 0.46 um inside it).
 proc place {gen name cx cy params {rot 0}} {
     box values 0 0 0 0
     magic::gencell sg13g2::$gen $name {*}$params
@@ -24,6 +27,7 @@ proc place {gen name cx cy params {rot 0}} {
     lassign [box values] x1 y1 x2 y2
     move to [expr {$cx - ($x2 - $x1) / 2.0}]um [expr {$cy - ($y2 - $y1) / 2.0}]um
     select clear
+    return [list [expr {($x2 - $x1) / 2.0}] [expr {($y2 - $y1) / 2.0}]]
 }
 proc pin {name layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -32,10 +36,20 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
     select clear
 }
+# Vias of 0.2 um from metal LO up to metal HI at (x, y), each metal between on a 0.4 um pad.
+proc stack {lo hi x y} {
+    for {set n $lo} {$n < $hi} {incr n} {
+        rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        if {$n > $lo} { rect metal$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+    }
+}
+proc topvia {x y} {
+    rect metal5 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
 
-# The straps below are drawn for the generator's 1 um fingers of 0.13 um (strips 0.51 um apart,
-# strip and gate-strip heights); the finger counts and the number of columns come from the
-# schematic.
+# The strips below are drawn for the generator's 1 um fingers of 0.13 um; the finger counts and
+# the number of columns come from the schematic.
 set ncol 0
 while {![catch {size lna_core [format XM1_%02d [expr {$ncol + 1}]] ng}]} { incr ncol }
 set ng1 [expr {int([size lna_core XM1_01 ng])}]
@@ -45,140 +59,167 @@ foreach inst {XM1_01 XM2_01} ng [list $ng1 $ng2] {
         error "lna_core.tcl draws fingers of 1 um by 0.13 um; $inst differs"
     }
 }
-set pitch [expr {2 * ($ng2 * 0.255 + 0.77)}]   ;# M2 cells share their guard rings' sides
-set y2    2.7      ;# M2 row centre: the two guard rings 0.21 um apart (Act.b)
-set dx1   [expr {($ng1 - $ng2) * 0.255 + 0.51}] ;# M1 from its column: its strip j on M2's j+1
-set xl    -3.6     ;# left end of the buses
-set xr    [expr {($ncol - 1) * $pitch + 3.6}]
+set s   0.51                            ;# strip pitch
+set hs  0.43                            ;# half length of a strip's Metal1
+set dx1 [expr {($ng1 - $ng2) * $s / 2.0 + $s}] ;# M1 from its column: its strip j under M2's j+1
+# Guard rings from the gate rings: M2's 0.55 um at the sides (room for its tap), the generator's
+# least above and below; M1's 1.5 um above and below and at the sides as far as M2's width allows
+# (at the generator's least, 0.22 um, a cell's gate has 2.95 fF to ground, not 1.27).
+set g2x 0.55
+set g1x [expr {$g2x + ($ng2 - $ng1) * $s / 2.0}]
+set g1y 1.5
+# Taps: the gate ring's outer side is ng * s / 2 + 0.49 from the cell's centre; the tap's via
+# sits 0.035 um outside it, its Metal1 0.2 um from the edge strip and from M2's guard ring.
+set xt1 [expr {$ng1 * $s / 2.0 + 0.525}]
+set xt2 [expr {$ng2 * $s / 2.0 + 0.525}]
 
-# Devices: sizes from cells/lna_core.spice.
-for {set i 0} {$i < $ncol} {incr i} {
-    set x [expr {$i * $pitch}]
-    set n [format %02d [expr {$i + 1}]]
-    foreach m {M1 M2} cx [list [expr {$x + $dx1}] $x] cy [list 0 $y2] {
-        set inst X${m}_$n
-        set ng [expr {int([size lna_core $inst ng])}]
-        place sg13_lv_rfnmos $inst $cx $cy [list w [expr {[size lna_core $inst w] / $ng}] \
-            l [size lna_core $inst l] nf $ng]
-    }
+# Devices: sizes from cells/lna_core.spice; no Metal2 on the gate rows or along the strips.
+proc mos {inst guard} {
+    set ng [expr {int([size lna_core $inst ng])}]
+    return [concat [list w [expr {[size lna_core $inst w] / $ng}] l [size lna_core $inst l] nf $ng \
+        viagate 0 viasrc 0 viadrn 0] $guard]
 }
+for {set i 0} {$i < $ncol} {incr i} {
+    set n [format %02d [expr {$i + 1}]]
+    lassign [place sg13_lv_rfnmos XM1_$n 0 0 [mos XM1_$n [list set_x_to_guard $g1x set_y_to_guard $g1y]]] hw1 hh1
+    lassign [place sg13_lv_rfnmos XM2_$n 0 0 [mos XM2_$n [list set_x_to_guard $g2x]]] hw2 hh2
+    if {abs($hw1 - $hw2) > 0.001} { error "lna_core.tcl: M1's and M2's cells differ in width" }
+    set pitch [expr {2 * ($hw2 - 0.46)}]
+    set r1y [expr {$hh1 - 0.46}]          ;# M1's ring lines above and below
+    set y2  [expr {$r1y + 0.51 + $hh2 - 0.46}] ;# M2's lower ring 0.21 um (Act.b) over M1's
+    set ro2 [expr {$y2 + $hh2 - 0.46}]    ;# M2's upper ring line
+    set x [expr {$i * $pitch}]
+    select cell XM1_$n
+    move to [expr {$x + $dx1 - $hw1}]um [expr {-$hh1}]um
+    select cell XM2_$n
+    move to [expr {$x - $hw2}]um [expr {$y2 - $hh2}]um
+    select clear
+}
+set xl [expr {-$pitch / 2.0}]          ;# the row's outer ring lines (M2's)
+set xr [expr {($ncol - 0.5) * $pitch}]
+set ysb [expr {-$r1y - 0.15}]          ;# src bus top, at M1's lower ring
+set yob [expr {$ro2 + 0.15}]           ;# out bus bottom, at M2's upper ring
+set yn1 [expr {$r1y + 0.255}]          ;# n1 bar, between the rows' rings
 
 for {set i 0} {$i < $ncol} {incr i} {
     set x [expr {$i * $pitch}]
     set x1 [expr {$x + $dx1}]
-    # M1: strips j = 0..ng1, 0.51 um apart; even j to src (down), odd j to n1 (up).
+    # M1: strip j; even j (sources) down to the src bus, odd j (drains) up into M2's strip j+1.
     for {set j 0} {$j <= $ng1} {incr j} {
-        set sx [expr {$x1 - $ng1 * 0.255 + 0.51 * $j}]
-        rect via2 [expr {$sx - 0.1}] -0.305 [expr {$sx + 0.1}] 0.305
+        set sx [expr {$x1 + ($j - $ng1 / 2.0) * $s}]
         if {$j % 2 == 0} {
-            rect metal3 [expr {$sx - 0.1}] -1.7 [expr {$sx + 0.1}] 0.355
+            rect via1 [expr {$sx - 0.1}] [expr {-$hs + 0.05}] [expr {$sx + 0.1}] [expr {-$hs + 0.25}]
+            rect metal2 [expr {$sx - 0.1}] $ysb [expr {$sx + 0.1}] [expr {-$hs + 0.3}]
         } else {
-            rect metal3 [expr {$sx - 0.1}] -0.355 [expr {$sx + 0.1}] [expr {$y2 + 0.355}]
-        }
-        if {$j == 2 * ($ng1 / 4) + 1} {
-            # the cell's gate contact, under its middle drain strip, up to the gate strap
-            rect metal3 [expr {$sx - 0.19}] -1.05 [expr {$sx + 0.19}] -0.58
-            rect via2 [expr {$sx - 0.1}] -0.82 [expr {$sx + 0.1}] -0.62
-            rect via3 [expr {$sx - 0.1}] -1.0 [expr {$sx + 0.1}] -0.8
+            rect via1 [expr {$sx - 0.1}] [expr {$hs - 0.25}] [expr {$sx + 0.1}] [expr {$hs - 0.05}]
+            rect metal2 [expr {$sx - 0.1}] [expr {$hs - 0.3}] [expr {$sx + 0.1}] [expr {$y2 - $hs + 0.3}]
         }
     }
-    # M2: strips k = 0..ng2, 0.51 um apart; even k from n1 (down), odd k to out (up).
+    # M2: strip k; even k (sources) down to the n1 bar at least, odd k (drains) up to the out bus.
     for {set k 0} {$k <= $ng2} {incr k} {
-        set sx [expr {$x - $ng2 * 0.255 + 0.51 * $k}]
-        rect via2 [expr {$sx - 0.1}] [expr {$y2 - 0.305}] [expr {$sx + 0.1}] [expr {$y2 + 0.305}]
+        set sx [expr {$x + ($k - $ng2 / 2.0) * $s}]
         if {$k % 2 == 0} {
-            rect metal3 [expr {$sx - 0.1}] 1.25 [expr {$sx + 0.1}] [expr {$y2 + 0.355}]
-            if {$k == 2 || $k == $ng2 - 3} {
-                # gate contacts above two source strips, on the upper gate strip
-                rect metal3 [expr {$sx - 0.19}] [expr {$y2 + 0.58}] [expr {$sx + 0.19}] [expr {$y2 + 1.05}]
-                rect via2 [expr {$sx - 0.1}] [expr {$y2 + 0.62}] [expr {$sx + 0.1}] [expr {$y2 + 0.82}]
-                rect via3 [expr {$sx - 0.1}] [expr {$y2 + 0.8}] [expr {$sx + 0.1}] [expr {$y2 + 1.0}]
-            }
+            rect via1 [expr {$sx - 0.1}] [expr {$y2 - $hs + 0.05}] [expr {$sx + 0.1}] [expr {$y2 - $hs + 0.25}]
+            rect metal2 [expr {$sx - 0.1}] [expr {$yn1 - 0.1}] [expr {$sx + 0.1}] [expr {$y2 - $hs + 0.3}]
         } else {
-            rect metal3 [expr {$sx - 0.1}] [expr {$y2 - 0.355}] [expr {$sx + 0.1}] [expr {$y2 + 1.7}]
+            rect via1 [expr {$sx - 0.1}] [expr {$y2 + $hs - 0.25}] [expr {$sx + 0.1}] [expr {$y2 + $hs - 0.05}]
+            rect metal2 [expr {$sx - 0.1}] [expr {$y2 + $hs - 0.3}] [expr {$sx + 0.1}] $yob
         }
     }
-    # Guard rings to the vss band: M1 cell's ring to M2 cell's, M2 cell's to the band, and
-    # Riso's ring up to four M1 cells' rings; 0.28 um wide, under the wide-line width of 0.3 um
-    # (the rings sit 0.185 um from the gate rings).
-    rect metal1 [expr {$x1 - 0.14}] 1.1 [expr {$x1 + 0.14}] 1.6
-    rect metal1 [expr {$x - 0.14}] [expr {$y2 + 1.1}] [expr {$x + 0.14}] 7.1
-    if {$i in {0 4 9 13}} { rect metal1 [expr {$x1 - 0.14}] -6.2 [expr {$x1 + 0.14}] -1.1 }
+    # Taps: Metal1 from the ring's side out over the via, then the stack up to the strap. One a
+    # cell: the ring joins the gate rows at both ends of every finger.
+    foreach xc [list $x1 $x] xt [list $xt1 $xt2] yc [list 0 $y2] top {5 4} {
+        rect metal1 [expr {$xc + $xt - 0.195}] [expr {$yc - 0.15}] [expr {$xc + $xt + 0.15}] [expr {$yc + 0.15}]
+        stack 1 $top [expr {$xc + $xt}] $yc
+    }
+    # M1's ring to M2's across the gap, at M1's right ring line.
+    rect metal1 [expr {$x1 + $pitch / 2.0 - 0.14}] $r1y [expr {$x1 + $pitch / 2.0 + 0.14}] [expr {$r1y + 0.51}]
 }
 
-# n1 bar: joins every column's n1 (one net), 0.2 um of Metal3 between the guard rings.
-rect metal3 [expr {-$ng2 * 0.255 - 0.1}] 1.25 [expr {($ncol - 1) * $pitch + $ng2 * 0.255 - 0.41}] 1.45
+# n1 bar: Metal2 between the rows, from the first column's strip 0 to the last's strip ng2 - 1.
+rect metal2 [expr {-$ng2 * $s / 2.0 - 0.1}] [expr {$yn1 - 0.1}] \
+    [expr {($ncol - 1) * $pitch + ($ng2 - 2) * $s / 2.0 + 0.1}] [expr {$yn1 + 0.1}]
 
-# src bus: Metal3 (4 um) and Metal4 (3.1 um, 1.3 um clear of the gate strap), under the M1 row.
-rect metal3 $xl -5.7 $xr -1.7
-rect metal4 $xl -5.7 $xr -2.6
-rect via3 [expr {$xl + 0.1}] -5.6 [expr {$xr - 0.1}] -2.7
-
-# Gate straps: Metal4 and Metal5, joined along their length, over the gate contacts.
-proc topvia {x y} { rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}] }
-set xg1 -5.3
-set xm [expr {($ncol - 1) * $pitch / 2.0}]
-foreach {net ys yt x1 x2} [list rfin -1.3 -0.45 $xg1 [expr {$xr - 0.6}] \
-                               vcas [expr {$y2 + 0.45}] [expr {$y2 + 1.3}] $xl $xr] {
-    rect metal4 $x1 $ys $x2 $yt
-    rect metal5 $x1 $ys $x2 $yt
-    rect via4 [expr {$x1 + 0.1}] [expr {$ys + 0.05}] [expr {$x2 - 0.1}] [expr {$yt - 0.05}]
-    set yc($net) [expr {($ys + $yt) / 2.0}]
+# src bus: Metal2+3, 3 um, under M1's lower ring; out bus: Metal2+3, 2 um, over M2's upper ring.
+foreach {ya yb} [list [expr {$ysb - 3.0}] $ysb $yob [expr {$yob + 2.0}]] {
+    rect metal2 $xl $ya $xr $yb
+    rect metal3 $xl $ya $xr $yb
+    rect via2 [expr {$xl + 0.1}] [expr {$ya + 0.1}] [expr {$xr - 0.1}] [expr {$yb - 0.1}]
 }
-# rfin: a TopMetal1 pad at the strap's middle, where the pad's feed lands.
-topvia $xm $yc(rfin)
-rect metal6 [expr {$xm - 1.5}] [expr {$yc(rfin) - 0.9}] [expr {$xm + 1.5}] [expr {$yc(rfin) + 0.9}]
 
-# out bus: Metal3, 2 um, above the M2 row.
-rect metal3 $xl [expr {$y2 + 1.7}] $xr [expr {$y2 + 3.7}]
-
-# vss band: a substrate tie along the row, with the guard-ring links and the MIMs' plates on it.
-rect psd $xl 6.9 $xr 7.2
-rect psc [expr {$xl + 0.07}] 6.97 [expr {$xr - 0.07}] 7.13
-rect metal1 $xl 6.9 $xr 8.35
-
-# Riso: the rppd bar under the src bus; its left head climbs on Metal4 to the gate strap.
+# Riso: the rppd bar under the src bus; its left head climbs on Metal5 to the rfin strap.
 set rw [size lna_core XRiso w]
 set rl [size lna_core XRiso l]
-set ry -7.0
 set rhead [expr {$rl / 2.0 + 0.24}]    ;# head centre from the bar's centre (the generator's)
-set rx [expr {$xg1 + 0.3 + $rhead}]
+set hl [expr {$xl - 1.5}]
+set rx [expr {$hl + $rhead}]
+set ry [expr {$ysb - 4.3}]             ;# the cell's ring 0.3 um under the bus
 place rppd XRiso $rx $ry [list w $rw l $rl bar 0] 90
-set hl [expr {$rx - $rhead}]
 set hr [expr {$rx + $rhead}]
 foreach h [list $hl $hr] {
     rect metal2 [expr {$h - 0.2}] [expr {$ry - 0.2}] [expr {$h + 0.2}] [expr {$ry + 0.2}]
 }
-rect metal3 [expr {$hl - 0.2}] [expr {$ry - 0.2}] [expr {$hl + 0.2}] [expr {$ry + 0.2}]
-rect via2 [expr {$hl - 0.1}] [expr {$ry - 0.1}] [expr {$hl + 0.1}] [expr {$ry + 0.1}]
-rect via3 [expr {$hl - 0.1}] [expr {$ry - 0.1}] [expr {$hl + 0.1}] [expr {$ry + 0.1}]
-rect metal4 [expr {$hl - 0.3}] [expr {$ry - 0.3}] [expr {$hl + 0.3}] -0.45
+stack 2 5 $hl $ry
+rect metal5 [expr {$hl - 0.15}] [expr {$ry - 0.2}] [expr {$hl + 0.15}] 0.0
+# Riso's ring up to M1's lower ring line at four columns.
+foreach i {0 4 9 13} {
+    set x [expr {$xl + $i * $pitch}]
+    rect metal1 [expr {$x - 0.14}] [expr {$ry + 0.8}] [expr {$x + 0.14}] [expr {-$r1y}]
+}
+
+# Straps: rfin Metal5, 1 um (0.7 ohm from the middle to the taps, the kit's RGO being 2.5),
+# from Riso's head to the last tap; vcas Metal4, 0.4 um, over M2's taps.
+set xe1 [expr {($ncol - 1) * $pitch + $dx1 + $xt1 + 0.2}]
+rect metal5 [expr {$hl - 0.15}] -0.5 $xe1 0.5
+rect metal4 [expr {$xt2 - 0.2}] [expr {$y2 - 0.2}] [expr {($ncol - 1) * $pitch + $xt2 + 0.2}] [expr {$y2 + 0.2}]
+# rfin: a TopMetal1 landing for the pad's feed at the strap's middle, over a ring line.
+set xm [expr {($ncol - 1) * $pitch / 2.0 + $dx1}]
+topvia $xm 0
+rect metal6 [expr {$xm - 1.0}] -1.0 [expr {$xm + 1.0}] 1.0
+
+# vss band: a substrate tie along the row, with links from the upper ring lines and the MIMs'
+# plates on it.
+set yv [expr {$yob + 2.5}]
+rect psd $xl $yv $xr [expr {$yv + 0.3}]
+rect psc [expr {$xl + 0.07}] [expr {$yv + 0.07}] [expr {$xr - 0.07}] [expr {$yv + 0.23}]
+rect metal1 $xl $yv $xr [expr {$yv + 1.45}]
+for {set i 0} {$i <= $ncol} {incr i} {
+    set x [expr {$xl + $i * $pitch}]
+    rect metal1 [expr {$x - 0.14}] $ro2 [expr {$x + 0.14}] [expr {$yv + 0.2}]
+}
 
 # Cvcas: two MIMs above the band; bottom plates (Metal5) down to the band, tops on vcas.
 set cw [size lna_core XCvcas_1 w]
 set mh [expr {$cw / 2.0 + 0.6}]        ;# the generator's Metal5 half-width (MIM.c)
-set my [expr {9.0 + $mh}]
+set my [expr {$yv + 2.1 + $mh}]
 set mx1 [expr {$xl + 0.3 + $mh}]
 set mx2 [expr {$mx1 + 2 * $mh + 1.0}]
 place cap_cmim XCvcas_1 $mx1 $my [list w $cw l [size lna_core XCvcas_1 l]]
 place cap_cmim XCvcas_2 $mx2 $my [list w [size lna_core XCvcas_2 w] l [size lna_core XCvcas_2 l]]
 set bx1 [expr {$mx1 - $mh}]
 set bx2 [expr {$mx2 + $mh}]
-rect metal5 $bx1 7.45 $bx2 9.1
+rect metal5 $bx1 [expr {$yv + 0.55}] $bx2 [expr {$yv + 2.2}]
 foreach v {via1 via2 via3 via4} m {metal2 metal3 metal4 metal5} {
-    rect $m $bx1 7.45 $bx2 8.35
-    rect $v [expr {$bx1 + 0.1}] 7.55 [expr {$bx2 - 0.1}] 8.25
+    rect $m $bx1 [expr {$yv + 0.55}] $bx2 [expr {$yv + 1.45}]
+    rect $v [expr {$bx1 + 0.1}] [expr {$yv + 0.65}] [expr {$bx2 - 0.1}] [expr {$yv + 1.35}]
 }
-# vcas: a 20 um TopMetal1 link from the strap up to each top plate.
+# vcas: a 6 um TopMetal1 link from the strap up to each top plate, centred on a ring line, on
+# three TopVias.
+set xvs {}
 foreach mx [list $mx1 $mx2] {
-    rect metal6 [expr {$mx - 10.0}] [expr {$yc(vcas) - 0.9}] [expr {$mx + 10.0}] [expr {$my - 10.0}]
-    for {set v -9.0} {$v <= 9.0} {set v [expr {$v + 2.0}]} { topvia [expr {$mx + $v}] $yc(vcas) }
+    set xv [expr {$xl + round(($mx - $xl) / $pitch) * $pitch}]
+    rect metal6 [expr {$xv - 3.0}] [expr {$y2 - 0.9}] [expr {$xv + 3.0}] [expr {$my - 10.0}]
+    foreach d {-1.5 0 1.5} {
+        topvia [expr {$xv + $d}] $y2
+        stack 4 5 [expr {$xv + $d}] $y2
+    }
+    lappend xvs $xv
 }
 
 # Ports, on metal of this cell.
-pin rfin metal6 [expr {$xm - 1}] [expr {$yc(rfin) - 0.5}] [expr {$xm + 1}] [expr {$yc(rfin) + 0.5}]
-pin src  metal3 [expr {$xm - 1}] -4.5 [expr {$xm + 1}] -3.0
-pin out  metal3 [expr {$xm - 1}] [expr {$y2 + 2.3}] [expr {$xm + 1}] [expr {$y2 + 3.1}]
+pin rfin metal6 [expr {$xm - 0.5}] -0.5 [expr {$xm + 0.5}] 0.5
+pin src  metal3 [expr {$xm - 1}] [expr {$ysb - 2.0}] [expr {$xm + 1}] [expr {$ysb - 1.0}]
+pin out  metal3 [expr {$xm - 1}] [expr {$yob + 0.5}] [expr {$xm + 1}] [expr {$yob + 1.5}]
 pin vb   metal2 [expr {$hr - 0.1}] [expr {$ry - 0.1}] [expr {$hr + 0.1}] [expr {$ry + 0.1}]
-pin vcas metal6 [expr {$mx1 - 1}] [expr {$yc(vcas) + 1.0}] [expr {$mx1 + 1}] [expr {$yc(vcas) + 2.0}]
-pin vss  metal1 [expr {$xm - 1}] 7.6 [expr {$xm + 1}] 8.2
+pin vcas metal6 [expr {[lindex $xvs 0] - 1}] [expr {$y2 + 1.0}] [expr {[lindex $xvs 0] + 1}] [expr {$y2 + 2.0}]
+pin vss  metal1 [expr {$xm - 1}] [expr {$yv + 0.6}] [expr {$xm + 1}] [expr {$yv + 1.2}]
