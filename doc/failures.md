@@ -131,3 +131,43 @@ on the schematic, made while designing.
 - Cause: deriv() on the sp plot's vectors, whose frequency scale is complex.
 - Fix: the minimum and the peak are found by a loop over the points (10 MHz steps), with an
   error when either lies at an end of the sweep.
+
+## 19. The drawn core's gate wiring pulled the input match to 24 ohm
+- Seen: `signoff sim signoff/thurn.toml sp --corner tt` with every block drawn: S11 -9.3 dB at
+  tt and -7.5 dB at ss_cold (limit -8) however Lg was tuned; Re(Zin) about 24 ohm.
+- Cause: the first lna_core layout put 116 fF of wiring on rfin (58 fF to vss, 37 fF to src,
+  15 fF to n1), half of it the kit's RF cells' guard rings 0.22 um from their gate rings; with
+  the 80 fF pad the gate branch's real part fell.
+- Fix: lna_core redrawn: guard rings 1.5 um off M1's gate rings, one via a strip, the rfin strap
+  on Metal5 alone off the src bus, n1 on Metal2 straight up: 54 fF on rfin, 71 fF on n1 (130 fF
+  before). With Lg 3.25 nH and Ct 4.2 um: S11 -12.3 dB or better at every corner.
+
+## 20. The drawn follower detuned the tank
+- Seen: the sp bench with lna_buf drawn: S21's peak at 5.3 GHz, then 5.59 GHz.
+- Cause: 44 fF from M3's gate to vss, the kit's RF cell's guard ring 0.22 um from its gate ring.
+- Fix: rings 1 um off (24.5 fF); Ct retuned on the extraction from 6.7 to 4.2 um.
+
+## 21. First DRC runs of the drawn blocks
+- Seen: `signoff run signoff/lna_buf.toml`, `lna_bias.toml`, `lna_core.toml`, first runs.
+- Cause: the generators' own gate contacts and pads: Metal2 area under 0.144 um^2 (M2.d) on
+  separate gate pads, Metal1 space 0.15 um (M1.b) between gate pads at L 0.13 um, Via2 endcaps
+  (V2.c1) at RF cells' end strips, the rsil generator's guard ring 0.2 um from its EXTBlock
+  (EXTB.c, 0.31 um needed), contact bars merged across two shared guard rings (CntB.*).
+- Fix: conn_gates 1 where gates are joined, Metal2 bars over gate rows, larger head pads, Rx
+  drawn without a guard ring, the two rings of lna_core's columns kept 0.21 um apart.
+
+## 22. The rules script found wide Metal1 0.185 um from its neighbour in lna_core
+- Seen: `$PYTHON_EXE layout/rules.py build/gds/lna_core.gds`, first drawing of lna_core: Metal1
+  least space beside lines wider than 0.3 um 0.185 um (at least 0.22); the kit's deck passed it.
+- Cause: guard-ring links drawn 0.3 um wide beside the cells' Metal1.
+- Fix: the links narrowed to 0.28 um; later the redraw (19).
+
+## 23. The project's extraction first counted the gate's overlap twice, then not at all
+- Seen: `signoff sim` of lna_core's gate bench on the project's extraction: Cg 344.6 fF with the
+  kit's pre-layout estimate kept; 196.0 fF at ss_hot with pre_layout=0 after the redraw (the
+  schematic's 211-230 fF).
+- Cause: pre_layout=1 adds the kit's overlap and fringe estimate to Magic's capacitance;
+  pre_layout=0 drops it, and Magic's extraction for this kit has no gate-to-contact coupling.
+- Fix: none in the design: the project's extraction follows the kit's post-layout setting, as
+  signoff does; gate_cg's floor flags it (signoff/pending) and `make gate-bound` runs the other
+  bound.
