@@ -1,7 +1,6 @@
-* thurn_core: the drawn core, every on-chip device but the inductors: the four blocks and the
-* wiring between them (architecture: Blocks and ports). Until it is drawn its wires are the
-* estimated loads below (ideal C, estimates, not extraction); they go when its layout arrives.
-* Ports: rfin (pad node, M1's gate), src (to Ls), out (tank, to Ld), rfout, iref, en, vdd, vss.
+* thurn_core: the core, every on-chip device but the inductors
+* The four blocks and the wiring between them; until the core is drawn whole, its wires are the
+* estimated loads below (ideal C, not extraction). vsl is Ls's ground point (Mb's source returns there).
 .subckt thurn_core rfin src out rfout iref en vsl vdd vss
 Xcore rfin src out vb vcas vss lna_core
 Xload out vdd vss lna_load
