@@ -10,10 +10,6 @@
 load lna_buf -silent
 snap internal
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
 # Places gencell NAME of GEN centred at (cx, cy); returns its half width and half height.
 proc place {gen name cx cy params} {
     box values 0 0 0 0
@@ -29,13 +25,6 @@ proc centre {name cx cy} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move to [expr {$cx - ($x2 - $x1) / 2.0}]um [expr {$cy - ($y2 - $y1) / 2.0}]um
-    select clear
-}
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
     select clear
 }
 # Vias from metal LO up to metal HI over the via area x1..x2, y1..y2, with each metal 0.1 um

@@ -13,10 +13,6 @@
 load lna_core -silent
 snap internal
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
 # Places gencell NAME of GEN centred at (cx, cy); rot turns it by degrees first. Returns its
 # half width and half height (Magic's box: the ring's centre line is 0.46 um inside it).
 proc place {gen name cx cy params {rot 0}} {
@@ -28,13 +24,6 @@ proc place {gen name cx cy params {rot 0}} {
     move to [expr {$cx - ($x2 - $x1) / 2.0}]um [expr {$cy - ($y2 - $y1) / 2.0}]um
     select clear
     return [list [expr {($x2 - $x1) / 2.0}] [expr {($y2 - $y1) / 2.0}]]
-}
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 # Vias of 0.2 um from metal LO up to metal HI at (x, y), each metal between on a 0.4 um pad.
 proc stack {lo hi x y} {

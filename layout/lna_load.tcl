@@ -5,10 +5,6 @@
 load lna_load -silent
 snap internal
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
 # Places gencell NAME of GEN centred at (cx, cy); returns its bounding box in um.
 proc place {gen name cx cy params} {
     box values 0 0 0 0
@@ -19,13 +15,6 @@ proc place {gen name cx cy params} {
     set bb [box values]
     select clear
     return $bb
-}
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 # A via stack from Metal2 up to Metal5 at (x, y), with landing pads on Metal3 and Metal4.
 proc stack25 {x y} {

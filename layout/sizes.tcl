@@ -1,5 +1,6 @@
-# Device sizes from a block's schematic, so that each drawn device has its schematic's size by
-# construction (LVS does not compare resistor bodies). Sourced by the layout scripts.
+# Device sizes and two drawing helpers for the layout scripts
+# Sizes come from a block's schematic, so that each drawn device has its schematic's size by
+# construction (LVS does not compare resistor bodies). Sourced before each layout script.
 #   size CELL INST PARAM   the value of PARAM (w, l, ng, b) of instance INST in cells/CELL.spice,
 #                          in um for w and l; an error when the instance or the parameter is missing.
 
@@ -18,4 +19,18 @@ proc size {cell inst param} {
         error "size: $inst in cells/$cell.spice has no $param"
     }
     error "size: no instance $inst in cells/$cell.spice"
+}
+
+#   rect LAYER X1 Y1 X2 Y2      paints LAYER over the box (um)
+#   pin NAME LAYER X1 Y1 X2 Y2  labels the box on LAYER as port NAME
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
 }
