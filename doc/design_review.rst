@@ -123,7 +123,8 @@ a project row; low, documentation or process.
      - M1's Rg and Cg measured on lna_core alone on each netlist; lna_core and lna_buf signed off on
        the project's extraction
      - lna_core's rows gate_rg, gate_cg (benches/lna_core_gate.spice)
-     - closed: see the README's lna_core figures
+     - closed: Rg 6.4 ohm and Cg 204 fF at tt on the project's extraction against 5.0 ohm and 251 fF
+       per finger; the extraction's missing gate charge is signoff/pending row lna_core:spec:gate_cg
    * - R13
      - The IREF pin's headroom at ss_cold was 0.5 sigma
      - 0.204 V against 0.2 V; mismatch ran only at tt
@@ -151,10 +152,9 @@ a project row; low, documentation or process.
      - The input match and the tank sit low, and extraction lowers both
      - S11's minimum at 5.6 GHz, S21's peak at 5.69-5.82 GHz on the schematic
      - medium
-     - The sp bench prints both frequencies; Lg and a shunt C on the board and Ct on chip retuned on the
-       extraction
+     - The sp bench prints both frequencies; Lg on the board and Ct on chip retuned on the extraction
      - rows s11_centre and s21_centre at tt
-     - see the README
+     - closed: S11's minimum at 5.95 GHz, S21's peak at 5.90 GHz at tt (Lg 3.25 nH, Ct 4.2 um)
    * - R17
      - M2's noise share is twice its budget
      - 0.10 of F - 1 at tt, 0.20 at ss_hot, against 0.05
@@ -162,7 +162,8 @@ a project row; low, documentation or process.
      - M1's drain node drawn short (M2 straight above M1); M2's size swept 16 x 5 to 16 x 9 on the
        schematic: the share did not move (doc/failures.md)
      - the noise bench's shares on the extraction
-     - open: above the aim of 0.06 (signoff/pending row m2_noise_share)
+     - open: 0.070 at tt on the extraction (0.10 before), above the aim of 0.06 (signoff/pending
+       row m2_noise_share)
    * - R18
      - Leakage at the fast, hot, low-supply crossing
      - ff, 125 C, 1.08 V: 8.1 uA with EN low against 1 uA
