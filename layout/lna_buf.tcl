@@ -10,16 +10,6 @@
 load lna_buf -silent
 snap internal
 
-# Places gencell NAME of GEN centred at (cx, cy); returns its half width and half height.
-proc place {gen name cx cy params} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$gen $name {*}$params
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {$cx - ($x2 - $x1) / 2.0}]um [expr {$cy - ($y2 - $y1) / 2.0}]um
-    select clear
-    return [list [expr {($x2 - $x1) / 2.0}] [expr {($y2 - $y1) / 2.0}]]
-}
 # Moves placed cell NAME so that its centre is at (cx, cy).
 proc centre {name cx cy} {
     select cell $name

@@ -5,17 +5,6 @@
 load lna_load -silent
 snap internal
 
-# Places gencell NAME of GEN centred at (cx, cy); returns its bounding box in um.
-proc place {gen name cx cy params} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$gen $name {*}$params
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [expr {$cx - ($x2 - $x1) / 2.0}]um [expr {$cy - ($y2 - $y1) / 2.0}]um
-    set bb [box values]
-    select clear
-    return $bb
-}
 # A via stack from Metal2 up to Metal5 at (x, y), with landing pads on Metal3 and Metal4.
 proc stack25 {x y} {
     foreach m {metal3 metal4} {
@@ -35,11 +24,10 @@ place cap_cmim XCt 0 0 [list w $cw l [size lna_load XCt l]]
 set rl [size lna_load XRp l]
 set hd [expr {$rl / 2.0 + 0.24}]       ;# Rp's head centres above and below its centre
 set rp [list w [size lna_load XRp w] l $rl bar 0]
-lassign [place rppd XRp 0 0 $rp] x1 y1 x2 y2
-set rhw [expr {($x2 - $x1) / 2.0}]     ;# half the cell's width
+lassign [place rppd XRp 0 0 $rp] rhw rhh   ;# half the cell's width and height
 set rx [expr {$mh + 0.5 + $rhw}]       ;# 0.5 um from Ct's Metal5
 select cell XRp
-move to [expr {$rx - $rhw}]um ${y1}um
+move to [expr {$rx - $rhw}]um [expr {-$rhh}]um
 select clear
 set gx [expr {$rx + $rhw - 0.46}]      ;# centre line of the guard ring's right side
 

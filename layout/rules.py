@@ -18,17 +18,14 @@ import klayout.db as db
 ACTIV, CONT, PSD, NWELL = (1, 0), (6, 0), (14, 0), (31, 0)
 LU_MAX_UM = 20.0
 
-# layer, its name, wide above (um), least space (um) over a run above 1 um
-WIDE_RULES = [
-    ((8, 0), "Metal1", 0.30, 0.22),
-    ((10, 0), "Metal2", 0.39, 0.24),
-    ((30, 0), "Metal3", 0.39, 0.24),
-    ((50, 0), "Metal4", 0.39, 0.24),
-    ((67, 0), "Metal5", 0.39, 0.24),
-]
-# width and run above 10 um on Metal1-5
-HUGE_WIDTH_UM, HUGE_RUN_UM, HUGE_SPACE_UM = 10.0, 10.0, 0.60
-TM2, TM2_WIDTH_UM, TM2_RUN_UM, TM2_SPACE_UM = (134, 0), 5.0, 50.0, 5.0
+# layer, its name, lines wider than (um), over a run above (um), least space (um), looked for up to (um)
+WIDE_RULES = []
+for lp, name, width, space in [((8, 0), "Metal1", 0.30, 0.22), ((10, 0), "Metal2", 0.39, 0.24),
+                               ((30, 0), "Metal3", 0.39, 0.24), ((50, 0), "Metal4", 0.39, 0.24),
+                               ((67, 0), "Metal5", 0.39, 0.24)]:
+    WIDE_RULES.append((lp, name, width, 1.0, space, 1.0))
+    WIDE_RULES.append((lp, name, 10.0, 10.0, 0.60, 2.0))   # width and run above 10 um
+WIDE_RULES.append(((134, 0), "TopMetal2", 5.0, 50.0, 5.0, 10.0))
 
 
 def region(layout, top, lp):
@@ -105,33 +102,15 @@ def check(path):
                  f"{'ok' if ok else 'VIOLATION'}")
 
     drawn = not nplus.is_empty()
-    for lp, name, width, space in WIDE_RULES:
+    for lp, name, width, run, space, search in WIDE_RULES:
         metal = region(layout, top, lp)
         drawn = drawn or not metal.is_empty()
-        wide = wide_part(metal, width, dbu)
-        s = least_space(metal, wide, 1.0, 1.0, dbu)
+        s = least_space(metal, wide_part(metal, width, dbu), run, search, dbu)
         ok = s is None or s >= space - 1e-6
         bad += not ok
+        shown = f"none under {search:g} um" if s is None else f"{s:.3f} um"
         lines.append(f"{top.name}: {name} least space beside lines wider than {width:g} um over "
-                     f"runs above 1 um: {'none under 1 um' if s is None else f'{s:.3f} um'} "
-                     f"(at least {space:g}) {'ok' if ok else 'VIOLATION'}")
-        huge = wide_part(metal, HUGE_WIDTH_UM, dbu)
-        s = least_space(metal, huge, HUGE_RUN_UM, 2.0, dbu)
-        ok = s is None or s >= HUGE_SPACE_UM - 1e-6
-        bad += not ok
-        lines.append(f"{top.name}: {name} least space beside lines wider than {HUGE_WIDTH_UM:g} um "
-                     f"over runs above {HUGE_RUN_UM:g} um: "
-                     f"{'none under 2 um' if s is None else f'{s:.3f} um'} "
-                     f"(at least {HUGE_SPACE_UM:g}) {'ok' if ok else 'VIOLATION'}")
-    metal = region(layout, top, TM2)
-    drawn = drawn or not metal.is_empty()
-    wide = wide_part(metal, TM2_WIDTH_UM, dbu)
-    s = least_space(metal, wide, TM2_RUN_UM, 10.0, dbu)
-    ok = s is None or s >= TM2_SPACE_UM - 1e-6
-    bad += not ok
-    lines.append(f"{top.name}: TopMetal2 least space beside lines wider than {TM2_WIDTH_UM:g} um "
-                 f"over runs above {TM2_RUN_UM:g} um: {'none under 10 um' if s is None else f'{s:.3f} um'} "
-                 f"(at least {TM2_SPACE_UM:g}) {'ok' if ok else 'VIOLATION'}")
+                     f"runs above {run:g} um: {shown} (at least {space:g}) {'ok' if ok else 'VIOLATION'}")
     if not drawn:
         raise RuntimeError(f"{path}: no N+ area and no metal: not a drawn block")
     return lines, bad

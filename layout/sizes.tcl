@@ -23,6 +23,7 @@ proc size {cell inst param} {
 
 #   rect LAYER X1 Y1 X2 Y2      paints LAYER over the box (um)
 #   pin NAME LAYER X1 Y1 X2 Y2  labels the box on LAYER as port NAME
+#   place GEN NAME CX CY PARAMS draws the kit's gencell GEN centred at (CX, CY) um
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -33,4 +34,14 @@ proc pin {name layer x1 y1 x2 y2} {
     select area label
     port make
     select clear
+}
+# Places gencell NAME of GEN centred at (cx, cy); returns its half width and half height.
+proc place {gen name cx cy params} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$cx - ($x2 - $x1) / 2.0}]um [expr {$cy - ($y2 - $y1) / 2.0}]um
+    select clear
+    return [list [expr {($x2 - $x1) / 2.0}] [expr {($y2 - $y1) / 2.0}]]
 }

@@ -171,3 +171,9 @@ on the schematic, made while designing.
 - Fix: none in the design: the project's extraction follows the kit's post-layout setting, as
   signoff does; gate_cg's floor flags it (signoff/pending) and `make gate-bound` runs the other
   bound.
+
+## 24. The gate bench and the project's extraction would not simulate at first
+- Seen: `signoff sim signoff/lna_core.toml gate --corner tt`, first cuts: the bias servo settled
+  at a gate voltage of -27 V; on the project's extraction ngspice reported a singular matrix.
+- Cause: an unbounded servo; Riso's body node carried only capacitors in Magic's netlist.
+- Fix: a bounded servo; Riso's body node tied off with 1e15 ohm, as signoff's netlist does.
