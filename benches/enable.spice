@@ -11,6 +11,7 @@ Thurn: EN off-state supply current and turn-on time
 * average over 25-30 us), in us.
 .include benches/spec_fixture.spice
 .include benches/board.spice
+.include cells/thurn_core.spice
 .include cells/thurn.spice
 
 vdd vdd 0 {vdd}

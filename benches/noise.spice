@@ -5,6 +5,7 @@ Thurn noise bench: NF at 5.9 GHz referred to a 290 K source
 * It also prints the largest contributions as shares of F - 1 (design review R4, R5).
 .include benches/spec_fixture.spice
 .include benches/board.spice
+.include cells/thurn_core.spice
 .include cells/thurn.spice
 
 Vdd vdd 0 {vdd}

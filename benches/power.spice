@@ -4,6 +4,7 @@ Thurn power bench: supply power from a settled transient, the reference current 
 * R7, case C1), M1's and M4's drain-source voltages (headroom at ss).
 .include benches/spec_fixture.spice
 .include benches/board.spice
+.include cells/thurn_core.spice
 .include cells/thurn.spice
 
 Vdd vdd 0 {vdd}

@@ -4,6 +4,7 @@ Thurn sp bench: S-parameters with 50 ohm ports, the mixer model in parallel at R
 * minimum and S21's peak (where the slope of each crosses zero); 0.1-20 GHz at 100 points a decade.
 .include benches/spec_fixture.spice
 .include benches/board.spice
+.include cells/thurn_core.spice
 .include cells/thurn.spice
 
 Vdd vdd 0 {vdd}

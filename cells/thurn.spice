@@ -1,5 +1,5 @@
 * thurn: the core with the two on-chip spirals and their feeds
-.include cells/thurn_core.spice
+* Include cells/thurn_core.spice (or the core's extraction) before this file.
 .subckt thurn rfin rfout en iref vdd vss
 Xc rfin src out rfout iref en lsg vdd vss thurn_core
 * Ls feed, estimated (Magic extracts no inductance): 100 um of 10 um TopMetal2 over its return,
