@@ -1,12 +1,10 @@
-# Noise shares of F - 1 by block
-#
-# Post script of the noise bench: the noise contributions as shares of F - 1, grouped by block,
-# share = (output noise of the group / total output noise)^2 * (F - 1). Reads noise_contrib.txt,
-# which the noise deck writes with `print all`, and cells.spice, the run's netlist of the blocks,
-# both in $SIGNOFF_DIR. Inside lna_core a device is M1 when its gate is on rfin and M2 when its
-# gate is on vcas: extracted netlists hold one device a finger under other names.
-# Any unread line, missing vector or unclassified lna_core device is an error (non-zero exit).
+# noise_shares: shares of F - 1 by block, the noise bench's post script
+# share = (group's output noise / total output noise)^2 * (F - 1), from noise_contrib.txt (the
+# deck's `print all`) and cells.spice (the run's netlist), both in $SIGNOFF_DIR. In lna_core, M1
+# and M2 by gate net (rfin, vcas), since extracted netlists rename the devices.
+# Any unread line, missing vector or unclassified lna_core device exits non-zero.
 
+# Noise vectors
 set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}]
 set path [file join $dir noise_contrib.txt]
 if {![file readable $path]} { puts stderr "noise_shares: no $path"; exit 1 }
@@ -42,9 +40,15 @@ set role [dict create]
 set inside 0
 foreach line $lines {
     set words [string tolower [string trim $line]]
-    if {[string match ".subckt lna_core *" $words]} { set inside 1; continue }
-    if {!$inside} continue
-    if {[string match ".ends*" $words]} break
+    # lna_core's own subcircuit, or its devices (xcore.*) in the flat core's extraction
+    if {[string match ".subckt lna_core *" $words]} { set inside lna_core; continue }
+    if {[string match ".subckt thurn_core *" $words]} { set inside thurn_core; continue }
+    if {$inside eq "0"} continue
+    if {[string match ".ends*" $words]} { if {$inside eq "lna_core"} break; set inside 0; continue }
+    if {$inside eq "thurn_core"} {
+        if {![string match "xcore.*" $words]} continue
+        set words [string range $words 6 end]
+    }
     if {![string match "x*" $words]} continue
     set model [lsearch -inline -regexp [lrange $words 1 end] {^(sg13_lv_nmos|sg13_lv_pmos|rppd|rsil|cap_cmim)$}]
     set nodes [lrange $words 1 [expr {[lsearch -exact $words $model] - 1}]]
@@ -65,7 +69,7 @@ foreach line $lines {
 if {![dict size $role]} { puts stderr "noise_shares: no lna_core in $cpath"; exit 1 }
 set fm1 [dict get $vals fm1]
 
-# A device's own line is the shortest name: its parts add a suffix (_idid, _thermal, ...).
+# Devices: the shortest names, as their parts add a suffix (_idid, _thermal, ...)
 set names [lsort [lsearch -all -inline -glob [dict keys $vals] onoise_*]]
 set names [lsearch -all -inline -not -exact $names onoise_spectrum]
 set devices {}
@@ -77,7 +81,7 @@ foreach n $names {
     if {!$part} { lappend devices $n }
 }
 
-# Group by where the device sits; the budget's share of F - 1 at tt beside each.
+# Groups by where the device sits, each with its budgeted share of F - 1 at tt
 set groups {
     m1    {}              0.40
     m2    {}              0.05
@@ -88,6 +92,7 @@ set groups {
     buf   {*xbuf.*}       ""
     bias  {*xbias.*}      ""
 }
+# Sum of squares by group
 set sums [dict create]
 set shown 0.0
 foreach d $devices {
@@ -107,6 +112,7 @@ foreach d $devices {
     if {![dict exists $sums $g]} { dict set sums $g 0.0 }
     dict set sums $g [expr {[dict get $sums $g] + $v * $v}]
 }
+# Shares, as name = value lines
 set sumshare 0.0
 foreach {name pats budget} [concat $groups {other {} ""}] {
     set p2 [expr {[dict exists $sums $name] ? [dict get $sums $name] : 0.0}]
@@ -114,5 +120,5 @@ foreach {name pats budget} [concat $groups {other {} ""}] {
     set sumshare [expr {$sumshare + $share}]
     puts [format "share_%s = %.4f" $name $share]
 }
-# The shares must add up to F - 1: a check that every source was read.
+# Sum of the shares, F - 1 when every source was read
 puts [format "share_sum = %.4f" $sumshare]

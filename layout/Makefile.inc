@@ -24,11 +24,15 @@ build/gds/%.gds: layout/%.tcl layout/sizes.tcl layout/extblock.py cells/%.spice
 	@$(PYTHON_EXE) layout/extblock.py build/layout/$*/$*.gds
 	@cp build/layout/$*/$*.gds $@
 
+# The core draws each block in the same session before placing them.
+BLOCKS := lna_core lna_load lna_buf lna_bias
+build/gds/thurn_core.gds: $(BLOCKS:%=layout/%.tcl) $(BLOCKS:%=cells/%.spice)
+
 # The project's extraction of a block with RF transistors (signoff's extracted = "..."): Magic's
 # capacitance on the drawn GDS, flattened as signoff's is, with each RF transistor written back
 # as its schematic instance of ng fingers (layout/rfregroup.py).
 #   make build/extracted_own/NAME.spice
-OWN_EXTRACTED := lna_core lna_buf
+OWN_EXTRACTED := lna_core lna_buf thurn_core
 layout: $(OWN_EXTRACTED:%=build/extracted_own/%.spice)
 
 build/extracted_own/%.spice: build/gds/%.gds cells/%.spice layout/rfregroup.py
@@ -51,3 +55,4 @@ rules: layout rules-test
 
 rules-test:
 	$(PYTHON_EXE) tests/rules_test.py
+build/extracted_own/thurn_core.spice: $(BLOCKS:%=cells/%.spice)

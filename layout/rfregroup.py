@@ -5,6 +5,7 @@
 # instance, so an instance of ng fingers simulates as drawn; one finger per instance does not.
 # Other devices keep Magic's sizes and take the schematic's names.
 # Usage: $PYTHON_EXE layout/rfregroup.py CELL FLAT.spice SCHEMATIC.spice OUT.spice
+import os
 import re
 import sys
 
@@ -18,7 +19,7 @@ def fail(msg):
 
 
 def cards(path):
-    """SPICE cards of a file, continuations joined, comments dropped."""
+    """SPICE cards of a file and the files it includes, continuations joined, comments dropped."""
     lines = []
     for raw in open(path):
         raw = raw.split(" $ ")[0].rstrip()
@@ -26,23 +27,45 @@ def cards(path):
             continue
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
+        elif raw.split()[0].lower() == ".include":
+            lines += [" ".join(c) for c in cards(os.path.join(os.path.dirname(path), raw.split()[1].strip("'\"")))]
         else:
             lines.append(raw)
     return [l.split() for l in lines]
 
 
 def subckt(path, name):
-    """Ports and cards of subcircuit NAME (or of the only one when name is None)."""
-    inside, ports, body = False, None, []
+    """Ports and cards of subcircuit NAME (or of the only one when name is None); the instances of
+    other subcircuits of the file are flattened, as xinst.device on nets xinst.net."""
+    defs, inside = {}, None
     for c in cards(path):
         key = c[0].lower()
-        if key == ".subckt" and (name is None or c[1] == name):
-            inside, ports = True, c[2:]
-        elif key == ".ends" and inside:
-            return ports, body
+        if key == ".subckt":
+            inside = c[1]
+            defs[inside] = (c[2:], [])
+        elif key == ".ends":
+            inside = None
         elif inside:
-            body.append(c)
-    fail(f"no subcircuit {name or ''} in {path}")
+            defs[inside][1].append(c)
+    if name is None and len(defs) == 1:
+        name = next(iter(defs))
+    if name not in defs:
+        fail(f"no subcircuit {name or ''} in {path}")
+
+    def flat(cell, prefix, nets):
+        body = []
+        for c in defs[cell][1]:
+            words = [w for w in c[1:] if "=" not in w]
+            if c[0][0] in "xX" and words and words[-1] in defs:
+                inner = dict(zip(defs[words[-1]][0], [nets.get(n, prefix + n) for n in words[:-1]]))
+                body += flat(words[-1], prefix + c[0].lower() + ".", inner)
+            else:
+                body.append([prefix + c[0]] + [nets.get(w, prefix + w) if "=" not in w and i < len(words) - 1
+                                              else w for i, w in enumerate(c[1:])])
+        return body
+
+    ports = defs[name][0]
+    return ports, flat(name, "", {p: p for p in ports})
 
 
 def number(text):
@@ -66,7 +89,7 @@ def is_mos(model):
 
 sch_ports, sch_body = subckt(sch_path, cell)
 ext_ports, ext_body = subckt(flat_path, None)
-if sorted(sch_ports) != sorted(ext_ports):
+if not set(sch_ports) <= set(ext_ports):
     fail(f"ports {ext_ports} of the extraction are not the schematic's {sch_ports}")
 
 sch_dev = [device(c) for c in sch_body if c[0][0] in "xX"]
@@ -93,6 +116,14 @@ for name, nets, model, params in ext_dev:
 # Net names: ports are themselves; each inner net takes the schematic's name through the
 # groups (the only unknown net of a group whose other nets agree).
 netmap = {p: p for p in sch_ports}
+# Labelled inner nets (probes in the top cell): the schematic's net of that name, or the one net
+# of a block instance that bears it (n1 is xcore.n1).
+sch_nets = {w for c in sch_body for w in c[1:] if "=" not in w}
+for label in set(ext_ports) - set(sch_ports):
+    named = [n for n in sch_nets if n == label or n.endswith("." + label)]
+    if len(named) != 1:
+        fail(f"the label {label} names {len(named)} nets of the schematic")
+    netmap[label] = named[0]
 pairs = {}
 changed = True
 while changed:
@@ -174,7 +205,7 @@ for name, nets, model, params in ext_dev:
     mapped = [net(n) for n in nets]
     for i, (sname, snets, smodel, _) in enumerate(free):
         swapped = mapped[1::-1] + mapped[2:]
-        if smodel == model and (snets == mapped or (sname[:2].lower() == "xr" and snets == swapped)):
+        if smodel == model and (snets == mapped or (model in ("rppd", "rsil", "rhigh") and snets == swapped)):
             break
     else:
         fail(f"extracted {model} {' '.join(mapped)} is not in the schematic")

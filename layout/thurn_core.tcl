@@ -1,0 +1,170 @@
+# thurn_core layout: the four blocks and the straps between them
+# Left to right: lna_bias (mirrored, so that Mb's row faces M1's row at the same height and in the
+# same orientation), a channel of straps, lna_core, lna_load under the tank strap, lna_buf with
+# its input strap on the tank's height. Each block is drawn by its own script in this session.
+# Coordinates in um; lna_core's own origin (M1's row centre, first column) is the origin.
+set root [expr {[info exists ::env(ROOT)] ? $::env(ROOT) : [pwd]}]
+foreach block {lna_core lna_load lna_buf lna_bias} {
+    source [file join $root layout $block.tcl]
+}
+# rect, pin and place as layout/sizes.tcl has them (the blocks' scripts redefine some)
+source [file join $root layout sizes.tcl]
+load thurn_core -silent
+snap internal
+
+# A block instance with its own origin at (x, y); mirrored left to right (x' = x - own x) with flip
+proc block {cell name x y {flip 0}} {
+    box values 0 0 0 0
+    if {$flip} {
+        getcell $cell h child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    }
+    select cell [lindex [what -list] 2 0 0]
+    identify $name
+    select clear
+}
+# Vias from metal LO up to metal HI over a square of side 2h at (x, y), each metal 0.1 um beyond
+proc stack {lo hi x y {h 0.2}} {
+    for {set n $lo} {$n <= $hi} {incr n} {
+        set g [expr {$n == $lo || $n == $hi ? $h + 0.1 : $h + 0.1}]
+        rect metal$n [expr {$x - $g}] [expr {$y - $g}] [expr {$x + $g}] [expr {$y + $g}]
+        if {$n < $hi} { rect via$n [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+    }
+}
+# Inner net label (no port) on LAYER over a small box painted at (x, y)
+proc probe {name layer x y {h 0.2}} {
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    box values [expr {$x - $h}]um [expr {$y - $h}]um [expr {$x + $h}]um [expr {$y + $h}]um
+    label $name c $layer
+}
+
+# Blocks' boxes (their own coordinates), as their scripts draw them
+set core_box {-5.685 -7.81 101.085 36.41}
+set bias_box {-0.5 -12.09 126.8 85.8}
+set buf_box  {-4 -41.99 60.42 41.64}
+set load_box {-2.7 -2.7 5.96 2.7}
+
+# Placement
+set gap  14.0                                  ;# strap channel between lna_bias and lna_core
+set xbr  [expr {[lindex $core_box 0] - $gap}]  ;# lna_bias's right edge (its own left edge)
+set bx0  [expr {$xbr + [lindex $bias_box 0]}]  ;# mirror: x' = bx0 - x
+proc bx {x} { return [expr {$::bx0 - $x}] }
+set dxb  118.085                               ;# lna_buf's shift: 13 um right of lna_core
+set dyb  7.085                                 ;# lna_buf's in strap on lna_core's out bus (y 6.21)
+set lx   104.5                                 ;# lna_load's centre
+set ly   0.5
+block lna_core xcore 0 0
+block lna_bias xbias $bx0 0 1
+block lna_buf  xbuf  $dxb $dyb
+block lna_load xload $lx $ly
+
+# ---- Tank: lna_core's out bus (Metal3, y 5.21-7.21) up to a Metal5 strap into lna_buf's in strap
+set yt1 5.21
+set yt2 7.21
+set xt0 99.6
+rect metal3 $xt0 $yt1 100.9 $yt2
+foreach v {via3 via4} { rect $v [expr {$xt0 + 0.2}] [expr {$yt1 + 0.2}] 100.7 [expr {$yt2 - 0.2}] }
+rect metal4 $xt0 $yt1 100.9 $yt2
+rect metal5 $xt0 $yt1 [expr {$dxb + 1.3}] $yt2
+# lna_load's out island (Metal5 under its TopVia1), down from the strap
+set xo [expr {$lx + 4.72}]
+rect metal5 [expr {$xo - 0.6}] [expr {$ly + 0.89}] [expr {$xo + 0.6}] $yt1
+
+# ---- vss: lna_core's substrate band (Metal1) to lna_buf's rail (Metal3) on a Metal3 strap;
+# lna_load's guard ring to the rail's Metal4; lna_bias's vss bus (Metal3) across the channel to
+# lna_core's band stack (Metal3, x -2.96)
+set yv1 8.3
+set yv2 9.1
+stack 1 3 100.5 8.7 0.2
+rect metal3 100.2 $yv1 [expr {$dxb - 2.5}] $yv2
+set xg [expr {$lx + 5.78}]
+rect metal1 [expr {$xg - 0.08}] [expr {$ly - 0.5}] [expr {$xg + 0.8}] [expr {$ly + 0.5}]
+stack 1 4 [expr {$xg + 0.45}] $ly 0.2
+rect metal4 [expr {$xg + 0.15}] [expr {$ly - 0.35}] [expr {$dxb - 2.5}] [expr {$ly + 0.35}]
+set xss [expr {$xbr + 0.9}]                    ;# vss riser in the channel
+rect metal3 [expr {$xbr - 0.4}] -6.2 [expr {$xss + 0.3}] -4.8
+rect metal3 [expr {$xss - 0.3}] -6.2 [expr {$xss + 0.3}] $yv2
+rect metal3 [expr {$xss - 0.3}] $yv1 -2.5 $yv2
+
+# ---- lna_bias's Metal4 tracks out to the channel (its own x from each track's end to its edge)
+foreach {net y x0} {vsl -4.0 4.67 vb 6.8 1.91 iref 8.0 8.45 vcas 9.2 20.7 vbb 12.8 34.75 en 15.2 22.34 enb 16.4 20.62} {
+    set ytr($net) $y
+    set xin($net) [bx [expr {$x0 + 0.3}]]
+}
+set xvb  [expr {$xbr + 2.5}]                   ;# channel columns
+set xlab [expr {$xbr + 4.0}]
+set xvbb [expr {$xbr + 6.5}]
+set xenb [expr {$xbr + 8.0}]
+set xvc  [expr {$xbr + 10.5}]
+foreach {net xend} [list vsl $xlab vb $xvb iref $xlab vcas $xvc vbb $xvbb en $xlab enb $xenb] {
+    rect metal4 $xin($net) [expr {$ytr($net) - 0.25}] [expr {$xend + 0.3}] [expr {$ytr($net) + 0.25}]
+}
+
+# ---- vb: down the channel on Metal5, under lna_core on Metal5, up to Riso's head (Metal2)
+set ybot -10.8
+stack 4 5 $xvb $ytr(vb) 0.2
+rect metal5 [expr {$xvb - 0.3}] [expr {$ybot - 0.3}] [expr {$xvb + 0.3}] $ytr(vb)
+set xri 85.725
+rect metal5 [expr {$xvb - 0.3}] [expr {$ybot - 0.3}] [expr {$xri + 0.3}] [expr {$ybot + 0.3}]
+rect metal5 [expr {$xri - 0.3}] [expr {$ybot - 0.3}] [expr {$xri + 0.3}] -6.82
+stack 2 5 $xri -6.82 0.1
+
+# ---- vcas: down the channel on Metal4 to lna_core's vcas strap (Metal4, y 3.77-4.17)
+rect metal4 [expr {$xvc - 0.3}] 3.77 [expr {$xvc + 0.3}] [expr {$ytr(vcas) + 0.25}]
+rect metal4 [expr {$xvc - 0.3}] 3.77 2.8 4.17
+
+# ---- vbb and enb: up the channel on Metal5, over the top on Metal4, down on Metal5 beside
+# lna_buf to its stubs (Metal3), which run on out to the right
+set ybb 52.2
+set yeb 53.7
+set xr1 [expr {$dxb + 62.9}]
+set xr2 [expr {$dxb + 64.4}]
+set ysb [expr {$dyb - 10.225}]                 ;# vbb stub centre
+set yse [expr {$dyb + 11.27}]                  ;# enb stub centre
+foreach {net xc yt xr ys xs} [list vbb $xvbb $ybb $xr1 $ysb 46.5 enb $xenb $yeb $xr2 $yse 37.0] {
+    stack 4 5 $xc $ytr($net) 0.2
+    rect metal5 [expr {$xc - 0.3}] $ytr($net) [expr {$xc + 0.3}] [expr {$yt + 0.3}]
+    stack 4 5 $xc $yt 0.2
+    rect metal4 [expr {$xc - 0.3}] [expr {$yt - 0.3}] [expr {$xr + 0.3}] [expr {$yt + 0.3}]
+    stack 4 5 $xr $yt 0.2
+    rect metal5 [expr {$xr - 0.3}] $ys [expr {$xr + 0.3}] $yt
+    stack 3 5 $xr $ys 0.2
+    rect metal3 [expr {$dxb + $xs}] [expr {$ys - 0.145}] $xr [expr {$ys + 0.145}]
+}
+
+# ---- vdd: lna_bias's vdd bus (Metal3) to a Metal4 rail over lna_core, down into lna_buf's vdd
+# bus (Metal4) and lna_load's Ct plate (Metal5)
+set yd 26.25
+rect metal3 [bx 20.0] 25.5 [expr {$xbr + 0.9}] 27.0
+stack 3 4 [expr {$xbr + 0.5}] $yd 0.2
+set xbd [expr {$dxb + 30.12}]
+rect metal4 [expr {$xbr + 0.2}] [expr {$yd - 0.5}] [expr {$xbd + 1.0}] [expr {$yd + 0.5}]
+rect metal4 [expr {$xbd - 1.0}] [expr {$dyb + 13.5}] [expr {$xbd + 1.0}] [expr {$yd + 0.5}]
+set xld [expr {$lx + 2.5}]
+stack 4 5 $xld [expr {$ly - 1.49}] 0.2
+rect metal4 [expr {$xld - 0.4}] [expr {$ly - 1.89}] [expr {$xld + 0.4}] [expr {$yd + 0.5}]
+
+# ---- Ports, on metal of this cell
+set xm 48.57
+proc term {name layer x y {h 0.3}} {
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    pin $name $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+term rfin  metal6 $xm 0.0 0.5
+term src   metal3 $xm -4.0 0.5
+term out   metal5 [expr {$dxb - 2.0}] 6.21 0.5
+term rfout metal5 [expr {$dxb + 30.12}] [expr {$dyb - 27.94}] 0.5
+term iref  metal4 $xlab $ytr(iref) 0.25
+term en    metal4 $xlab $ytr(en) 0.25
+term vsl   metal4 $xlab $ytr(vsl) 0.25
+term vdd   metal4 [expr {$xbd}] [expr {$yd}] 0.5
+term vss   metal3 $xss 0.0 0.3
+
+# ---- Inner nets for probes: the nets between blocks, M1's drain (n1), the follower's source (sf)
+probe vb   metal5 $xvb -2.0
+probe vcas metal4 $xvc 6.0
+probe vbb  metal5 $xvbb 30.0
+probe enb  metal5 $xenb 30.0
+probe n1   metal2 40.3 2.625 0.1
+probe sf   metal3 [expr {$dxb + 2.0}] [expr {$dyb - 2.75}]

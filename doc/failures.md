@@ -177,3 +177,14 @@ on the schematic, made while designing.
   at a gate voltage of -27 V; on the project's extraction ngspice reported a singular matrix.
 - Cause: an unbounded servo; Riso's body node carried only capacitors in Magic's netlist.
 - Fix: a bounded servo; Riso's body node tied off with 1e15 ohm, as signoff's netlist does.
+
+## 25. On the core drawn whole, S21's peak sat at 6.00 GHz
+- Seen: `signoff sim signoff/thurn.toml sp --corner tt --samples 0` on the first extraction of
+  thurn_core (Ct 4.2 um, Lg 3.25 nH): S21 17.41 dB, S11's minimum at 5.91 GHz, S21's peak at
+  6.00 GHz, 1.7% high against the 2% window; the thurn_core tank bench read 320.3 fF at out.
+- Cause: the blocks had been tuned with 15 fF of estimated tank wiring; the drawn straps add less
+  (a 2 um Metal5 strap of 19 um from lna_core's out bus to lna_buf's input, with lna_load under it).
+- Fix: Ct from 4.2 to 5.0 um (331.7 fF at out): S21's peak at 5.91 GHz, S11's minimum at 5.93 GHz,
+  S21 17.56 dB. Ct 6.2 um (352.7 fF) put the tank alone at 5.90 GHz but S21's peak at 5.75 GHz: the
+  input match and the follower tilt the response, so the core's row (signoff/thurn_core.toml,
+  tank_c) bounds the capacitance that holds S21's peak in the window, not the tank's own f0.
