@@ -13,7 +13,7 @@ X1 m rfin ind_board l={lg}
 * The reference current: a source from the supply into IREF with a compliance limit. A real
 * reference (a PMOS mirror fed from vdd) loses its current as the pin rises to within about
 * 0.15 V of the supply; this model collapses it there, so a bias that lifts IREF too near vdd
-* (review case C1, doc/design_review.rst) shows as lost bias, never as a pass.
+* shows as lost bias, never as a pass.
 .subckt iref_source vdd out iref=220u
 B1 vdd out I = {iref} * 0.5 * (1 + tanh((v(vdd) - v(out) - 0.15) / 0.025))
 .ends iref_source

@@ -1,11 +1,10 @@
-Thurn lna_bias reference bench: the bias block alone, enabled, on an ideal IREF
-* Rows lna_bias:iref_headroom and lna_bias:i_bias, on lna_bias alone: en at vdd, IREF 220 uA
-* from vdd into iref (an ideal source, drawn from vdd), vsl at ground (Ls's ground point), vcas
-* loaded only by its own Cc, vb open but for 1 Gohm (it feeds only M1's gate through Riso), vbb
-* into nothing (Mbb is its diode).
-*   iref_headroom_v = vdd - v(iref): the reference's compliance at the pin;
-*   vb_v, vcas_v, vbb_v: the bias voltages;
-*   i_bias_ua = the supply current less IREF: Mn's, Mpc's and Mpx's copies, in uA.
+lna_bias reference bench: the bias block alone, enabled, on an ideal IREF
+* Rows iref_headroom and i_bias, on lna_bias alone: en at vdd, an ideal 220 uA from vdd into
+* iref, vsl at ground, vb on 1 Gohm (it feeds only M1's gate through Riso), vbb into Mbb alone.
+*   iref_headroom_v = vdd - v(iref): the reference's compliance at the pin
+*   vb_v, vcas_v, vbb_v: the bias voltages
+*   i_bias_ua = the supply current less IREF: Mn's, Mpc's and Mpx's copies, in uA
+* Supply, enable, reference and loads
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Iref vdd iref 220u

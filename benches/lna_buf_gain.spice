@@ -1,22 +1,23 @@
-Thurn lna_buf gain bench: the follower's voltage gain at 5.9 GHz into the mixer, and M4's current
-* Rows lna_buf:gain and lna_buf:i_m4, on lna_buf alone, biased as in the LNA: in at vdd (the tank
-* holds M3's gate there through Ld), enb low (enabled), vbb from a copy of lna_bias's Mbb (one
-* 5 um x 0.5 um finger of M4) fed IREF's 125 uA from its own supply, with Cbb's 2 pF on it.
-* out drives 50 ohm beside the mixer's input, as in the sp bench.
-*   gain_db  = 20 log10 |V(out) / V(in)| at 5.9 GHz;
-*   i_m4_ma  = the block's supply current: out is AC-coupled, so it is M3's and M4's drain current.
+lna_buf gain bench: the follower's gain at 5.9 GHz into the mixer, and M4's current
+* Rows gain and i_m4, on lna_buf alone, biased as in the LNA: in at vdd (M3's gate sits there
+* through Ld), enb low, vbb from a copy of lna_bias's Mbb on 125 uA; out into 50 ohm beside the
+* mixer's input, as in the sp bench.
+*   gain_db  = 20 log10 |V(out) / V(in)| at 5.9 GHz
+*   i_m4_ma  = the block's supply current, M4's drain current (out is AC-coupled)
 .include benches/spec_fixture.spice
 
+* Supply, input and enable
 Vdd vdd 0 {vdd}
 Vin in 0 dc {vdd} ac 1
 Ven enb 0 0
-* Mbb's copy and its feed, apart from the block's supply.
+* Mbb's copy and its feed, apart from the block's supply
 Vdb vdb 0 {vdd}
 Ibb vdb vbb 125u
-* one finger of M4's 32: 4 mA at 125 uA
+* Mbb: one finger of M4's 32, 4 mA at 125 uA
 Xmbb vbb vbb 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
-* lna_bias's Cbb (2 x 1 pF MIM), ideal here
+* Cbb: lna_bias's 2 x 1 pF, ideal here
 Cbb vbb 0 2p
+* Block and load
 Xdut in out vbb enb vdd 0 lna_buf
 Xrl out 0 load_50
 Xmix out 0 mixer_in

@@ -1,33 +1,32 @@
-Thurn lna_core gate bench: M1's series gate resistance and gate capacitance at 5.9 GHz
-* Rows lna_core:gate_rg and lna_core:gate_cg, on lna_core alone. Bias as in the LNA: vcas at vdd,
-* src to ground directly, out fed from vdd through a choke; a servo sets the gate bias so that
-* M1 draws 6 mA. At 5.9 GHz, out is AC-grounded (the tank's few hundred ohms become a few ohms at
-* n1 through the cascode, so Cgd sees the same Miller gain as in the LNA).
-* Riso's path isolated: vb follows rfin's AC voltage (a bootstrap: an ideal follower through a
-* 1 ms high-pass), so Riso carries no signal current and Zin is the gate's alone.
-* A 1 A AC current into rfin: Zin = V(rfin).
-*   rg_ohm = Re(Zin): series gate resistance at the pad, the kit's gate resistance and the NQS
-*            channel's part;
-*   cg_ff  = -1 / (w Im(Zin)): the series capacitance of the same branch.
+lna_core gate bench: M1's series gate resistance and capacitance at 5.9 GHz
+* Rows gate_rg and gate_cg, on lna_core alone, biased as in the LNA: vcas at vdd, src at ground,
+* out from vdd through a choke, the gate servoed to 6 mA. out AC-grounded: the tank's few hundred
+* ohms are a few ohms at n1 through the cascode, so Cgd sees the LNA's Miller gain.
+* vb bootstrapped to rfin's AC voltage, so Riso carries no signal and Zin is the gate's alone.
+* A 1 A AC current into rfin, Zin = V(rfin):
+*   rg_ohm = Re(Zin): the kit's gate resistance and the NQS channel's part, at the pad
+*   cg_ff  = -1 / (w Im(Zin)): the same branch's series capacitance
 
+* Supply, choke and out's AC ground
 Vdd vdd 0 {vdd}
 Vsense vdd vdd_s 0
 Lch vdd_s out 1u
 Cac out 0 100p
 Xdut rfin 0 out vb vdd 0 lna_core
 
-* Gate bias servo: vgs (0.4 to 1.2 V) rises until M1 draws 6 mA; the RC filter keeps the loop
-* out of the AC analysis.
+* Gate bias servo: vgs 0.4 to 1.2 V, up until M1 draws 6 mA; RC filter keeps the loop out of
+* the AC analysis
 Bservo vgs_s 0 V = 0.8 + 0.4 * tanh(2e4 * (6e-3 - i(Vsense)))
 Rservo vgs_s vgs 1k
 Cservo vgs 0 1
 .nodeset v(vgs_s)=0.78 v(vgs)=0.78
-* Bootstrap of vb: DC at the servo's voltage, AC at rfin's.
+* vb bootstrap: DC at the servo's voltage, AC at rfin's through a 1 ms high-pass
 Efol hp_in 0 rfin 0 1
 Chp hp_in hp 1u
 Rhp hp 0 1k
 Evb vb vgs hp 0 1
 
+* AC drive
 Iin 0 rfin dc 0 ac 1
 
 .control

@@ -1,10 +1,9 @@
-Thurn lna_load tank bench: the capacitance and parallel resistance across out at 5.9 GHz
-* Rows lna_load:tank_c and lna_load:tank_r, on lna_load alone. vdd from {vdd} and vss at ground
-* are both AC grounds, as in the LNA (Ld and the supply decoupling hold vdd there), so the
-* admittance at out is what the block adds to the tank: Ct, Rp and the wiring of both.
-* A 1 A AC current into out: Y = 1 / V(out).
-*   c_ff  = Im(Y) / w: Ct with its wiring;
-*   r_ohm = 1 / Re(Y): Rp with its heads (and Ct's small loss).
+lna_load tank bench: capacitance and parallel resistance across out at 5.9 GHz
+* Rows tank_c and tank_r, on lna_load alone. vdd and vss both AC grounds, as in the LNA, so the
+* admittance at out is what the block adds to the tank.
+* A 1 A AC current into out, Y = 1 / V(out):
+*   c_ff  = Im(Y) / w: Ct with its wiring
+*   r_ohm = 1 / Re(Y): Rp with its heads (and Ct's small loss)
 
 Vdd vdd 0 {vdd}
 Xdut out vdd 0 lna_load

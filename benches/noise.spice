@@ -2,7 +2,7 @@ Thurn noise bench: NF at 5.9 GHz referred to a 290 K source
 * Row nf_typ, nf, nf_stretch. The 50 ohm source and load are the fixture's noiseless ones, so all
 * the noise is the circuit's at the corner's temperature and the board's Lg loss;
 * nf_db = 10 log10(1 + inoise^2 / (4 k 290 K 50 ohm)), inoise referred to the source's EMF.
-* It also prints the largest contributions as shares of F - 1 (design review R4, R5).
+* It also prints the contributions as shares of F - 1 (benches/noise_shares.tcl).
 .include benches/spec_fixture.spice
 .include benches/board.spice
 .include cells/thurn_core.spice

@@ -1,7 +1,7 @@
 Thurn power bench: supply power from a settled transient, the reference current included
 * Rows power, power_mismatch. IREF comes from the board's reference (iref_source), which draws
-* it from vdd, so p_mw counts it. Also the core's current and its bias headroom (design review
-* R7, case C1), M1's and M4's drain-source voltages (headroom at ss).
+* it from vdd, so p_mw counts it. Also the core's current, the reference's headroom, and M1's
+* and M4's drain-source voltages (headroom at ss).
 .include benches/spec_fixture.spice
 .include benches/board.spice
 .include cells/thurn_core.spice

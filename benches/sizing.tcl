@@ -1,27 +1,19 @@
-# Sizing bench (a signoff command bench): the sizing script's choice against ngspice.
-#
-# Runs sizing/lna_size.tcl with its defaults, then simulates its choice in ideal wiring at the
-# corner that signoff gives ($SIGNOFF_HEADER: models, temperature, vdd):
-#   - M1 as k instances of ng fingers of Wf (sg13_lv_nmos, L 0.13 um, rfmode=1), an M2 of the same
-#     size over it; ideal supply and bias sources: the gate bias is set so that M1 draws the
-#     script's ID, the cascode bias so that M1 sits at Vds = 0.4 V (the device table's);
-#   - the fixture's rf_pad at the gate, ind_board for Lg and ind_chip for Ls (spec_fixture.spice),
-#     ideal DC blocks and RF chokes, a noiseless 50 ohm load;
-#   - .noise at 5.9 GHz from a noiseless 50 ohm source: nf_spice_db = 10 log10(1 + inoise^2/(4k 290 K 50));
-#   - .sp from 5 to 7 GHz (1 MHz steps): f0_spice_ghz where Im(Zin) crosses zero nearest 5.9 GHz,
-#     s11_spice_db at 5.9 GHz;
-#   - one instance of M1 alone at M1's bias, drain held: rg_spice_ohm is the resistance between its
-#     gate pin and the model's inner gate node at 5.9 GHz (Re((V(g) - V(GP))/Ig)) over k, beside the
-#     script's Rg of M1; rin_spice_ohm is that instance's whole Re(Zin) over k (Rg plus the NQS
-#     channel's part), for information.
-# It prints `name = value` lines and exits 1 when the script or a simulation fails or a figure
-# can't be read.
-#
+# sizing bench: the sizing script's choice against ngspice (a signoff command bench)
+# The script's choice in ideal wiring at signoff's corner ($SIGNOFF_HEADER): M1 as k instances of
+# ng fingers under an equal M2, gate biased for the script's ID, cascode for M1's Vds of 0.4 V
+# (the device table's); the fixture's rf_pad, ind_board for Lg and ind_chip for Ls; ideal DC
+# blocks, chokes and 50 ohm ports.
+#   nf_spice_db   .noise at 5.9 GHz, 10 log10(1 + inoise^2/(4k 290 K 50))
+#   f0_spice_ghz  .sp 5 to 7 GHz in 1 MHz steps: Im(Zin) = 0 nearest 5.9 GHz; s11_spice_db at 5.9
+#   rg_spice_ohm  one M1 instance, drain held: Re((V(g) - V(GP))/Ig) at 5.9 GHz over k, the
+#                 script's Rg; rin_spice_ohm its whole Re(Zin) over k, for information
+# Exits 1 when the script or a simulation fails or a figure can't be read.
 # Usage: tclsh benches/sizing.tcl          (under signoff: signoff sim signoff/thurn.toml sizing)
 #        tclsh benches/sizing.tcl --tt     (alone: writes its own typical-corner header)
 
 proc fail {msg} { puts stderr "sizing bench: $msg"; exit 1 }
 
+# Corner header: signoff's, or a typical one of its own
 set root [pwd]
 set standalone [expr {$argv eq "--tt"}]
 if {$argv ni {{} --tt}} { fail "usage: tclsh benches/sizing.tcl \[--tt\]" }
@@ -55,6 +47,7 @@ if {![file readable $header]} { fail "no header $header" }
 # ------------------------------------------------------------------------------------------------
 # The script's choice
 
+puts stderr "sizing bench: sizing/lna_size.tcl"
 if {[catch {exec tclsh [file join $root sizing lna_size.tcl] 2>@1} out]} { fail "lna_size.tcl failed: $out" }
 set s [dict create]
 foreach line [split $out \n] {
@@ -115,7 +108,7 @@ puts $fh "vgr gr 0 dc $vgs_v ac 1"
 puts $fh "vdr dr 0 dc 0.4"
 puts $fh "xr dr gr 0 0 sg13_lv_nmos w=${w_um}u l=0.13u ng=$ng rfmode=1"
 
-# Output noise of each group, as a sum of squares over its instances
+# Output noise of a group: sum of squares over its instances
 proc group {prefix k parts} {
     set terms {}
     for {set i 1} {$i <= $k} {incr i} {
@@ -184,6 +177,7 @@ close $fh
 # Run and read
 
 set log [file join $dir sizing.log]
+puts stderr "sizing bench: ngspice on the script's choice (k $k, ng $ng, Ls $ls_nh nH, Lg $lg_nh nH)"
 set status [catch {exec ngspice -b $deck >& $log} msg]
 set fh [open $log]; set text [read $fh]; close $fh
 if {$status} { fail "ngspice failed ($msg); log $log" }
@@ -248,7 +242,7 @@ if {$f0 eq ""} { fail "Im(Zin) does not cross zero between 5 and 7 GHz" }
 
 set nf_spice [expr {10 * log10(1 + [dict get $b inoise] ** 2 / $kT0)}]
 set gs [expr {(($zin_re_ohm - 50) ** 2 + $zin_im_ohm ** 2) / (($zin_re_ohm + 50) ** 2 + $zin_im_ohm ** 2)}]
-# the script matches exactly at f0: its S11 is floored at -60 dB
+# Script's S11 floored at -60 dB, as it matches exactly at f0
 set s11_script [expr {$gs > 1e-6 ? 10 * log10($gs) : -60.0}]
 set rg_spice [expr {[dict get $b rg_instance] / $k}]
 set out [list \

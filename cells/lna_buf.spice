@@ -1,14 +1,13 @@
 * lna_buf: source-follower output buffer
 .subckt lna_buf in out vbb enb vdd vss
-* Mhd: supply switch for the follower, on with EN (enb low); off, it stacks with M4 and cuts the
-* leakage that M3 (gate at vdd through Ld) and M4 would pass. L 0.2 um for low leakage; 96 um
-* for ~40 mV at 4 mA, so that M4 keeps its headroom at ss
+* Mhd: follower's supply switch, 96 um at L 0.2 um; off (enb high) it cuts M3's and M4's
+* leakage, on it drops ~40 mV at 4 mA and leaves M4 its headroom at ss
 XMhd vd enb vdd vdd sg13_lv_pmos w=96u l=0.2u ng=16
-* Cd: 2 x 1 pF MIM: M3's drain at AC ground behind the switch (13 ohm at 5.9 GHz)
+* Cd: 2 x 1 pF MIM; M3's drain at AC ground behind the switch (13 ohm at 5.9 GHz)
 XCd_1 vd vss cap_cmim w=25.4u l=25.4u
 XCd_2 vd vss cap_cmim w=25.4u l=25.4u
-* M3: 96 fingers (4 rfmode=1 instances of 24) at 42 uA/um: the low density keeps its source
-* 0.3 V above ground at ss for M4; RGO/4 = 10 ohm in its gate
+* M3: 4 rfmode=1 instances of 24 fingers, 42 uA/um; sparse to hold its source 0.3 V up for
+* M4 at ss; RGO/4 = 10 ohm in its gate
 XM3_1 vd in sf vss sg13_lv_nmos w=24u l=0.13u ng=24 rfmode=1
 XM3_2 vd in sf vss sg13_lv_nmos w=24u l=0.13u ng=24 rfmode=1
 XM3_3 vd in sf vss sg13_lv_nmos w=24u l=0.13u ng=24 rfmode=1

@@ -1,7 +1,7 @@
 * lna_core: input device M1 and cascode M2
 .subckt lna_core rfin src out vb vcas vss
-* M1: the sizing script's 96 fingers of 1 um / 0.13 um at 62.5 uA/um (Vod 0.31 V, 6 mA), as 16
-* rfmode=1 instances of 6 (the kit's RGO of 40 ohm per instance over 16: 2.5 ohm in the gate)
+* M1: 16 x 6 fingers of 1 um at L 0.13 um, 6 mA at Vod 0.31 V (the sizing script's choice);
+* 16 rfmode=1 instances put the kit's 40 ohm RGO at 2.5 ohm in the gate
 XM1_01 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
 XM1_02 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
 XM1_03 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
@@ -18,8 +18,8 @@ XM1_13 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
 XM1_14 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
 XM1_15 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
 XM1_16 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
-* M2: 144 fingers (16 x 9) at 41.7 uA/um: its gate is on VCAS = vdd, so M1's Vds is vdd - Vgs2;
-* the low density keeps M1 at 0.26 V or more at ss_cold (1.08 V); Mbc in lna_bias is 3 of its fingers
+* M2: 16 x 9 fingers at 41.7 uA/um, gate at VCAS = vdd; sparse for a low Vgs2, which keeps
+* M1's Vds at 0.26 V or more at ss_cold (1.08 V)
 XM2_01 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
 XM2_02 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
 XM2_03 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
@@ -36,9 +36,9 @@ XM2_13 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
 XM2_14 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
 XM2_15 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
 XM2_16 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-* Riso: 180 squares of rppd, 48 kohm: 40 kohm or more keeps its noise under 0.015 of F
+* Riso: rppd, 180 squares, 46 kohm at tt; 40 kohm or more keeps its noise under 0.015 of F
 XRiso vb rfin vss rppd w=0.5u l=90u b=0
-* Cvcas: 2 x 1 pF MIM (25.4 um, the generator's 30 um limit) at M2's gate: 13 ohm at 5.9 GHz
+* Cvcas: 2 x 1 pF MIM (25.4 um, under the generator's 30 um) at M2's gate: 13 ohm at 5.9 GHz
 XCvcas_1 vcas vss cap_cmim w=25.4u l=25.4u
 XCvcas_2 vcas vss cap_cmim w=25.4u l=25.4u
 .ends lna_core

@@ -9,7 +9,7 @@ Lfs ls_r ls_a 60p
 Cfs ls_a vss 10f
 * Ls: 1.0 nH spiral from M1's sources to ground, the sizing script's choice (`make sizing`)
 XLs ls_a lsg ind_chip l=1.0n
-* Ls's ground return: 50 um of 10 um TopMetal2 to the vss ring; Rmb's ground (vsl) joins here
+* Ls's ground return: 50 um of 10 um TopMetal2 to the vss ring; Mb's source (vsl) joins here
 Rgs lsg vss 0.06 tc1=3.9e-3
 * Ld feed, estimated as Ls's: 100 um of 10 um TopMetal2, ~60 pH, ~10 fF, 0.15 ohm with vias
 Rfd out ld_r 0.15 tc1=3.9e-3

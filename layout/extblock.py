@@ -1,7 +1,6 @@
-# Adds the EXTBlock layer (111/0) over every rppd resistor of a GDS that Magic wrote.
-# Magic's IHP technology draws rppd without EXTBlock, and without it the kit's DRC and LVS decks
-# see no resistor. The shape follows the kit's PCell: the resistor's poly, heads included, grown
-# by the pSD enclosure of 0.18 um.
+# extblock: the EXTBlock layer (111/0) over every rppd resistor of a GDS that Magic wrote
+# Magic's IHP technology leaves it out, and without it the kit's DRC and LVS see no resistor.
+# Shape as the kit's PCell: the resistor's poly, heads included, grown by pSD's 0.18 um.
 # Usage: $PYTHON_EXE layout/extblock.py FILE.gds   (rewrites FILE.gds; fails if it can't read it)
 import sys
 import klayout.db as db

@@ -1,18 +1,14 @@
 # lna_bias layout: the bias of the Thurn LNA
-# From the bottom up: Rf, then Rx and Rc (horizontal bars, `bar 0`); the vss bus (Metal3); the vsl
-# bus (Metal4) under Mb/Mn; the NMOS row at y = 0; the channel, one Metal4 track a net; the PMOS
-# row; the vdd bus (Metal3); the MIMs, Cc and Cbb, then Cf on top. NMOS strips and gates rise on
-# Metal3 to their tracks (sources drop to vss or vsl); PMOS drains and gates drop on Metal5 (sources
-# rise to vdd); resistor heads rise on Metal5; MIM top plates come down on TopMetal1 to Metal5
-# islands on their tracks; the bottom plates (Metal5) join a vss rail on the right.
-# Matching: Mb and Mn are one 6-finger cell, fingers B B N N B B (drain strips x y x, sources vsl);
-# Mbc and Mnc three cells C C C | N N N | C C C (gates vcas); the PMOS mirror one 36-finger cell in
-# one n-well ring (vdd), drain strips D C D C D C D C X X C D C D C D C D (Mpd, Mpc, Mpx).
-# Coordinates in um. Every MOS but xinn has its own guard ring (substrate or n-well ties, LU.b);
-# xinn and Rx lean on their neighbours' rings.
+# From the bottom up: Rf; Rx and Rc; vss bus (Metal3); vsl bus (Metal4); NMOS row at y = 0; a
+# channel of Metal4 tracks, one a net; PMOS row; vdd bus (Metal3); Cc and Cbb; Cf.
+# Matched cells: Mb and Mn as B B N N B B; Mbc and Mnc as C C C | N N N | C C C; the PMOS
+# mirror as drains D C D C D C D C X X C D C D C D C D (Mpd, Mpc, Mpx) in one n-well ring.
+# Every MOS but xinn has its own guard ring (LU.b); xinn and Rx lean on their neighbours'.
+# Coordinates in um.
 load lna_bias -silent
 snap internal
 
+# Drawing procedures on the 5 nm grid
 proc q {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 proc rect {layer x1 y1 x2 y2} {
     box values [q [expr {min($x1,$x2)}]]um [q [expr {min($y1,$y2)}]]um \
@@ -20,8 +16,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 proc via {layer x y {h 0.1}} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-# Places gencell NAME of GEN with its box's left edge at xl and its centre at height cy;
-# returns its centre x, half width and half height.
+# Gencell NAME of GEN, box's left edge at xl, centre at height cy; returns centre x, half
+# width and half height
 proc place {gen name xl cy params} {
     box values 0 0 0 0
     magic::gencell sg13g2::$gen $name {*}$params
@@ -53,7 +49,7 @@ set yp 21.3            ;# PMOS row centre
 set yvd1 [expr {$yp + 4.2}]   ;# vdd bus (Metal3)
 set yvd2 [expr {$yp + 5.7}]
 
-# Metal3 from y0 up to NET's track; Metal5 from y0 down (or up) to NET's track.
+# Risers to NET's track: Metal3 up from y0; Metal5 down (or up) from y0
 proc up3 {net x y0} {
     set t $::T($net)
     rect metal3 [expr {$x-0.1}] $y0 [expr {$x+0.1}] [expr {$t+0.15}]
@@ -67,9 +63,9 @@ proc to5 {net x y0} {
     via via4 $x $t
     lappend ::X($net) $x
 }
-# Strip metal2 half length of the generator's source/drain strips.
+# Metal2 half length of the generator's source/drain strips
 proc stop {w l} { expr {($l < 0.42 && $w >= 0.58) ? $w / 2.0 - 0.135 : $w / 2.0 - 0.03} }
-# A via stack from Metal2 up to Metal5 over x1..x2, y1..y2, Metal3-4 pads e beyond it.
+# Via stack Metal2 to Metal5 over x1..x2, y1..y2; Metal3-4 pads e beyond it
 proc stack25 {x1 y1 x2 y2 {e 0.05} {ex 0}} {
     foreach v {via2 via3 via4} { rect $v $x1 $y1 $x2 $y2 }
     foreach m {metal3 metal4} {
@@ -77,9 +73,8 @@ proc stack25 {x1 y1 x2 y2 {e 0.05} {ex 0}} {
     }
 }
 
-# ---- NMOS: a cell with its guard ring at y = 0; strip nets left to right (vss and vsl drop to
-# their buses, the rest rise to tracks). The ring joins the vss bus at its lower left corner.
-# Returns the cell's centre x and half width.
+# ---- NMOS cell at y = 0, strip nets left to right: vss and vsl down to their buses, the rest
+# up to tracks; ring to the vss bus at its lower left corner. Returns centre x and half width.
 proc ncell {name xl w l nf nets {extra {guard 1}} {tie 1}} {
     lassign [place sg13_lv_nmos $name $xl 0 [concat [list w $w l $l nf $nf] $extra]] cx hw hh
     set p [expr {$l + 0.38}]
@@ -89,7 +84,7 @@ proc ncell {name xl w l nf nets {extra {guard 1}} {tie 1}} {
         set net [lindex $nets $j]
         rect via2 [expr {$sx-0.1}] [expr {-$st+0.06}] [expr {$sx+0.1}] [expr {$st-0.06}]
         if {$st < 0.36} {
-            # short strip: Metal2 widened outwards to its minimum area
+            # Short strip: Metal2 widened outwards to its minimum area
             set o [expr {$j < $nf / 2.0 ? -1 : 1}]
             rect metal2 [expr {$sx - 0.1 * $o}] [expr {-$st}] [expr {$sx + 0.24 * $o}] $st
         }
@@ -113,9 +108,8 @@ proc ncell {name xl w l nf nets {extra {guard 1}} {tie 1}} {
     rect metal3 [expr {$rl-0.1}] [expr {$::yss2-0.2}] [expr {$rl+0.1}] [expr {$rb+0.15}]
     return [list $cx $hw]
 }
-# The gate bar of NMOS fingers: Metal2 over the upper gate contacts from x0 (first gate) out to
-# xe, clear of the strips by 0.21 um; rises there to GATE's track. Its mirror image joins the
-# lower contacts (Metal2's minimum area).
+# NMOS gate bar: Metal2 over the upper gate contacts, x0 (first gate) to xe, 0.21 um clear of
+# the strips, up at xe to GATE's track; its mirror image on the lower contacts
 proc nbar {gate x0 xe w l} {
     set st [stop $w $l]
     set g1 [expr {$st + 0.21}]
@@ -126,11 +120,9 @@ proc nbar {gate x0 xe w l} {
     via via2 $xe $gc
     up3 $gate $xe [expr {$gc-0.15}]
 }
-# One NMOS device of one finger: drain (left strip) and gate rise, source drops to vss.
-# Returns the left edge for the next cell.
-# Under 0.58 um at L 0.13 the generator's gate via lands too near the strips: such a device has
-# no gate via and no ring (its neighbours' rings tie the substrate); its gate rises on Metal1 from
-# the upper contact to a via clear of the strips.
+# One-finger NMOS: drain (left strip) and gate up, source to vss; returns the next left edge.
+# Under 0.58 um at L 0.13 um the generator's gate via lands too near the strips: no gate via and
+# no ring then, the gate up on Metal1 to a via clear of the strips.
 proc nsingle {inst drain gate xl} {
     set w [size lna_bias $inst w]
     set l [size lna_bias $inst l]
@@ -154,8 +146,8 @@ proc nsingle {inst drain gate xl} {
     return [expr {$cx + $hw + 1.4}]
 }
 
-# ---- PMOS: a cell with its n-well guard ring at y = yp; strips on vdd rise to the vdd bus, the
-# rest drop on Metal5 to their tracks. The ring joins the vdd bus at its upper left corner.
+# ---- PMOS cell at y = yp: vdd strips up to the vdd bus, the rest down on Metal5 to tracks;
+# n-well ring to the vdd bus at its upper left corner
 proc pcell {name xl w l nf nets} {
     set yp $::yp
     lassign [place sg13_lv_pmos $name $xl $yp [list w $w l $l nf $nf guard 1]] cx hw hh
@@ -184,8 +176,8 @@ proc pcell {name xl w l nf nets} {
     rect metal3 [expr {$rl-0.1}] [expr {$rt-0.15}] [expr {$rl+0.1}] [expr {$::yvd1+0.2}]
     return [list $cx $hw]
 }
-# The gate bar of PMOS fingers: Metal2 under the lower gate contacts from x0 out to xe, then a
-# stack to Metal5 and down to GATE's track; its mirror image joins the upper contacts.
+# PMOS gate bar: Metal2 under the lower gate contacts, x0 to xe, stack to Metal5 and down to
+# GATE's track; its mirror image on the upper contacts
 proc pbar {gate x0 xe w l} {
     set yp $::yp
     set st [stop $w $l]
@@ -197,6 +189,7 @@ proc pbar {gate x0 xe w l} {
     stack25 [expr {$xe-0.1}] [expr {$gc-0.1}] [expr {$xe+0.1}] [expr {$gc+0.1}] 0.1 0.1
     to5 $gate $xe [expr {$gc+0.2}]
 }
+# One-finger PMOS: drain up, gate down to its track; returns the next left edge
 proc psingle {inst drain gate xl} {
     set w [size lna_bias $inst w]
     set l [size lna_bias $inst l]
@@ -206,8 +199,8 @@ proc psingle {inst drain gate xl} {
     return [expr {$cx + $hw + 2.0}]
 }
 
-# ---- Resistors: horizontal bars centred at (cx, cy); heads rise on Metal5 to their tracks (left
-# head first); the guard ring (the body, vss) joins the vss bus at xt.
+# ---- Resistor: horizontal bar centred at (cx, cy), heads up on Metal5 to their tracks (left
+# first), guard ring (vss) to the vss bus at xt
 proc res {gen inst cx cy hd left right xt {guard 1}} {
     set l [size lna_bias $inst l]
     set params [list w [size lna_bias $inst w] l $l bar 0 guard $guard]
@@ -238,7 +231,7 @@ proc res {gen inst cx cy hd left right xt {guard 1}} {
 # ================================================================ NMOS row
 set XV {}
 set xl 4.0
-# Mb and Mn: unit fingers of one size, B B N N B B (Mb's drain strips at both ends, Mn's between).
+# Mb and Mn: one unit finger, B B N N B B (Mb's drain strips at both ends, Mn's between)
 set ngb [expr {int([size lna_bias xmb ng])}]
 set ngn [expr {int([size lna_bias xmn ng])}]
 set wu  [expr {[size lna_bias xmb w] / $ngb}]
@@ -260,7 +253,7 @@ set xvsl1 [expr {[lindex $XV 0] - 0.3}]
 set xvsl2 [expr {[lindex $XV end] + 0.3}]
 set xl [expr {$cx + $hw + 1.4}]
 
-# Mbc and Mnc: Mbc in two halves either side of Mnc, one gate bar over all three (vcas).
+# Mbc and Mnc: Mbc in two halves either side of Mnc, one gate bar over all three (vcas)
 set ngbc [expr {int([size lna_bias xmbc ng])}]
 set ngnc [expr {int([size lna_bias xmnc ng])}]
 set wc [expr {[size lna_bias xmbc w] / $ngbc}]
@@ -274,13 +267,13 @@ lassign [ncell xmbc_a $xl $wc $lc $ngnc [alt x iref $ngnc] {guard 1 conn_gates 1
 set xg0 [expr {$cxa - ($ngnc / 2.0 - 0.5) * $pc}]
 lassign [ncell xmnc [expr {$cxa + $hw}] $wc $lc $ngnc [alt y pg $ngnc] {guard 1 conn_gates 1} 0] cxn hw
 lassign [ncell xmbc_b [expr {$cxn + $hw}] $wc $lc $ngnc [lreverse [alt x iref $ngnc]] {guard 1 conn_gates 1} 0] cxb hw
-# the three rings' lower sides joined on Metal1 (the gate bar's Metal2 runs over them)
+# The three rings' lower sides joined on Metal1, under the gate bar's Metal2
 set rb2 [expr {-[size lna_bias xmbc w] / $ngbc / 2.0 - 0.59}]
 rect metal1 [expr {$cxa - $hw + 0.38}] [expr {$rb2-0.08}] [expr {$cxb + $hw - 0.38}] [expr {$rb2+0.08}]
 nbar vcas $xg0 [expr {$cxb + $hw - 0.46 + 0.7}] $wc $lc
 set xl [expr {$cxb + $hw + 1.4}]
 
-# Switches, Mbb and the EN inverter's NMOS.
+# Switches, Mbb and the EN inverter's NMOS
 set xl [nsingle xnis iref enb $xl]
 set xl [nsingle xncs vcas enb $xl]
 set xl [nsingle xnvb vb enb $xl]
@@ -294,7 +287,7 @@ set xpl $xl
 set xl [psingle xinp enb en $xl]
 set xl [psingle xppu pg en $xl]
 set xl [psingle xpsw vc0 enb $xl]
-# The mirror: Mpd, Mpc and Mpx as unit fingers of one cell, sources on every even strip.
+# Mirror: Mpd, Mpc and Mpx as unit fingers of one cell, sources on every even strip
 set ngd [expr {int([size lna_bias xmpd ng])}]
 set ngc [expr {int([size lna_bias xmpc ng])}]
 set ngx [expr {int([size lna_bias xmpx ng])}]
@@ -318,22 +311,22 @@ lassign [pcell xmp $xl $wp $lp $nfp $s] cx hw
 set ppp [expr {$lp + 0.38}]
 pbar pg [expr {$cx - ($nfp / 2.0 - 0.5) * $ppp}] [expr {$cx + $hw - 0.46 + 0.7}] $wp $lp
 set xpr [expr {$cx + $hw + 1.5}]
-# vdd bus over the row.
+# vdd bus over the row
 rect metal3 [expr {$xpl - 0.5}] $yvd1 $xpr $yvd2
 
 # ================================================================ Resistors
-# Upper row: Rx (iref to m) and Rc (vc0 to vcas); lower row: Rf (vb to m).
+# Upper row: Rx (iref to m) and Rc (vc0 to vcas); lower row: Rf (vb to m)
 set yr1 -8.3
 set yr2 -11.1
-# Rx without a guard ring: the generator's ring sits 0.2 um from rsil's EXTBlock (EXTB.c); the
-# substrate under it is tied by the rings around.
+# Rx without a guard ring, which would sit 0.2 um from rsil's EXTBlock (EXTB.c); the rings
+# around tie its substrate
 res rsil xrx 40.0 $yr1 0.2 iref m 40.0 0
 res rppd xrc 90.0 $yr1 0.24 vc0 vcas 90.0
 set hf_heads [res rppd xrf 50.5 $yr2 0.24 vb m 50.5]
 
 # ================================================================ MIMs
-# Lower row: Cc_1, Cc_2 (vcas), Cbb_1, Cbb_2 (vbb), right-aligned under the upper row Cf_1..4 (vb).
-# Bottom plates (Metal5, 0.6 um beyond the MIM) 1 um apart, bridged, and on the vss rail.
+# Lower row: Cc_1, Cc_2 (vcas), Cbb_1, Cbb_2 (vbb), right-aligned under Cf_1..4 (vb);
+# bottom plates (Metal5, 0.6 um beyond the MIM) 1 um apart, bridged, on the vss rail
 set xm0 0.0
 set wf [size lna_bias xcf_1 w]
 set hf [expr {$wf / 2.0 + 0.6}]          ;# Cf's Metal5 half width
@@ -357,7 +350,7 @@ foreach inst {xcc_1 xcc_2 xcbb_1 xcbb_2} {
     lappend xlo [expr {$x1 + $h}]
     set x1 [expr {$x1 + 2 * $h + 1.0}]
 }
-# Bottom plates: bridges within each row, between rows, and to the rail.
+# Bottom plates: bridges within each row, between rows, and to the rail
 set xrail1 [expr {$xr + 1.0}]
 set xrail2 [expr {$xr + 3.0}]
 for {set k 0} {$k < 3} {incr k} {
@@ -370,12 +363,12 @@ foreach x $xlo {
 rect metal5 [expr {$xr-0.5}] [expr {$yhi-2}] [expr {$xrail1+0.5}] [expr {$yhi+2}]
 rect metal5 [expr {$xr-0.5}] [expr {$ylo-2}] [expr {$xrail1+0.5}] [expr {$ylo+2}]
 rect metal5 $xrail1 [expr {$yss1}] $xrail2 [expr {$yhi + $hf}]
-# the rail down to the vss bus
+# Rail down to the vss bus
 foreach v {via3 via4} { rect $v [expr {$xrail1+0.2}] [expr {$yss1+0.2}] [expr {$xrail2-0.2}] [expr {$yss2-0.2}] }
 rect metal4 [expr {$xrail1+0.1}] [expr {$yss1+0.1}] [expr {$xrail2-0.1}] [expr {$yss2-0.1}]
 rect metal3 -0.5 $yss1 $xrail2 $yss2
 
-# Top plates (TopMetal1): Cf's four joined (vb); Cc's two (vcas); Cbb's two (vbb).
+# Top plates (TopMetal1): Cf's four joined (vb), Cc's two (vcas), Cbb's two (vbb)
 set tf [expr {$wf / 2.0 - 0.2}]
 set tc [expr {$wcc / 2.0 - 0.2}]
 for {set k 0} {$k < 3} {incr k} {
@@ -384,7 +377,7 @@ for {set k 0} {$k < 3} {incr k} {
 foreach k {0 2} {
     rect metal6 [expr {[lindex $xlo $k] + $tc - 1}] [expr {$ylo-2}] [expr {[lindex $xlo $k+1] - $tc + 1}] [expr {$ylo+2}]
 }
-# Each group comes down on a 2 um TopMetal1 strap to a Metal5 island on its track.
+# Top plate drop: 2 um TopMetal1 strap to a Metal5 island on NET's track
 proc drop {net x ytop} {
     set t $::T($net)
     rect metal6 [expr {$x-1}] [expr {$t-0.9}] [expr {$x+1}] $ytop

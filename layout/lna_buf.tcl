@@ -1,24 +1,19 @@
 # lna_buf layout: follower M3, sink M4, supply switch Mhd, decap Cd, series Cout
-# From the top down: the Cd MIMs (bottom plates to vss, top plates down on TopMetal1 to vd);
-# the vdd bus (Metal4) over Mhd; Mhd, its drains down to the vd bus (Metal3); the vd bus; M3's
-# four RF cells in a row, drains up to vd, sources down to the sf bus, gates on the in strap
-# (Metal4+5) on their lower gate contacts; the sf bus (Metal3); M4, drains up to sf, sources
-# (Metal4) down to the vss bus; the Cout MIMs, top plates up on TopMetal1 to the sf bus and
-# bottom plates on out. A Metal4 rail on the left joins the vss pieces (M3's rings, M4's ring
-# and sources, Cd's bottom plates). Gate rows of M4 and Mhd are joined on Metal3 (vbb, enb),
-# their sources on Metal4. Coordinates in um; M3's row centre is y = 0, its left ring x = 0.
+# From the top down: Cd, vdd bus (Metal4), Mhd, vd bus (Metal3), M3's four RF cells on the in
+# strap (Metal4+5), sf bus (Metal3), M4, vss bus (Metal4), Cout. A Metal4 rail on the left
+# joins the vss pieces. Coordinates in um; M3's row centre is y = 0, its left ring x = 0.
 load lna_buf -silent
 snap internal
 
-# Moves placed cell NAME so that its centre is at (cx, cy).
+# Placed cell NAME centred at (cx, cy)
 proc centre {name cx cy} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move to [expr {$cx - ($x2 - $x1) / 2.0}]um [expr {$cy - ($y2 - $y1) / 2.0}]um
     select clear
 }
-# Vias from metal LO up to metal HI over the via area x1..x2, y1..y2, with each metal 0.1 um
-# beyond it (TopMetal1 0.4 um, for TopVia1's enclosure).
+# Via stack from metal LO to HI over x1..x2, y1..y2; metals 0.1 um beyond it, TopMetal1
+# 0.4 um (TopVia1's enclosure)
 proc stack {lo hi x1 y1 x2 y2} {
     for {set n $lo} {$n <= $hi} {incr n} {
         set g [expr {$n == 6 ? 0.4 : 0.1}]
@@ -26,14 +21,14 @@ proc stack {lo hi x1 y1 x2 y2} {
         if {$n < $hi} { rect via$n $x1 $y1 $x2 $y2 }
     }
 }
-# MOS size from the schematic: per-finger width, length and fingers.
+# MOS size from the schematic: finger width, length and fingers
 proc mos {inst} {
     set ng [expr {int([size lna_buf $inst ng])}]
     return [list w [expr {[size lna_buf $inst w] / $ng}] l [size lna_buf $inst l] nf $ng]
 }
 
-# ---- M3: four RF cells side by side, sharing their guard rings' sides. The rings stand 1 um off
-# the gate rings (the generator's least is 0.22 um): it halves the gate's capacitance to them.
+# ---- M3: four RF cells sharing ring sides; rings 1 um off the gate rings (least 0.22 um),
+# which halves the gate's capacitance to them
 set guard3 {set_x_to_guard 1.0 set_y_to_guard 1.0}
 set m3 [mos XM3_1]
 lassign [place sg13_lv_rfnmos XM3_1 0 0 [concat $m3 $guard3]] hw3 hh3
@@ -61,11 +56,11 @@ for {set i 0} {$i < 4} {incr i} {
         set sx [expr {$cx + ($j - $nf3 / 2.0) * $s3}]
         rect via2 [expr {$sx - 0.1}] [expr {-$sy + 0.06}] [expr {$sx + 0.1}] [expr {$sy - 0.06}]
         if {$j % 2 == 1} {
-            # source strip down to the sf bus
+            # Source strip down to the sf bus
             rect metal3 [expr {$sx - 0.1}] $ysf [expr {$sx + 0.1}] [expr {$sy - 0.01}]
         } else {
-            # drain strip up to the vd bus; gate contact below it on the lower gate row (not at
-            # the cell's ends, where the gate row's Metal2 ends)
+            # Drain strip up to the vd bus; gate contact below it on the lower gate row, but
+            # not at the cell's ends, where the gate row's Metal2 stops
             rect metal3 [expr {$sx - 0.1}] [expr {-$sy + 0.01}] [expr {$sx + 0.1}] $yvd
             if {$j == 0 || $j == $nf3} continue
             rect metal3 [expr {$sx - 0.19}] [expr {-$g3 - 0.33}] [expr {$sx + 0.19}] [expr {-$g3 + 0.14}]
@@ -86,14 +81,14 @@ set xb2 [expr {$x3r - 0.5}]
 rect metal3 $xb1 $ysf2 $xb2 $ysf
 rect metal3 $xb1 $yvd $xb2 $yvd2
 
-# ---- vss rail (Metal4) on the left; M3's rings join it on Metal1 through a narrow neck.
+# ---- vss rail (Metal4) on the left, M3's rings to it on Metal1 through a narrow neck
 set xr1 -4.0
 set xr2 -2.0
 rect metal1 $xr1 [expr {-$r3y}] -0.6 [expr {$r3y}]
 rect metal1 -0.7 -0.13 0.0 0.13
 stack 1 4 [expr {$xr1 + 0.1}] [expr {-$r3y + 0.1}] [expr {$xr2 - 0.1}] [expr {$r3y - 0.1}]
 
-# ---- M4: below the sf bus, centred under the row.
+# ---- M4: under the sf bus, centred on the row
 set xc [expr {$x3r / 2.0}]
 set m4 [mos XM4]
 set w4 [dict get $m4 w]
@@ -109,19 +104,19 @@ set sy4 [expr {$w4 / 2.0 - 0.2}]      ;# via rows clear of the Metal3 gate row
 for {set k 0} {$k <= $nf4} {incr k} {
     set sx [expr {$xc + ($k - $nf4 / 2.0) * $s4}]
     if {$k % 2 == 1} {
-        # drain strip up to the sf bus
+        # Drain strip up to the sf bus
         rect via2 [expr {$sx - 0.1}] [expr {$y4 - $sy4}] [expr {$sx + 0.1}] [expr {$y4 + $sy4 + 0.1}]
         rect metal3 [expr {$sx - 0.1}] [expr {$y4 - $sy4 - 0.05}] [expr {$sx + 0.1}] $ysf2
     } else {
-        # source strip: Metal4 down to the vss bus
+        # Source strip: Metal4 down to the vss bus
         rect via2 [expr {$sx - 0.1}] [expr {$y4 - $sy4}] [expr {$sx + 0.1}] [expr {$y4 + $sy4}]
         rect via3 [expr {$sx - 0.1}] [expr {$y4 - $sy4}] [expr {$sx + 0.1}] [expr {$y4 + $sy4}]
         rect metal3 [expr {$sx - 0.1}] [expr {$y4 - $sy4 - 0.05}] [expr {$sx + 0.1}] [expr {$y4 + $sy4 + 0.05}]
         rect metal4 [expr {$sx - 0.1}] [expr {$y4 - $r4y - 0.5}] [expr {$sx + 0.1}] [expr {$y4 + $sy4 + 0.05}]
     }
 }
-# vbb: the lower gate contacts joined on Metal3, out to the right. Each gate contact's Metal2
-# grows outward to Metal2's least area.
+# vbb: lower gate contacts joined on Metal3, out to the right; each contact's Metal2 grown
+# outward to Metal2's least area
 set yg [expr {$y4 - $g4}]
 for {set f 0} {$f < $nf4} {incr f} {
     set gx [expr {$xc + ($f + 0.5 - $nf4 / 2.0) * $s4}]
@@ -131,7 +126,7 @@ for {set f 0} {$f < $nf4} {incr f} {
 }
 set xvb [expr {$xc + $r4x + 2.0}]
 rect metal3 [expr {$xc - $r4x + 0.4}] [expr {$yg - 0.145}] $xvb [expr {$yg + 0.145}]
-# vss bus (Metal4) under M4; M4's ring joins it on Metal1 through narrow necks.
+# vss bus (Metal4) under M4, M4's ring to it on Metal1 through narrow necks
 set yv1 [expr {$y4 - $r4y - 0.5}]
 set yv2 [expr {$yv1 - 2.0}]
 rect metal4 $xr1 $yv2 [expr {$xc + $r4x}] $yv1
@@ -143,7 +138,7 @@ for {set n 0} {$n <= 8} {incr n} {
     rect metal1 [expr {$nx - 0.13}] [expr {$yv1 - 0.7}] [expr {$nx + 0.13}] [expr {$y4 - $r4y}]
 }
 
-# ---- Mhd: above the vd bus, centred.
+# ---- Mhd: over the vd bus, centred
 set mh [mos XMhd]
 set wh [dict get $mh w]
 set nfh [dict get $mh nf]
@@ -161,16 +156,16 @@ for {set k 0} {$k <= $nfh} {incr k} {
     set sx [expr {$xc + ($k - $nfh / 2.0) * $sh}]
     rect via2 [expr {$sx - 0.1}] [expr {$yh - $syh + 0.06}] [expr {$sx + 0.1}] [expr {$yh + $syh - 0.06}]
     if {$k % 2 == 1} {
-        # drain strip down to the vd bus
+        # Drain strip down to the vd bus
         rect metal3 [expr {$sx - 0.1}] $yvd2 [expr {$sx + 0.1}] [expr {$yh + $syh - 0.01}]
     } else {
-        # source strip: Metal4 up to the vdd bus
+        # Source strip: Metal4 up to the vdd bus
         rect via3 [expr {$sx - 0.1}] [expr {$yh - $syh + 0.06}] [expr {$sx + 0.1}] [expr {$yh + $syh - 0.06}]
         rect metal3 [expr {$sx - 0.1}] [expr {$yh - $syh + 0.01}] [expr {$sx + 0.1}] [expr {$yh + $syh - 0.01}]
         rect metal4 [expr {$sx - 0.1}] [expr {$yh - $syh + 0.01}] [expr {$sx + 0.1}] $yd1
     }
 }
-# enb: the upper gate contacts joined on Metal3, out to the right.
+# enb: upper gate contacts joined on Metal3, out to the right
 set yg [expr {$yh + $gh}]
 for {set f 0} {$f < $nfh} {incr f} {
     set gx [expr {$xc + ($f + 0.5 - $nfh / 2.0) * $sh}]
@@ -178,7 +173,7 @@ for {set f 0} {$f < $nfh} {incr f} {
 }
 set xen [expr {$xc + $rhx + 2.0}]
 rect metal3 [expr {$xc - $rhx + 0.4}] [expr {$yg - 0.145}] $xen [expr {$yg + 0.145}]
-# vdd bus (Metal4) over Mhd; its n-well ring joins it on Metal1 through narrow necks.
+# vdd bus (Metal4) over Mhd, its n-well ring to it on Metal1 through narrow necks
 rect metal4 [expr {$xc - $rhx - 0.5}] $yd1 [expr {$xc + $rhx + 0.5}] $yd2
 rect metal1 [expr {$xc - $rhx}] [expr {$yd1 + 0.4}] [expr {$xc + $rhx}] [expr {$yd2 - 0.1}]
 stack 1 4 [expr {$xc - $rhx + 0.1}] [expr {$yd1 + 0.5}] [expr {$xc + $rhx - 0.1}] [expr {$yd2 - 0.2}]
@@ -187,8 +182,8 @@ for {set n 0} {$n <= 4} {incr n} {
     rect metal1 [expr {$nx - 0.13}] [expr {$yh + $rhy}] [expr {$nx + 0.13}] [expr {$yd1 + 0.5}]
 }
 
-# ---- Cd: two MIMs above the vdd bus; bottom plates (Metal5) to the rail, top plates
-# (TopMetal1) down to the vd bus beside Mhd.
+# ---- Cd: two MIMs over the vdd bus; bottom plates (Metal5) to the rail, top plates
+# (TopMetal1) down to the vd bus beside Mhd
 set cd [size lna_buf XCd_1 w]
 set mhd [expr {$cd / 2.0 + 0.6}]       ;# Metal5 half width (the generator's MIM.c)
 set ycd [expr {$yd2 + 0.8 + $mhd}]
@@ -208,7 +203,7 @@ foreach x [list $xcd1 $xcd2] {
 }
 
 # ---- Cout: two MIMs under M4's vss bus; top plates (TopMetal1) up to the sf bus, bottom
-# plates (Metal5) joined: out.
+# plates (Metal5) joined as out
 set co [size lna_buf XCout_1 w]
 set mho [expr {$co / 2.0 + 0.6}]
 set yco [expr {$yv2 - 0.8 - $mho}]
@@ -223,7 +218,7 @@ foreach x [list $xco1 $xco2] {
     rect metal6 [expr {$x - 3.0}] [expr {$yco + $tco - 1.0}] [expr {$x + 3.0}] [expr {$ysf - 0.2}]
 }
 
-# ---- Ports, on metal of this cell.
+# ---- Ports, on this cell's metal
 pin in   metal5 [expr {$xc - 1}] $yi1 [expr {$xc + 1}] $yi2
 pin out  metal5 [expr {$xc - 0.6}] [expr {$yco - 2}] [expr {$xc + 0.6}] [expr {$yco + 2}]
 pin vbb  metal3 [expr {$xvb - 1}] [expr {$y4 - $g4 - 0.145}] $xvb [expr {$y4 - $g4 + 0.145}]

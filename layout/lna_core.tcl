@@ -1,20 +1,14 @@
 # lna_core layout: M1, M2, Riso and Cvcas
-# One row of 16 columns, each an M2 cell (9 fingers) above an M1 cell (6 fingers); the cells of a
-# row share their guard rings' sides. Each source/drain strip has one via, at one end, and no
-# Metal2 along its length: M1's sources at their lower ends, down on Metal2 to the src bus; M1's
-# drains at their upper ends, up on Metal2 into M2's sources (n1; a Metal2 bar between the rows
-# joins the columns); M2's drains at their upper ends, up on Metal2 to the out bus. So no riser
-# runs beside another net's. Each gate ring is tapped at the middle of its right side by a via
-# stack to a strap along the row's middle, over the channels, where only the strips' via ends lie
-# under it: Metal5 for rfin, Metal4 for vcas. From the bottom up: Riso; the src bus (Metal2+3);
-# M1; M2; the out bus (Metal2+3); a substrate-tie band (vss); the two Cvcas MIMs, bottom plates
-# to the band, top plates on TopMetal1 links down to the vcas strap.
+# One row of 16 columns, each an M2 cell straight above an M1 cell, sharing ring sides. Each
+# source/drain strip has one via, at one end, so no riser runs beside another net's. Gate rings
+# tapped to straps over the channels: Metal5 for rfin, Metal4 for vcas.
+# From the bottom up: Riso, src bus, M1, M2, out bus, vss tie band, Cvcas.
 # Coordinates in um; M1's row centre is y = 0, column i's M2 centre x = i * pitch.
 load lna_core -silent
 snap internal
 
-# Places gencell NAME of GEN centred at (cx, cy); rot turns it by degrees first. Returns its
-# half width and half height (Magic's box: the ring's centre line is 0.46 um inside it).
+# Gencell NAME of GEN centred at (cx, cy), turned by rot degrees; returns half width and height
+# (of Magic's box: the ring's centre line is 0.46 um inside it)
 proc place {gen name cx cy params {rot 0}} {
     box values 0 0 0 0
     magic::gencell sg13g2::$gen $name {*}$params
@@ -25,20 +19,20 @@ proc place {gen name cx cy params {rot 0}} {
     select clear
     return [list [expr {($x2 - $x1) / 2.0}] [expr {($y2 - $y1) / 2.0}]]
 }
-# Vias of 0.2 um from metal LO up to metal HI at (x, y), each metal between on a 0.4 um pad.
+# Via stack from metal LO to HI at (x, y): 0.2 um vias, 0.4 um pads between
 proc stack {lo hi x y} {
     for {set n $lo} {$n < $hi} {incr n} {
         rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         if {$n > $lo} { rect metal$n [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
     }
 }
+# TopVia1 on a Metal5 pad at (x, y)
 proc topvia {x y} {
     rect metal5 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
-# The strips below are drawn for the generator's 1 um fingers of 0.13 um; the finger counts and
-# the number of columns come from the schematic.
+# Columns and finger counts from the schematic; strips drawn for 1 um x 0.13 um fingers
 set ncol 0
 while {![catch {size lna_core [format XM1_%02d [expr {$ncol + 1}]] ng}]} { incr ncol }
 set ng1 [expr {int([size lna_core XM1_01 ng])}]
@@ -51,18 +45,16 @@ foreach inst {XM1_01 XM2_01} ng [list $ng1 $ng2] {
 set s   0.51                            ;# strip pitch
 set hs  0.43                            ;# half length of a strip's Metal1
 set dx1 [expr {($ng1 - $ng2) * $s / 2.0 + $s}] ;# M1 from its column: its strip j under M2's j+1
-# Guard rings from the gate rings: M2's 0.55 um at the sides (room for its tap), the generator's
-# least above and below; M1's 1.5 um above and below and at the sides as far as M2's width allows
-# (at the generator's least, 0.22 um, a cell's gate has 2.95 fF to ground, not 1.27).
+# Guard ring offsets: M2 0.55 um at the sides (room for its tap); M1 1.5 um above and below,
+# at the sides to M2's width: 1.27 fF from a cell's gate to ground, 2.95 fF at the least 0.22 um
 set g2x 0.55
 set g1x [expr {$g2x + ($ng2 - $ng1) * $s / 2.0}]
 set g1y 1.5
-# Taps: the gate ring's outer side is ng * s / 2 + 0.49 from the cell's centre; the tap's via
-# sits 0.035 um outside it, its Metal1 0.2 um from the edge strip and from M2's guard ring.
+# Tap offsets: via 0.035 um outside the gate ring (ng * s / 2 + 0.49), Metal1 0.2 um clear
 set xt1 [expr {$ng1 * $s / 2.0 + 0.525}]
 set xt2 [expr {$ng2 * $s / 2.0 + 0.525}]
 
-# Devices: sizes from cells/lna_core.spice; no Metal2 on the gate rows or along the strips.
+# Devices, sized from cells/lna_core.spice; no generator vias (no Metal2 on gate rows or strips)
 proc mos {inst guard} {
     set ng [expr {int([size lna_core $inst ng])}]
     return [concat [list w [expr {[size lna_core $inst w] / $ng}] l [size lna_core $inst l] nf $ng \
@@ -115,28 +107,28 @@ for {set i 0} {$i < $ncol} {incr i} {
             rect metal2 [expr {$sx - 0.1}] [expr {$y2 + $hs - 0.3}] [expr {$sx + 0.1}] $yob
         }
     }
-    # Taps: Metal1 from the ring's side out over the via, then the stack up to the strap. One a
-    # cell: the ring joins the gate rows at both ends of every finger.
+    # Gate taps: Metal1 out over the via, stack up to the strap; one a cell, as the ring joins
+    # both ends of every finger
     foreach xc [list $x1 $x] xt [list $xt1 $xt2] yc [list 0 $y2] top {5 4} {
         rect metal1 [expr {$xc + $xt - 0.195}] [expr {$yc - 0.15}] [expr {$xc + $xt + 0.15}] [expr {$yc + 0.15}]
         stack 1 $top [expr {$xc + $xt}] $yc
     }
-    # M1's ring to M2's across the gap, at M1's right ring line.
+    # M1's ring to M2's across the gap, at M1's right ring line
     rect metal1 [expr {$x1 + $pitch / 2.0 - 0.14}] $r1y [expr {$x1 + $pitch / 2.0 + 0.14}] [expr {$r1y + 0.51}]
 }
 
-# n1 bar: Metal2 between the rows, from the first column's strip 0 to the last's strip ng2 - 1.
+# n1 bar: Metal2 between the rows, first column's strip 0 to the last's strip ng2 - 1
 rect metal2 [expr {-$ng2 * $s / 2.0 - 0.1}] [expr {$yn1 - 0.1}] \
     [expr {($ncol - 1) * $pitch + ($ng2 - 2) * $s / 2.0 + 0.1}] [expr {$yn1 + 0.1}]
 
-# src bus: Metal2+3, 3 um, under M1's lower ring; out bus: Metal2+3, 2 um, over M2's upper ring.
+# src bus: Metal2+3, 3 um, under M1's lower ring; out bus: Metal2+3, 2 um, over M2's upper ring
 foreach {ya yb} [list [expr {$ysb - 3.0}] $ysb $yob [expr {$yob + 2.0}]] {
     rect metal2 $xl $ya $xr $yb
     rect metal3 $xl $ya $xr $yb
     rect via2 [expr {$xl + 0.1}] [expr {$ya + 0.1}] [expr {$xr - 0.1}] [expr {$yb - 0.1}]
 }
 
-# Riso: the rppd bar under the src bus; its left head climbs on Metal5 to the rfin strap.
+# Riso: rppd bar under the src bus, left head up on Metal5 to the rfin strap
 set rw [size lna_core XRiso w]
 set rl [size lna_core XRiso l]
 set rhead [expr {$rl / 2.0 + 0.24}]    ;# head centre from the bar's centre (the generator's)
@@ -150,24 +142,23 @@ foreach h [list $hl $hr] {
 }
 stack 2 5 $hl $ry
 rect metal5 [expr {$hl - 0.15}] [expr {$ry - 0.2}] [expr {$hl + 0.15}] 0.0
-# Riso's ring up to M1's lower ring line at four columns.
+# Riso's ring to M1's lower ring line, at four columns
 foreach i {0 4 9 13} {
     set x [expr {$xl + $i * $pitch}]
     rect metal1 [expr {$x - 0.14}] [expr {$ry + 0.8}] [expr {$x + 0.14}] [expr {-$r1y}]
 }
 
-# Straps: rfin Metal5, 1 um (0.7 ohm from the middle to the taps, the kit's RGO being 2.5),
-# from Riso's head to the last tap; vcas Metal4, 0.4 um, over M2's taps.
+# Straps: rfin Metal5, 1 um, Riso's head to the last tap (0.7 ohm middle to taps, against
+# the kit's 2.5 ohm RGO); vcas Metal4, 0.4 um, over M2's taps
 set xe1 [expr {($ncol - 1) * $pitch + $dx1 + $xt1 + 0.2}]
 rect metal5 [expr {$hl - 0.15}] -0.5 $xe1 0.5
 rect metal4 [expr {$xt2 - 0.2}] [expr {$y2 - 0.2}] [expr {($ncol - 1) * $pitch + $xt2 + 0.2}] [expr {$y2 + 0.2}]
-# rfin: a TopMetal1 landing for the pad's feed at the strap's middle, over a ring line.
+# rfin: TopMetal1 landing for the pad's feed, at the strap's middle over a ring line
 set xm [expr {($ncol - 1) * $pitch / 2.0 + $dx1}]
 topvia $xm 0
 rect metal6 [expr {$xm - 1.0}] -1.0 [expr {$xm + 1.0}] 1.0
 
-# vss band: a substrate tie along the row, with links from the upper ring lines and the MIMs'
-# plates on it.
+# vss band: substrate tie along the row, links from the upper ring lines
 set yv [expr {$yob + 2.5}]
 rect psd $xl $yv $xr [expr {$yv + 0.3}]
 rect psc [expr {$xl + 0.07}] [expr {$yv + 0.07}] [expr {$xr - 0.07}] [expr {$yv + 0.23}]
@@ -177,7 +168,7 @@ for {set i 0} {$i <= $ncol} {incr i} {
     rect metal1 [expr {$x - 0.14}] $ro2 [expr {$x + 0.14}] [expr {$yv + 0.2}]
 }
 
-# Cvcas: two MIMs above the band; bottom plates (Metal5) down to the band, tops on vcas.
+# Cvcas: two MIMs above the band; bottom plates (Metal5) down to the band, tops on vcas
 set cw [size lna_core XCvcas_1 w]
 set mh [expr {$cw / 2.0 + 0.6}]        ;# the generator's Metal5 half-width (MIM.c)
 set my [expr {$yv + 2.1 + $mh}]
@@ -192,8 +183,7 @@ foreach v {via1 via2 via3 via4} m {metal2 metal3 metal4 metal5} {
     rect $m $bx1 [expr {$yv + 0.55}] $bx2 [expr {$yv + 1.45}]
     rect $v [expr {$bx1 + 0.1}] [expr {$yv + 0.65}] [expr {$bx2 - 0.1}] [expr {$yv + 1.35}]
 }
-# vcas: a 6 um TopMetal1 link from the strap up to each top plate, centred on a ring line, on
-# three TopVias.
+# vcas: 6 um TopMetal1 link from the strap to each top plate, on a ring line, three TopVias
 set xvs {}
 foreach mx [list $mx1 $mx2] {
     set xv [expr {$xl + round(($mx - $xl) / $pitch) * $pitch}]
@@ -205,7 +195,7 @@ foreach mx [list $mx1 $mx2] {
     lappend xvs $xv
 }
 
-# Ports, on metal of this cell.
+# Ports, on this cell's metal
 pin rfin metal6 [expr {$xm - 0.5}] -0.5 [expr {$xm + 0.5}] 0.5
 pin src  metal3 [expr {$xm - 1}] [expr {$ysb - 2.0}] [expr {$xm + 1}] [expr {$ysb - 1.0}]
 pin out  metal3 [expr {$xm - 1}] [expr {$yob + 0.5}] [expr {$xm + 1}] [expr {$yob + 1.5}]

@@ -1,11 +1,10 @@
 # lna_load layout: tank capacitor Ct and damping resistor Rp
-# Ct (MIM) with Rp (rppd, upright) beside it on the right. Ct's top plate (TopMetal1) is out and
-# runs on over Rp's upper head; its bottom plate (Metal5) is vdd and runs on under Rp's lower
-# head. Rp's guard ring is its body, to vss. Coordinates in um; Ct's centre is the origin.
+# Ct (MIM) with Rp (rppd, upright) on its right: top plate (out) to Rp's upper head, bottom
+# plate (vdd) to its lower head; Rp's guard ring is vss. Coordinates in um, origin at Ct's centre.
 load lna_load -silent
 snap internal
 
-# A via stack from Metal2 up to Metal5 at (x, y), with landing pads on Metal3 and Metal4.
+# Via stack Metal2 to Metal5 at (x, y), pads on Metal3 and Metal4
 proc stack25 {x y} {
     foreach m {metal3 metal4} {
         rect $m [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
@@ -15,7 +14,7 @@ proc stack25 {x y} {
     }
 }
 
-# Devices: sizes from cells/lna_load.spice.
+# Devices, sized from cells/lna_load.spice
 set cw [size lna_load XCt w]
 set mh [expr {$cw / 2.0 + 0.6}]        ;# Ct's Metal5 half-width (the generator's MIM.c)
 set th [expr {$cw / 2.0 - 0.2}]        ;# Ct's TopMetal1 half-width
@@ -31,20 +30,20 @@ move to [expr {$rx - $rhw}]um [expr {-$rhh}]um
 select clear
 set gx [expr {$rx + $rhw - 0.46}]      ;# centre line of the guard ring's right side
 
-# vdd: Ct's bottom plate on Metal5 to Rp's lower head.
+# vdd: Ct's bottom plate on Metal5 to Rp's lower head
 rect metal5 [expr {$mh - 1.0}] [expr {-$hd - 0.5}] [expr {$rx + 0.5}] [expr {-$hd + 0.5}]
 stack25 $rx [expr {-$hd}]
 
-# out: Rp's upper head up to a Metal5 island, TopVia1, and Ct's top plate on TopMetal1.
+# out: Rp's upper head, Metal5 island, TopVia1, Ct's top plate on TopMetal1
 stack25 $rx $hd
 rect metal5 [expr {$rx - 0.6}] [expr {$hd - 0.6}] [expr {$rx + 0.6}] [expr {$hd + 0.6}]
 rect via5 [expr {$rx - 0.31}] [expr {$hd - 0.31}] [expr {$rx + 0.31}] [expr {$hd + 0.31}]
 rect metal6 [expr {$th - 1.0}] [expr {$hd - 0.9}] [expr {$rx + 0.9}] [expr {$hd + 0.9}]
 
-# vss: the guard ring's right side.
+# vss: the guard ring's right side
 rect metal1 [expr {$gx - 0.08}] -1.0 [expr {$gx + 0.08}] 1.0
 
-# Ports, on metal of this cell.
+# Ports, on this cell's metal
 pin out metal6 [expr {$rx - 0.6}] [expr {$hd - 0.6}] [expr {$rx + 0.6}] [expr {$hd + 0.6}]
 pin vdd metal5 [expr {$mh - 0.5}] [expr {-$hd - 0.3}] [expr {$mh + 0.3}] [expr {-$hd + 0.3}]
 pin vss metal1 [expr {$gx - 0.08}] -0.5 [expr {$gx + 0.08}] 0.5

@@ -1,24 +1,18 @@
-# Two of the kit's rules, measured on a drawn block
-#
-# LU.b: every part of an N+ area outside an n-well (Activ without pSD, outside NWell) lies within
-#       20 um of a substrate tie (Activ with pSD and Cont, outside NWell).
-# Wide-line space: beside a line wider than 0.3 um on Metal1 or 0.39 um on Metal2-5, the space over
-#       a parallel run above 1 um is at least 0.22 um (Metal1) or 0.24 um (Metal2-5); where both
-#       width and run pass 10 um, at least 0.6 um; beside TopMetal2 wider than 5 um over a run above
-#       50 um, at least 5 um.
-#
+# rules: the kit's LU.b and wide-line space, measured on drawn blocks
+# LU.b: every part of N+ Activ outside NWell within 20 um of a substrate tie (pSD Activ with Cont).
+# Wide-line space: beside lines wider than 0.3 um (Metal1) or 0.39 um (Metal2-5) over runs above
+# 1 um, 0.22 um (Metal1) or 0.24 um; width and run above 10 um, 0.6 um; TopMetal2 wider than 5 um
+# over runs above 50 um, 5 um.
 # Usage: $PYTHON_EXE layout/rules.py FILE.gds [FILE.gds ...]
-# Prints, for each layout, the largest N+-to-tie distance and the least wide-line space on each
-# layer beside its limit, and exits 1 on a violation, on a layout it cannot read, or on one with
-# no N+ and no metal at all. Distances come from octagonal sizing (within 1% of Euclidean at the
-# 0.05 um steps of the search).
+# Exits 1 on a violation, an unreadable layout, or one with no N+ and no metal. Distances by
+# octagonal sizing, within 1% of Euclidean at the search's 0.05 um steps.
 import sys
 import klayout.db as db
 
 ACTIV, CONT, PSD, NWELL = (1, 0), (6, 0), (14, 0), (31, 0)
 LU_MAX_UM = 20.0
 
-# layer, its name, lines wider than (um), over a run above (um), least space (um), looked for up to (um)
+# Wide-line rules: layer, name, lines wider than, runs above, least space, search (um)
 WIDE_RULES = []
 for lp, name, width, space in [((8, 0), "Metal1", 0.30, 0.22), ((10, 0), "Metal2", 0.39, 0.24),
                                ((30, 0), "Metal3", 0.39, 0.24), ((50, 0), "Metal4", 0.39, 0.24),

@@ -1,8 +1,8 @@
-# Device sizes and two drawing helpers for the layout scripts
-# Sizes come from a block's schematic, so that each drawn device has its schematic's size by
-# construction (LVS does not compare resistor bodies). Sourced before each layout script.
-#   size CELL INST PARAM   the value of PARAM (w, l, ng, b) of instance INST in cells/CELL.spice,
-#                          in um for w and l; an error when the instance or the parameter is missing.
+# sizes: device sizes from the schematics, and drawing procedures for the layout scripts
+# Sourced before each layout script. Each drawn device takes its schematic's size, since LVS
+# does not compare resistor bodies.
+#   size CELL INST PARAM   PARAM (w, l, ng, b) of INST in cells/CELL.spice, um for w and l;
+#                          an error when the instance or the parameter is missing
 
 proc size {cell inst param} {
     set root [expr {[info exists ::env(ROOT)] ? $::env(ROOT) : [pwd]}]
@@ -21,9 +21,9 @@ proc size {cell inst param} {
     error "size: no instance $inst in cells/$cell.spice"
 }
 
-#   rect LAYER X1 Y1 X2 Y2      paints LAYER over the box (um)
-#   pin NAME LAYER X1 Y1 X2 Y2  labels the box on LAYER as port NAME
-#   place GEN NAME CX CY PARAMS draws the kit's gencell GEN centred at (CX, CY) um
+#   rect LAYER X1 Y1 X2 Y2      LAYER painted over the box (um)
+#   pin NAME LAYER X1 Y1 X2 Y2  the box on LAYER labelled as port NAME
+#   place GEN NAME CX CY PARAMS the kit's gencell GEN centred at (CX, CY) um
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -35,7 +35,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
     select clear
 }
-# Places gencell NAME of GEN centred at (cx, cy); returns its half width and half height.
+# Gencell NAME of GEN centred at (cx, cy); returns half width and half height
 proc place {gen name cx cy params} {
     box values 0 0 0 0
     magic::gencell sg13g2::$gen $name {*}$params

@@ -6,6 +6,8 @@
 set root [expr {[info exists ::env(ROOT)] ? $::env(ROOT) : [pwd]}]
 foreach block {lna_core lna_load lna_buf lna_bias} {
     source [file join $root layout $block.tcl]
+    # lna_buf's out pin: its Cout plates' strap, centred at (xc, yco) in its own coordinates
+    if {$block eq "lna_buf"} { set buf_out [list $xc $yco] }
 }
 # rect, pin and place as layout/sizes.tcl has them (the blocks' scripts redefine some)
 source [file join $root layout sizes.tcl]
@@ -154,7 +156,7 @@ proc term {name layer x y {h 0.3}} {
 term rfin  metal6 $xm 0.0 0.5
 term src   metal3 $xm -4.0 0.5
 term out   metal5 [expr {$dxb - 2.0}] 6.21 0.5
-term rfout metal5 [expr {$dxb + 30.12}] [expr {$dyb - 27.94}] 0.5
+term rfout metal5 [expr {$dxb + [lindex $buf_out 0]}] [expr {$dyb + [lindex $buf_out 1]}] 0.5
 term iref  metal4 $xlab $ytr(iref) 0.25
 term en    metal4 $xlab $ytr(en) 0.25
 term vsl   metal4 $xlab $ytr(vsl) 0.25

@@ -1,46 +1,30 @@
-# lna_size.tcl: fixed-power noise optimisation of Thurn's input stage (M1, Ls, Lg).
-#
-# Follows "A Systematical Approach for Noise in CMOS LNA" (Feng Dong and Shi Bingxue), sections 2
-# and 3, with its eqs. 1-13 (eqs. 14-28 are garbled in the stored copy; the fixed-power optimum is
-# found numerically, as section 3 says it must be). Eq. 2 is read as i_nd^2 = 4kT gamma gd0 and
-# eq. 3 as i_ng^2 = 4kT delta w^2 Cgs^2/(5 gd0); c = 0.395j (eq. 4), gamma = 2/3, delta = 4/3.
-#
-# For each overdrive on a sweep: ID = P/VDD; W = ID/Id_per_um, quantised to k instances of ng
-# fingers of Wf, and the overdrive moved so that the quantised W still draws ID; the device's
-# small-signal values per um from the kit table (sizing/sg13_lv_nmos.tcl, made by
-# sizing/unit_device.tcl); Rg by the kit's PSP103 formula; Rch = 1/(5 gd0) (eq. 8); the match
-# Zin(w0) = Rs solved for Ls and Lg with the pad and Cgd's Miller load at the gate; F by eq. 6,
-# its A and B for the source that the device sees through Lg and the pad. The least F wins.
-#
-# The reference's device (Zgs = Rch + 1/(jw Cgs), gm on the voltage across Zgs, Zs) is kept, and
-# around it the kit adds what the reference leaves out and ngspice has: Cgd to M1's drain, which
-# the cascode holds through an admittance Yx (not zero), and, with M1's bulk at ground, Cgb, the
-# body transconductance gmb and Csb. With the pad, Cgd, Cgb, gmb and Csb at zero every expression
-# below is the reference's (tests/sizing.test checks it). -gmratio N puts gm/N (M2's gm, the
-# cascode's gain gm1/gm2 = N) in place of the kit's Yx; -bulk source ties M1's bulk to its source.
-#
-# Usage: tclsh sizing/lna_size.tcl [-option value ...]   (tclsh sizing/lna_size.tcl -help)
-# Prints `name = value` lines; bad input stops it with a message on stderr and exit status 1.
-# Sourced (by tests/sizing.test), it defines namespace ::lna_size and runs nothing.
+# lna_size: fixed-power noise sizing of Thurn's input stage (M1, Ls, Lg)
+# After "A Systematical Approach for Noise in CMOS LNA" (Feng Dong and Shi Bingxue), sections 2
+# and 3, eqs. 1-13, with the fixed-power optimum found numerically. Eq. 2 read as
+# i_nd^2 = 4kT gamma gd0, eq. 3 as i_ng^2 = 4kT delta w^2 Cgs^2/(5 gd0); c = 0.395j (eq. 4),
+# gamma = 2/3, delta = 4/3.
+# Each overdrive of the sweep: W for ID = P/VDD, quantised to k instances of ng fingers (the
+# overdrive moved to keep ID); the kit table's small-signal values; the kit's Rg; Rch = 1/(5 gd0);
+# Ls and Lg for Zin(w0) = Rs with the pad and Cgd's Miller load; F by eq. 6. The least F wins.
+# Beyond the reference's device: Cgd to M1's drain (held by the cascode's Yx), Cgb, gmb and Csb;
+# with them and the pad at zero every expression is the reference's.
+# Usage: tclsh sizing/lna_size.tcl [-option value ...] (-help); prints `name = value` lines, and
+# exits 1 with a message on stderr on bad input. Sourced, it defines ::lna_size and runs nothing.
 
 namespace eval ::lna_size {
     variable here [file dirname [file normalize [info script]]]
     variable T0 290.0
     variable pi 3.14159265358979
 
-    # The kit's gate resistance (IHP SG13G2 sg13g2_moslv_parm.lib, model sg13g2_lv_nmos_psp_rf, and
-    # PSP103_module.include): per instance of NF fingers the model places
+    # The kit's gate resistance (model sg13g2_lv_nmos_psp_rf, PSP103), per instance of NF fingers:
     #   RG = [RSHG (Wf/(3 ngcon) + XGW)/(ngcon L) + RINT/(Wf L)] / NF + RGO
-    # (RG_p = ... + NF*RGO, and the gate conductance is multiplied by MULT*NF).
-    # rshg = rfmode*3 ohm/sq, rgo = rfmode*40 ohm, rint = 1.3025e-11 ohm m^2 (set in the model),
-    # xgw = 1e-7 m (PSP103's default: the model leaves it unset), L = 0.13 um (lvaro = dlsil = 0).
+    # rshg = rfmode*3 ohm/sq, rgo = rfmode*40 ohm, rint = 1.3025e-11 ohm m^2 (the model's);
+    # xgw = 1e-7 m (PSP103's default, unset in the model), L = 0.13 um (lvaro = dlsil = 0)
     variable kit {rshg 3.0 rgo 40.0 rint 1.3025e-11 xgw 1.0e-7 l 0.13e-6}
 
-    # Defaults; every one is an option (-name value, SPICE suffixes allowed: 7.2m, 80f, 1u, 5.9g).
-    # vodmax 0.31 V is the headroom bound: the IREF pin sits at Mb's Vgs (M1's density), which
-    # at ss_cold (1.08 V) must stay >= 0.2 V below the supply for the reference's compliance,
-    # and M1 keeps >= 0.25 V of Vds under the cascode there; a denser M1 (Vod 0.336 V, 80
-    # fingers) left 0.22 V and 0.23 V (lna_bias checks, doc/failures.md).
+    # Defaults, each an option (-name value, SPICE suffixes allowed: 7.2m, 80f, 1u, 5.9g).
+    # vodmax 0.31 V for headroom at ss_cold (1.08 V): the IREF pin (Mb's Vgs, at M1's density)
+    # 0.2 V or more under vdd, and M1's Vds under the cascode 0.25 V or more
     variable defaults {
         power 7.2e-3  vdd 1.2  f0 5.9e9  rs 50.0  k 16  wf 1e-6  cpad 80e-15
         qlg 30  qls 10  gamma 0.666667  delta 1.333333  c 0.395  gmratio kit  bulk ground
@@ -77,7 +61,7 @@ proc ::lna_size::cscale {s a} { list [expr {$s * [lindex $a 0]}] [expr {$s * [li
 proc ::lna_size::cconj {a} { list [lindex $a 0] [expr {-[lindex $a 1]}] }
 proc ::lna_size::cabs2 {a} { expr {[lindex $a 0] ** 2 + [lindex $a 1] ** 2} }
 
-# Solve M x = b for each right-hand side in bs (complex; Gaussian elimination, partial pivoting).
+# Complex solve of M x = b for each right-hand side in bs (Gaussian, partial pivoting)
 proc ::lna_size::csolve {m bs} {
     set n [llength $m]
     set a {}
@@ -123,7 +107,7 @@ proc ::lna_size::csolve {m bs} {
 # ---------------------------------------------------------------------------------------------
 # Input values
 
-# A number with an optional SPICE suffix (f p n u m k meg g t), or inf.
+# A number with an optional SPICE suffix (f p n u m k meg g t), or inf
 proc ::lna_size::number {text} {
     set t [string tolower [string trim $text]]
     if {$t eq "inf"} { return Inf }
@@ -135,7 +119,7 @@ proc ::lna_size::number {text} {
     error "not a number: $text"
 }
 
-# The options as a dict, defaults filled in and every value checked.
+# Options as a dict, defaults filled in, every value checked
 proc ::lna_size::options {argv} {
     variable defaults
     set o [dict create {*}$defaults]
@@ -175,7 +159,7 @@ proc ::lna_size::options {argv} {
     return $o
 }
 
-# The network around the device, from the options.
+# Network around the device, from the options
 proc ::lna_size::network {o} {
     set net [dict create]
     foreach key {rs f0 cpad qlg qls gmratio gamma delta c} { dict set net $key [dict get $o $key] }
@@ -186,7 +170,7 @@ proc ::lna_size::network {o} {
 # ---------------------------------------------------------------------------------------------
 # The device
 
-# The kit table (sizing/sg13_lv_nmos.tcl): per finger width (um), eq16 and rows per um.
+# Kit table (sizing/sg13_lv_nmos.tcl): per finger width (um), eq16 and rows per um
 proc ::lna_size::load_table {path} {
     variable here
     if {$path eq ""} { set path [file join $here sg13_lv_nmos.tcl] }
@@ -202,7 +186,7 @@ proc ::lna_size::rows_for {table wf} {
     error "the device table has finger widths [join [dict keys $table] {, }] um, not $wfum um"
 }
 
-# Linear interpolation of every column at overdrive vod.
+# Linear interpolation of every column at overdrive vod
 proc ::lna_size::at_vod {rows vod} {
     variable columns
     set first [lindex $rows 0 0]; set last [lindex $rows end 0]
@@ -217,7 +201,7 @@ proc ::lna_size::at_vod {rows vod} {
     return $out
 }
 
-# Drain current per um at vod: the kit table, or eq. 16 with its fitted Cox*vsat and Lsat term.
+# Drain current per um at vod: the kit table, or eq. 16 with its fitted Cox*vsat and Lsat
 #   Id = W Cox vsat Vod^2/(Vod + Lsat)                                                  (16)
 proc ::lna_size::id_per_um {data model vod} {
     if {$model eq "eq16"} {
@@ -227,7 +211,7 @@ proc ::lna_size::id_per_um {data model vod} {
     dict get [at_vod [dict get $data rows] $vod] id
 }
 
-# The overdrive at which width w (m) draws id (A), by bisection (Id rises with Vod).
+# Overdrive at which width w (m) draws id (A), by bisection (Id rises with Vod)
 proc ::lna_size::vod_for {data model w id} {
     set rows [dict get $data rows]
     set lo [lindex $rows 0 0]; set hi [lindex $rows end 0]
@@ -240,9 +224,9 @@ proc ::lna_size::vod_for {data model w id} {
     expr {($lo + $hi) / 2}
 }
 
-# The kit's gate resistance of M1: k instances of ng fingers of width wf (m), gates contacted at
-# ngcon ends (the kit's model: 2). Returns {total distributed} in ohm; distributed is the
-# end-to-end RSHG Wf/L of a finger over all fingers (eq. 1's Rg before its 1/3 or 1/12).
+# Kit gate resistance of M1: k instances of ng fingers of width wf (m), gates contacted at
+# ngcon ends (the kit's model: 2). Returns {total distributed} in ohm; distributed is a
+# finger's end-to-end RSHG Wf/L over all fingers (eq. 1's Rg before its 1/3 or 1/12).
 proc ::lna_size::kit_rg {wf k ng ngcon} {
     variable kit
     dict with kit {
@@ -253,7 +237,7 @@ proc ::lna_size::kit_rg {wf k ng ngcon} {
     list $total $dist
 }
 
-# M1 at overdrive vod, k instances of ng fingers: its small-signal values (SI units).
+# M1's small-signal values at overdrive vod, k instances of ng fingers (SI units)
 proc ::lna_size::device {data o vod ng} {
     set k [dict get $o k]; set wf [dict get $o wf]
     set wum [expr {$k * $ng * $wf * 1e6}]
@@ -263,7 +247,7 @@ proc ::lna_size::device {data o vod ng} {
     foreach q {id gm gds gd0 gmb gx cgs cgd cgb csb cx} { dict set d $q [expr {[dict get $r $q] * $wum}] }
     if {[dict get $o idmodel] eq "eq16"} { dict set d id [expr {[id_per_um $data eq16 $vod] * $wum}] }
     if {[dict get $o bulk] eq "source"} {
-        # bulk tied to the source: Cgb joins Cgs, and gmb and Csb do nothing
+        # Bulk tied to the source: Cgb joins Cgs, gmb and Csb drop out
         dict set d cgs [expr {[dict get $d cgs] + [dict get $d cgb]}]
         dict set d cgb 0.0; dict set d gmb 0.0; dict set d csb 0.0
     }
@@ -276,7 +260,7 @@ proc ::lna_size::device {data o vod ng} {
 }
 
 # Yx, the admittance that holds M1's drain X: the kit's (M2's source and M1's drain junction,
-# gx + jw cx from unit_device.sp), or gm2 = gm/gmratio.
+# gx + jw cx from unit_device.sp), or gm2 = gm/gmratio
 proc ::lna_size::yx {dev net w} {
     if {[dict get $net gmratio] eq "kit"} {
         return [cx [dict get $dev gx] [expr {$w * [dict get $dev cx]}]]
@@ -284,8 +268,8 @@ proc ::lna_size::yx {dev net w} {
     cx [expr {[dict get $dev gm] / [dict get $net gmratio]}]
 }
 
-# wT = gm/(Cgs + Cgb + (1 + gm1/gm2) Cgd), the transit frequency that the gate sees, with Cgd's
-# Miller load at the cascode's gain gm1/gm2 (|gm/Yx| at f0 for the kit's Yx).
+# wT = gm/(Cgs + Cgb + (1 + gm1/gm2) Cgd), the gate's transit frequency with Cgd's Miller load
+# at the cascode's gain gm1/gm2 (|gm/Yx| at f0 for the kit's Yx)
 proc ::lna_size::omega_t {dev net} {
     variable pi
     set gain [expr {sqrt([dict get $dev gm] ** 2 / [cabs2 [yx $dev $net [expr {2 * $pi * [dict get $net f0]}]]])}]
@@ -294,25 +278,21 @@ proc ::lna_size::omega_t {dev net} {
 
 # ---------------------------------------------------------------------------------------------
 # The input network, as node equations at angular frequency w:
-#
 #   source (Rs + R_Lg + jw Lg) -> R (RFIN) -[pad to ground]- Rg -> G (the inner gate)
 #   G -[Zgs = Rch + 1/(jw Cgs)]- S,  G -[Cgb]- ground,  G -[Cgd]- X
 #   gm (vG - vS) and gmb (0 - vS) from X to S;  S -[Zs = R_Ls + jw Ls]- ground,  S -[Csb]- ground
 #   X -[Yx]- ground
-#                                                                                         (7), (8)
-# Zgs, Zs and gm are eq. 7's and eq. 5's: with Cgd, Cgb, gmb, Csb and the pad at zero, the
-# impedance at G is eq. 5, Zgs + Zs + gm Zgs Zs. The output is vX (M2 passes the current that
-# holds X). Lg's and Ls's losses are series resistances fixed at f0 (Q of qlg and qls there), as
-# the fixture's are.
+# Zgs, Zs and gm as eqs. 5 and 7; the output is vX (M2 passes the current that holds X). Lg's and
+# Ls's losses are series resistances fixed at f0, as the fixture's are.
 
-# Node equations: returns the admittance matrix (nodes R G S X; G merged into R when Rg = 0).
+# Node equations: the admittance matrix (nodes R G S X; G merged into R when Rg = 0)
 proc ::lna_size::nodes {dev net ls lg w withsource} {
     variable pi
     set w0 [expr {2 * $pi * [dict get $net f0]}]
     set rg [dict get $dev rg]
     set R 0; set G [expr {$rg > 0 ? 1 : 0}]; set S 2; set X 3
     set m [lrepeat 4 [lrepeat 4 {0.0 0.0}]]
-    # an admittance y between nodes a and b (-1 is ground)
+    # Admittance y between nodes a and b (-1 is ground)
     set stamp {{a b y} {
         upvar m m
         if {$a >= 0} { lset m $a $a [cadd [lindex $m $a $a] $y] }
@@ -322,7 +302,7 @@ proc ::lna_size::nodes {dev net ls lg w withsource} {
             lset m $b $a [csub [lindex $m $b $a] $y]
         }
     } ::lna_size}
-    # a current g (vp - vn) leaving node a and entering node b
+    # Current g (vp - vn) out of node a into node b
     set vccs {{a b p n g} {
         upvar m m
         foreach {node sign} [list $a 1.0 $b -1.0] {
@@ -355,7 +335,7 @@ proc ::lna_size::nodes {dev net ls lg w withsource} {
     list $m $R $G $S $X $zs
 }
 
-# The impedance at RFIN (after Lg), looking into the pad and the device.
+# Impedance at RFIN (after Lg), into the pad and the device
 proc ::lna_size::zrfin {dev net ls {f ""}} {
     variable pi
     if {$f eq ""} { set f [dict get $net f0] }
@@ -364,7 +344,7 @@ proc ::lna_size::zrfin {dev net ls {f ""}} {
     lindex [csolve $m [list $b]] 0 $R
 }
 
-# Zin seen by the source: Lg (with its loss) and the impedance at RFIN.
+# Zin seen by the source: Lg (with its loss) and the impedance at RFIN
 proc ::lna_size::zin {dev net ls lg {f ""}} {
     variable pi
     if {$f eq ""} { set f [dict get $net f0] }
@@ -378,7 +358,7 @@ proc ::lna_size::zin {dev net ls lg {f ""}} {
 # one equation in Ls. With the pad, Cgd, Cgb, gmb, Csb and the losses at zero it is eq. 11:
 #   Rs = Rg + Rch + gm Ls/Cgs,  w0^2 Cgs (Lg + Ls (1 + gm Rch)) = 1                       (11)
 # (eq. 11 prints Ls (1 + Rg/Rs) where eq. 5 gives Ls (1 + gm Rch)).
-# Returns every solution as a list of {ls lg}; none is an error.
+# Returns every solution as a list of {ls lg}; none is an error
 proc ::lna_size::match_error {dev net ls} {
     set zq [zrfin $dev $net $ls]
     list [expr {[re $zq] - [im $zq] / [dict get $net qlg] - [dict get $net rs]}] [expr {[im $zq] < 0}]
@@ -417,7 +397,6 @@ proc ::lna_size::solve_match {dev net} {
 
 # ---------------------------------------------------------------------------------------------
 # The noise factor, eq. 6:
-#
 #   F = 1 + v_ng^2/(Rs^2 i_ns^2) + |A|^2 i_ng^2/i_ns^2 + |B|^2 i_nd^2/i_ns^2
 #         + 2 Re(A B* i_ng i_nd*)/i_ns^2                                                   (6)
 #   i_nd^2 = 4kT gamma gd0                                                                 (2)
@@ -425,17 +404,10 @@ proc ::lna_size::solve_match {dev net} {
 #   i_ng i_nd* = c sqrt(i_ng^2 i_nd^2), c = 0.395j                                         (4)
 #   v_ng^2 = 4kT Rg, Rg the kit's effective (distributed) gate resistance                  (1)
 # plus the losses of Lg and Ls (4kTR each).
-#
-# A and B are the outputs that i_ng and i_nd make, over the one that the source's noise current
-# i_ns (across Rs) makes: solving the node equations for vX with each source alone gives them for
-# the source that the device sees through Lg and the pad. For the reference's device alone (no
-# pad, Cgd, Cgb, gmb, Csb) the solution is eq. 6's A = 1 + (Zg + Zs)/Rs and
-# B = (1 + (Zg + Zgs + Zs)/Rs)/(gm Zgs) (tests/sizing.test checks it). i_ng is taken from gate to
-# source and i_nd from drain to source, the directions for which c = +0.395j; i_ng then reaches
-# the output as -A times i_ns, so the correlation term of eq. 6 enters as
-# -2 Re(A B* i_ng i_nd*)/i_ns^2 with A as eq. 6 writes it.
-# The device's sources are at the circuit's temperature T and F is referred to a source at
-# T0 = 290 K: each added term is scaled by T/T0.
+# A and B: the outputs (vX) of i_ng and i_nd over that of i_ns, from the node equations with each
+# source alone. i_ng runs gate to source and i_nd drain to source, the directions of c = +0.395j;
+# i_ng then reaches the output as -A i_ns, so eq. 6's correlation term enters with a minus sign.
+# Sources at the circuit's temperature T, F referred to T0 = 290 K: added terms scaled by T/T0.
 proc ::lna_size::noise_factor {dev net ls lg} {
     variable pi
     variable T0
@@ -448,7 +420,7 @@ proc ::lna_size::noise_factor {dev net ls lg} {
     lassign [nodes $dev $net $ls $lg $w0 1] m R G S X zs
     set z1 [cx [expr {$rs + $rlg}] [expr {$w0 * $lg}]]
     set zero [lrepeat 4 {0.0 0.0}]
-    # i_ns: across Rs, i.e. a current i_ns Rs/Z1 into R
+    # i_ns: across Rs, a current i_ns Rs/Z1 into R
     set ins $zero; lset ins $R [cdiv [cx $rs] $z1]
     # v_ng: in series between R and G, a current v/Rg from R into G
     set vng $zero
@@ -464,11 +436,11 @@ proc ::lna_size::noise_factor {dev net ls lg} {
     set hns [lindex $xs $X]
     set a [cscale -1.0 [cdiv [lindex $xn $X] $hns]]
     set b [cdiv [lindex $xd $X] $hns]
-    # the series voltages against i_ns Rs
+    # Series voltages against i_ns Rs
     set hg [expr {[cabs2 [lindex $xg $X]] / [cabs2 $hns] * $rs * $rs}]
     set hl [expr {[cabs2 [lindex $xl $X]] / [cabs2 $hns] * $rs * $rs}]
 
-    # Each source over the source's, i_ns^2 = 4kT/Rs
+    # Each source over i_ns^2 = 4kT/Rs
     set sng [expr {[dict get $net delta] * $w0 * $w0 * $cgs * $cgs * $rs / (5.0 * $gd0)}]
     set snd [expr {[dict get $net gamma] * $gd0 * $rs}]
     set snc [cmul [cx 0 [dict get $net c]] [cx [expr {sqrt($sng * $snd)}]]]
@@ -487,6 +459,7 @@ proc ::lna_size::noise_factor {dev net ls lg} {
 # ---------------------------------------------------------------------------------------------
 # The sweep
 
+# Least F over the overdrive sweep, with every candidate
 proc ::lna_size::size {o} {
     variable pi
     set net [network $o]
@@ -534,7 +507,7 @@ proc ::lna_size::size {o} {
     return $best
 }
 
-# The `name = value` report of a choice.
+# Report of a choice, as `name = value` lines
 proc ::lna_size::report {o best} {
     variable pi
     set net [dict get $best net]
@@ -596,6 +569,7 @@ proc ::lna_size::report {o best} {
     join $lines \n
 }
 
+# Usage text
 proc ::lna_size::usage {} {
     variable defaults
     set text "usage: tclsh sizing/lna_size.tcl \[-option value ...\]\noptions and defaults (SI units, SPICE suffixes allowed):\n"
@@ -611,6 +585,7 @@ proc ::lna_size::usage {} {
     return $text
 }
 
+# Command line: options, sizing, report
 proc ::lna_size::main {argv} {
     if {$argv in {-help --help -h}} { puts [usage]; return 0 }
     if {[catch {
@@ -624,6 +599,7 @@ proc ::lna_size::main {argv} {
     return 0
 }
 
+# Run as a script, not when sourced
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     exit [::lna_size::main $::argv]
 }

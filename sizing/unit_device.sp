@@ -1,26 +1,17 @@
-* sg13_lv_nmos unit device: small-signal data per um of width against gate bias, for lna_size.tcl
-*
-* Run by sizing/unit_device.tcl (make sizing-data), which parses the "row" lines, fits eq. 16 of
-* the reference and writes sizing/sg13_lv_nmos.tcl. Typical corner, 27 C.
-*
-* Each device is one rfmode=1 instance of 8 fingers (ng >= 3: the kit lengthens the charge model
-* of 1- and 2-finger devices), L = 0.13 um, Vds = 0.4 V (M1 sits near 0.35-0.4 V under the
-* cascode). rfmode=1 also widens the charge model by about 0.48 um a finger (dwq), so the
-* capacitances per um depend on the finger width: the table is made for 0.5, 1 and 2 um fingers.
-*
-* Capacitances come from the admittances, not from the operating-point values of the PSP model:
-* for 8 fingers of 1 um at Vgs = 0.6 V the op-point cgg reads 0.94 fF while Im(Y11)/omega gives
-* 13.5 fF (checked in a separate run; Im(Y11)/omega is flat within 0.3% from 10 MHz to 10 GHz).
-* Conductances are real parts at 1 MHz, capacitances imaginary parts at 1 GHz over omega.
+* unit_device: sg13_lv_nmos small-signal data per um against gate bias, for lna_size.tcl
+* Run by sizing/unit_device.tcl (make sizing-data), which reads the "row" lines. tt, 27 C.
+* Each device: one rfmode=1 instance of 8 fingers (ng >= 3: the kit lengthens the charge model
+* of 1 and 2 fingers), L 0.13 um, Vds 0.4 V (M1's under the cascode); rfmode=1 widens the charge
+* model by ~0.48 um a finger, so the table holds 0.5, 1 and 2 um fingers.
+* Capacitances from the admittances (the PSP op-point cgg reads 0.94 fF where Im(Y11)/w gives
+* 13.5 fF): conductances as real parts at 1 MHz, capacitances as imaginary parts at 1 GHz / w.
 *   xa: AC on the gate          Y11 -> Cgg (gate to all),       Y21 -> gm
 *   xb: AC on the drain         Y12 -> Cgd,                     Y22 -> gds
 *   xc: AC on the drain, Vds 0  Y22 -> gd0
 *   xd: AC on the source        Ygs -> Cgs (gate to source alone)
 *   xe: AC on the bulk          Ydb -> gmb, Ysb -> Csb; Cgb = Cgg - Cgs - Cgd
-*   xp1/xp2: M1 under an equal M2 (the cascode: gate at vcp, drain at 1.2 V, bulk at ground),
-*       vcp set for v(x) = 0.4 V (the vds above), so that M2 carries M1's current; AC current into x with M1's
-*       gate held gives Yx, the admittance that holds M1's drain: gx = Re(Yx), cx = Im(Yx)/w - Cgd
-*       (M1's Cgd is in the sizing script's model on its own).
+*   xp1/xp2: M1 under an equal M2, vcp set for v(x) = 0.4 V; AC current into x, M1's gate held:
+*       Yx, the admittance that holds M1's drain, gx = Re(Yx), cx = Im(Yx)/w - Cgd
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .temp 27
@@ -60,7 +51,7 @@ ipx 0 x dc 0 ac 1
 .control
 set noaskquit
 set numdgt=8
-* Each row, per metre of width (SI): vgs vth id gm gds gd0 cgg cgd cgs gmb csb gx cx
+* Rows per metre of width (SI): vgs vth id gm gds gd0 cgg cgd cgs gmb csb gx cx vx
 foreach wfv 0.5u 1u 2u
   alterparam wf = $wfv
   reset

@@ -1,4 +1,4 @@
-# Tests of layout/rules.py on two layouts that the test draws: one clean, one that breaks each rule.
+# rules_test: layout/rules.py on a clean layout and one that breaks each rule, both drawn here
 # Run: $PYTHON_EXE tests/rules_test.py (make rules-test); exit status 1 when any test fails.
 import os
 import sys

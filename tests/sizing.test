@@ -1,4 +1,4 @@
-# Tests of sizing/lna_size.tcl on hand-computed cases (tests/cases/sizing_*.case).
+# sizing.test: sizing/lna_size.tcl on hand-computed cases (tests/cases/sizing_*.case)
 # Run: make sizing-test, or tclsh tests/sizing.test (exit status 1 when any test fails).
 
 package require tcltest 2
@@ -8,7 +8,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root sizing lna_size.tcl]
 source $script
 
-# A case file: comment lines (#) hold the working; the rest is a dict.
+# Case file as a dict; its comment lines (#) hold the working
 proc case {name} {
     set fh [open [file join $::root tests cases $name.case]]
     set text [read $fh]
@@ -24,7 +24,7 @@ proc case {name} {
 proc near {got want tol} {
     expr {abs($got - $want) <= $tol * max(abs($want), 1e-300)}
 }
-# Runs the script as a command: {status stdout+stderr}
+# Script run as a command: {status stdout+stderr}
 proc run_script {args} {
     set status [catch {exec tclsh $::script {*}$args 2>@1} out opts]
     if {$status} {
@@ -94,7 +94,7 @@ test correlation-2 {flipping c raises the least F of the whole sizing sweep} -bo
     expr {[dict get $minus f] > [dict get $plus f]}
 } -result 1
 
-# The node equations against eqs. 5 and 6
+# Node equations against eqs. 5 and 6
 test eq6-1 {the node equations give eq. 5's Zin and eq. 6's A and B} -body {
     set c [case sizing_eq6]
     set dev [dict get $c input]; set net [dict get $c network]; set e [dict get $c expect]
@@ -109,7 +109,7 @@ test eq6-1 {the node equations give eq. 5's Zin and eq. 6's A and B} -body {
         [near $bre [dict get $e b_re] $tol] [near $bim [dict get $e b_im] $tol]
 } -result {1 1 1 1 1 1}
 
-# The kit's gate resistance (R1)
+# Kit gate resistance, RGO per instance included
 test kit-rg-1 {the kit's gate resistance of 16 instances of 5 fingers} -body {
     set c [case sizing_kit_rg]
     set i [dict get $c input]; set e [dict get $c expect]; set tol [dict get $c tolerance]
@@ -127,6 +127,7 @@ foreach name {sizing_bad_power sizing_bad_f0 sizing_no_match} {
     } -result [list [dict get [case $name] expect status] 1]
 }
 
+# Defaults: a choice as name = value lines
 test good-input {the defaults size the stage and print name = value lines} -body {
     lassign [run_script] status out
     list $status [regexp -line {^nf_db = [0-9.]+$} $out] [regexp -line {^ls_nh = [0-9.]+$} $out]
