@@ -1,9 +1,9 @@
 Thurn: EN off-state supply current and turn-on time
-* EN low from 0 to 5 us (the operating point and the off state), then EN rises in 100 ns and
+* EN low from 0 to 5 us (the operating point and the off state), then EN rises in 200 ns and
 * stays high to 30 us. EN's rise is taken at half the supply.
-* Time step at most 1 ns: while EN is low the follower M3 (rfmode=1) carries only leakage, and
-* its NQS states diverged when EN rose with longer steps ('timestep too small' in 5 of 8
-* corner-edge runs at 20 ns, 1 of 8 at 5 ns, none at 2 ns or 1 ns).
+* Time step at most 1 ns, EN's edge 200 ns: the follower M3 (rfmode=1) carries only leakage while
+* EN is low, and its NQS states diverged on faster steps and edges ('timestep too small';
+* doc/failures.md 26).
 * The supply current is vdd's, the board's reference source included (it is fed from vdd); IREF
 * is measured at the pin. Currents come from the transient only.
 * i_off_ua: supply current less IREF, averaged over 3-5 us (EN low), in uA.
@@ -15,7 +15,7 @@ Thurn: EN off-state supply current and turn-on time
 .include cells/thurn.spice
 
 vdd vdd 0 {vdd}
-ven en 0 pwl(0 0 5u 0 5.1u {vdd})
+ven en 0 pwl(0 0 5u 0 5.2u {vdd})
 * the board: a noiseless 50 ohm source (no signal) through Cdc and Lg into RFIN, the RFIN pad;
 * 50 ohm and the mixer's input at RFOUT. The board's Cdc, through Riso, loads vb: it sets t_on.
 xsrc gen 0 source_50

@@ -188,3 +188,13 @@ on the schematic, made while designing.
   S21 17.56 dB. Ct 6.2 um (352.7 fF) put the tank alone at 5.90 GHz but S21's peak at 5.75 GHz: the
   input match and the follower tilt the response, so the core's row (signoff/thurn_core.toml,
   tank_c) bounds the capacitance that holds S21's peak in the window, not the tank's own f0.
+
+## 26. The enable transient stopped at one crossing on the whole core
+- Seen: `make crossings` on the extraction of thurn_core (commit 62a6d7c): the enable bench at ss,
+  1.32 V, 125 C, bcs passives stopped 6.9 ns into EN's 100 ns edge ('timestep too small' at
+  xdut.src); every locked corner ran.
+- Cause: the solver, not the circuit: the same run with a 0.5 ns step or a 200 ns edge settles
+  (i_off 0.060 uA, t_on 5.59 us).
+- Fix: EN's edge in the bench from 100 to 200 ns (EN is a static pin); `signoff sim
+  crossings/thurn_crossings.toml enable --corner ss_hot_hv_bcs --at temp=-40,125` then reads
+  t_on 5.73 and 5.59 us.
