@@ -8,6 +8,8 @@ all: sim
 
 include sizing/Makefile.inc
 include layout/Makefile.inc
+include plots/Makefile.inc
+include model/Makefile.inc
 
 # The typical figures of the three main benches (schematic, tt, no mismatch samples).
 sim:
@@ -27,13 +29,13 @@ clean:
 	rm -rf build spec
 
 # The LNA on an upper bound of the RF transistors' gate charge (outside CI): the project's
-# extraction of lna_core with the kit's pre-layout overlap and fringe estimate kept on top of
+# extraction of the core, M1 and M2 with the kit's pre-layout overlap and fringe estimate kept on top of
 # Magic's capacitance (pre_layout=1), at Lg of 3.25 nH (the board's) and retuned, at tt, ss_hot, ss_cold.
 GB := build/gate_bound
 gate-bound: layout
 	@mkdir -p $(GB)
-	sed 's/pre_layout=0/pre_layout=1/' build/extracted_own/lna_core.spice > $(GB)/lna_core.spice
-	sed 's#build/extracted_own/lna_core.spice#$(GB)/lna_core.spice#; /^# A circuit slip/,$$d' $(CONFIG) > $(GB)/thurn_gate_bound.toml
+	sed '/^xcore\./s/pre_layout=0/pre_layout=1/' build/extracted_own/thurn_core.spice > $(GB)/thurn_core.spice
+	sed 's#build/extracted_own/thurn_core.spice#$(GB)/thurn_core.spice#; /^# A circuit slip/,$$d' $(CONFIG) > $(GB)/thurn_gate_bound.toml
 	printf '[[bench]]\nname = "sp_lg"\ndeck = "$(GB)/sp.spice"\n' >> $(GB)/thurn_gate_bound.toml
 	sed 's#benches/board.spice#$(GB)/board.spice#' benches/sp.spice > $(GB)/sp.spice
 	@for lg in 3.25n 2.7n 2.6n; do \
