@@ -1,0 +1,109 @@
+# Thurn two-tone IIP3 measurement
+#
+# From a transient of two equal tones f1 < f2 (each of available power pin_dbm at the source):
+#   iip3::read_wave  the time and node columns of an ngspice wrdata file (wr_singlescale), checked
+#   iip3::tone       the complex amplitude of one frequency over a window of whole periods
+#   iip3::measure    the tones and the third-order products 2f1-f2 and 2f2-f1 at one node, and
+#                    IIP3 = pin + (P(fundamental) - P(IM3))/2 on each side; the lower side is iip3
+# Every proc raises an error when its input is missing, garbled or too short, or a figure is not finite.
+
+package require Tcl 8.6
+
+namespace eval iip3 {
+    namespace export read_wave tone measure
+}
+
+# Columns: time, then one per node; an optional header line of names
+proc iip3::read_wave {file ncols {minrows 64}} {
+    if {![file readable $file]} { error "iip3: no readable waveform $file" }
+    set fh [open $file]
+    set text [read $fh]
+    close $fh
+    set cols {}
+    for {set j 0} {$j < $ncols} {incr j} { lappend cols {} }
+    set lineno 0
+    set n 0
+    foreach line [split $text \n] {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {$lineno == 1 && [regexp {^[A-Za-z#*]} $line]} continue
+        if {[llength $line] != $ncols} {
+            error "iip3: $file line $lineno has [llength $line] columns, not $ncols"
+        }
+        set j 0
+        foreach x $line {
+            if {![string is double -strict $x] || [string match -nocase *n* $x]} {
+                error "iip3: $file line $lineno holds '$x', not a finite number"
+            }
+            lset cols $j end+1 [expr {double($x)}]
+            incr j
+        }
+        incr n
+    }
+    if {$n < $minrows} { error "iip3: $file has $n rows, fewer than $minrows" }
+    return $cols
+}
+
+# Complex amplitude (peak) of frequency f in v(t) over [t0, t1]: (2/T) * integral of v e^(-jwt),
+# by the trapezoid rule on the given points, v taken as linear between them and cut at t0 and t1
+# (exact bins on a uniform grid of whole periods)
+proc iip3::tone {ts vs f t0 t1} {
+    set w [expr {2*acos(-1)*$f}]
+    set re 0.0
+    set im 0.0
+    set ta {}
+    foreach tb $ts vb $vs {
+        if {$ta ne {} && $tb > $t0 && $ta < $t1} {
+            # The segment's part inside the window
+            set u0 [expr {max($ta, $t0)}]
+            set u1 [expr {min($tb, $t1)}]
+            set k [expr {($vb - $va)/($tb - $ta)}]
+            set v0 [expr {$va + $k*($u0 - $ta)}]
+            set v1 [expr {$va + $k*($u1 - $ta)}]
+            set h [expr {$u1 - $u0}]
+            set re [expr {$re + 0.5*$h*($v0*cos($w*$u0) + $v1*cos($w*$u1))}]
+            set im [expr {$im - 0.5*$h*($v0*sin($w*$u0) + $v1*sin($w*$u1))}]
+        }
+        set ta $tb; set va $vb
+    }
+    set k [expr {2.0/($t1 - $t0)}]
+    list [expr {$k*$re}] [expr {$k*$im}]
+}
+
+# IIP3 at one node: the window [t0, t1] must hold whole periods of both tones
+proc iip3::measure {ts vs f1 f2 pin_dbm t0 t1} {
+    if {!($f2 > $f1 && $f1 > 0)} { error "iip3: tones must satisfy 0 < f1 < f2 ($f1, $f2)" }
+    set span [expr {$t1 - $t0}]
+    if {$span <= 0} { error "iip3: empty window $t0-$t1" }
+    if {[lindex $ts 0] > $t0 || [lindex $ts end] < $t1} {
+        error "iip3: the waveform ([lindex $ts 0]-[lindex $ts end] s) does not cover $t0-$t1 s"
+    }
+    foreach f [list $f1 $f2] {
+        set n [expr {$f * $span}]
+        if {abs($n - round($n)) > 1e-6 * $n} { error "iip3: the window holds [format %.6f $n] periods of $f Hz" }
+    }
+    set lo [expr {2*$f1 - $f2}]
+    set hi [expr {2*$f2 - $f1}]
+    set r [dict create]
+    foreach {name f} [list fund1 $f1 fund2 $f2 im3lo $lo im3hi $hi] {
+        set a [tone $ts $vs $f $t0 $t1]
+        set mag [expr {hypot([lindex $a 0], [lindex $a 1])}]
+        if {!($mag > 0)} { error "iip3: no $name at $f Hz" }
+        dict set r ${name}_db [expr {20*log10($mag)}]
+    }
+    dict with r {
+        set iip3lo [expr {$pin_dbm + ($fund1_db - $im3lo_db)/2.0}]
+        set iip3hi [expr {$pin_dbm + ($fund2_db - $im3hi_db)/2.0}]
+    }
+    dict set r iip3lo_dbm $iip3lo
+    dict set r iip3hi_dbm $iip3hi
+    dict set r iip3_dbm [expr {min($iip3lo, $iip3hi)}]
+    dict set r dbc [expr {max([dict get $r im3lo_db] - [dict get $r fund1_db], \
+        [dict get $r im3hi_db] - [dict get $r fund2_db])}]
+    return $r
+}
+
+# Available power of a tone of EMF amplitude a behind rs, in dBm, and its inverse
+proc iip3::dbm {a rs} { expr {10*log10($a*$a/(8.0*$rs)/1e-3)} }
+proc iip3::amplitude {dbm rs} { expr {sqrt(8.0*$rs*1e-3*10**($dbm/10.0))} }

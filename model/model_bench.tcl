@@ -1,0 +1,417 @@
+# Thurn model bench: the Verilog-A model fitted on the transistors and checked against them
+#
+# A signoff command bench (cell thurn_core), once per corner. Its decks include $SIGNOFF_HEADER,
+# $SIGNOFF_NETLIST (thurn_core), cells/thurn.spice and the fixture and board. The transistors' run:
+#   (a) S21 at 5.9 GHz in the sp fixture (50 ohm ports, board, pad, mixer model);
+#   (b) the impedance at out (an AC current into out, the LNA biased), fitted to R, L, C;
+#   (c) Zin at RFIN and the gate-source voltage V(rfin) - V(src) against the source EMF;
+#   (d) M1's source current against a DC step of its gate-source voltage, out held: a cubic;
+#   (e) the follower's gain from out to rfout into its load, and its output impedance;
+#   (f) .noise at 5.9 GHz: NF referred to a 290 K source.
+# Then the model (openvaf into the run's folder) in the same fixture: its drain noise set to the
+# transistors' NF, its S21, NF and a two-tone transient at two levels for IIP3.
+# Prints `name = number`; exits 1 when a simulation, a fit or a measurement fails.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here spice.tcl]
+source [file join $here fit.tcl]
+source [file join $here iip3.tcl]
+
+proc say {msg} { puts stderr "model: $msg"; flush stderr }
+proc fail {msg} { puts stderr "model: FAILED: $msg"; exit 1 }
+proc fig {name value {fmt %.6g}} {
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+        fail "$name came out as $value"
+    }
+    puts "$name = [format $fmt $value]"; flush stdout
+}
+
+# Frequencies: the band's centre, the fits' sweep, the two tones
+set f0 5.9e9
+set w0 [expr {2*acos(-1)*$f0}]
+set fstart 5.75e9
+set fstop 6.05e9
+set npts 7
+set ftone1 5.88e9
+set ftone2 5.92e9
+set rs 50.0
+set kb 1.380649e-23
+
+if {[catch {spice::setup} setting]} { fail $setting }
+dict with setting {}
+say "corner $corner in $dir"
+
+# ------------------------------------------------------------------------------------------------
+# The transistors' deck
+
+proc common {header netlist root title} {
+    return "* $title
+.include \"$header\"
+.include \"$netlist\"
+.include \"[file join $root cells thurn.spice]\"
+.include \"[file join $root benches spec_fixture.spice]\"
+.include \"[file join $root benches board.spice]\"
+"
+}
+
+set deck [common $header $netlist $root "Thurn model bench: the transistors' blocks at $corner"]
+append deck {
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+* (a) sp fixture: 50 ohm ports, board, pad, mixer model
+Xrp vdd irefp iref_source
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+Xbp p1 rfinp board_in
+Xpp rfinp 0 rf_pad
+Xp rfinp rfoutp en irefp vdd 0 thurn
+V2 rfoutp 0 dc 0 ac 0 portnum 2 z0 50
+Xmp rfoutp 0 mixer_in
+* (c, e, f) 1 V EMF behind the noiseless 50 ohm source; Vma measures the chip's input current
+Xra vdd irefa iref_source
+Vsa emfa 0 dc 0 ac 1
+Xsa emfa p1a source_50
+Xba p1a pa board_in
+Xpa pa 0 rf_pad
+Vma pa rfina 0
+Xa rfina rfouta en irefa vdd 0 thurn
+Xla rfouta 0 load_50
+Xma rfouta 0 mixer_in
+* (b) 1 A into out, the source at rest
+Xrb vdd irefb iref_source
+Xsb 0 p1b source_50
+Xbb p1b pb board_in
+Xpb pb 0 rf_pad
+Xb pb rfoutb en irefb vdd 0 thurn
+Xlb rfoutb 0 load_50
+Xmb rfoutb 0 mixer_in
+Ib 0 xb.out dc 0 ac 1
+* (e) 1 A into rfout, the source at rest
+Xrc vdd irefc iref_source
+Xsc 0 p1c source_50
+Xbc p1c pc board_in
+Xpc pc 0 rf_pad
+Xc pc rfoutc en irefc vdd 0 thurn
+Xlc rfoutc 0 load_50
+Xmc rfoutc 0 mixer_in
+Ic 0 rfoutc dc 0 ac 1
+* (e) the load alone
+Il 0 rl dc 0 ac 1
+Xll rl 0 load_50
+Xml rl 0 mixer_in
+* (d) the core with its gate, source and out held at copy a's operating point; Vst steps the gate
+Xrd vdd irefd iref_source
+Egd gd 0 rfina 0 1
+Vst rfind gd dc 0
+Esd srcd 0 xa.src 0 1
+Eod outd 0 xa.out 0 1
+Xd rfind srcd outd rfoutd irefd en 0 vdd 0 thurn_core
+Rld rfoutd 0 50
+}
+append deck "
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vgs_op = v(rfina) - v(xa.src)
+let id_op = i(esd)
+let vout_op = v(xa.out)
+echo \"vgs_op = \$&vgs_op\"
+echo \"id_op = \$&id_op\"
+echo \"vout_op = \$&vout_op\"
+sp lin 1 $f0 $f0
+let s21 = db(S_2_1)
+echo \"s21_db = \$&s21\"
+ac lin $npts $fstart $fstop
+let vin = v(rfina)
+let vgs = v(rfina) - v(xa.src)
+let iin = i(vma)
+let vout = v(xa.out)
+let vrf = v(rfouta)
+let zo = v(xb.out)
+let zrf = v(rfoutc)
+let zl = v(rl)
+wrdata [file join $dir tr_ac.txt] vin vgs iin vout vrf zo zrf zl
+noise v(rfouta) vsa lin 1 $f0 $f0 1
+setplot noise1
+let ni2 = inoise_spectrum^2
+echo \"ni2 = \$&ni2\"
+dc vst -0.05 0.05 0.005
+let idd = i(esd)
+wrdata [file join $dir tr_dc.txt] idd
+sp lin 121 3e9 9e9
+let s21w = db(S_2_1)
+wrdata [file join $dir tr_s21.txt] s21w
+.endc
+.end
+"
+say "transistors: op, sp, ac, noise and the gm sweep"
+if {[catch {spice::run $dir tr $deck} tr]} { fail $tr }
+if {[catch {
+    lassign [spice::need $tr {vgs_op id_op vout_op s21_db ni2} "the transistors' run"] vgs_op id_op vout_op s21_tr ni2_tr
+} msg]} { fail $msg }
+say [format "operating point: Vgs %.4f V, M1 %.3f mA, out %.4f V; S21 %.3f dB" $vgs_op [expr {$id_op*1e3}] $vout_op $s21_tr]
+set nf_tr [expr {10*log10(1 + $ni2_tr/(4*$kb*290*$rs))}]
+
+# ------------------------------------------------------------------------------------------------
+# Fits
+
+if {[catch {
+    # AC table: frequency, then re and im of vin vgs iin vout vrf zo zrf zl
+    set rows [fit::read_table [file join $dir tr_ac.txt] 17 $npts]
+    set freqs {}
+    foreach key {vin vgs iin vout vrf zo zrf zl} { set $key {} }
+    foreach r $rows {
+        lappend freqs [lindex $r 0]
+        set j 1
+        foreach key {vin vgs iin vout vrf zo zrf zl} {
+            lappend $key [lrange $r $j [expr {$j+1}]]
+            incr j 2
+        }
+    }
+    # The centre's index
+    set i0 -1
+    for {set i 0} {$i < [llength $freqs]} {incr i} {
+        if {abs([lindex $freqs $i] - $f0) < 1e-3 * $f0} { set i0 $i }
+    }
+    if {$i0 < 0} { error "the AC sweep has no point at $f0 Hz" }
+} msg]} { fail "ac table: $msg" }
+
+# Gm sweep: a cubic in the gate-source step
+if {[catch {
+    set rows [fit::read_table [file join $dir tr_dc.txt] 2 11]
+    set xs {}; set ys {}
+    foreach r $rows { lappend xs [lindex $r 0]; lappend ys [lindex $r 1] }
+    set gmfit [fit::cubic $xs $ys]
+} msg]} { fail "gm fit: $msg" }
+foreach k {gm1 gm2 gm3 rms} { set $k [dict get $gmfit $k] }
+say [format "gm fit at %s: gm1 %.2f mS, gm2 %.4g A/V^2, gm3 %.4g A/V^3 (rms %.2g A)" $corner \
+    [expr {$gm1*1e3}] $gm2 $gm3 $rms]
+
+# Ls and its loss at the corner's temperature (the top's spiral and feeds, tc1 3.9e-3)
+set ls 1.06e-9
+set rls27 [expr {2*acos(-1)*5.9e9*1.0e-9/10 + 0.15 + 0.06}]
+set temp $::env(SIGNOFF_TEMP)
+set zs [list [expr {$rls27*(1 + 3.9e-3*($temp - 27))}] [expr {$w0*$ls}]]
+
+# Input network from Zin and the gate-source voltage per input current, at the centre
+if {[catch {
+    set iin0 [lindex $iin $i0]
+    set zin [fit::c/ [lindex $vin $i0] $iin0]
+    set h [fit::c/ [lindex $vgs $i0] $iin0]
+    set inp [fit::input_network $w0 $zin $h $zs $gm1]
+} msg]} { fail "input network: $msg" }
+set av_gs [fit::cabs [lindex $vgs $i0]]
+say [format "input network at %s: Zin %.2f%+.2fj ohm, |Vgs/EMF| %.4f; Rg %.2f ohm, Cgs %.1f fF, Cp %.1f fF, tau %.2f ps" \
+    $corner {*}$zin $av_gs [dict get $inp rg] [expr {[dict get $inp cgs]*1e15}] \
+    [expr {[dict get $inp cp]*1e15}] [expr {[dict get $inp tau]*1e12}]]
+
+# Tank: parallel R, L, C from the impedance at out
+if {[catch {
+    set tank [fit::tank $freqs $zo]
+} msg]} { fail "tank fit: $msg" }
+say [format "tank fit at %s: R %.1f ohm, L %.3f nH, C %.1f fF, f0 %.3f GHz, largest error %.2f%%" $corner \
+    [dict get $tank r] [expr {[dict get $tank l]*1e9}] [expr {[dict get $tank c]*1e15}] \
+    [expr {1e-9/(2*acos(-1)*sqrt([dict get $tank l]*[dict get $tank c]))}] [expr {[dict get $tank resid]*100}]]
+if {[dict get $tank resid] > 0.03} { fail [format "tank fit: largest error %.2f%% (3%% allowed)" [expr {[dict get $tank resid]*100}]] }
+
+# Core's current reaching the tank: |V(out)| over the model's drain current times |Z(out)|
+set id_model [fit::c* [fit::c* [dict get $inp gm] [dict get $inp vg]] $iin0]
+set alpha [expr {[fit::cabs [lindex $vout $i0]] / ([fit::cabs $id_model] * [fit::cabs [lindex $zo $i0]])}]
+say [format "core at %s: drain current reaching the tank %.4f of the model's" $corner $alpha]
+
+# Follower: output impedance with the load removed, as R, L and Cout at 5.9 GHz (Cout the two
+# 1.1 pF output MIMs); the open-circuit gain from its gain into the load
+set cout_mim 2.2e-12
+if {[catch {
+    set zchip {}
+    foreach zr $zrf zlo $zl {
+        lappend zchip [fit::c/ {1.0 0.0} [fit::c- [fit::c/ {1.0 0.0} $zr] [fit::c/ {1.0 0.0} $zlo]]]
+    }
+    set fol [fit::follower $w0 [lindex $zchip $i0] $cout_mim]
+    set zl0 [lindex $zl $i0]
+    set ga [fit::c/ [lindex $vrf $i0] [lindex $vout $i0]]
+    set af [fit::cabs [fit::c/ [fit::c* $ga [fit::c+ $zl0 [lindex $zchip $i0]]] $zl0]]
+} msg]} { fail "follower: $msg" }
+set rmin [tcl::mathfunc::min {*}[lmap z $zchip {fit::re $z}]]
+set rmax [tcl::mathfunc::max {*}[lmap z $zchip {fit::re $z}]]
+say [format "follower at %s: gain into its load %.4f, open-circuit %.4f, Rout %.2f ohm (%.1f-%.1f over the sweep), Lout %.3f nH, Cout %.3f pF" \
+    $corner [fit::cabs $ga] $af [dict get $fol r] $rmin $rmax [expr {[dict get $fol l]*1e9}] \
+    [expr {[dict get $fol c]*1e12}]]
+
+# IIP3 of the cubic alone, referred to the source through the model's inner gate-source gain
+set av_in [fit::cabs [fit::c* [dict get $inp vg] $iin0]]
+if {$gm3 == 0.0} { fail "gm fit: no third-order term" }
+set a_gs [expr {sqrt(4.0/3.0*abs($gm1/$gm3))}]
+set iip3_fit [iip3::dbm [expr {$a_gs/$av_in}] $rs]
+say [format "cubic at %s: A_IIP3 %.3f V at the inner gate, gain to it %.4f: IIP3 %.2f dBm" $corner $a_gs $av_in $iip3_fit]
+
+# ------------------------------------------------------------------------------------------------
+# The model's decks
+
+if {[catch {spice::osdi $dir} osdi]} { fail $osdi }
+proc card {name params} {
+    set s ".model $name thurn_lna"
+    dict for {k v} $params { append s " $k=[format %.8g $v]" }
+    return $s
+}
+set params [dict create \
+    rg [dict get $inp rg] cgs [dict get $inp cgs] cp [dict get $inp cp] ls $ls rls $rls27 \
+    gm1 $gm1 gm2 $gm2 gm3 $gm3 tau [dict get $inp tau] alpha $alpha \
+    rt [dict get $tank r] lt [dict get $tank l] ct [dict get $tank c] \
+    af $af rout [dict get $fol r] lout [dict get $fol l] cout [dict get $fol c]]
+
+proc model_head {header root title} {
+    return "* $title
+.include \"$header\"
+.include \"[file join $root benches spec_fixture.spice]\"
+.include \"[file join $root benches board.spice]\"
+"
+}
+# One noise copy: EMF, noiseless source and load, board, pad, model, mixer
+proc noise_copy {n model} {
+    return "Vn$n e$n 0 dc 0 ac 1
+Xs$n e$n p$n source_50
+Xb$n p$n r$n board_in
+Xp$n r$n 0 rf_pad
+N$n r$n o$n 0 $model
+Xl$n o$n 0 load_50
+Xm$n o$n 0 mixer_in
+"
+}
+
+# Drain noise: the model's output noise is linear in gamma; two runs set it to the transistors' NF
+set deck [model_head $header $root "Thurn model bench: the model's noise at gamma 0 and 1, $corner"]
+append deck [card lna0 [dict replace $params gamma 0]] \n [card lna1 [dict replace $params gamma 1]] \n
+append deck [noise_copy 0 lna0] [noise_copy 1 lna1]
+append deck "
+.control
+pre_osdi $osdi
+noise v(o0) vn0 lin 1 $f0 $f0 1
+setplot noise1
+let ni2 = inoise_spectrum^2
+echo \"ni2_0 = \$&ni2\"
+noise v(o1) vn1 lin 1 $f0 $f0 1
+setplot noise2
+let ni2 = inoise_spectrum^2
+echo \"ni2_1 = \$&ni2\"
+.endc
+.end
+"
+say "the model's noise at gamma 0 and 1"
+if {[catch {spice::run $dir model_noise $deck} mn]} { fail $mn }
+if {[catch {lassign [spice::need $mn {ni2_0 ni2_1} "the model's noise run"] n0 n1} msg]} { fail $msg }
+if {!($n1 > $n0)} { fail "the model's drain noise adds nothing ($n0, $n1)" }
+set gamma [expr {($ni2_tr - $n0)/($n1 - $n0)}]
+if {$gamma < 0} {
+    # The fixed sources alone are noisier: no drain noise, and the model's NF reads high
+    say [format "noise at %s: the model's fixed sources give NF %.3f dB, over the transistors' %.3f dB: gamma held at 0" \
+        $corner [expr {10*log10(1 + $n0/(4*$kb*290*$rs))}] $nf_tr]
+    set gamma 0.0
+}
+dict set params gamma $gamma
+say [format "noise at %s: transistors' NF %.3f dB; drain noise gamma %.3f" $corner $nf_tr $gamma]
+
+# Final: S21 in the sp fixture, NF, and two tones at two levels 10 dB apart, 30 and 40 dB under
+# the cubic's IIP3 (IM3 60 and 80 dB under the tones; the transient's floor is below 100 dB)
+set pin_hi [expr {min(-20.0, $iip3_fit - 30.0)}]
+set pin_lo [expr {$pin_hi - 10.0}]
+set a_hi [iip3::amplitude $pin_hi $rs]
+set a_lo [iip3::amplitude $pin_lo $rs]
+set period [expr {1.0/($ftone2 - $ftone1)}]
+set tsettle 5e-9
+set tstop [expr {$tsettle + $period}]
+set tmax 0.5e-12
+set deck [model_head $header $root "Thurn model bench: the fitted model at $corner"]
+append deck [card lna $params] \n
+append deck {* S21: 50 ohm ports, board, pad, mixer model
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+Xbrd p1 rfin board_in
+Xpad rfin 0 rf_pad
+Ndut rfin rfout 0 lna
+V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+Xmix rfout 0 mixer_in
+* NF
+}
+append deck [noise_copy 0 lna]
+append deck "* Two tones of $pin_hi and $pin_lo dBm available each
+Vh1 th mh dc 0 sin(0 $a_hi $ftone1)
+Vh2 mh 0 dc 0 sin(0 $a_hi $ftone2)
+Vl1 tl ml dc 0 sin(0 $a_lo $ftone1)
+Vl2 ml 0 dc 0 sin(0 $a_lo $ftone2)
+"
+foreach {n src} {h th l tl} {
+    append deck "Xs$n $src p$n source_50
+Xb$n p$n r$n board_in
+Xp$n r$n 0 rf_pad
+N$n r$n o$n 0 lna
+Xl$n o$n 0 load_50
+Xm$n o$n 0 mixer_in
+"
+}
+append deck "
+.control
+pre_osdi $osdi
+set wr_singlescale
+set wr_vecnames
+sp lin 1 $f0 $f0
+let s21 = db(S_2_1)
+echo \"s21_db = \$&s21\"
+noise v(o0) vn0 lin 1 $f0 $f0 1
+setplot noise1
+let ni2 = inoise_spectrum^2
+echo \"ni2 = \$&ni2\"
+tran 1e-12 $tstop [expr {$tsettle - 20e-12}] $tmax
+wrdata [file join $dir model_tran.txt] v(oh) v(ol)
+sp lin 121 3e9 9e9
+let s21w = db(S_2_1)
+wrdata [file join $dir model_s21.txt] s21w
+.endc
+.end
+"
+say "the model's S21, NF and two-tone transient"
+if {[catch {spice::run $dir model $deck} md]} { fail $md }
+if {[catch {lassign [spice::need $md {s21_db ni2} "the model's run"] s21_model ni2_model} msg]} { fail $msg }
+set nf_model [expr {10*log10(1 + $ni2_model/(4*$kb*290*$rs))}]
+
+# IIP3 at both levels; the slope of IM3 against the input checks the cubic region
+if {[catch {
+    lassign [iip3::read_wave [file join $dir model_tran.txt] 3] ts vh vl
+    set mh [iip3::measure $ts $vh $ftone1 $ftone2 $pin_hi $tsettle $tstop]
+    set ml [iip3::measure $ts $vl $ftone1 $ftone2 $pin_lo $tsettle $tstop]
+} msg]} { fail "two tones: $msg" }
+set slope [expr {([dict get $mh im3lo_db] + [dict get $mh im3hi_db] - [dict get $ml im3lo_db] - [dict get $ml im3hi_db])/2.0/($pin_hi - $pin_lo)}]
+say [format "two tones at %s: IIP3 %.2f dBm at %.1f dBm (IM3 %.1f dBc), %.2f dBm at %.1f dBm; IM3 slope %.2f" $corner \
+    [dict get $mh iip3_dbm] $pin_hi [dict get $mh dbc] [dict get $ml iip3_dbm] $pin_lo $slope]
+if {abs($slope - 3.0) > 0.3} { fail [format "IM3 grows %.2f dB per dB: not the cubic region" $slope] }
+
+set err [expr {abs($s21_model - $s21_tr)}]
+say [format "S21 at %s: transistors %.3f dB, model %.3f dB, error %.3f dB; NF %.3f against %.3f dB" $corner \
+    $s21_tr $s21_model $err $nf_model $nf_tr]
+
+# Figures
+fig s21_err_db $err %.4f
+fig iip3_dbm [dict get $ml iip3_dbm] %.3f
+fig s21_tr_db $s21_tr %.4f
+fig s21_model_db $s21_model %.4f
+fig nf_db $nf_tr %.4f
+fig model_nf_db $nf_model %.4f
+fig nf_err_db [expr {abs($nf_model - $nf_tr)}] %.4f
+fig vgs_per_emf $av_gs %.4f
+fig iip3_fit_dbm $iip3_fit %.3f
+fig im3_slope $slope %.3f
+fig gm1_ms [expr {$gm1*1e3}] %.4f
+fig gm2_a_v2 $gm2 %.5g
+fig gm3_a_v3 $gm3 %.5g
+fig rg_ohm [dict get $inp rg] %.3f
+fig cgs_ff [expr {[dict get $inp cgs]*1e15}] %.2f
+fig cp_ff [expr {[dict get $inp cp]*1e15}] %.2f
+fig tau_ps [expr {[dict get $inp tau]*1e12}] %.3f
+fig alpha $alpha %.4f
+fig tank_r_ohm [dict get $tank r] %.2f
+fig tank_l_nh [expr {[dict get $tank l]*1e9}] %.4f
+fig tank_c_ff [expr {[dict get $tank c]*1e15}] %.2f
+fig follower_gain $af %.4f
+fig rout_ohm [dict get $fol r] %.3f
+fig lout_nh [expr {[dict get $fol l]*1e9}] %.4f
+fig cout_pf [expr {[dict get $fol c]*1e12}] %.4f
+fig gamma $gamma %.4f

@@ -1,0 +1,219 @@
+# Tests of the model's fits and IIP3 measurement (model/fit.tcl, model/iip3.tcl)
+# Run: make model-test, or tclsh tests/model.test (exit status 1 when any test fails).
+# Cases in tests/cases/model_*: known answers worked by hand in their comments.
+
+package require tcltest 2
+namespace import ::tcltest::*
+configure -verbose {start pass error}
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model fit.tcl]
+source [file join $root model iip3.tcl]
+
+# A case file: comment lines (#) hold the working; the rest is a dict
+proc case {name} {
+    set fh [open [file join $::root tests cases $name.case]]
+    set text [read $fh]
+    close $fh
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match "#*" [string trimleft $line]]} continue
+        append body $line \n
+    }
+    return $body
+}
+# |got - want| within tol of |want|
+proc near {got want tol} {
+    expr {abs($got - $want) <= $tol * max(abs($want), 1e-300)}
+}
+# |got - want| within tol
+proc within {got want tol} {
+    expr {abs($got - $want) <= $tol}
+}
+# Two tones through i = a1 v + a3 v^3 sampled every dt over [t0, t1]
+proc poly_wave {a1 a3 amp f1 f2 t0 t1 dt} {
+    set ts {}; set vs {}
+    set w1 [expr {2*acos(-1)*$f1}]; set w2 [expr {2*acos(-1)*$f2}]
+    set n [expr {round(($t1 - $t0)/$dt)}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set t [expr {$t0 + $k*$dt}]
+        set v [expr {$amp*(cos($w1*$t) + cos($w2*$t))}]
+        lappend ts $t
+        lappend vs [expr {$a1*$v + $a3*$v*$v*$v}]
+    }
+    list $ts $vs
+}
+# Scratch folder for the ngspice case
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] model_test.[pid]]
+file mkdir $scratch
+
+# IIP3: the polynomial's known answer, from a waveform made here (uniform grid, whole periods)
+test iip3-poly-tcl {i = a1 v + a3 v^3: IIP3 extrapolated at A = 0.1 V, both sides} -body {
+    set c [case model_iip3_poly]
+    dict with c {}
+    dict with input {}
+    lassign [poly_wave $a1 $a3 $amp $f1 $f2 $t0 $t1 0.25e-12] ts vs
+    set pin [iip3::dbm $amp $rs]
+    set m [iip3::measure $ts $vs $f1 $f2 $pin $t0 $t1]
+    set tol [dict get $tolerance tcl]
+    list [within $pin [dict get $expect pin_dbm] 1e-3] \
+        [within [dict get $m iip3lo_dbm] [dict get $expect iip3_dbm] $tol] \
+        [within [dict get $m iip3hi_dbm] [dict get $expect iip3_dbm] $tol]
+} -result {1 1 1}
+
+test iip3-poly-sign {the sign of a3 and its size move IIP3 by their hand-worked amounts} -body {
+    set c [case model_iip3_poly]
+    dict with c {}
+    dict with input {}
+    set pin [iip3::dbm $amp $rs]
+    set out {}
+    foreach a [list [expr {-$a3}] [expr {2*$a3}]] key {iip3_swapped_dbm iip3_double_dbm} {
+        lassign [poly_wave $a1 $a $amp $f1 $f2 $t0 $t1 0.25e-12] ts vs
+        set m [iip3::measure $ts $vs $f1 $f2 $pin $t0 $t1]
+        lappend out [within [dict get $m iip3_dbm] [dict get $expect $key] [dict get $tolerance tcl]]
+    }
+    set out
+} -result {1 1}
+
+# The same polynomial as a B source in ngspice: the bench's route (transient, wrdata, read_wave)
+test iip3-poly-ngspice {ngspice B source i = a1 v + a3 v^3: IIP3 within 0.05 dB of the hand answer} -body {
+    set c [case model_iip3_poly]
+    dict with c {}
+    dict with input {}
+    set wave [file join $scratch poly_tran.txt]
+    set fh [open [file join $scratch .spiceinit] w]
+    puts $fh "set num_threads=1"
+    close $fh
+    set fh [open [file join $scratch poly.spice] w]
+    puts $fh "* IIP3 known answer: i = a1 v + a3 v^3 of the EMF
+V1 e m dc 0 sin(0 $amp $f1)
+V2 m 0 dc 0 sin(0 $amp $f2)
+Rs e in $rs
+Rin in 0 1e12
+B1 0 out I = $a1*v(in) + ($a3)*v(in)*v(in)*v(in)
+Rl out 0 1
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1e-12 $t1 [expr {$t0 - 20e-12}] 0.5e-12
+wrdata $wave v(out)
+.endc
+.end"
+    close $fh
+    set ::env(SPICE_USERINIT_DIR) $scratch
+    exec ngspice -b [file join $scratch poly.spice] > [file join $scratch poly.log] 2>@1
+    lassign [iip3::read_wave $wave 2] ts vs
+    set m [iip3::measure $ts $vs $f1 $f2 [iip3::dbm $amp $rs] $t0 $t1]
+    set tol [dict get $tolerance ngspice]
+    list [within [dict get $m iip3lo_dbm] [dict get $expect iip3_dbm] $tol] \
+        [within [dict get $m iip3hi_dbm] [dict get $expect iip3_dbm] $tol]
+} -result {1 1}
+
+test iip3-window {a window of part periods fails} -body {
+    lassign [poly_wave 0.05 -0.2 0.1 5.88e9 5.92e9 5e-9 30e-9 1e-12] ts vs
+    iip3::measure $ts $vs 5.88e9 5.92e9 -16.0 5e-9 29e-9
+} -returnCodes error -match glob -result {*periods of*}
+
+test iip3-garbled {a garbled waveform file fails} -body {
+    iip3::read_wave [file join $root tests cases model_garbled_wave.txt] 3 1
+} -returnCodes error -match glob -result {*line 3 has 2 columns*}
+
+test iip3-missing {a missing waveform file fails} -body {
+    iip3::read_wave [file join $root tests cases model_no_such_wave.txt] 3
+} -returnCodes error -match glob -result {*no readable waveform*}
+
+# Cubic of the gm sweep
+test cubic-known {a known cubic's coefficients come back} -body {
+    set c [case model_cubic]
+    set f [fit::cubic [dict get $c xs] [dict get $c ys]]
+    set out {}
+    foreach k {i0 gm1 gm2 gm3} {
+        lappend out [near [dict get $f $k] [dict get $c expect $k] [dict get $c tolerance]]
+    }
+    set out
+} -result {1 1 1 1}
+
+test cubic-too-few {a cubic from 4 points fails} -body {
+    set c [case model_cubic]
+    fit::cubic [lrange [dict get $c xs] 0 3] [lrange [dict get $c ys] 0 3]
+} -returnCodes error -match glob -result {*needs 5 points*}
+
+test cubic-residual {a curve no cubic follows fails on its residual} -body {
+    set xs {}; set ys {}
+    for {set k -10} {$k <= 10} {incr k} {
+        set x [expr {$k*0.05}]
+        lappend xs $x
+        lappend ys [expr {1e-3*exp(8*$x)}]
+    }
+    fit::cubic $xs $ys
+} -returnCodes error -match glob -result {*residual*exceeds*}
+
+test cubic-short-file {a sweep file of 3 points fails} -body {
+    fit::read_table [file join $root tests cases model_short_dc.txt] 2 11
+} -returnCodes error -match glob -result {*fewer than 11*}
+
+test table-garbled {a garbled table fails} -body {
+    fit::read_table [file join $root tests cases model_garbled_wave.txt] 3
+} -returnCodes error -match glob -result {*columns, not 3*}
+
+# Tank: parallel R, L, C
+test tank-known {a known tank's R, L and C come back} -body {
+    set c [case model_tank]
+    dict with c {}
+    set zs {}
+    foreach f $freqs {
+        set w [expr {2*acos(-1)*$f}]
+        lappend zs [fit::c/ {1.0 0.0} [list [expr {1.0/[dict get $tank r]}] \
+            [expr {$w*[dict get $tank c] - 1.0/($w*[dict get $tank l])}]]]
+    }
+    set t [fit::tank $freqs $zs]
+    list [near [dict get $t r] [dict get $tank r] $tolerance] \
+        [near [dict get $t l] [dict get $tank l] $tolerance] \
+        [near [dict get $t c] [dict get $tank c] $tolerance] [expr {[dict get $t resid] < 1e-9}]
+} -result {1 1 1 1}
+
+# Follower: R, L and the output MIMs at one frequency; a reactance under -1/(wC) moves into C
+test follower-known {the follower's R + j(wL - 1/(wC)) comes back, Cout given or taken} -body {
+    set w [expr {2*acos(-1)*5.9e9}]
+    # 30 ohm, 0.5 nH and 2.2 pF: X = 18.535 - 12.262 = 6.274 ohm
+    set x [expr {$w*0.5e-9 - 1.0/($w*2.2e-12)}]
+    set a [fit::follower $w [list 30.0 $x] 2.2e-12]
+    # X = -20 ohm, below -12.262: L = 0, C = 1/(20 w) = 1.3487 pF
+    set b [fit::follower $w {30.0 -20.0} 2.2e-12]
+    list [near [dict get $a r] 30.0 1e-9] [near [dict get $a l] 0.5e-9 1e-9] \
+        [near [dict get $a c] 2.2e-12 1e-9] [dict get $b l] [near [dict get $b c] 1.3487e-12 1e-4]
+} -result {1 1 1 0.0 1}
+
+# Input network: the forward equations give Zin and h, the solve returns the values
+test input-network-known {a known input network's Rg, Cgs, Cp and tau come back} -body {
+    set c [case model_tank]
+    dict with c {}
+    dict with input {}
+    set w [expr {2*acos(-1)*$f}]
+    set zs [list $rls [expr {$w*$ls}]]
+    set gm [fit::c/ [list $gm1 0.0] [list 1.0 [expr {$w*$tau}]]]
+    # Inner gate-source voltage per unit Cgs current, then the currents and voltages
+    set vg [fit::c/ {1.0 0.0} [list 0.0 [expr {$w*$cgs}]]]
+    set vs [fit::c* $zs [fit::c+ {1.0 0.0} [fit::c* $gm $vg]]]
+    set iin [fit::c+ {1.0 0.0} [fit::c* [list 0.0 [expr {$w*$cp}]] [fit::c+ $vs $vg]]]
+    set vgext [fit::c+ $vg [fit::c* $iin [list $rg 0.0]]]
+    set zin [fit::c/ [fit::c+ $vgext $vs] $iin]
+    set h [fit::c/ $vgext $iin]
+    set p [fit::input_network $w $zin $h $zs $gm1]
+    list [near [dict get $p rg] $rg 1e-6] [near [dict get $p cgs] $cgs 1e-6] \
+        [near [dict get $p cp] $cp 1e-6] [near [dict get $p tau] $tau 1e-6]
+} -result {1 1 1 1}
+
+# The bench outside signoff: no figures, a non-zero exit
+test bench-alone {the model bench without signoff's setting exits 1 with a message} -body {
+    set env_keep [array get ::env SIGNOFF*]
+    foreach k [array names ::env SIGNOFF*] { unset ::env($k) }
+    set status [catch {exec tclsh [file join $root model model_bench.tcl] 2>@1} out]
+    array set ::env $env_keep
+    list $status [string match "*not set*" $out] [regexp -line {^\w+ = } $out]
+} -result {1 1 0}
+
+file delete -force $scratch
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

@@ -198,3 +198,39 @@ on the schematic, made while designing.
 - Fix: EN's edge in the bench from 100 to 200 ns (EN is a static pin); `signoff sim
   crossings/thurn_crossings.toml enable --corner ss_hot_hv_bcs --at temp=-40,125` then reads
   t_on 5.73 and 5.59 us.
+
+## 27. The model's input network with a real transconductance had no physical fit
+- Seen: the first model bench run, `signoff sim build/try_model.toml model --corner tt` on the
+  schematic: solved for Rg, Cgs and Cp from Zin and V(rfin) - V(src), gm1 36.4 mS held, Rg came out
+  38.9 ohm (Cgs 89 fF), or, with Rg held at a few ohm, Cgs negative.
+- Cause: M1's source current lags its gate-source voltage by about 20 degrees at 5.9 GHz (the
+  kit's NQS channel, Csb, the cascode node), which no real gm with Cgs and Cp reproduces.
+- Fix: a first-order lag tau on the model's drain current; Zin and the gate-source voltage then
+  solve exactly for Rg 7.7-10.7 ohm, Cgs 152-199 fF, Cp 58-91 fF and tau 9.8-13.0 ps over the four
+  corners, schematic and extraction.
+
+## 28. The follower's output impedance would not fit a series R, L, C over the band
+- Seen: `signoff sim build/try_model_ext.toml model --corner tt` and `--corner ss_hot` on the
+  extraction: 14% error over 5.75-6.05 GHz at tt; at ss_hot a negative L (its reactance falls,
+  then rises, across the band).
+- Cause: M3's gate sees the tank, so the follower's output impedance carries the tank's resonance;
+  Rout drifts from 28.6 to 37.2 ohm over the sweep at tt.
+- Fix: the follower taken at 5.9 GHz alone: Rout its real part, Cout the two 1.1 pF output MIMs,
+  Lout the rest of its reactance (or Cout all of it where the reactance is below -1/(wCout)).
+
+## 29. The model bench lost S21 at ss_cold and the planted tank fault stopped it early
+- Seen: `signoff sim build/try_model.toml model --corner ss_cold`: "printed no s21_db" (the echoed
+  line split by ngspice's gmin-stepping notes); the tank fault on a copy of the project at ss_hot
+  and ff_cold: "the model's fixed noise exceeds the transistors'", so no s21_err_db.
+- Cause: stdout and stderr in one log; the drain-noise calibration failed the run where the
+  model's gain was wrong, before the S21 figure.
+- Fix: ngspice's stdout and stderr in separate files; gamma held at 0 (said on stderr, with the
+  model's NF then computed and printed beside nf_err_db) where the fixed sources alone exceed the
+  transistors' NF.
+
+## 30. The model's two-tone levels were past the cubic region
+- Seen: `signoff sim build/try_model_ext.toml model --corner tt`, tones at -15 and -25 dBm: IIP3
+  4.25 and 5.36 dBm, IM3 slope 3.20.
+- Cause: fifth-order products from gm2 and gm3 through the Ls feedback at the upper level.
+- Fix: levels 30 and 40 dB under the cubic's IIP3 (IM3 60 and 80 dB under the tones; a run at -35
+  and -45 dBm read 5.44 and 5.46 dBm, so the transient's floor lies below 100 dB): slope 3.02.
