@@ -234,3 +234,15 @@ on the schematic, made while designing.
 - Cause: fifth-order products from gm2 and gm3 through the Ls feedback at the upper level.
 - Fix: levels 30 and 40 dB under the cubic's IIP3 (IM3 60 and 80 dB under the tones; a run at -35
   and -45 dBm read 5.44 and 5.46 dBm, so the transient's floor lies below 100 dB): slope 3.02.
+
+## 31. The transistors' IIP3 misses the stretch figure, and the model's IIP3 reads 19 dB high
+- Seen: `make plots` on 2026-12-24 at commit c87f049 (its two_tone and model runs at tt):
+  two_tone at tt, -13.57 dBm at -40 dBm a tone (-14.17 at -30 dBm, IM3 slope 3.07), against the
+  stretch figure of -10 dBm; at the tank, ahead of the follower, -8.98 dBm. The model's iip3_dbm
+  reads 5.45 dBm at tt and 2.2 dBm or more at every corner.
+- Cause: the model's only nonlinearity is M1's DC transconductance with the tank held, as the
+  specification defines its third-order term; the transistors lose 14 dB of IIP3 at the tank (its
+  swing of about 6 V per volt of source EMF acting on M2, M1's drain and the tank's
+  voltage-dependent capacitance, which a sweep at a held tank cannot see) and 4.6 dB more in the
+  follower. Not mended: an output-side third-order term, fitted on the transistors' tank, is the
+  next step for the model; the datasheet gives the transistors' figure for linearity budgets.
