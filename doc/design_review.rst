@@ -5,7 +5,8 @@ The findings of the design reviews of Thurn (R1 to R20, and the two cases C1 and
 of the plan that followed R10), each with the case that fails without a fix, its severity, the fix,
 the test or run that covers it, and its state. "Run" names a bench or a row of a configuration in
 signoff/; `make test` runs them all in CI. Figures are from `signoff run` of every configuration on
-2026-12-24 (the run that the README's Results name), on extracted netlists unless marked
+2026-12-24 at commit 95d5b73 (the run that the README's Results name), on the extraction of the
+core drawn whole unless marked
 "schematic". Severity: high, a specification row fails or a figure is false; medium, a margin or
 a project row; low, documentation or process.
 
@@ -59,10 +60,11 @@ a project row; low, documentation or process.
      - Wiring between blocks and the inductor feeds are never extracted
      - 30-60 fF of tank route pulls f0 2.5-5% low; every "extracted" row on ideal top wiring
      - high
-     - Blocks drawn and extracted; thurn_core keeps estimated loads between blocks until it is drawn
-       whole; feeds to Ls and Ld estimated with geometry and resistance (cells/thurn.spice)
-     - every bench on the blocks' extractions; signoff/pending row thurn_core
-     - open: the whole-core extraction (pending thurn_core)
+     - thurn_core drawn whole (layout/thurn_core.tcl) and extracted with its straps; the estimated
+       wire loads gone; feeds to Ls and Ld estimated with geometry and resistance (cells/thurn.spice);
+       Ct retuned from 4.2 to 5.0 um on it
+     - every bench on the extraction of thurn_core; thurn_core.toml's row tank_c; the crossings
+     - closed: tank 331.7 fF at tt; S21's peak at 5.91 GHz; every row met
    * - R7
      - The mirror and the cascode track the supply differently
      - Core current moves 10-30% over the supply
@@ -82,8 +84,10 @@ a project row; low, documentation or process.
      - IIP3 near -15 dBm against the core's -5 dBm
      - medium
      - A transistor two-tone bench beside the model's IIP3
-     - two_tone bench (not built)
-     - open: signoff/pending rows two_tone and iip3
+     - two_tone bench, stretch row two_tone_iip3 at tt; row iip3 (model)
+     - open: the transistors give -13.57 dBm (-8.98 dBm at the tank), against the stretch figure
+       of -10 dBm; the model's 5.45 dBm at tt misses the tank's compression (signoff/pending row
+       two_tone_iip3, doc/failures.md 31)
    * - R10
      - The second step was overloaded
      - Corners, four layouts and PEX with the first extracted NF at the very end
@@ -113,9 +117,10 @@ a project row; low, documentation or process.
      - A model fitted on blocks cannot hold 0.5 dB against the whole extracted core
      - The tank moves 2-8% with route that only the whole-core extraction has
      - high
-     - Fit the model on the extracted thurn_core through its ports
-     - model_s21 (not built)
-     - open: signoff/pending rows thurn:spec:model_s21, thurn_core
+     - Fit the model on the extracted thurn_core through its ports (model/model_bench.tcl); vb,
+       vcas, vbb, enb, n1 and sf labelled in the top cell
+     - row model_s21 at every corner; the fault tests/faults/model_tank_freq.patch fails it
+     - closed: 0.030-0.032 dB at the four corners
    * - R12
      - Extracted RF transistors are simulated finger by finger
      - RGO/96 = 0.42 ohm, not 2.5 ohm; ng < 3 adds 40 nm to dlq
@@ -132,7 +137,7 @@ a project row; low, documentation or process.
      - Mb's source resistor taken out and VB lifted above the pin by Ix Rx (31 uA from the mirror
        in 0.87 kohm of rsil); Mb 4 fingers (IREF 220 uA)
      - rows iref_headroom_mismatch and core_current_mismatch, 20 samples at ss_cold
-     - closed: headroom 0.227 V nominal, least of 20 samples 0.2195 V
+     - closed: headroom 0.227 V nominal, least of 20 samples 0.2209 V
    * - R14
      - LVS does not compare resistor bodies; Rp's comment named another resistor
      - A resistor drawn from a wrong comment passes LVS
@@ -154,7 +159,8 @@ a project row; low, documentation or process.
      - medium
      - The sp bench prints both frequencies; Lg on the board and Ct on chip retuned on the extraction
      - rows s11_centre and s21_centre at tt
-     - closed: S11's minimum at 5.95 GHz, S21's peak at 5.90 GHz at tt (Lg 3.25 nH, Ct 4.2 um)
+     - closed: S11's minimum at 5.93 GHz, S21's peak at 5.91 GHz at tt on the whole extraction
+       (Lg 3.25 nH, Ct 5.0 um)
    * - R17
      - M2's noise share is twice its budget
      - 0.10 of F - 1 at tt, 0.20 at ss_hot, against 0.05
@@ -162,8 +168,8 @@ a project row; low, documentation or process.
      - M1's drain node drawn short (M2 straight above M1); M2's size swept 16 x 5 to 16 x 9 on the
        schematic: the share did not move (doc/failures.md)
      - the noise bench's shares on the extraction
-     - open: 0.070 at tt on the extraction (0.10 before), above the aim of 0.06 (signoff/pending
-       row m2_noise_share)
+     - open: 0.069 at tt on the whole extraction (0.10 before), above the aim of 0.06
+       (signoff/pending row m2_noise_share)
    * - R18
      - Leakage at the fast, hot, low-supply crossing
      - ff, 125 C, 1.08 V: 8.1 uA with EN low against 1 uA
@@ -175,10 +181,10 @@ a project row; low, documentation or process.
      - No planted fault came with the circuits
      - Faults untested
      - low
-     - A circuit fault (tests/faults/cout_decimal.patch, fails s21) and a layout fault
-       (tests/faults/in_strap_short.patch, fails lna_buf's lvs)
+     - A circuit fault (tests/faults/cout_decimal.patch, fails s21), a layout fault
+       (tests/faults/in_strap_short.patch, fails lna_buf's lvs) and a model fault (tests/faults/model_tank_freq.patch, fails model_s21)
      - the faults check of signoff/thurn.toml and signoff/lna_buf.toml
-     - closed; the model's fault comes with the model
+     - closed: all three caught
    * - R20
      - Two review tables, and project files that spoke of issues and the plan's steps
      - doc/review.md beside this file

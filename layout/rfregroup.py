@@ -1,9 +1,9 @@
-# RF transistors as drawn instances: Magic's flat extraction of a block rewritten so that each
-# set of single-finger MOS devices that share their nets becomes the schematic's instances again
-# (ng fingers each, rfmode and the other schematic parameters kept), with Magic's junction areas,
-# pre_layout=0 and every parasitic capacitor. The kit's RF model puts RGO and the gate network on each
-# instance, so an instance of ng fingers simulates as drawn; one finger per instance does not.
-# Other devices keep Magic's sizes and take the schematic's names.
+# rfregroup: Magic's flat extraction with each RF transistor as its drawn instance
+# Each set of single-finger MOS devices on the same nets becomes the schematic's instances again
+# (ng fingers each, rfmode and the other parameters kept), with Magic's junction areas,
+# pre_layout=0 and every parasitic capacitor; the kit's RF model puts RGO on each instance.
+# Other devices keep Magic's sizes and take the schematic's names; a hierarchical schematic is
+# flattened as xinst.device on nets xinst.net, so that probes read the same in both.
 # Usage: $PYTHON_EXE layout/rfregroup.py CELL FLAT.spice SCHEMATIC.spice OUT.spice
 import os
 import re
