@@ -8,40 +8,19 @@
 # Every proc raises an error when its input is missing, garbled or too short, or a figure is not finite.
 
 package require Tcl 8.6
+# The table reader and finite-number check of model/fit.tcl
+if {![namespace exists ::fit]} { source [file join [file dirname [file normalize [info script]]] fit.tcl] }
 
 namespace eval iip3 {
     namespace export read_wave tone measure
 }
 
-# Columns: time, then one per node; an optional header line of names
+# Columns: time, then one per node; an optional header line of names (fit::read_table's form)
 proc iip3::read_wave {file ncols {minrows 64}} {
     if {![file readable $file]} { error "iip3: no readable waveform $file" }
-    set fh [open $file]
-    set text [read $fh]
-    close $fh
+    set rows [fit::read_table $file $ncols $minrows]
     set cols {}
-    for {set j 0} {$j < $ncols} {incr j} { lappend cols {} }
-    set lineno 0
-    set n 0
-    foreach line [split $text \n] {
-        incr lineno
-        set line [string trim $line]
-        if {$line eq ""} continue
-        if {$lineno == 1 && [regexp {^[A-Za-z#*]} $line]} continue
-        if {[llength $line] != $ncols} {
-            error "iip3: $file line $lineno has [llength $line] columns, not $ncols"
-        }
-        set j 0
-        foreach x $line {
-            if {![string is double -strict $x] || [string match -nocase *n* $x]} {
-                error "iip3: $file line $lineno holds '$x', not a finite number"
-            }
-            lset cols $j end+1 [expr {double($x)}]
-            incr j
-        }
-        incr n
-    }
-    if {$n < $minrows} { error "iip3: $file has $n rows, fewer than $minrows" }
+    for {set j 0} {$j < $ncols} {incr j} { lappend cols [lmap row $rows {lindex $row $j}] }
     return $cols
 }
 
