@@ -29,7 +29,7 @@ proc block {cell name x y {flip 0}} {
 # Vias from metal LO up to metal HI over a square of side 2h at (x, y), each metal 0.1 um beyond
 proc stack {lo hi x y {h 0.2}} {
     for {set n $lo} {$n <= $hi} {incr n} {
-        set g [expr {$n == $lo || $n == $hi ? $h + 0.1 : $h + 0.1}]
+        set g [expr {$h + 0.1}]
         rect metal$n [expr {$x - $g}] [expr {$y - $g}] [expr {$x + $g}] [expr {$y + $g}]
         if {$n < $hi} { rect via$n [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
     }
@@ -41,11 +41,9 @@ proc probe {name layer x y {h 0.2}} {
     label $name c $layer
 }
 
-# Blocks' boxes (their own coordinates), as their scripts draw them
+# lna_core's left edge and lna_bias's own left edge, as their scripts draw them
 set core_box {-5.685 -7.81 101.085 36.41}
 set bias_box {-0.5 -12.09 126.8 85.8}
-set buf_box  {-4 -41.99 60.42 41.64}
-set load_box {-2.7 -2.7 5.96 2.7}
 
 # Placement
 set gap  14.0                                  ;# strap channel between lna_bias and lna_core
