@@ -75,7 +75,7 @@ the board first (S11), then, for the tank, Ct in cells/lna_load.spice (`make lay
 EN low pulls VB and VCAS to ground, sinks IREF to ground and opens the follower's supply switch.
 The supply current then is the reference's own and at most 0.66 uA besides it (ff_cold at 125 C).
 From EN rising, the supply current settles within 1% in at most 7.2 us. EN is a static pin: drive
-it from your 1.2 V logic, with an edge of any speed.
+it from your 1.2 V logic (the enable bench drives it with a 200 ns edge).
 
 ## Layout
 
