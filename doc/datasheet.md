@@ -19,7 +19,7 @@ your own netlist or with its Verilog-A model.
                            src --- Ls 1.0 nH --- ground point       +-- out --- Ld 2.0 nH --- VDD
                                                   (vsl joins here)
  IREF 220 uA --> bias: Mb beside M1 under a replica cascode; VB, VCAS, VBB (the follower's sink)
- EN (static) --> bias and follower on; low: every current off but the leakage
+ EN (static) --> bias and follower on; low: every current off but IREF (sunk to ground) and leakage
 ```
 
 The blocks inside thurn_core, each a subcircuit in cells/ and a Magic script in layout/:
