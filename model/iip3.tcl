@@ -5,6 +5,7 @@
 #   iip3::tone       the complex amplitude of one frequency over a window of whole periods
 #   iip3::measure    the tones and the third-order products 2f1-f2 and 2f2-f1 at one node, and
 #                    IIP3 = pin + (P(fundamental) - P(IM3))/2 on each side; the lower side is iip3
+#   iip3::third      a cubic's complex coefficient from the two tones' and the product's amplitudes
 # Every proc raises an error when its input is missing, garbled or too short, or a figure is not finite.
 
 package require Tcl 8.6
@@ -12,7 +13,7 @@ package require Tcl 8.6
 if {![namespace exists ::fit]} { source [file join [file dirname [file normalize [info script]]] fit.tcl] }
 
 namespace eval iip3 {
-    namespace export read_wave tone measure
+    namespace export read_wave tone measure third
 }
 
 # Columns: time, then one per node; an optional header line of names (fit::read_table's form)
@@ -81,6 +82,29 @@ proc iip3::measure {ts vs f1 f2 pin_dbm t0 t1} {
     dict set r dbc [expr {max([dict get $r im3lo_db] - [dict get $r fund1_db], \
         [dict get $r im3hi_db] - [dict get $r fund2_db])}]
     return $r
+}
+
+# Cubic's coefficient k from the complex amplitudes v1, v2 of two tones driving a node and p3 of
+# the response at 2f1 - f2: p3 = (3/4) |v1|^2 |v2| k e^(j(2 phi1 - phi2)), so that k is real for
+# y = k v^3 and j w3 c for y = d(c v^3)/dt. Complex numbers are lists {re im}.
+proc iip3::third {v1 v2 p3} {
+    foreach z [list $v1 $v2 $p3] {
+        if {[llength $z] != 2} { error "iip3: '$z' is not a complex amplitude {re im}" }
+        foreach x $z { fit::number $x "an amplitude" }
+    }
+    lassign $v1 r1 i1
+    lassign $v2 r2 i2
+    lassign $p3 r3 i3
+    set m1 [expr {hypot($r1, $i1)}]
+    set m2 [expr {hypot($r2, $i2)}]
+    if {!($m1 > 0 && $m2 > 0)} { error "iip3: a tone of zero amplitude" }
+    if {!(hypot($r3, $i3) > 0)} { error "iip3: no third-order product" }
+    set ph [expr {2*atan2($i1, $r1) - atan2($i2, $r2)}]
+    set a3 [expr {0.75 * $m1 * $m1 * $m2}]
+    # p3 e^(-j ph) / a3
+    set c [expr {cos($ph)}]
+    set s [expr {sin($ph)}]
+    list [expr {($r3*$c + $i3*$s)/$a3}] [expr {($i3*$c - $r3*$s)/$a3}]
 }
 
 # Available power of a tone of EMF amplitude a behind rs, in dBm, and its inverse

@@ -7,7 +7,9 @@
 #   (c) Zin at RFIN and the gate-source voltage V(rfin) - V(src) against the source EMF;
 #   (d) M1's source current against a DC step of its gate-source voltage, out held: a cubic;
 #   (e) the follower's gain from out to rfout into its load, and its output impedance;
-#   (f) .noise at 5.9 GHz: NF referred to a 290 K source.
+#   (f) .noise at 5.9 GHz: NF referred to a 290 K source;
+#   (g) the core alone, gate and source held at the operating point, out driven by two tones: the
+#       third-order current into out and the third-order voltage at rfout (the output side's cubics).
 # Then the model (openvaf into the run's folder) in the same fixture: its drain noise set to the
 # transistors' NF, its S21, NF and a two-tone transient at two levels for IIP3.
 # Prints `name = number`; exits 1 when a simulation, a fit or a measurement fails.
@@ -115,9 +117,13 @@ op
 let vgs_op = v(rfina) - v(xa.src)
 let id_op = i(esd)
 let vout_op = v(xa.out)
+let vin_op = v(rfina)
+let vsrc_op = v(xa.src)
 echo \"vgs_op = \$&vgs_op\"
 echo \"id_op = \$&id_op\"
 echo \"vout_op = \$&vout_op\"
+echo \"vin_op = \$&vin_op\"
+echo \"vsrc_op = \$&vsrc_op\"
 sp lin 1 $f0 $f0
 let s21 = db(S_2_1)
 echo \"s21_db = \$&s21\"
@@ -147,7 +153,8 @@ wrdata [file join $dir tr_s21.txt] s21w
 say "transistors: op, sp, ac, noise and the gm sweep"
 if {[catch {spice::run $dir tr $deck} tr]} { fail $tr }
 if {[catch {
-    lassign [spice::need $tr {vgs_op id_op vout_op s21_db ni2} "the transistors' run"] vgs_op id_op vout_op s21_tr ni2_tr
+    lassign [spice::need $tr {vgs_op id_op vout_op vin_op vsrc_op s21_db ni2} "the transistors' run"] \
+        vgs_op id_op vout_op vin_op vsrc_op s21_tr ni2_tr
 } msg]} { fail $msg }
 say [format "operating point: Vgs %.4f V, M1 %.3f mA, out %.4f V; S21 %.3f dB" $vgs_op [expr {$id_op*1e3}] $vout_op $s21_tr]
 set nf_tr [expr {10*log10(1 + $ni2_tr/(4*$kb*290*$rs))}]
@@ -238,6 +245,62 @@ say [format "follower at %s: gain into its load %.4f, open-circuit %.4f, Rout %.
     $corner [fit::cabs $ga] $af [dict get $fol r] $rmin $rmax [expr {[dict get $fol l]*1e9}] \
     [expr {[dict get $fol c]*1e12}]]
 
+# Output side: the core alone, out driven by two tones of ao about its operating point, gate and
+# source held (whole periods of both tones in 10 ns). Referred to the tones (iip3::third), the
+# current into out at 2f1 - f2 gives g3o + j w3 c3o, and rfout's product over the follower's
+# linear gain gives f3 (its real part; the bench fails beyond 30 degrees off real, 11 at most at
+# the four corners)
+set fo1 5.9e9
+set fo2 6.0e9
+set ao 0.05
+set tosettle 1e-9
+set tostop [expr {$tosettle + 1.0/($fo2 - $fo1)}]
+set deck [common $header $netlist $root "Thurn model bench: the core's output side at $corner, two tones at out"]
+append deck [format {Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xr vdd iref iref_source
+Vg rfin 0 dc %.9g
+Vs src 0 dc %.9g
+Vo0 o0 0 dc %.9g
+Vo1 o1 o0 dc 0 sin(0 %g %g)
+Vo2 o1 out dc 0 sin(0 %g %g)
+Xo rfin src out rfout iref en 0 vdd 0 thurn_core
+Xlo rfout 0 load_50
+Xmo rfout 0 mixer_in
+} $vin_op $vsrc_op $vout_op $ao $fo1 $ao $fo2]
+append deck "
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1e-12 $tostop [expr {$tosettle - 20e-12}] 1e-12
+let io = i(vo2)
+wrdata [file join $dir tr_out.txt] v(out) io v(rfout)
+.endc
+.end
+"
+say "transistors: two tones of [format %.0f [expr {$ao*1e3}]] mV at out, the core alone"
+if {[catch {spice::run $dir tr_out $deck} msg]} { fail $msg }
+if {[catch {
+    lassign [iip3::read_wave [file join $dir tr_out.txt] 4] ts vo io vr
+    set fo3 [expr {2*$fo1 - $fo2}]
+    foreach key {vo io vr} {
+        foreach n {1 2 3} f [list $fo1 $fo2 $fo3] {
+            set ${key}$n [iip3::tone $ts [set $key] $f $tosettle $tostop]
+        }
+    }
+    # Tank side: conductance and charge
+    set y3 [iip3::third $vo1 $vo2 $io3]
+    set g3o [fit::re $y3]
+    set c3o [expr {[fit::im $y3] / (2*acos(-1)*$fo3)}]
+    # Follower: rfout's cubic over its linear gain
+    set b3 [fit::c/ [iip3::third $vo1 $vo2 $vr3] [fit::c/ $vr1 $vo1]]
+    set f3 [fit::re $b3]
+} msg]} { fail "output side: $msg" }
+set b3_deg [expr {atan2([fit::im $b3], [fit::re $b3])*180/acos(-1)}]
+say [format "output side at %s: %.3g A into out at 2f1 - f2, g3o %.4g A/V^3, c3o %.4g F/V^2; follower f3 %.4g /V^2 (%.0f deg)" \
+    $corner [fit::cabs $io3] $g3o $c3o $f3 $b3_deg]
+if {abs(sin($b3_deg*acos(-1)/180)) > 0.5} { fail [format "output side: the follower's cubic lies at %.0f deg, not near real" $b3_deg] }
+
 # IIP3 of the cubic alone, referred to the source through the model's inner gate-source gain
 set av_in [fit::cabs [fit::c* [dict get $inp vg] $iin0]]
 if {$gm3 == 0.0} { fail "gm fit: no third-order term" }
@@ -258,7 +321,8 @@ set params [dict create \
     rg [dict get $inp rg] cgs [dict get $inp cgs] cp [dict get $inp cp] ls $ls rls $rls27 \
     gm1 $gm1 gm2 $gm2 gm3 $gm3 tau [dict get $inp tau] alpha $alpha \
     rt [dict get $tank r] lt [dict get $tank l] ct [dict get $tank c] \
-    af $af rout [dict get $fol r] lout [dict get $fol l] cout [dict get $fol c]]
+    af $af rout [dict get $fol r] lout [dict get $fol l] cout [dict get $fol c] \
+    g3o $g3o c3o $c3o f3 $f3]
 
 proc model_head {header root title} {
     return "* $title
@@ -311,9 +375,10 @@ if {$gamma < 0} {
 dict set params gamma $gamma
 say [format "noise at %s: transistors' NF %.3f dB; drain noise gamma %.3f" $corner $nf_tr $gamma]
 
-# Final: S21 in the sp fixture, NF, and two tones at two levels 10 dB apart, 30 and 40 dB under
-# the cubic's IIP3 (IM3 60 and 80 dB under the tones; the transient's floor is below 100 dB)
-set pin_hi [expr {min(-20.0, $iip3_fit - 30.0)}]
+# Final: S21 in the sp fixture, NF, and two tones at two levels 10 dB apart, -35 and -45 dBm or
+# 30 and 40 dB under the gm cubic's IIP3 if lower: the output side's cubics bring IIP3 near
+# -10 dBm (IM3 50 and 70 dB under the tones; the transient's floor is below 100 dB)
+set pin_hi [expr {min(-35.0, $iip3_fit - 30.0)}]
 set pin_lo [expr {$pin_hi - 10.0}]
 set a_hi [iip3::amplitude $pin_hi $rs]
 set a_lo [iip3::amplitude $pin_lo $rs]
@@ -361,7 +426,7 @@ setplot noise1
 let ni2 = inoise_spectrum^2
 echo \"ni2 = \$&ni2\"
 tran 1e-12 $tstop [expr {$tsettle - 20e-12}] $tmax
-wrdata [file join $dir model_tran.txt] v(oh) v(ol)
+wrdata [file join $dir model_tran.txt] v(oh) v(ol) v(nl#out)
 sp lin 121 3e9 9e9
 let s21w = db(S_2_1)
 wrdata [file join $dir model_s21.txt] s21w
@@ -375,9 +440,11 @@ set nf_model [expr {10*log10(1 + $ni2_model/(4*$kb*290*$rs))}]
 
 # IIP3 at both levels; the slope of IM3 against the input checks the cubic region
 if {[catch {
-    lassign [iip3::read_wave [file join $dir model_tran.txt] 3] ts vh vl
+    lassign [iip3::read_wave [file join $dir model_tran.txt] 4] ts vh vl vt
     set mh [iip3::measure $ts $vh $ftone1 $ftone2 $pin_hi $tsettle $tstop]
     set ml [iip3::measure $ts $vl $ftone1 $ftone2 $pin_lo $tsettle $tstop]
+    # The model's tank (its inner node out), ahead of the follower
+    set mt [iip3::measure $ts $vt $ftone1 $ftone2 $pin_lo $tsettle $tstop]
 } msg]} { fail "two tones: $msg" }
 set slope [expr {([dict get $mh im3lo_db] + [dict get $mh im3hi_db] - [dict get $ml im3lo_db] - [dict get $ml im3hi_db])/2.0/($pin_hi - $pin_lo)}]
 say [format "two tones at %s: IIP3 %.2f dBm at %.1f dBm (IM3 %.1f dBc), %.2f dBm at %.1f dBm; IM3 slope %.2f" $corner \
@@ -391,6 +458,7 @@ say [format "S21 at %s: transistors %.3f dB, model %.3f dB, error %.3f dB; NF %.
 # Figures
 fig s21_err_db $err %.4f
 fig iip3_dbm [dict get $ml iip3_dbm] %.3f
+fig iip3_tank_dbm [dict get $mt iip3_dbm] %.3f
 fig s21_tr_db $s21_tr %.4f
 fig s21_model_db $s21_model %.4f
 fig nf_db $nf_tr %.4f
@@ -411,6 +479,9 @@ fig tank_r_ohm [dict get $tank r] %.2f
 fig tank_l_nh [expr {[dict get $tank l]*1e9}] %.4f
 fig tank_c_ff [expr {[dict get $tank c]*1e15}] %.2f
 fig follower_gain $af %.4f
+fig g3o_a_v3 $g3o %.5g
+fig c3o_ff_v2 [expr {$c3o*1e15}] %.4g
+fig follower_f3_v2 $f3 %.5g
 fig rout_ohm [dict get $fol r] %.3f
 fig lout_nh [expr {[dict get $fol l]*1e9}] %.4f
 fig cout_pf [expr {[dict get $fol c]*1e12}] %.4f

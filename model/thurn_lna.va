@@ -35,15 +35,18 @@ module thurn_lna(rfin, rfout, gnd);
     parameter real rt = 296.5 from (0:inf);        // [ohm]
     parameter real lt = 2.220e-9 from (0:inf);     // [H]
     parameter real ct = 319.8e-15 from (0:inf);    // [F]
+    parameter real g3o = 0.198e-3;                 // third-order conductance at out [A/V^3]
+    parameter real c3o = 33.1e-15;                 // third-order charge at out [F/V^2]
 
     // Follower
     parameter real af = 0.781 from (0:inf);        // open-circuit gain from out
+    parameter real f3 = -0.909;                    // its third-order term [1/V^2]
     parameter real rout = 32.40 from (0:inf);      // output resistance [ohm]
     parameter real lout = 0.456e-9 from [0:inf);   // output inductance [H]
     parameter real cout = 2.2e-12 from (0:inf);    // series output capacitance: the output MIMs [F]
     parameter real gamma_f = 1.0 from [0:inf);     // output noise, 4kT gamma_f rout
 
-    real vgs, ich, id, kt, rls_t;
+    real vgs, ich, id, kt, rls_t, vo;
 
     branch (s, sl) b_ls;
     branch (out, gnd) b_lt;
@@ -78,12 +81,16 @@ module thurn_lna(rfin, rfout, gnd);
         I(out, gnd) <+ alpha * id;
 
         // Tank: R, C and L at out
-        I(out, gnd) <+ V(out, gnd) / rt + ddt(ct * V(out, gnd));
+        vo = V(out, gnd);
+        I(out, gnd) <+ vo / rt + ddt(ct * vo);
         I(out, gnd) <+ white_noise(4.0 * kt / rt, "tank");
         V(b_lt) <+ lt * ddt(I(b_lt));
 
-        // Follower: af V(out) behind Rout, Lout and Cout
-        V(sf, gnd) <+ af * V(out, gnd);
+        // Output side's cubic: i = g3o vo^3 + d(c3o vo^3)/dt
+        I(out, gnd) <+ g3o * vo * vo * vo + ddt(c3o * vo * vo * vo);
+
+        // Follower: af (vo + f3 vo^3) behind Rout, Lout and Cout
+        V(sf, gnd) <+ af * (vo + f3 * vo * vo * vo);
         I(sf, so) <+ V(sf, so) / rout;
         I(sf, so) <+ white_noise(4.0 * kt * gamma_f / rout, "follower");
         V(b_lo) <+ lout * ddt(I(b_lo));

@@ -122,6 +122,47 @@ test iip3-missing {a missing waveform file fails} -body {
     iip3::read_wave [file join $root tests cases model_no_such_wave.txt] 3
 } -returnCodes error -match glob -result {*no readable waveform*}
 
+# Output side's cubic: a known conductance and charge come back from their product at 2f1 - f2
+proc third_wave {c} {
+    dict with c {}
+    dict with input {}
+    set w1 [expr {2*acos(-1)*$f1}]; set w2 [expr {2*acos(-1)*$f2}]
+    set ts {}; set vs {}; set is {}; set ys {}
+    set n [expr {round(($t1 - $t0)/0.5e-12)}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set t [expr {$t0 + $k*0.5e-12}]
+        set v [expr {$amp*(cos($w1*$t + $phi1) + cos($w2*$t + $phi2))}]
+        set dv [expr {-$amp*($w1*sin($w1*$t + $phi1) + $w2*sin($w2*$t + $phi2))}]
+        lappend ts $t
+        lappend vs $v
+        lappend is [expr {$g3*$v*$v*$v + 3.0*$c3*$v*$v*$dv}]
+        lappend ys [expr {$a*($v + $f3*$v*$v*$v)}]
+    }
+    list $ts $vs $is $ys
+}
+
+test third-known {i = g3 v^3 + d(c3 v^3)/dt and y = a (v + f3 v^3): their cubics come back} -body {
+    set c [case model_third]
+    lassign [third_wave $c] ts vs is ys
+    dict with c {}
+    dict with input {}
+    set f3w [expr {2*$f1 - $f2}]
+    set v1 [iip3::tone $ts $vs $f1 $t0 $t1]
+    set v2 [iip3::tone $ts $vs $f2 $t0 $t1]
+    set p3 [iip3::tone $ts $is $f3w $t0 $t1]
+    set y3 [iip3::third $v1 $v2 $p3]
+    set k [iip3::third $v1 $v2 [iip3::tone $ts $ys $f3w $t0 $t1]]
+    list [near [lindex $y3 0] [dict get $expect y3_re] $tolerance] \
+        [near [lindex $y3 1] [dict get $expect y3_im] $tolerance] \
+        [near [expr {hypot([lindex $p3 0], [lindex $p3 1])}] [dict get $expect i3_abs] $tolerance] \
+        [near [lindex $k 0] [dict get $expect k_re] $tolerance] \
+        [within [lindex $k 1] [dict get $expect k_im] [expr {$tolerance*abs([dict get $expect k_re])}]]
+} -result {1 1 1 1 1}
+
+test third-no-product {a response with no third-order product fails} -body {
+    iip3::third {0.05 0.0} {0.05 0.0} {0.0 0.0}
+} -returnCodes error -match glob -result {*no third-order product*}
+
 # Cubic of the gm sweep
 test cubic-known {a known cubic's coefficients come back} -body {
     set c [case model_cubic]

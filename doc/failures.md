@@ -244,5 +244,17 @@ on the schematic, made while designing.
   specification defines its third-order term; the transistors lose 14 dB of IIP3 at the tank (its
   swing of about 6 V per volt of source EMF acting on M2, M1's drain and the tank's
   voltage-dependent capacitance, which a sweep at a held tank cannot see) and 4.6 dB more in the
-  follower. Not mended: an output-side third-order term, fitted on the transistors' tank, is the
-  next step for the model; the datasheet gives the transistors' figure for linearity budgets.
+  follower. The model's gap is mended in entry 32; the transistors' IIP3 stays under the stretch
+  figure (signoff/pending row two_tone_iip3).
+
+## 32. The model had no output-side nonlinearity, and DC sweeps at out could not give it one
+- Seen: `signoff sim signoff/thurn.toml model --corner tt` at commit ebdc008: iip3_dbm 5.45 dBm
+  against the two_tone bench's -13.57 dBm (-8.98 at the tank). A DC sweep of the core's current
+  against out (gate held) gave a cubic of 5e-5 A/V^3, with cross terms of the gate-source voltage
+  of 4e-3 and -5e-4, each worth about 5 nA of third-order current at the tank's 52 mV a tone; the
+  core driven at out by two tones drew 131 nA, mostly in quadrature: a charge, not a current.
+- Cause: the tank's third-order current is capacitive (M2's drain and the follower's input) and the
+  follower compresses its 50 ohm load at RF; neither shows at DC (Cout blocks rfout at DC).
+- Fix: the model bench drives the core's out with two 50 mV tones, gate and source held, and fits
+  g3o and c3o (out's third-order current and charge) and the follower's f3 (iip3::third); at tt
+  the model reads -13.25 dBm (tank -8.84), S21 error unchanged at 0.032 dB.
