@@ -5,7 +5,8 @@ The findings of the design reviews of Thurn (R1 to R20, and the two cases C1 and
 of the plan that followed R10), each with the case that fails without a fix, its severity, the fix,
 the test or run that covers it, and its state. "Run" names a bench or a row of a configuration in
 signoff/; `make test` runs them all in CI. Figures are from `signoff run` of every configuration on
-2026-12-24 at commit 95d5b73 (the run that the README's Results name), on the extraction of the
+2026-12-24 at commit 95d5b73 and of signoff/thurn.toml at commit 2fdd82a (the runs that the
+README's Results name), on the extraction of the
 core drawn whole unless marked
 "schematic". Severity: high, a specification row fails or a figure is false; medium, a margin or
 a project row; low, documentation or process.
@@ -85,9 +86,10 @@ a project row; low, documentation or process.
      - medium
      - A transistor two-tone bench beside the model's IIP3
      - two_tone bench, stretch row two_tone_iip3 at tt; row iip3 (model)
-     - open: the transistors give -13.57 dBm (-8.98 dBm at the tank), against the stretch figure
-       of -10 dBm; the model's 5.45 dBm at tt misses the tank's compression (signoff/pending row
-       two_tone_iip3, doc/failures.md 31)
+     - open: the transistors give -13.57 dBm at tt (-8.98 dBm at the tank) against the stretch
+       figure of -10 dBm; the model, with the output side's third-order terms, -13.25 dBm at tt
+       and -16.14 dBm at worst (signoff/pending rows two_tone_iip3 and model_iip3,
+       doc/failures.md 31, 32)
    * - R10
      - The second step was overloaded
      - Corners, four layouts and PEX with the first extracted NF at the very end

@@ -15,8 +15,9 @@ bench simulates its extraction; the LNA meets every row of the specification at 
 and over 20 mismatch samples, and the Verilog-A model holds S21 within 0.032 dB of the transistors
 at every corner. `signoff run` gives SIGNOFF PASS on signoff/thurn.toml, thurn_core.toml,
 lna_load.toml, lna_buf.toml and lna_bias.toml, and SIGNOFF OPEN on lna_core.toml (its one 'tool:'
-row). Open, in signoff/pending: the transistors' IIP3 (-13.57 dBm against the stretch figure of
--10 dBm), two 'tool:' rows, M2's noise share and one crossing of lna_buf's own row.
+row). Open, in signoff/pending: the IIP3 stretch figure (-13.57 dBm on the transistors and
+-13.25 dBm on the model at tt, against -10 dBm), two 'tool:' rows, M2's noise share and one
+crossing of lna_buf's own row.
 
 ## The project
 
@@ -35,7 +36,9 @@ extracted core. The sizing: sizing/lna_size.tcl (fixed-power noise optimisation 
 ## Results
 
 From `make signoff` (`signoff run` on every configuration in signoff/) on 2026-12-24 on commit
-95d5b73 (build/signoff/thurn/spec/table.md). "Extracted" is the core drawn whole and extracted
+95d5b73, and `signoff run signoff/thurn.toml` on the same day on commit 2fdd82a, whose model added
+the output side's third-order terms (build/signoff/thurn/spec/table.md): every row of the LNA reads
+the same in both but the model's IIP3, taken from the later run. "Extracted" is the core drawn whole and extracted
 (layout/rfregroup.py: Magic's capacitance, each RF transistor kept as its drawn instance);
 "schematic" is `signoff sim signoff/thurn.toml BENCH --schematic --samples 0` at every corner on
 the same commit and day (no mismatch samples run on the schematic). The first rows are the
@@ -54,7 +57,7 @@ specification's (locked); the rest are the project's own.
 | S21 over 20 mismatch samples, tt | >= 10 dB | 17.12 dB | sample 3 | 7.12 dB | | met, extracted |
 | supply power over 20 samples, tt | <= 18 mW | 13.01 mW | sample 15 | 4.99 mW | | met, extracted |
 | NF, typical (stretch) | <= 3 dB | 1.528 dB | tt | 1.47 dB | 1.813 dB | met, extracted |
-| IIP3 of the model (stretch) | >= -10 dBm | 2.20 dBm | ss_cold | 12.2 dB | | met, model (19 dB above the transistors) |
+| IIP3 of the model (stretch) | >= -10 dBm | -16.14 dBm | ss_cold | -6.14 dB | | missed (pending); -13.25 dBm at tt |
 | transistors' IIP3, two tones (stretch) | >= -10 dBm | -13.57 dBm | tt | -3.57 dB | | missed (pending) |
 | sizing script's NF against ngspice, ideal wiring | <= 0.5 dB | 0.417 dB | tt | 0.08 dB | | met (ideal wiring) |
 | sizing script's f0 against ngspice | <= 2 % | 1.03 % | tt | 0.97 % | | met (ideal wiring) |

@@ -89,8 +89,11 @@ it for your feeds and supplies. DRC (the kit's KLayout deck), LVS and extraction
 
 ## Performance
 
-All figures below are from `signoff run` of every configuration in signoff/ on 2026-12-24 at
-commit 95d5b73 (`make signoff`; signoff/thurn.toml's table, build/signoff/thurn/spec/table.md):
+All figures below are from `signoff run signoff/thurn.toml` on 2026-12-24 at commit 2fdd82a
+(its table, build/signoff/thurn/spec/table.md) and from `make signoff`, `signoff run` of every
+configuration in signoff/, on the same day at commit 95d5b73 (the blocks' and the core's figures;
+the LNA's rows read the same in both runs but for the model's IIP3, which changed with the model
+at 2fdd82a):
 SIGNOFF PASS for the LNA (signoff/thurn.toml), the core (thurn_core.toml), lna_load, lna_buf and
 lna_bias; SIGNOFF OPEN for lna_core on its one 'tool:' row (below). "Extracted" is the core drawn
 whole and extracted (build/extracted_own/thurn_core.spice: Magic's capacitance, each RF transistor
@@ -114,23 +117,23 @@ passives).
 | S21 over 20 mismatch samples, tt | >= 10 dB | 17.12 dB | sample 3 | 7.12 dB | extracted |
 | supply power over 20 mismatch samples, tt | <= 18 mW | 13.01 mW | sample 15 | 4.99 mW | extracted |
 | NF, typical (stretch) | <= 3.0 dB | 1.53 dB | tt | 1.47 dB | extracted, .noise |
-| IIP3 (stretch) | >= -10 dBm | 2.20 dBm | ss_cold | 12.2 dB | model (see Linearity) |
+| IIP3 (stretch) | >= -10 dBm | -16.14 dBm | ss_cold | missed by 6.14 dB (-13.25 dBm at tt) | model (see Linearity) |
 
 ### At each corner
 
 | corner | NF dB | S21 dB | worst S11 dB | least K | least B1 | model S21 error dB | model IIP3 dBm |
 |---|---|---|---|---|---|---|---|
-| tt | 1.53 | 17.56 | -15.12 | 6.16 | 0.671 | 0.032 | 5.45 |
-| ss_hot | 2.63 | 13.92 | -14.04 | 9.84 | 0.659 | 0.032 | 2.59 |
-| ss_cold | 1.16 | 18.67 | -12.22 | 4.96 | 0.674 | 0.032 | 2.20 |
-| ff_cold | 1.04 | 19.13 | -14.98 | 4.68 | 0.668 | 0.031 | 6.97 |
+| tt | 1.53 | 17.56 | -15.12 | 6.16 | 0.671 | 0.032 | -13.25 |
+| ss_hot | 2.63 | 13.92 | -14.04 | 9.84 | 0.659 | 0.032 | -12.14 |
+| ss_cold | 1.16 | 18.67 | -12.22 | 4.96 | 0.674 | 0.032 | -16.14 |
+| ff_cold | 1.04 | 19.13 | -14.98 | 4.68 | 0.668 | 0.031 | -13.76 |
 
 ![S21 at the four corners](plots/s21.png)
 ![S11 at the four corners](plots/s11.png)
 ![NF at the four corners](plots/nf.png)
 ![K and B1 at the four corners](plots/stability.png)
 
-The curves are from `make plots` on 2026-12-24 at commit c87f049, on the same extraction
+The curves are from `make plots` on 2026-12-24 at commit 2fdd82a, on the same extraction
 (plots/plots.toml); at 5.9 GHz they read the table's figures.
 
 ### The project's own rows
@@ -171,8 +174,11 @@ the extraction: M1 0.136, Lg 0.083, the tank 0.071, M2 0.069, the follower 0.035
 The two-tone transient on the extracted transistors at tt (benches/two_tone.tcl, tones at 5.88
 and 5.92 GHz, -40 and -30 dBm each) gives an IIP3 of -13.57 dBm, with IM3 rising 3.07 dB per dB;
 at the tank, ahead of the follower, -8.98 dBm. This misses the stretch figure of -10 dBm. The
-model's IIP3 (2.2 to 7.0 dBm over the corners) carries only M1's third-order term and reads about
-19 dB high: use the transistors' figure for your linearity budget (doc/failures.md 31).
+model reads -13.25 dBm at tt (-8.84 dBm at its tank), within 0.32 dB of the transistors, and -16.14
+to -12.14 dBm over the corners, so the stretch row on the model misses too, at every corner. Most
+of the loss is at the tank, where M2's drain and the follower's input add a third-order charge,
+and in the follower (doc/failures.md 31 and 32); M1's own third-order term alone would give
++5.4 dBm.
 
 ![Two tones on the transistors](plots/im3.png)
 
@@ -183,22 +189,23 @@ rfin, rfout and ground. It carries:
 - the input network as the match sees it: Rg, Cgs, the gate's other capacitance Cp, Riso, and Ls
   with its loss, so that the real part wT Ls comes from the model's own gm;
 - the core's current i = gm1 v + gm2 v^2 + gm3 v^3 of the gate-source voltage, lagged by tau;
-- the tank (R, L, C at out);
-- the follower (gain af, Rout, Lout, Cout);
+- the tank (R, L, C at out), with a third-order current g3o vo^3 and charge c3o vo^3 at out;
+- the follower (gain af (vo + f3 vo^3), Rout, Lout, Cout);
 - white noise in Rg, Riso, Ls's loss, the drain (4kT gamma gm1) and the follower.
 
 The model bench (model/model_bench.tcl, `signoff sim signoff/thurn.toml model --corner C`) fits
 it at each corner on the extracted core through its ports: the tank's impedance at out, the input
 network's gate-source voltage and impedance at 5.9 GHz, a DC sweep of the core's current from
-rfin to src for gm1 to gm3, the follower's gain into its load, and the transistors' NF, which sets
-gamma. It then runs the model in the sp fixture and prints the model's S21 against the
+rfin to src for gm1 to gm3, the follower's gain into its load, two tones driven into out with the
+gate and source held (for g3o, c3o and f3), and the transistors' NF, which sets gamma. It then runs the model in the sp fixture and prints the model's S21 against the
 transistors' and the model's IIP3 from its own two-tone transient.
 
 How well it agrees (the run above): S21 at 5.9 GHz within 0.032 dB at every corner; at tt,
 within 0.15 dB over the 5.8-6.0 GHz band, 0.35 dB over 5.6-6.2 GHz, and 1.6 dB at most from 3
 to 9 GHz (the model is flatter off the band; the plot below). Its NF equals
-the transistors' at 5.9 GHz by construction (gamma is fitted to it). Its IIP3 is about 19 dB
-optimistic (Linearity, above).
+the transistors' at 5.9 GHz by construction (gamma is fitted to it). Its IIP3 is within 0.32 dB
+of the transistors' two-tone at tt (Linearity, above); the transistors' two-tone runs at tt only,
+so at the other corners the model's IIP3 stands unchecked against them.
 
 ![The model's S21 against the transistors'](plots/s21_model.png)
 
@@ -213,8 +220,8 @@ To use it:
 ```
 .model lna thurn_lna rg=10.026735 cgs=1.6038154e-13 cp=8.5280463e-14 ls=1.06e-09 rls=3.9170793
 + gm1=0.036447648 gm2=0.052990115 gm3=-0.072436437 tau=1.0165804e-11 alpha=1.1546468
-+ rt=296.52341 lt=2.2194744e-09 ct=3.1983605e-13 af=0.78135398 rout=32.396414
-+ lout=4.5591865e-10 cout=2.2e-12 gamma=0.30636722
++ rt=296.52341 lt=2.2194744e-09 ct=3.1983605e-13 g3o=0.0001980852 c3o=3.3127268e-14
++ af=0.78135398 f3=-0.90874366 rout=32.396414 lout=4.5591865e-10 cout=2.2e-12 gamma=0.30636722
 ```
 
 The model stands for the chip between the RFIN pad and RFOUT: put your board (Cdc, Lg) and the
@@ -223,7 +230,7 @@ voltages are deviations from the operating point: it has no supply, bias or EN p
 
 ## Open items
 
-signoff/pending lists what is not met, printed by CI: the transistors' IIP3 (the stretch figure
-above); M1's gate capacitance on the extraction ('tool:'); resistor bodies in LVS ('tool:'); M2's
+signoff/pending lists what is not met, printed by CI: the IIP3 stretch figure, on the transistors
+and on the model; M1's gate capacitance on the extraction ('tool:'); resistor bodies in LVS ('tool:'); M2's
 noise share (0.069 of F - 1 against an aim of 0.06); lna_buf's M4 current at one crossing
 (3.569 mA against its block row's 3.6 mA, where the LNA holds every row).
