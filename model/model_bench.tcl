@@ -43,6 +43,20 @@ if {[catch {spice::setup} setting]} { fail $setting }
 dict with setting {}
 say "corner $corner in $dir"
 
+# Control lines: .noise at f0 echoing the input-referred noise power ni2
+proc noise_at {out src} {
+    return "noise $out $src lin 1 $::f0 $::f0 1
+setplot noise1
+let ni2 = inoise_spectrum^2
+echo \"ni2 = \$&ni2\""
+}
+# Control lines: S21 from 3 to 9 GHz written to FILE (for make plots)
+proc s21_sweep {file} {
+    return "sp lin 121 3e9 9e9
+let s21w = db(S_2_1)
+wrdata $file s21w"
+}
+
 # ------------------------------------------------------------------------------------------------
 # The transistors' deck
 
@@ -137,16 +151,11 @@ let zo = v(xb.out)
 let zrf = v(rfoutc)
 let zl = v(rl)
 wrdata [file join $dir tr_ac.txt] vin vgs iin vout vrf zo zrf zl
-noise v(rfouta) vsa lin 1 $f0 $f0 1
-setplot noise1
-let ni2 = inoise_spectrum^2
-echo \"ni2 = \$&ni2\"
+[noise_at v(rfouta) vsa]
 dc vst -0.05 0.05 0.005
 let idd = i(esd)
 wrdata [file join $dir tr_dc.txt] idd
-sp lin 121 3e9 9e9
-let s21w = db(S_2_1)
-wrdata [file join $dir tr_s21.txt] s21w
+[s21_sweep [file join $dir tr_s21.txt]]
 .endc
 .end
 "
@@ -421,15 +430,10 @@ set wr_vecnames
 sp lin 1 $f0 $f0
 let s21 = db(S_2_1)
 echo \"s21_db = \$&s21\"
-noise v(o0) vn0 lin 1 $f0 $f0 1
-setplot noise1
-let ni2 = inoise_spectrum^2
-echo \"ni2 = \$&ni2\"
+[noise_at v(o0) vn0]
 tran 1e-12 $tstop [expr {$tsettle - 20e-12}] $tmax
 wrdata [file join $dir model_tran.txt] v(oh) v(ol) v(nl#out)
-sp lin 121 3e9 9e9
-let s21w = db(S_2_1)
-wrdata [file join $dir model_s21.txt] s21w
+[s21_sweep [file join $dir model_s21.txt]]
 .endc
 .end
 "
