@@ -137,7 +137,7 @@ All run from the project's root.
 - `make test`: the sizing tests (tcltest on tests/cases/), the layouts (`make layout`), the rules
   script with its tests (`make rules`), the model's tests (`make model-test`), then `signoff run`
   on every configuration in signoff/ (the LNA, the core and each drawn block). This is what CI
-  runs (`.ci/run`): 273 s on a clean clone on 8 cores on 2026-12-24.
+  runs (`.ci/run`): 396 s on a clean clone on 8 cores on 2026-12-24 (commit 73eb28f).
 - `make layout`: each layout/NAME.tcl drawn by Magic with the kit's generators into
   build/gds/NAME.gds (sizes read from cells/NAME.spice; thurn_core draws the four blocks in its own
   session and places them), and the project's extractions of lna_core, lna_buf and thurn_core into
