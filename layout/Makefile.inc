@@ -27,6 +27,7 @@ build/gds/%.gds: layout/%.tcl layout/sizes.tcl layout/extblock.py cells/%.spice
 # The core draws each block in the same session before placing them.
 BLOCKS := lna_core lna_load lna_buf lna_bias
 build/gds/thurn_core.gds: $(BLOCKS:%=layout/%.tcl) $(BLOCKS:%=cells/%.spice)
+build/extracted_own/thurn_core.spice: $(BLOCKS:%=cells/%.spice)
 
 # The project's extraction of a block with RF transistors (signoff's extracted = "..."): Magic's
 # capacitance on the drawn GDS, flattened as signoff's is, with each RF transistor written back
@@ -55,4 +56,3 @@ rules: layout rules-test
 
 rules-test:
 	$(PYTHON_EXE) tests/rules_test.py
-build/extracted_own/thurn_core.spice: $(BLOCKS:%=cells/%.spice)
