@@ -258,3 +258,23 @@ on the schematic, made while designing.
 - Fix: the model bench drives the core's out with two 50 mV tones, gate and source held, and fits
   g3o and c3o (out's third-order current and charge) and the follower's f3 (iip3::third); at tt
   the model reads -13.25 dBm (tank -8.84), S21 error unchanged at 0.032 dB.
+
+## 33. The core held its rows only with ideal supply and ground
+- Seen: a throwaway sp deck on the extraction at tt, commit 10a0136 (`signoff sim` with the
+  supply, ground and bond-wire inductances, port 2's and the mixer's ground and an ideal vdd-vss
+  capacitor as parameters set by `--at`): port 2 and the mixer on the board, 0.1 nH of ground
+  shared by chip and board: K 0.764 at 6.92 GHz, S11 -12.0 dB; 0.3 nH: K -0.840 at 6.61 GHz,
+  S11 -0.09 dB. vdd alone through 0.5 nH: S21's peak at 5.51 GHz. Port 2 and the mixer on the
+  chip's ground, vdd through 0.5 nH: ground 0.1, 0.2, 0.3 nH give K 2.38, 0.623, 0.047 (S11
+  -9.4, -4.0, -0.9 dB). vdd through 1 nH, ground 0.2 nH, 10 pF with 0.5 ohm between vdd and vss:
+  K 0.318 at 1.45 GHz; 30 pF: K 0.030 at 0.87 GHz. The package case (vdd 1 nH, ground 0.2 nH,
+  0.5 nH bond wire, Lg 2.75 nH) with no decoupling, `signoff sim` of benches/package.spice and
+  package_ground.spice: S21 14.88 dB with its peak at 5.29 GHz, S11 -8.13 dB, K 1.74, and K
+  falls to 1 at 0.265 nH of ground.
+- Cause: the tank's (Ld) and the follower's RF currents return from vdd to vss through the
+  package, which puts the supply and ground inductance in series with Ld and in the output's
+  return, shared with the input's; a bare decoupling capacitor resonates with the 1.2 nH loop.
+- Fix: lna_decap in the core, 3.8 pF of MIM straight across vdd and vss for the RF return and
+  10.1 pF behind a 20 ohm rppd that damps the loop's resonance; on the extraction with the
+  block's schematic added (commit 10a0136's core): S21 16.13 dB, S11 -11.94 dB, K 4.96, NF
+  1.59 dB at tt, every package row held at the four corners, and K falls to 1 at 0.729 nH.
