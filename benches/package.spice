@@ -10,9 +10,10 @@ Thurn package bench: S-parameters with the package between the board and the chi
 .include cells/thurn_core.spice
 .include cells/thurn.spice
 
-* lground: the shared ground inductance (rows set it with at); lg: the board's Lg, retuned on the
-* extraction for the bond wire (S11's minimum near 5.9 GHz at tt)
-.param lground=0.2n lg=2.75n
+* lground: the shared ground inductance (rows set it with at); lg: the board's Lg in this package,
+* 2.4 nH for the bond wire and the ground's share of the input loop (a board change), the best
+* worst-in-band S11 at tt on the extraction with lna_decap (2.35-2.55 nH within 0.45 dB)
+.param lground=0.2n lg=2.4n
 
 Vdd board_vdd 0 {vdd}
 Xpkg board_vdd board_rfin 0 vdd rfin vss package lground={lground}

@@ -7,7 +7,7 @@ Thurn package noise bench: NF at 5.9 GHz with the package, referred to a 290 K s
 .include cells/thurn_core.spice
 .include cells/thurn.spice
 
-.param lground=0.2n lg=2.75n
+.param lground=0.2n lg=2.4n
 
 Vdd board_vdd 0 {vdd}
 Xpkg board_vdd board_rfin 0 vdd rfin vss package lground={lground}

@@ -25,7 +25,7 @@ build/gds/%.gds: layout/%.tcl layout/sizes.tcl layout/extblock.py cells/%.spice
 	@cp build/layout/$*/$*.gds $@
 
 # The core draws each block in the same session before placing them.
-BLOCKS := lna_core lna_load lna_buf lna_bias
+BLOCKS := lna_decap lna_core lna_load lna_buf lna_bias
 build/gds/thurn_core.gds: $(BLOCKS:%=layout/%.tcl) $(BLOCKS:%=cells/%.spice)
 build/extracted_own/thurn_core.spice: $(BLOCKS:%=cells/%.spice)
 

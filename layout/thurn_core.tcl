@@ -4,7 +4,7 @@
 # its input strap on the tank's height. Each block is drawn by its own script in this session.
 # Coordinates in um; lna_core's own origin (M1's row centre, first column) is the origin.
 set root [expr {[info exists ::env(ROOT)] ? $::env(ROOT) : [pwd]}]
-foreach block {lna_core lna_load lna_buf lna_bias} {
+foreach block {lna_decap lna_core lna_load lna_buf lna_bias} {
     source [file join $root layout $block.tcl]
     # lna_buf's out pin: its Cout plates' strap, centred at (xc, yco) in its own coordinates
     if {$block eq "lna_buf"} { set buf_out [list $xc $yco] }
@@ -144,6 +144,26 @@ rect metal4 [expr {$xbd - 1.0}] [expr {$dyb + 13.5}] [expr {$xbd + 1.0}] [expr {
 set xld [expr {$lx + 2.5}]
 stack 4 5 $xld [expr {$ly - 1.49}] 0.2
 rect metal4 [expr {$xld - 0.4}] [expr {$ly - 1.89}] [expr {$xld + 0.4}] [expr {$yd + 0.5}]
+
+# ---- Decoupling: lna_decap above lna_core and lna_load, clear of the vbb and enb tracks
+# (Metal4, y 51.9-54.0); Crf_3 (its own x 93.6) over the drops. vdd: a 4 um TopMetal1 drop from
+# its top plates to the vdd rail (Metal4, y 25.75-26.75); vss: a 4 um Metal5 drop from Crf_3's
+# bottom plate to the vss strap (Metal3, y 8.3-9.1), between lna_core and lna_buf.
+set dxd 10.0
+set dyd 70.6
+block lna_decap xdecap $dxd $dyd
+set ydb [expr {$dyd - 15.1}]                   ;# the MIMs' lower edge (Metal5)
+rect metal6 100.0 25.4 104.0 [expr {$ydb + 1.5}]
+rect metal5 100.0 25.4 104.0 27.1
+rect via5 100.2 25.6 103.8 26.9
+rect via4 100.2 25.95 103.8 26.55
+rect metal5 108.2 8.3 112.2 [expr {$ydb + 1.0}]
+rect metal4 108.2 8.3 112.2 9.1
+foreach v {via3 via4} { rect $v 108.4 8.5 112.0 8.9 }
+# Label the damp node for the extraction's names, on the Metal5 bridge of Cdamp_1 and Cdamp_2
+box values [expr {$dxd + 15.4}]um [expr {$dyd + 31.0}]um [expr {$dxd + 15.8}]um [expr {$dyd + 31.4}]um
+paint metal5
+label damp c metal5
 
 # ---- Ports, on metal of this cell
 set xm 48.57
