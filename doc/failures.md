@@ -274,7 +274,28 @@ on the schematic, made while designing.
 - Cause: the tank's (Ld) and the follower's RF currents return from vdd to vss through the
   package, which puts the supply and ground inductance in series with Ld and in the output's
   return, shared with the input's; a bare decoupling capacitor resonates with the 1.2 nH loop.
-- Fix: lna_decap in the core, 3.8 pF of MIM straight across vdd and vss for the RF return and
-  10.1 pF behind a 20 ohm rppd that damps the loop's resonance; on the extraction with the
-  block's schematic added (commit 10a0136's core): S21 16.13 dB, S11 -11.94 dB, K 4.96, NF
-  1.59 dB at tt, every package row held at the four corners, and K falls to 1 at 0.729 nH.
+- Fix: lna_decap in the core: Crf, 3.8 pF of MIM straight across vdd and vss for the RF return,
+  and Cdamp, 7.6 pF behind Rdamp (rppd, 20.6 ohm, near sqrt(1.2 nH / 3.8 pF)), which damps the
+  loop's resonance; the board's Lg 2.4 nH in the package. Sized on the extraction with the
+  block's schematic added (commit 10a0136's core, Lg 2.4 nH, tt): 3 + 8 cells put K's ground
+  limit at 0.72 nH, 3 + 6 at 0.61, 3 + 4 at 0.46, 2 + 7 at 0.80 with S21 0.45 dB lower; 3 + 6
+  taken. Drawn (commit 5e9fe24, `signoff sim signoff/thurn.toml package package_noise` and
+  `package_ground` on the extraction): S21 16.35 dB, S11 -14.44 dB, K 4.92, NF 1.52 dB at tt,
+  every package row met at the four corners, and K falls to 1 at 0.602 nH.
+
+## 34. lna_decap's first drawing shorted vdd to vss in the core and missed a Metal1 space
+- Seen: `make layout` at commit ef00934 with lna_decap placed: rfregroup found no vdd port in
+  the core's extraction (Ct and Crf read between out and vss, vss and vss); `signoff run
+  signoff/lna_decap.toml`: M1.b and M1.e at Rdamp's guard ring (124.8, -1.635).
+- Cause: the vss drop's Metal4 pad (x 107-111 um on the vss strap) lay over lna_load's vdd
+  riser (Metal4, x 106.6-107.4 um); the guard ring's Metal1 tie started 0.13 um below the ring,
+  taken from the cell's box, which is 0.28 um taller than the ring.
+- Fix: the drop at x 108.2-112.2 um; the tie placed from the ring's own centre line
+  (l / 2 + 0.99 um); `make layout` green, `signoff run` PASS on lna_decap.toml and
+  thurn_core.toml (commit 5e9fe24).
+
+## 35. The ground sweep's first deck stopped on vectors of an earlier plot
+- Seen: `signoff sim` of benches/package_ground.spice at tt: "RHS (low + high) / 2 invalid"
+  after the second sp.
+- Cause: each sp analysis opens a new plot, and the bracket's vectors stayed in the first.
+- Fix: the bracket kept in control variables (set), read back with $; 12 sp runs at tt.
