@@ -11,8 +11,8 @@ Thurn package bench: S-parameters with the package between the board and the chi
 .include cells/thurn.spice
 
 * lground: the shared ground inductance (rows set it with at); lg: the board's Lg in this package,
-* 2.4 nH for the bond wire and the ground's share of the input loop (a board change), the best
-* worst-in-band S11 at tt on the extraction with lna_decap (2.35-2.55 nH within 0.45 dB)
+* 2.4 nH for the bond wire and the ground's share of the input loop (a board change): of 2.35 to
+* 2.85 nH, the best worst-in-band S11 at tt and ss_cold on the extraction with lna_decap
 .param lground=0.2n lg=2.4n
 
 Vdd board_vdd 0 {vdd}

@@ -2,6 +2,8 @@
 * 11.4 pF of MIM (9 x 841 um^2, 7569 um^2 of MIM) between vdd and vss. The package's supply and
 * ground loop (1 nH of vdd and 0.2 nH of shared ground, benches/package.spice) resonates with a
 * bare capacitor: Crf holds vdd to vss at 5.9 GHz, Cdamp and Rdamp damp the loop's resonance.
+* Drawn in 9517 um^2 above lna_core, it takes the core from 39805 to 50061 um^2, 329.8 x 151.8 um
+* (`signoff run` on signoff/lna_decap.toml and signoff/thurn_core.toml, commit 5e9fe24).
 .subckt lna_decap vdd vss
 * Crf: 3 x 1.27 pF MIM (29 um, under the generator's 30 um), 3.8 pF undamped: 7 ohm at 5.9 GHz,
 * the RF return of the tank (Ld) and the follower from vdd to vss on the chip

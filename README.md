@@ -27,7 +27,8 @@ crossing of lna_buf's own row.
 | lna_load | cells/lna_load.spice | layout/lna_load.tcl | tuning MIM Ct (5.0 um) and damping rppd Rp, both to vdd | 47 um^2 |
 | lna_buf | cells/lna_buf.spice | layout/lna_buf.tcl | supply switch Mhd with Cd 2 pF, follower M3 (4 x 24 fingers), sink M4 (L 0.5 um), series MIM Cout 2.2 pF | 5387 um^2 |
 | lna_bias | cells/lna_bias.spice | layout/lna_bias.tcl | Mb under the replica cascode, the lift Ix Rx, Rf-Cf to VB, VCAS switch and filter, PMOS mirror, VBB, EN logic | 12461 um^2 |
-| thurn_core | cells/thurn_core.spice | layout/thurn_core.tcl | the four blocks and the straps between them; extracted whole | 39805 um^2 |
+| lna_decap | cells/lna_decap.spice | layout/lna_decap.tcl | supply decoupling: Crf 3.8 pF MIM across vdd and vss, Cdamp 7.6 pF MIM behind Rdamp (rppd, 20.6 ohm) | 9517 um^2 |
+| thurn_core | cells/thurn_core.spice | layout/thurn_core.tcl | the blocks and the straps between them, lna_decap above lna_core; extracted whole | 50061 um^2 |
 | thurn | cells/thurn.spice | | thurn_core with Ls (1.0 nH) and Ld (2.0 nH) as the fixture's ind_chip, with their feeds' estimated L, C and series resistance | |
 
 The model: model/thurn_lna.va (OpenVAF), fitted at each corner by model/model_bench.tcl on the
