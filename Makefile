@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/thurn.toml
 SIM      = $(SIGNOFF) sim $(CONFIG) $(1) --corner tt --samples 0
 
-.PHONY: all sim test signoff clean gate-bound crossings
+.PHONY: all sim test signoff clean centring crossings
 all: sim
 
 include sizing/Makefile.inc
@@ -11,8 +11,9 @@ include layout/Makefile.inc
 include plots/Makefile.inc
 include model/Makefile.inc
 
-# The typical figures of the three main benches (schematic, tt, no mismatch samples).
-sim:
+# The typical figures of the three main benches (tt, no mismatch samples), on the extraction
+# of the core drawn whole, which make layout builds.
+sim: layout
 	$(call SIM,sp)
 	$(call SIM,noise)
 	$(call SIM,power)
@@ -28,20 +29,11 @@ signoff: layout
 clean:
 	rm -rf build spec
 
-# The LNA on an upper bound of the RF transistors' gate charge (outside CI): the project's
-# extraction of the core, M1 and M2 with the kit's pre-layout overlap and fringe estimate kept on top of
-# Magic's capacitance (pre_layout=1), at Lg of 3.25 nH (the board's) and retuned, at tt, ss_hot, ss_cold.
-GB := build/gate_bound
-gate-bound: layout
-	@mkdir -p $(GB)
-	sed '/^xcore\./s/pre_layout=0/pre_layout=1/' build/extracted_own/thurn_core.spice > $(GB)/thurn_core.spice
-	sed 's#build/extracted_own/thurn_core.spice#$(GB)/thurn_core.spice#; /^# A circuit slip/,$$d' $(CONFIG) > $(GB)/thurn_gate_bound.toml
-	printf '[[bench]]\nname = "sp_lg"\ndeck = "$(GB)/sp.spice"\n' >> $(GB)/thurn_gate_bound.toml
-	sed 's#benches/board.spice#$(GB)/board.spice#' benches/sp.spice > $(GB)/sp.spice
-	@for lg in 3.25n 2.7n 2.6n; do \
-	  sed "s/lg=[0-9.]*n cdc/lg=$$lg cdc/" benches/board.spice > $(GB)/board.spice; \
-	  for c in tt ss_hot ss_cold; do echo "Lg $$lg: $$($(SIGNOFF) sim $(GB)/thurn_gate_bound.toml sp_lg --corner $$c --samples 0 | grep '^sp_lg ')"; done; \
-	done
+# The centring study of Lg (board) and Ct (on chip) between the extraction's bounds (outside CI):
+# benches/upper_bound.tcl on each bound at each point of sizing/centring.tcl's list, at tt, ss_hot,
+# ss_cold and ff_cold, two runs at once; its table is build/centring/centring.txt.
+centring: layout
+	$(TCLSH) sizing/centring.tcl
 
 # The crossings (outside CI): each block's bench and the LNA's sp, noise, power and enable benches
 # once at each corner of crossings/corners.toml, on the extractions. Its output is doc/crossings.md's.

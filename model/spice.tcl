@@ -1,8 +1,9 @@
 # Thurn command benches: the signoff setting and ngspice runs
 #
 #   spice::setup   SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the corner, checked
-#   spice::run     one ngspice batch run of a deck; the `name = value` lines it echoes, as a dict
+#   spice::run     one ngspice batch run of a deck; the `name = value` lines it prints, as a dict
 #   spice::need    figures out of that dict, each a finite number
+#   spice::bench   one of the project's plain decks on the run's header and a netlist of the core
 #   spice::osdi    the Verilog-A model compiled into the run's folder
 # A run fails (an error) on a non-zero exit, an error line in its log, or an echoed figure that
 # is not a finite number.
@@ -60,7 +61,8 @@ proc spice::run {dir name deck} {
     close $fh
     set vals [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> k v]} {
+        # a meas line may end in 'at= x'
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s+at=\s*\S+)?\s*$} $line -> k v]} {
             dict set vals $k $v
         }
     }
@@ -88,5 +90,29 @@ proc spice::osdi {dir} {
     set out [file join $dir thurn_lna.osdi]
     if {[catch {exec openvaf $va -o $out 2>@1} msg]} { error "openvaf failed: $msg" }
     if {![file exists $out]} { error "openvaf wrote no $out" }
+    return $out
+}
+
+# A plain deck of benches/ on header and netlist: its include of the core's schematic gives way
+# to them, and its other includes are read from the project's root
+proc spice::bench {name header netlist} {
+    variable root
+    set fh [open [file join $root benches $name.spice]]
+    set text [read $fh]
+    close $fh
+    set out {}
+    set core 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?\s*$} $line -> path]} {
+            if {$path eq "cells/thurn_core.spice"} {
+                append out ".include \"$header\"\n.include \"$netlist\"\n"
+                incr core
+                continue
+            }
+            if {[file pathtype $path] eq "relative"} { set line ".include \"[file join $root $path]\"" }
+        }
+        append out $line \n
+    }
+    if {$core != 1} { error "benches/$name.spice includes cells/thurn_core.spice $core times, not once" }
     return $out
 }
