@@ -1,8 +1,8 @@
 Thurn design review
 ===================
 
-The findings of the design reviews of Thurn (R1 to R20, and the two cases C1 and C2 of the review
-of the plan that followed R10), each with the case that fails without a fix, its severity, the fix,
+The findings of the design reviews of Thurn (R1 to R20, the two cases C1 and C2 of the review
+of the plan that followed R10, and R21 to R29 and R32 of the review of the core drawn whole), each with the case that fails without a fix, its severity, the fix,
 the test or run that covers it, and its state. "Run" names a bench or a row of a configuration in
 signoff/; `make test` runs them all in CI. Figures are from `signoff run` of every configuration on
 2026-12-24 at commit 95d5b73 and of signoff/thurn.toml at commit 2fdd82a (the runs that the
@@ -108,13 +108,17 @@ a project row; low, documentation or process.
      - closed: see R13
    * - C2
      - M1's gate resistance can vanish at extraction
-     - A per-finger extraction drops RGO and reads the NF falsely low
+     - signoff's per-finger netlist puts the kit's 40 ohm RGO on each of M1's 96 fingers (0.42 ohm
+       in parallel, not the drawn 16 instances' 2.5 ohm) and reads more gate capacitance (251 fF
+       against 204 fF at tt); the NF reads higher on it, not lower: 1.69 against 1.53 dB at tt,
+       2.98 against 2.63 dB at ss_hot (benches/upper_bound.tcl -bound lower through a copy of
+       signoff/thurn.toml without the `extracted` key, 2026-12-24, commit 97dba19)
      - high
      - The blocks with RF transistors are signed off on the project's extraction, which keeps each
        RF instance (layout/rfregroup.py, `extracted` in signoff/thurn.toml and lna_core.toml)
      - lna_core's rows gate_rg and gate_cg on its extraction; on signoff's per-finger netlist
-       gate_cg fails at every corner
-     - closed
+       gate_cg reads 246.2 to 258.7 fF and passes
+     - closed; the project's extraction misses gate_cg's floor (signoff/pending), see R26
    * - R11
      - A model fitted on blocks cannot hold 0.5 dB against the whole extracted core
      - The tank moves 2-8% with route that only the whole-core extraction has
@@ -194,3 +198,98 @@ a project row; low, documentation or process.
      - One table, this file; the project speaks in its own terms
      - reading the files
      - closed
+   * - R21
+     - The LNA is stable only with ideal grounds
+     - sp at tt with port 2 on the board and a ground inductance shared by chip and board: 0.1 nH
+       gives K 0.76 at 6.9 GHz, 0.3 nH K -0.84 and S11 -0.07 dB; 0.5 nH on vdd moves S21's peak
+       to 5.51 GHz
+     - high
+     - On-chip decoupling between vdd and vss, damped against the supply's inductance; the
+       application case (port 2 and the mixer on the chip's ground, vdd through 1 nH, 0.2 nH of
+       ground shared by every ground, RFIN through a 0.5 nH bond wire) as rows; the datasheet
+       states the package
+     - rows pkg_k, pkg_b1, pkg_s11, pkg_s21 and pkg_nf at every corner; pkg_ground_limit
+     - open
+   * - R23
+     - The bias copies a resistance that only the fixture has
+     - The lift Ix Rx matches the fixture's Q-derived 3.71 ohm in Ls, an RF loss kept at DC; with
+       Ls at 2.0, 1.0 and 0.5 ohm DC, M1 runs 6.44, 6.73 and 6.88 mA at tt against 6.6 mA
+     - medium
+     - M1's current independent of Ls's DC resistance (for example Mb sensing M1's own source)
+     - rows core_current_ls: M1's current with Ls's DC resistance at 0.5 and 3.7 ohm, every corner
+     - open
+   * - R24
+     - The follower's sink runs short at ss
+     - M4 3.87 mA at tt, 3.39 and 3.43 mA at ss_cold and ss_hot against 4 mA, in triode at ss_hot
+       (Vds 0.291 V, Vdsat 0.318 V), as Mbb sits at 0.59 V and M4 at 0.27 V; Mhd drops 143-198 mV
+       where its comment says 40 mV
+     - medium
+     - Mbb's Vds follows M4's; Mhd's comment corrected; the i_m4 crossing mended
+     - row i_m4: M4's current in the whole LNA, every corner and the crossing
+     - open
+   * - R25
+     - The mirror is far from M1
+     - Mb and Mn sit 21 um outside M1's 104 um row, 75 um from its centroid, in a different cell
+       without dummies; the least M1 current of 20 samples at ss_cold (5.498 mA) suggests about
+       5.3 mA at 3 sigma
+     - medium
+     - Mb and Mn beside M1's centre in M1's cell type, with dummies
+     - the 30-sample rows at ss_cold with statistic 3sigma: M1's current and the IREF pin's
+       compliance
+     - open
+   * - R26
+     - The match is centred on one bound of the extraction
+     - M1's gate: 204 fF on the project's extraction, 251 fF per finger, 279 fF with pre_layout=1;
+       gate_cg's 'tool:' reason claimed a fault of signoff where the miss is the project's choice
+       of extraction
+     - high
+     - The upper bound (pre_layout=1 on every RF transistor, M1, M2 and M3, on the core's
+       extraction) as a command bench in CI with rows at every corner; Lg and Ct centred between
+       the bounds; gate_cg's pending row stated as the project's own miss
+     - bench upper of signoff/thurn.toml (benches/upper_bound.tcl): rows upper_s11, upper_s21,
+       upper_nf, upper_nf_typ, upper_k, upper_b1 at every corner; the centring study, make centring
+     - bench and rows in CI, met: at Lg 3.25 nH and Ct 5.0 um, worst S11 -10.81 dB, S21 10.38 dB,
+       NF 3.74 dB (ss_hot), NF 2.27 dB at tt, K 4.40, B1 0.621 (`signoff sim signoff/thurn.toml
+       upper --samples 0`, commit 97dba19); M1's gate 279.2 fF at tt on that bound. Open: Lg and
+       Ct; `make centring` gives 3.0 nH and 2.0 um (worst S11 -10.12 and -11.53 dB, S21 13.51 and
+       11.60 dB on the lower and upper bounds), not yet drawn (doc/failures.md 33)
+   * - R27
+     - A newcomer cannot start it
+     - `make sim` on a fresh clone failed: sim did not depend on layout, so
+       build/extracted_own/thurn_core.spice was missing; the README showed no block diagram and
+       no PDK_ROOT or PYTHON_EXE
+     - low
+     - sim depends on layout; the README opens with the IP, its diagram and results, then the two
+       commands with PDK_ROOT and PYTHON_EXE; the datasheet's Integration section
+     - a fresh clone's `make sim` and `make test`
+     - CLONE_STATE
+   * - R28
+     - The model's S21 agreement rests on one fitted scale
+     - alpha (model/model_bench.tcl) is fitted so that the model's output matches the transistors'
+       at 5.9 GHz (1.155; at 1 the error is about 1.25 dB); the model's S11 minimum sits at
+       5.67 GHz against 5.93 GHz; swapping min for max in iip3.tcl's worst pick, or the two IM3
+       products, leaves the model's tests passing
+     - medium
+     - The datasheet says so; S11, or S21 across the band, compared; tests with unequal IM3
+       products in both orders and a garbled row that is reached
+     - the model's tests; a model row off 5.9 GHz
+     - open
+   * - R29
+     - The review table's C2 claimed the wrong direction
+     - Per finger the NF reads higher, not lower (1.69 against 1.53 dB at tt, 2.98 against
+       2.63 dB at ss_hot)
+     - low
+     - C2 corrected
+     - reading this file
+     - closed: C2 above
+   * - R32
+     - "Each ground pin through 0.3 nH" can be neither met nor drawn
+     - thurn_core has one vss, the top ties Ls's return to it, and every body sits on it: n pins
+       in parallel give 0.3(1 + (n - 1)k)/n nH, 0.125 nH for 6 pins at k = 0.3, no better than
+       the 0.1 nH that already fails
+     - high
+     - The application case keeps port 2 and the mixer on the chip's ground with 0.2 nH shared; a
+       sweep prints the shared ground inductance at which K first falls to 1; a test chip's
+       output ground is a note in the datasheet, not a row
+     - rows pkg_k, pkg_b1, pkg_s11, pkg_s21, pkg_nf; pkg_ground_limit
+     - open

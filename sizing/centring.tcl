@@ -3,7 +3,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-# Read the options: the points of Lg (board) and Ct's side (on chip), the corners, runs at once
+# Read the options: the points of Lg (board) and Ct's side (on chip; set on the extraction's MIM,
+# its wiring as drawn), the corners, and the runs at once
 set opts [dict create \
     -lg {2.4n 2.55n 2.7n 2.85n 3.0n 3.25n} \
     -ct {1.5u 2.0u 2.5u 3.0u 3.5u 4.0u 5.0u} \

@@ -59,7 +59,7 @@ cells/thurn.spice):
 | part | value | where | note |
 |---|---|---|---|
 | Cdc | 10 pF, C0G 0402 | board, in series at the input | under 3 ohm at 5.9 GHz, absorbed in Lg |
-| Lg | 3.25 nH, Q 30 | board, Cdc to the RFIN pad | tuned on the extraction at tt; a board change, not a chip change |
+| Lg | 3.25 nH, Q 30 | board, Cdc to the RFIN pad | tuned on the extraction at tt; a board change, not a chip change; 2.4 to 3.25 nH hold both bounds of the extraction (Integration) |
 | RFIN pad | 80 fF | chip | the fixture's rf_pad |
 | Ls | 1.0 nH, Q 10 | chip, beside the core | feed: about 100 um of 10 um TopMetal2 (60 pH, 10 fF, 0.15 ohm); ground return 50 um to the vss ring (0.06 ohm), with vsl joined there |
 | Ld | 2.0 nH, Q 10 | chip, beside the core | from VDD to out; feed as Ls's |
@@ -69,6 +69,89 @@ cells/thurn.spice):
 Keep the feeds to Ls and Ld as short as the budget above: the tank was centred with Ld's 60 pH
 feed, and 10 pH more moves S21's peak down by about 0.25%. If your feeds differ, retune Lg on
 the board first (S11), then, for the tank, Ct in cells/lna_load.spice (`make layout` redraws it).
+
+## Integration
+
+What you need to hold around the IP so that its figures hold where you use it.
+
+### The package and its limits
+
+To be written: the application case's package (vdd through 1 nH, 0.2 nH of ground shared by
+every ground, RFIN through a 0.5 nH bond wire that Lg absorbs, port 2 and the mixer on the chip's
+ground), its rows at every corner, and the shared ground inductance at which K first falls to 1.
+
+### Decoupling
+
+To be written: the on-chip decoupling between vdd and vss drawn in the core, its damping against
+the supply's inductance, and what you add outside it.
+
+### The reference current IREF
+
+M1's current follows IREF (about 37 uA of IREF per mA of M1), and the pin rises with it, so IREF's
+accuracy sets two rows: M1's drain current (5.4 to 6.6 mA) and the reference's compliance (vdd
+less the pin, 0.2 V or more). From `signoff sim signoff/thurn.toml power --corner C --samples 0
+--at iref=X`, X from 190 to 250 uA in steps of 5 uA, on the extraction (2026-12-24, the power
+bench of commit 096d524):
+
+| IREF | M1's current, tt | compliance, tt | M1's current, ss_cold | compliance, ss_cold |
+|---|---|---|---|---|
+| 190 uA | 5.22 mA (under 5.4) | 0.463 V | 5.22 mA (under 5.4) | 0.250 V |
+| 200 uA | 5.49 mA | 0.455 V | 5.48 mA | 0.242 V |
+| 220 uA | 6.02 mA | 0.440 V | 6.00 mA | 0.227 V |
+| 240 uA | 6.55 mA | 0.425 V | 6.48 mA | 0.213 V |
+| 245 uA | 6.68 mA (over 6.6) | 0.421 V | 6.59 mA | 0.209 V |
+| 250 uA | 6.81 mA (over 6.6) | 0.418 V | 6.70 mA (over 6.6) | 0.206 V |
+
+Between the sweep's points, M1's current row holds for IREF from 197 to 242 uA at tt and from
+197 to 245 uA at ss_cold, and the compliance row holds over the whole sweep; so at these two
+corners IREF may be 220 uA -10% to +10%. The other corners and mismatch narrow this: M1 reads
+5.909 mA at ss_hot and 6.078 mA at ff_cold at 220 uA, and the least of 20 mismatch samples at
+ss_cold reads 5.498 mA (the sign-off runs under Performance); M1's current being nearly proportional to
+IREF, these leave IREF -8.6% at ss_hot, +8.6% at ff_cold, and only -1.8% for that sample. Give
+the pin 220 uA within -1.8% and +8.6% over your reference's own corners, or run M1's current rows
+again with your reference's spread.
+
+### Lg for both bounds of the extraction
+
+M1's gate charge is known between two bounds: the extraction that is signed off reads M1's gate
+at 204 fF at tt, and the same extraction with the kit's overlap and fringe estimate on every RF
+transistor (the upper bound, bench upper of signoff/thurn.toml) reads 279 fF. The truth lies
+between. From `make centring` (sizing/centring.tcl, both bounds at tt, ss_hot, ss_cold and
+ff_cold, 2026-12-24, commit 97dba19), with the drawn Ct (5.0 um):
+
+| Lg | worst S11, signed off | worst S11, upper bound | worst S21, signed off | worst S21, upper bound |
+|---|---|---|---|---|
+| 2.40 nH | -8.59 dB | -18.64 dB | 13.76 dB | 10.84 dB |
+| 2.70 nH | -10.85 dB | -18.94 dB | 13.95 dB | 10.79 dB |
+| 3.00 nH | -12.54 dB | -13.81 dB | 13.99 dB | 10.61 dB |
+| 3.25 nH (the board's) | -12.22 dB | -10.81 dB | 13.92 dB | 10.38 dB |
+
+Every point from 2.4 to 3.25 nH holds S11 <= -8 dB and S21 >= 10 dB on both bounds at every
+corner; the thinnest margins are the upper bound's S21 at ss_hot (0.38 to 0.84 dB) and, at
+2.4 nH, the signed-off S11 at ss_cold (0.59 dB). With the drawn Ct, the upper bound puts S21's
+peak at 5.37 GHz at tt and the signed-off extraction at 5.91 GHz, since the follower's gate loads
+the tank as M1's loads the match. Lg of 3.0 nH with Ct of 2.0 um would centre both (a margin of
+1.60 dB in the same study); Ct is drawn at 5.0 um today, so keep the board's 3.25 nH.
+
+### Into the mixer alone
+
+Your RFOUT drives the mixer alone, not the fixture's 50 ohm beside it. benches/mixer_only.spice
+takes the LNA's own two-port (port 2 at RFOUT, nothing beside it) and terminates it in the mixer
+(500 ohm beside 200 fF). From `signoff sim signoff/thurn.toml mixer_only --corner C --samples 0`
+at each corner (2026-12-24, commit 096d524), on the extraction:
+
+| corner | gain into the mixer, 5.9 GHz | S22 in 50 ohm | output impedance | worst S11, mixer alone | least K | least B1 |
+|---|---|---|---|---|---|---|
+| tt | 21.73 dB | -13.13 dB | 32.4 + j4.6 ohm | -12.63 dB | 5.73 | 0.022 |
+| ss_hot | 18.33 dB | -17.54 dB | 38.6 - j2.8 ohm | -12.58 dB | 9.06 | 0.031 |
+| ss_cold | 22.94 dB | -12.24 dB | 31.7 + j8.2 ohm | -10.00 dB | 4.59 | 0.026 |
+| ff_cold | 22.93 dB | -10.41 dB | 27.5 + j6.5 ohm | -12.04 dB | 4.38 | 0.016 |
+
+The gain is RFOUT's voltage over the source's available voltage, the same measure as S21 in the
+fixture, where 50 ohm beside the mixer takes 4.2 dB of it (17.56 dB at tt). K above 1 and B1
+above 0 of the LNA's own two-port hold it stable into the mixer alone, or into any passive load;
+B1's least is at 0.1 GHz, where Cout and Cdc leave both ports nearly lossless. Rows mixer_k and
+mixer_b1 of signoff/thurn.toml hold K and B1 at every corner.
 
 ## Power-down
 
@@ -95,7 +178,7 @@ configuration in signoff/, on the same day at commit 95d5b73 (the blocks' and th
 the LNA's rows read the same in both runs but for the model's IIP3, which changed with the model
 at 2fdd82a):
 SIGNOFF PASS for the LNA (signoff/thurn.toml), the core (thurn_core.toml), lna_load, lna_buf and
-lna_bias; SIGNOFF OPEN for lna_core on its one 'tool:' row (below). "Extracted" is the core drawn
+lna_bias; SIGNOFF OPEN for lna_core on its row gate_cg (below). "Extracted" is the core drawn
 whole and extracted (build/extracted_own/thurn_core.spice: Magic's capacitance, each RF transistor
 kept as its drawn instance), with the top's spirals and feeds around it; "model" is the Verilog-A
 model in the same fixture. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, worst-case
@@ -155,8 +238,8 @@ The curves are from `make plots` on 2026-12-24 at commit 2fdd82a, on the same ex
 
 The drawn blocks' own rows (signoff/lna_*.toml, same run): M1's gate resistance 6.25 to 6.69 ohm
 (1.6 to 16.6), M1's gate capacitance 196.0 to 210.3 fF against a floor of 200 fF (missed at
-ss_hot: the extraction drops the gate's overlap and fringe charge, listed as a 'tool:' row in
-signoff/pending), Ct and Rp 40.7 fF and 712 ohm at tt, the follower's gain -7.71 dB or more, M4
+ss_hot on the extraction that the project signs off, which drops the gate's overlap and fringe
+charge; signoff's own per-finger netlist reads 246.2 to 258.7 fF; listed in signoff/pending), Ct and Rp 40.7 fF and 712 ohm at tt, the follower's gain -7.71 dB or more, M4
 3.64 to 4.12 mA, the bias's headroom 0.271 V or more and its current 272 to 289 uA.
 
 At the crossings outside the four corners (fast and slow with the other passives, the supply
@@ -231,6 +314,6 @@ voltages are deviations from the operating point: it has no supply, bias or EN p
 ## Open items
 
 signoff/pending lists what is not met, printed by CI: the IIP3 stretch figure, on the transistors
-and on the model; M1's gate capacitance on the extraction ('tool:'); resistor bodies in LVS ('tool:'); M2's
+and on the model; M1's gate capacitance on the project's extraction (gate_cg); resistor bodies in LVS ('tool:'); M2's
 noise share (0.069 of F - 1 against an aim of 0.06); lna_buf's M4 current at one crossing
 (3.569 mA against its block row's 3.6 mA, where the LNA holds every row).

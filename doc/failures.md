@@ -258,3 +258,21 @@ on the schematic, made while designing.
 - Fix: the model bench drives the core's out with two 50 mV tones, gate and source held, and fits
   g3o and c3o (out's third-order current and charge) and the follower's f3 (iip3::third); at tt
   the model reads -13.25 dBm (tank -8.84), S21 error unchanged at 0.032 dB.
+
+## 33. The upper bound on M1 and M2 alone understated how far the tank moves
+- Seen: `signoff sim signoff/thurn.toml upper --samples 0` on 2026-12-24 at commit 97dba19, at
+  Lg 3.25 nH and Ct 5.0 um: S21's peak at 5.37 GHz at tt (5.32 to 5.39 GHz over the corners) and
+  S21 10.38 dB at ss_hot; the same sp deck with pre_layout=1 on M1 and M2 alone put the peak at
+  5.64 GHz at tt, as the earlier upper-bound run had it.
+- Cause: the follower M3 is an RF transistor (rfmode=1) with its gate on the tank; its overlap and
+  fringe estimate loads the tank as M2's does, and the earlier bound left it out.
+- Fix: bench upper sets pre_layout=1 on every rfmode=1 device. `make centring` on both bounds
+  gives Lg 3.0 nH and Ct 2.0 um as the centre (least margin 1.60 dB to S11 and S21 on both bounds,
+  against 0.38 dB at 3.25 nH and 5.0 um); the pair is drawn once the core's layout settles.
+
+## 34. Two runs of one bench at once stopped on a shared run folder
+- Seen: the first version of sizing/centring.tcl, two `signoff sim` runs of one bench at two
+  corners at once: "SIGNOFF ERROR: another run is using build/signoff/centring.sim.lower_...;
+  give another --out", and the study stopped.
+- Cause: signoff sim names its run folder after the configuration and the bench, not the corner.
+- Fix: each run gets its own folder (--out build/centring/runs/BENCH_CORNER).
