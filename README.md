@@ -58,8 +58,10 @@ make sim     # the main job: layouts and extractions, then the sp, noise and pow
 make test    # the tests: sizing, layouts, rules, the model's tests, then every sign-off (as CI)
 ```
 
-On a fresh clone with an empty HOME (2026-12-24, commit 97dba19), `make sim` took 18 s on this
-machine and printed the three benches' rows, all met.
+On a fresh clone with an empty HOME on this machine (8 cores, 2026-12-24), `make sim` took 18 s
+at commit 97dba19 and printed the three benches' rows, all met; `make test` took 311 s at commit
+389fd48 and exited 0: SIGNOFF PASS on thurn, thurn_core, lna_load, lna_buf and lna_bias, SIGNOFF
+OPEN on lna_core (gate_cg, in signoff/pending).
 
 State: the core (thurn_core) is drawn whole from the four blocks, DRC and LVS clean, and every
 bench simulates its extraction; the LNA meets every row of the specification at the four corners
