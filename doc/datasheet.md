@@ -115,8 +115,8 @@ again with your reference's spread.
 
 M1's gate charge is known between two bounds: the extraction that is signed off reads M1's gate
 at 204 fF at tt, and the same extraction with the kit's overlap and fringe estimate on every RF
-transistor (the upper bound, bench upper of signoff/thurn.toml) reads 279 fF. The truth lies
-between. From `make centring` (sizing/centring.tcl, both bounds at tt, ss_hot, ss_cold and
+transistor (the upper bound, bench upper of signoff/thurn.toml) reads 279 fF (lna_core's gate
+bench on each, 2026-12-24; the upper bound's at commit 97dba19). The truth lies between. From `make centring` (sizing/centring.tcl, both bounds at tt, ss_hot, ss_cold and
 ff_cold, 2026-12-24, commit 97dba19), with the drawn Ct (5.0 um):
 
 | Lg | worst S11, signed off | worst S11, upper bound | worst S21, signed off | worst S21, upper bound |
