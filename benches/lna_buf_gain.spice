@@ -1,7 +1,7 @@
 lna_buf gain bench: the follower's gain at 5.9 GHz into the mixer, and M4's current
 * Rows gain and i_m4, on lna_buf alone, biased as in the LNA: in at vdd (M3's gate sits there
-* through Ld), enb low, vbb from a copy of lna_bias's Mbb on 125 uA; out into 50 ohm beside the
-* mixer's input, as in the sp bench.
+* through Ld), enb low, vbb from a copy of lna_bias's Mbf over Mbb on 125 uA; out into 50 ohm
+* beside the mixer's input, as in the sp bench.
 *   gain_db  = 20 log10 |V(out) / V(in)| at 5.9 GHz
 *   i_m4_ma  = the block's supply current, M4's drain current (out is AC-coupled)
 .include benches/spec_fixture.spice
@@ -13,8 +13,10 @@ Ven enb 0 0
 * Mbb's copy and its feed, apart from the block's supply
 Vdb vdb 0 {vdd}
 Ibb vdb vbb 125u
-* Mbb: one finger of M4's 32, 4 mA at 125 uA
-Xmbb vbb vbb 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
+* Mbf: lna_bias's replica of M3, gate at the supply as M3's; the diode from its drain
+Xmbf vbb vdb z 0 sg13_lv_nmos w=3u l=0.13u ng=3
+* Mbb: one finger of M4's 32, 4 mA at 125 uA, its drain (z) at M4's
+Xmbb z vbb 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
 * Cbb: lna_bias's 2 x 1 pF, ideal here
 Cbb vbb 0 2p
 * Block and load

@@ -3,6 +3,7 @@ lna_core gate bench: M1's series gate resistance and capacitance at 5.9 GHz
 * out from vdd through a choke, the gate servoed to 6 mA. out AC-grounded: the tank's few hundred
 * ohms are a few ohms at n1 through the cascode, so Cgd sees the LNA's Miller gain.
 * vb bootstrapped to rfin's AC voltage, so Riso carries no signal and Zin is the gate's alone.
+* The mirror's Mb and Mn: gate on the servo's DC, drains on their own supply (outside Vsense).
 * A 1 A AC current into rfin, Zin = V(rfin):
 *   rg_ohm = Re(Zin): the kit's gate resistance and the NQS channel's part, at the pad
 *   cg_ff  = -1 / (w Im(Zin)): the same branch's series capacitance
@@ -12,7 +13,8 @@ Vdd vdd 0 {vdd}
 Vsense vdd vdd_s 0
 Lch vdd_s out 1u
 Cac out 0 100p
-Xdut rfin 0 out vb vdd 0 lna_core
+Vmx mx 0 {vdd}
+Xdut rfin 0 out vb vdd vgs mx mx 0 lna_core
 
 * Gate bias servo: vgs 0.4 to 1.2 V, up until M1 draws 6 mA; RC filter keeps the loop out of
 * the AC analysis

@@ -1,7 +1,8 @@
 * lna_buf: source-follower output buffer
 .subckt lna_buf in out vbb enb vdd vss
 * Mhd: follower's supply switch, 96 um at L 0.2 um; off (enb high) it cuts M3's and M4's
-* leakage, on it drops ~40 mV at 4 mA and leaves M4 its headroom at ss
+* leakage; on it drops 0.11 to 0.24 V at 4 mA (ff_cold to ss_hot), which leaves M3 0.6 V or more
+* of Vds; M4's headroom is out less M3's Vgs, which Mhd does not touch
 XMhd vd enb vdd vdd sg13_lv_pmos w=96u l=0.2u ng=16
 * Cd: 2 x 1 pF MIM; M3's drain at AC ground behind the switch (13 ohm at 5.9 GHz)
 XCd_1 vd vss cap_cmim w=25.4u l=25.4u

@@ -1,5 +1,5 @@
 * lna_core: input device M1 and cascode M2
-.subckt lna_core rfin src out vb vcas vss
+.subckt lna_core rfin src out vb vcas mirror x y vss
 * M1: 16 x 6 fingers of 1 um at L 0.13 um, 6 mA at Vod 0.31 V (the sizing script's choice);
 * 16 rfmode=1 instances put the kit's 40 ohm RGO at 2.5 ohm in the gate
 XM1_01 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
@@ -36,6 +36,15 @@ XM2_13 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
 XM2_14 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
 XM2_15 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
 XM2_16 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
+* The bias mirror's input devices beside M1's centre, M1's own cell: their sources on M1's source
+* (src), so that M1's gate-source voltage is theirs whatever Ls's DC resistance
+* Mb: 4 of M1's 1 um fingers at 62.5 uA/um (ratio 96/4: 6 mA from 250 uA)
+XMb x mirror src vss sg13_lv_nmos w=4u l=0.13u ng=4 rfmode=1
+* Mn: 3 fingers at Mb's density, 188 uA into the PMOS mirror (3, not 2: the kit adds dlq below 3)
+XMn y mirror src vss sg13_lv_nmos w=3u l=0.13u ng=3 rfmode=1
+* Cfol: 1 pF MIM from the mirror's gate to src: the gate follows src at 5.9 GHz, so Mb's and
+* Mn's gm load no RF onto src
+XCfol mirror src cap_cmim w=25.4u l=25.4u
 * Riso: rppd, 180 squares, 46 kohm at tt; 40 kohm or more keeps its noise under 0.015 of F
 XRiso vb rfin vss rppd w=0.5u l=90u b=0
 * Cvcas: 2 x 1 pF MIM (25.4 um, under the generator's 30 um) at M2's gate: 13 ohm at 5.9 GHz

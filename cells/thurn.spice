@@ -1,7 +1,7 @@
 * thurn: the core with the two on-chip spirals and their feeds
 * Include cells/thurn_core.spice (or the core's extraction) before this file.
 .subckt thurn rfin rfout en iref vdd vss
-Xc rfin src out rfout iref en lsg vdd vss thurn_core
+Xc rfin src out rfout iref en vdd vss thurn_core
 * Ls feed, estimated (Magic extracts no inductance): 100 um of 10 um TopMetal2 over its return,
 * ~60 pH and ~10 fF; 0.11 ohm at 11 mohm/sq and ~0.04 ohm of via stack down to M1's source strap
 Rfs src ls_r 0.15 tc1=3.9e-3
@@ -9,7 +9,7 @@ Lfs ls_r ls_a 60p
 Cfs ls_a vss 10f
 * Ls: 1.0 nH spiral from M1's sources to ground, the sizing script's choice (`make sizing`)
 XLs ls_a lsg ind_chip l=1.0n
-* Ls's ground return: 50 um of 10 um TopMetal2 to the vss ring; Mb's source (vsl) joins here
+* Ls's ground return: 50 um of 10 um TopMetal2 to the vss ring
 Rgs lsg vss 0.06 tc1=3.9e-3
 * Ld feed, estimated as Ls's: 100 um of 10 um TopMetal2, ~60 pH, ~10 fF, 0.15 ohm with vias
 Rfd out ld_r 0.15 tc1=3.9e-3

@@ -120,7 +120,7 @@ Egd gd 0 rfina 0 1
 Vst rfind gd dc 0
 Esd srcd 0 xa.src 0 1
 Eod outd 0 xa.out 0 1
-Xd rfind srcd outd rfoutd irefd en 0 vdd 0 thurn_core
+Xd rfind srcd outd rfoutd irefd en vdd 0 thurn_core
 Rld rfoutd 0 50
 }
 append deck "
@@ -273,7 +273,7 @@ Vs src 0 dc %.9g
 Vo0 o0 0 dc %.9g
 Vo1 o1 o0 dc 0 sin(0 %g %g)
 Vo2 o1 out dc 0 sin(0 %g %g)
-Xo rfin src out rfout iref en 0 vdd 0 thurn_core
+Xo rfin src out rfout iref en vdd 0 thurn_core
 Xlo rfout 0 load_50
 Xmo rfout 0 mixer_in
 } $vin_op $vsrc_op $vout_op $ao $fo1 $ao $fo2]
