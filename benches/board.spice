@@ -10,10 +10,10 @@ C1 src m {cdc}
 X1 m rfin ind_board l={lg}
 .ends board_in
 
-* The reference current: a source from the supply into IREF with a compliance limit. A real
+* The reference current: 470 uA from the supply into IREF with a compliance limit. A real
 * reference (a PMOS mirror fed from vdd) loses its current as the pin rises to within about
 * 0.15 V of the supply; this model collapses it there, so a bias that lifts IREF too near vdd
 * shows as lost bias, never as a pass.
-.subckt iref_source vdd out iref=220u
+.subckt iref_source vdd out iref=470u
 B1 vdd out I = {iref} * 0.5 * (1 + tanh((v(vdd) - v(out) - 0.15) / 0.025))
 .ends iref_source

@@ -1,5 +1,5 @@
 lna_bias reference bench: the bias block alone, enabled, on an ideal IREF
-* Rows iref_headroom and i_bias, on lna_bias alone: en at vdd, an ideal 220 uA from vdd into
+* Rows iref_headroom and i_bias, on lna_bias alone: en at vdd, an ideal 470 uA from vdd into
 * iref, vb on 1 Gohm (it feeds only M1's gate through Riso), vbb into Mbf and Mbb alone. The
 * mirror's input devices sit in lna_core: here Mb and Mn are copies of them with their sources
 * at ground, as M1's source is 20 mV or so above it.
@@ -9,10 +9,10 @@ lna_bias reference bench: the bias block alone, enabled, on an ideal IREF
 * Supply, enable, reference and loads
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Iref vdd iref 220u
+Iref vdd iref 470u
 Rvb vb 0 1G
 * Mb and Mn: lna_core's, rfmode=1 as there
-Xmb x mirror 0 0 sg13_lv_nmos w=4u l=0.13u ng=4 rfmode=1
+Xmb x mirror 0 0 sg13_lv_nmos w=8u l=0.13u ng=8 rfmode=1
 Xmn y mirror 0 0 sg13_lv_nmos w=3u l=0.13u ng=3 rfmode=1
 Xdut iref en enb vb vcas vbb mirror x y vdd 0 lna_bias
 
@@ -26,7 +26,7 @@ let vcv = v(vcas)
 echo "vcas_v = $&vcv"
 let vbbv = v(vbb)
 echo "vbb_v = $&vbbv"
-let ib = (-i(Vdd) - 220e-6) * 1e6
+let ib = (-i(Vdd) - 470e-6) * 1e6
 echo "i_bias_ua = $&ib"
 .endc
 .end

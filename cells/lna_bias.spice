@@ -20,16 +20,17 @@ xncs vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Reference: IREF and Ix into Mbc over Mb (lna_core, beside M1, source on M1's source); the
 * iref pin is Mbc's drain, Rx below the mirror's gate
-* Mbc: 6 of M2's fingers at 41.7 uA/um (ratio 144/6); Mb's Vds follows M1's
-xmbc iref vcas x vss sg13_lv_nmos w=6u l=0.13u ng=6
+* Mbc: 12 of M2's fingers at 41.7 uA/um (ratio 144/12); Mb's Vds follows M1's
+xmbc iref vcas x vss sg13_lv_nmos w=12u l=0.13u ng=12
 * xnis: 2 um; sinks IREF to vss with EN low
 xnis iref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Lift: Ix from Mpx through Rx into the pin holds the mirror's gate Ix Rx above the pin, so the
 * pin sits that much lower under vdd; VB is the mirror's gate through Rf-Cf, M1's current its
 * copy whatever Ix and Rx are
-* Rx: rppd, 7 squares of 1 um, 1.9 kohm: 57 mV at Ix 31 uA, the pin's margin under vdd; with
-* Cfol it also keeps the pin's outside capacitance off the mirror's gate at RF
+* Rx: rppd, 7 squares of 1 um, 1.9 kohm: 50 mV at Ix 26 uA, the pin's margin under vdd; with
+* Cfol it also keeps the pin's outside capacitance off the mirror's gate at RF; more than 2 kohm
+* would cost the diode loop (Mb's gm, Cfol, Rx) its phase margin with a pad on the pin
 xrx iref mirror vss rppd w=1u l=7u b=0
 * Rf: rppd, 192 squares, 49 kohm; with Cf a 0.64 MHz low-pass, with the board's Cdc behind
 * Riso it sets t_on
@@ -43,15 +44,18 @@ xcf_4 vb vss cap_cmim w=29u l=29u
 xnvb vb enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * Copy: Mn (lna_core) under Mnc feeds the PMOS mirror
-* Mnc: 3 of M2's fingers, as Mbc; Mn's Vds near Mb's
+* Mnc: 8 fingers as M2's, at 24 uA/um: a low Vgs puts Mn's drain (y) near Mb's under Mpd's
+* diode (3 fingers left Mn in triode at ss, M4 at 3.5 mA)
 xmnc pg vcas y vss sg13_lv_nmos w=8u l=0.13u ng=8
-* Mpd: PMOS diode, 24 fingers of 5 um at L 1 um, Mn's 188 uA at 1.56 uA/um; Vsg 0.50-0.60 V
-* leaves Mnc its Vds at 1.08 V
+* Mpd: PMOS diode, 25 fingers of 5 um at L 1 um, Mn's 190 uA at 1.5 uA/um; Vsg 0.50-0.60 V
+* leaves Mnc its Vds at 1.08 V; 25, not 24, centres M4's current over the corners
 xmpd pg pg vdd vdd sg13_lv_pmos w=125u l=1u ng=25
-* Mpc: 16 of Mpd's 24 fingers, 125 uA into Mbb; Vds 0.49 V at ss_cold against a Vdsat of 0.16 V
+* Mpc: 16 of Mpd's 25 fingers, 122 uA into Mbb; Vds 0.46 V at ss_cold against a Vdsat of 0.16 V
 xmpc vbb pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-* Mpx: 4 of Mpd's 24 fingers, Ix = 31 uA (Mb's eighth) into Rx; its error moves only the lift
-xmpx mirror pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+* Mpx: 2 fingers of 5 um at L 0.5 um, Ix = 26 uA into Rx (Mb's 5%, so its error moves M1 little);
+* L 0.5 um, not Mpd's 1 um, for a quarter of the gate area: its induced gate noise reaches M1's
+* source through Cfol
+xmpx mirror pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 * xppu: 1 um; mirror gate to vdd with EN low, the PMOS off
 xppu pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 

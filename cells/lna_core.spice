@@ -38,8 +38,9 @@ XM2_15 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
 XM2_16 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
 * The bias mirror's input devices beside M1's centre, M1's own cell: their sources on M1's source
 * (src), so that M1's gate-source voltage is theirs whatever Ls's DC resistance
-* Mb: 4 of M1's 1 um fingers at 62.5 uA/um (ratio 96/4: 6 mA from 250 uA)
-XMb x mirror src vss sg13_lv_nmos w=4u l=0.13u ng=4 rfmode=1
+* Mb: 8 of M1's 1 um fingers at 62.5 uA/um (ratio 96/8: 6 mA from 500 uA); 8, not 4, for a
+* threshold spread of 3.9 mV, M1's current within 8% at 3 sigma
+XMb x mirror src vss sg13_lv_nmos w=8u l=0.13u ng=8 rfmode=1
 * Mn: 3 fingers at Mb's density, 188 uA into the PMOS mirror (3, not 2: the kit adds dlq below 3)
 XMn y mirror src vss sg13_lv_nmos w=3u l=0.13u ng=3 rfmode=1
 * Cfol: 1 pF MIM from the mirror's gate to src: the gate follows src at 5.9 GHz, so Mb's and

@@ -258,3 +258,31 @@ on the schematic, made while designing.
 - Fix: the model bench drives the core's out with two 50 mV tones, gate and source held, and fits
   g3o and c3o (out's third-order current and charge) and the follower's f3 (iip3::third); at tt
   the model reads -13.25 dBm (tank -8.84), S21 error unchanged at 0.032 dB.
+
+## 33. The mirror on M1's source loaded it: its gm, then its channel noise
+- Seen: `signoff sim signoff/thurn.toml noise --corner tt --schematic --samples 0` on the working
+  tree over commits 10a0136 and ca177c7: with Mb and Mn sources on src and no capacitor at their gate,
+  NF 2.10 dB (bias share 0.085 of F - 1) against 1.813 dB before; with Cfol (1 pF, the mirror's
+  gate to src) 1.905 dB (0.024); Cfol 2 pF 1.905 dB; x and y also tied to src by 1 pF each
+  1.946 dB (Mnc's gm then loads src); Mbc's and Mnc's gates on a vcas copy tied to src 1.895 dB
+  (Mnc's noise replaces Mn's); Mpx at L 0.5 um 1.891 dB.
+- Cause: the gm of a device whose source sits on src shunts Ls (a few hundred ohm) unless its
+  gate follows src; once it does, its channel noise and that of any current source into the
+  mirror's gate (Mpx, its induced gate noise at L 1 um) still flow through Ls.
+- Fix: Cfol and Mpx at L 0.5 um; the rest is open (signoff/pending nf_bias_cost).
+
+## 34. Mn in triode at ss: M4 at 3.5 mA
+- Seen: `signoff sim signoff/thurn.toml power --schematic --samples 0` on the working tree over
+  commit 10a0136, with Mn on src under Mnc of 3 fingers: M4 3.51 mA at ss_hot, 3.58 mA at ss_cold; the operating
+  point showed Mn's Vds 0.218 V against Mb's 0.286 V and its Vdsat 0.302 V (ss_hot).
+- Cause: Mnc's drain sits on Mpd's diode (vdd less 0.54 V at ss_hot); at M2's density its Vgs left
+  y 0.25 V above ground.
+- Fix: Mnc 8 fingers (24 uA/um): Mn at Mb's Vds; Mpd 25 fingers centres M4 (3.79 to 4.19 mA).
+
+## 35. The mirror's threshold spread at 3 sigma exceeds M1's 10%
+- Seen: `signoff sim signoff/thurn.toml power --corner ss_cold --samples 30 --schematic` on the
+  working tree over commit ca177c7, with Mb 4 fingers (250 uA): M1 5.36 to 6.67 mA at 3 sigma (sigma 3.6%).
+- Cause: the kit's threshold spread, 3.9 mV over the root of the area in um^2: 5.4 mV for Mb's
+  0.52 um^2, at M1's gm/I of 6.5 per volt.
+- Fix: Mb 8 fingers at M1's density (500 uA, IREF 470 uA): 5.52 to 6.40 mA at 3 sigma. Its noise
+  on M1's source grows with it: NF 1.933 dB on the schematic at tt.
