@@ -43,6 +43,10 @@ XM2_16 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
 XMb x mirror src vss sg13_lv_nmos w=8u l=0.13u ng=8 rfmode=1
 * Mn: 3 fingers at Mb's density, 188 uA into the PMOS mirror (3, not 2: the kit adds dlq below 3)
 XMn y mirror src vss sg13_lv_nmos w=3u l=0.13u ng=3 rfmode=1
+* Dummies: the cells' end fingers, gates on the mirror's, drain on source (Mb's cell S S x .. x S S,
+* Mn's S S y S y y): each device finger sees a finger on both sides
+XMd src mirror src vss sg13_lv_nmos w=3u l=0.13u ng=3 rfmode=1
+XMdy y mirror y vss sg13_lv_nmos w=1u l=0.13u ng=1 rfmode=1
 * Cfol: 1 pF MIM from the mirror's gate to src: the gate follows src at 5.9 GHz, so Mb's and
 * Mn's gm load no RF onto src
 XCfol mirror src cap_cmim w=25.4u l=25.4u

@@ -1,8 +1,9 @@
-# lna_core layout: M1, M2, Riso and Cvcas
+# lna_core layout: M1, M2, the mirror's Mb and Mn, Riso, Cfol and Cvcas
 # One row of 16 columns, each an M2 cell straight above an M1 cell, sharing ring sides. Each
 # source/drain strip has one via, at one end, so no riser runs beside another net's. Gate rings
 # tapped to straps over the channels: Metal5 for rfin, Metal4 for vcas.
-# From the bottom up: Riso, src bus, M1, M2, out bus, vss tie band, Cvcas.
+# From the bottom up: Cfol, Riso, the mirror's Mb and Mn at the row's centre, src bus, M1, M2,
+# out bus, vss tie band, Cvcas.
 # Coordinates in um; M1's row centre is y = 0, column i's M2 centre x = i * pitch.
 load lna_core -silent
 snap internal
@@ -128,13 +129,78 @@ foreach {ya yb} [list [expr {$ysb - 3.0}] $ysb $yob [expr {$yob + 2.0}]] {
     rect via2 [expr {$xl + 0.1}] [expr {$ya + 0.1}] [expr {$xr - 0.1}] [expr {$yb - 0.1}]
 }
 
-# Riso: rppd bar under the src bus, left head up on Metal5 to the rfin strap
+# The mirror's Mb and Mn under the src bus at M1's centre, M1's cell type and finger: one cell
+# S S x S x S x S x S S (end fingers dummies on src) and one S S y S y y (dummies on src and y),
+# sources up into the bus, drains down to Metal3 tracks (x, y), gates on a Metal4 track (mirror)
+set xm [expr {($ncol - 1) * $pitch / 2.0 + $dx1}]  ;# M1's centre
+set ngb [expr {int([size lna_core XMb ng])}]
+set ngn [expr {int([size lna_core XMn ng])}]
+foreach inst {XMb XMn XMd XMdy} {
+    if {[size lna_core $inst w] / [size lna_core $inst ng] != 1.0 || [size lna_core $inst l] != 0.13} {
+        error "lna_core.tcl draws the mirror in 1 um by 0.13 um fingers; $inst differs"
+    }
+}
+if {$ngb % 2 != 0 || $ngn % 2 != 1 || [size lna_core XMd ng] != 3 || [size lna_core XMdy ng] != 1} {
+    error "lna_core.tcl: the mirror's cells want Mb even, Mn odd and dummies 3 on src, 1 on y"
+}
+set sb [list src src]
+for {set k 0} {$k < $ngb / 2} {incr k} { lappend sb x src }
+lappend sb src
+set sn [list src src]
+for {set k 0} {$k < ($ngn + 1) / 2} {incr k} { lappend sn y src }
+set sn [lreplace $sn end end y]
+set nfb [expr {[llength $sb] - 1}]
+set nfn [expr {[llength $sn] - 1}]
+proc mcell {name nf} {
+    return [list w 1.0 l 0.13 nf $nf viagate 0 viasrc 0 viadrn 0 set_x_to_guard $::g2x]
+}
+lassign [place sg13_lv_rfnmos XMbcell 0 0 [mcell XMbcell $nfb]] hwb hhm
+lassign [place sg13_lv_rfnmos XMncell 0 0 [mcell XMncell $nfn]] hwn hhm
+set dmn [expr {($hwb - 0.46) + ($hwn - 0.46)}]     ;# centre to centre, sharing a ring side
+set xmb [expr {$xm - $dmn / 2.0}]
+set xmn [expr {$xm + $dmn / 2.0}]
+set ybm [expr {$ysb - 3.3 - $hhm}]                 ;# the cells' boxes 0.3 um under the bus
+select cell XMbcell
+move to [expr {$xmb - $hwb}]um [expr {$ybm - $hhm}]um
+select cell XMncell
+move to [expr {$xmn - $hwn}]um [expr {$ybm - $hhm}]um
+select clear
+set ytx [expr {$ybm - $hhm - 0.5}]                 ;# x track (Metal3)
+set yty [expr {$ytx - 0.7}]                        ;# y track (Metal3)
+foreach xc [list $xmb $xmn] nets [list $sb $sn] {
+    set nf [expr {[llength $nets] - 1}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set sx [expr {$xc + ($j - $nf / 2.0) * $s}]
+        set n [lindex $nets $j]
+        if {$n eq "src"} {
+            rect via1 [expr {$sx - 0.1}] [expr {$ybm + $hs - 0.25}] [expr {$sx + 0.1}] [expr {$ybm + $hs - 0.05}]
+            rect metal2 [expr {$sx - 0.1}] [expr {$ybm + $hs - 0.3}] [expr {$sx + 0.1}] [expr {$ysb - 2.9}]
+        } else {
+            set yt [expr {$n eq "x" ? $ytx : $yty}]
+            rect via1 [expr {$sx - 0.1}] [expr {$ybm - $hs + 0.05}] [expr {$sx + 0.1}] [expr {$ybm - $hs + 0.25}]
+            rect metal2 [expr {$sx - 0.1}] [expr {$yt - 0.15}] [expr {$sx + 0.1}] [expr {$ybm - $hs + 0.3}]
+            rect via2 [expr {$sx - 0.1}] [expr {$yt - 0.1}] [expr {$sx + 0.1}] [expr {$yt + 0.1}]
+        }
+    }
+    # Gate tap on the cell's right side, up to the mirror's Metal4 track
+    set xg [expr {$xc + $nf * $s / 2.0 + 0.525}]
+    rect metal1 [expr {$xg - 0.195}] [expr {$ybm - 0.15}] [expr {$xg + 0.15}] [expr {$ybm + 0.15}]
+    stack 1 4 $xg $ybm
+}
+set xtrk [expr {$xl - 2.3}]                        ;# the tracks' left ends, the pins
+set xgn [expr {$xmn + $nfn * $s / 2.0 + 0.525}]
+foreach {yt n} [list $ytx x $yty y] {
+    set xs [expr {$n eq "x" ? $xmb + $nfb * $s / 2.0 : $xmn + $nfn * $s / 2.0}]
+    rect metal3 $xtrk [expr {$yt - 0.15}] [expr {$xs + 0.1}] [expr {$yt + 0.15}]
+}
+
+# Riso: rppd bar under the mirror's tracks, left head up on Metal5 to the rfin strap
 set rw [size lna_core XRiso w]
 set rl [size lna_core XRiso l]
 set rhead [expr {$rl / 2.0 + 0.24}]    ;# head centre from the bar's centre (the generator's)
 set hl [expr {$xl - 1.5}]
 set rx [expr {$hl + $rhead}]
-set ry [expr {$ysb - 4.3}]             ;# the cell's ring 0.3 um under the bus
+set ry [expr {$yty - 1.6}]             ;# the cell's ring 0.45 um under the y track
 place rppd XRiso $rx $ry [list w $rw l $rl bar 0] 90
 set hr [expr {$rx + $rhead}]
 foreach h [list $hl $hr] {
@@ -142,11 +208,27 @@ foreach h [list $hl $hr] {
 }
 stack 2 5 $hl $ry
 rect metal5 [expr {$hl - 0.15}] [expr {$ry - 0.2}] [expr {$hl + 0.15}] 0.0
-# Riso's ring to M1's lower ring line, at four columns
-foreach i {0 4 9 13} {
+# Riso's ring to M1's lower ring line, at four columns clear of the mirror's cells
+foreach i {0 3 12 15} {
     set x [expr {$xl + $i * $pitch}]
     rect metal1 [expr {$x - 0.14}] [expr {$ry + 0.8}] [expr {$x + 0.14}] [expr {-$r1y}]
 }
+
+# Cfol under Riso: bottom plate (Metal5) up to the src bus on a Metal5 strap left of the cells,
+# top plate (TopMetal1) up on a 2 um strap right of them to the mirror's track
+set wcf [size lna_core XCfol w]
+set mhf [expr {$wcf / 2.0 + 0.6}]
+set ycf [expr {$ry - 2.0 - $mhf}]
+place cap_cmim XCfol $xm $ycf [list w $wcf l [size lna_core XCfol l]]
+set xsv [expr {$xmb - $hwb - 1.5}]
+rect metal5 [expr {$xsv - 0.5}] [expr {$ycf + $mhf - 1.0}] [expr {$xsv + 0.5}] [expr {$ysb - 1.0}]
+stack 3 5 $xsv [expr {$ysb - 1.5}]
+stack 3 5 $xsv [expr {$ysb - 2.5}]
+set xtv [expr {$xgn + 2.0}]
+rect metal6 [expr {$xtv - 1.0}] [expr {$ycf + $wcf / 2.0 - 2.0}] [expr {$xtv + 1.0}] [expr {$ybm + 1.0}]
+topvia $xtv $ybm
+stack 4 5 $xtv $ybm
+rect metal4 $xtrk [expr {$ybm - 0.2}] [expr {$xtv + 0.2}] [expr {$ybm + 0.2}]
 
 # Straps: rfin Metal5, 1 um, Riso's head to the last tap (0.7 ohm middle to taps, against
 # the kit's 2.5 ohm RGO); vcas Metal4, 0.4 um, over M2's taps
@@ -202,3 +284,6 @@ pin out  metal3 [expr {$xm - 1}] [expr {$yob + 0.5}] [expr {$xm + 1}] [expr {$yo
 pin vb   metal2 [expr {$hr - 0.1}] [expr {$ry - 0.1}] [expr {$hr + 0.1}] [expr {$ry + 0.1}]
 pin vcas metal6 [expr {[lindex $xvs 0] - 1}] [expr {$y2 + 1.0}] [expr {[lindex $xvs 0] + 1}] [expr {$y2 + 2.0}]
 pin vss  metal1 [expr {$xm - 1}] [expr {$yv + 0.6}] [expr {$xm + 1}] [expr {$yv + 1.2}]
+pin mirror metal4 $xtrk [expr {$ybm - 0.2}] [expr {$xtrk + 0.6}] [expr {$ybm + 0.2}]
+pin x      metal3 $xtrk [expr {$ytx - 0.15}] [expr {$xtrk + 0.6}] [expr {$ytx + 0.15}]
+pin y      metal3 $xtrk [expr {$yty - 0.15}] [expr {$xtrk + 0.6}] [expr {$yty + 0.15}]
