@@ -28,10 +28,10 @@ xnis iref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * Lift: Ix from Mpx through Rx into the pin holds the mirror's gate Ix Rx above the pin, so the
 * pin sits that much lower under vdd; VB is the mirror's gate through Rf-Cf, M1's current its
 * copy whatever Ix and Rx are
-* Rx: rppd, 7 squares of 1 um, 1.9 kohm: 50 mV at Ix 26 uA, the pin's margin under vdd; with
+* Rx: rppd, 7 squares of 0.5 um, 1.9 kohm: 50 mV at Ix 26 uA, the pin's margin under vdd; with
 * Cfol it also keeps the pin's outside capacitance off the mirror's gate at RF; more than 2 kohm
 * would cost the diode loop (Mb's gm, Cfol, Rx) its phase margin with a pad on the pin
-xrx iref mirror vss rppd w=1u l=7u b=0
+xrx iref mirror vss rppd w=0.5u l=3.5u b=0
 * Rf: rppd, 192 squares, 49 kohm; with Cf a 0.64 MHz low-pass, with the board's Cdc behind
 * Riso it sets t_on
 xrf mirror vb vss rppd w=0.5u l=96u b=0
@@ -60,9 +60,9 @@ xmpx mirror pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 xppu pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * VBB: Mpc's copy into Mbf over Mbb; the diode from Mbf's drain
-* Mbf: replica of the follower M3, 3 of its 1 um fingers at its 42 uA/um, gate at vdd as M3's
-* through Ld: Mbb's drain (z) sits a Vgs of M3 under vdd, where M4's drain (sf) does
-xmbf vbb vdd z vss sg13_lv_nmos w=3u l=0.13u ng=3
+* Mbf: replica of the follower M3, 3 of its 1 um fingers at its 42 uA/um, gate at vcas (vdd when
+* on, as M3's through Ld): Mbb's drain (z) sits a Vgs of M3 under vdd, where M4's drain (sf) does
+xmbf vbb vcas z vss sg13_lv_nmos w=3u l=0.13u ng=3
 * Mbb: one 5 um finger of M4 at L 0.5 um, 25 uA/um (ratio 32: 4 mA), at M4's Vds
 xmbb z vbb vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 * Cbb: 2 x 1 pF MIM; M4's gate at AC ground (1/gm of Mbb ~1 kohm: 80 MHz)

@@ -1,8 +1,9 @@
 # lna_bias layout: the bias of the Thurn LNA
-# From the bottom up: Rf; Rx and Rc; vss bus (Metal3); vsl bus (Metal4); NMOS row at y = 0; a
-# channel of Metal4 tracks, one a net; PMOS row; vdd bus (Metal3); Cc and Cbb; Cf.
-# Matched cells: Mb and Mn as B B N N B B; Mbc and Mnc as C C C | N N N | C C C; the PMOS
-# mirror as drains D C D C D C D C X X C D C D C D C D (Mpd, Mpc, Mpx) in one n-well ring.
+# From the bottom up: Rf; Rx and Rc; vss bus (Metal3); NMOS row at y = 0; a channel of Metal4
+# tracks, one a net (mirror, x and y out to the left edge: Mb and Mn sit in lna_core); PMOS row;
+# vdd bus (Metal3); Cc and Cbb; Cf.
+# Matched cells: Mbc and Mnc as C | N | C; the PMOS mirror as drains D D (D C) x 8 D D D (Mpd,
+# Mpc) in one n-well ring, Mpx (L 0.5 um) in its own.
 # Every MOS but xinn has its own guard ring (LU.b); xinn and Rx lean on their neighbours'.
 # Coordinates in um.
 load lna_bias -silent
@@ -38,11 +39,10 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # ---- Heights: buses, channel tracks, rows.
-set nets {x y vb iref vcas vc0 m vbb pg en enb}   ;# tracks from the bottom up
+set nets {x y vb iref vcas vc0 mirror vbb pg en enb z}   ;# tracks from the bottom up
 set yc0 4.4
 set i 0
 foreach n $nets { set T($n) [expr {$yc0 + 1.2 * $i}]; set X($n) {}; incr i }
-set yvsl -4.0          ;# vsl bus centre (Metal4)
 set yss1 -6.2          ;# vss bus (Metal3)
 set yss2 -4.8
 set yp 21.3            ;# PMOS row centre
@@ -73,7 +73,7 @@ proc stack25 {x1 y1 x2 y2 {e 0.05} {ex 0}} {
     }
 }
 
-# ---- NMOS cell at y = 0, strip nets left to right: vss and vsl down to their buses, the rest
+# ---- NMOS cell at y = 0, strip nets left to right: vss down to its bus, the rest
 # up to tracks; ring to the vss bus at its lower left corner. Returns centre x and half width.
 proc ncell {name xl w l nf nets {extra {guard 1}} {tie 1}} {
     lassign [place sg13_lv_nmos $name $xl 0 [concat [list w $w l $l nf $nf] $extra]] cx hw hh
@@ -90,10 +90,6 @@ proc ncell {name xl w l nf nets {extra {guard 1}} {tie 1}} {
         }
         if {$net eq "vss"} {
             rect metal3 [expr {$sx-0.1}] [expr {$::yss2-0.2}] [expr {$sx+0.1}] [expr {$st-0.01}]
-        } elseif {$net eq "vsl"} {
-            rect metal3 [expr {$sx-0.1}] [expr {$::yvsl-0.15}] [expr {$sx+0.1}] [expr {$st-0.01}]
-            via via3 $sx $::yvsl
-            lappend ::XV $sx
         } else {
             up3 $net $sx [expr {-$st+0.01}]
         }
@@ -229,56 +225,41 @@ proc res {gen inst cx cy hd left right xt {guard 1}} {
 }
 
 # ================================================================ NMOS row
-set XV {}
 set xl 4.0
-# Mb and Mn: one unit finger, B B N N B B (Mb's drain strips at both ends, Mn's between)
-set ngb [expr {int([size lna_bias xmb ng])}]
-set ngn [expr {int([size lna_bias xmn ng])}]
-set wu  [expr {[size lna_bias xmb w] / $ngb}]
-set l1  [size lna_bias xmb l]
-if {abs($wu - [size lna_bias xmn w] / $ngn) > 1e-6 || $ngb != 2 * $ngn || $ngb % 4 != 0} {
-    error "Mb and Mn: not one unit finger in a 2:1 B B N N B B pattern"
-}
-set d {}
-for {set k 0} {$k < $ngb / 4} {incr k} { lappend d x }
-for {set k 0} {$k < $ngn / 2} {incr k} { lappend d y }
-for {set k 0} {$k < $ngb / 4} {incr k} { lappend d x }
-set s [list vsl]
-foreach n $d { lappend s $n vsl }
-set nf1 [expr {$ngb + $ngn}]
-lassign [ncell xmb_xmn $xl $wu $l1 $nf1 $s {guard 1 conn_gates 1}] cx hw
-set p1 [expr {$l1 + 0.38}]
-nbar iref [expr {$cx - ($nf1 / 2.0 - 0.5) * $p1}] [expr {$cx + $hw - 0.46 + 0.7}] $wu $l1
-set xvsl1 [expr {[lindex $XV 0] - 0.3}]
-set xvsl2 [expr {[lindex $XV end] + 0.3}]
-set xl [expr {$cx + $hw + 1.4}]
-
 # Mbc and Mnc: Mbc in two halves either side of Mnc, one gate bar over all three (vcas)
 set ngbc [expr {int([size lna_bias xmbc ng])}]
 set ngnc [expr {int([size lna_bias xmnc ng])}]
 set wc [expr {[size lna_bias xmbc w] / $ngbc}]
 set lc [size lna_bias xmbc l]
-if {abs($wc - [size lna_bias xmnc w] / $ngnc) > 1e-6 || $ngbc != 2 * $ngnc} {
-    error "Mbc and Mnc: not one unit finger in a C | N | C pattern"
+set ngh [expr {$ngbc / 2}]
+if {abs($wc - [size lna_bias xmnc w] / $ngnc) > 1e-6 || $ngbc % 2 != 0 || $ngh % 2 != 0 || $ngnc % 2 != 0} {
+    error "Mbc and Mnc: not one unit finger in a C | N | C pattern of even halves"
 }
 proc alt {a b n} { set r {}; for {set k 0} {$k <= $n} {incr k} { lappend r [expr {$k % 2 ? $b : $a}] }; return $r }
 set pc [expr {$lc + 0.38}]
-lassign [ncell xmbc_a $xl $wc $lc $ngnc [alt x iref $ngnc] {guard 1 conn_gates 1}] cxa hw
-set xg0 [expr {$cxa - ($ngnc / 2.0 - 0.5) * $pc}]
-lassign [ncell xmnc [expr {$cxa + $hw}] $wc $lc $ngnc [alt y pg $ngnc] {guard 1 conn_gates 1} 0] cxn hw
-lassign [ncell xmbc_b [expr {$cxn + $hw}] $wc $lc $ngnc [lreverse [alt x iref $ngnc]] {guard 1 conn_gates 1} 0] cxb hw
+lassign [ncell xmbc_a $xl $wc $lc $ngh [alt x iref $ngh] {guard 1 conn_gates 1}] cxa hwa
+set xg0 [expr {$cxa - ($ngh / 2.0 - 0.5) * $pc}]
+lassign [ncell xmnc [expr {$cxa + $hwa}] $wc $lc $ngnc [alt y pg $ngnc] {guard 1 conn_gates 1} 0] cxn hwn
+lassign [ncell xmbc_b [expr {$cxn + $hwn}] $wc $lc $ngh [lreverse [alt x iref $ngh]] {guard 1 conn_gates 1} 0] cxb hwb
 # The three rings' lower sides joined on Metal1, under the gate bar's Metal2
-set rb2 [expr {-[size lna_bias xmbc w] / $ngbc / 2.0 - 0.59}]
-rect metal1 [expr {$cxa - $hw + 0.38}] [expr {$rb2-0.08}] [expr {$cxb + $hw - 0.38}] [expr {$rb2+0.08}]
-nbar vcas $xg0 [expr {$cxb + $hw - 0.46 + 0.7}] $wc $lc
-set xl [expr {$cxb + $hw + 1.4}]
+set rb2 [expr {-$wc / 2.0 - 0.59}]
+rect metal1 [expr {$cxa - $hwa + 0.38}] [expr {$rb2-0.08}] [expr {$cxb + $hwb - 0.38}] [expr {$rb2+0.08}]
+nbar vcas $xg0 [expr {$cxb + $hwb - 0.46 + 0.7}] $wc $lc
+set xl [expr {$cxb + $hwb + 1.4}]
 
 # Switches, Mbb and the EN inverter's NMOS
 set xl [nsingle xnis iref enb $xl]
 set xl [nsingle xncs vcas enb $xl]
 set xl [nsingle xnvb vb enb $xl]
 set xl [nsingle xnbb vbb enb $xl]
-set xl [nsingle xmbb vbb vbb $xl]
+set xl [nsingle xmbb z vbb $xl]
+# Mbf: M3's replica over Mbb, source strips on z, drains on vbb, gate on vcas
+set ngf [expr {int([size lna_bias xmbf ng])}]
+set wf1 [expr {[size lna_bias xmbf w] / $ngf}]
+set lf1 [size lna_bias xmbf l]
+lassign [ncell xmbf $xl $wf1 $lf1 $ngf [alt z vbb $ngf] {guard 1 conn_gates 1}] cxf hwf
+nbar vcas [expr {$cxf - ($ngf / 2.0 - 0.5) * ($lf1 + 0.38)}] [expr {$cxf + $hwf - 0.46 + 0.7}] $wf1 $lf1
+set xl [expr {$cxf + $hwf + 1.4}]
 set xl [nsingle xinn enb en $xl]
 
 # ================================================================ PMOS row
@@ -287,42 +268,47 @@ set xpl $xl
 set xl [psingle xinp enb en $xl]
 set xl [psingle xppu pg en $xl]
 set xl [psingle xpsw vc0 enb $xl]
-# Mirror: Mpd, Mpc and Mpx as unit fingers of one cell, sources on every even strip
+# Mirror: Mpd and Mpc as unit fingers of one cell, sources on every even strip, Mpd's odd finger
+# on the last strip; Mpx (a shorter L) in its own cell
 set ngd [expr {int([size lna_bias xmpd ng])}]
 set ngc [expr {int([size lna_bias xmpc ng])}]
-set ngx [expr {int([size lna_bias xmpx ng])}]
 set wp  [expr {[size lna_bias xmpd w] / $ngd}]
 set lp  [size lna_bias xmpd l]
-foreach i {xmpc xmpx} {
-    if {abs([size lna_bias $i w] / [size lna_bias $i ng] - $wp) > 1e-6 || [size lna_bias $i l] != $lp} {
-        error "$i: not Mpd's unit finger"
-    }
+if {abs([size lna_bias xmpc w] / $ngc - $wp) > 1e-6 || [size lna_bias xmpc l] != $lp} {
+    error "xmpc: not Mpd's unit finger"
 }
-if {$ngd != $ngc || $ngd % 4 != 0 || $ngx % 4 != 0} { error "mirror: no symmetric pattern" }
-set half {}
-for {set k 0} {$k < $ngd / 4} {incr k} { lappend half pg vbb }
-set d $half
-for {set k 0} {$k < $ngx / 2} {incr k} { lappend d m }
-set d [concat $d [lreverse $half]]
+if {$ngc % 2 != 0 || $ngd % 2 != 1 || ($ngd - 1 - $ngc) % 4 != 0 || $ngd - 1 < $ngc} {
+    error "mirror: no D D (D C) D D D pattern for Mpd $ngd and Mpc $ngc"
+}
+set ends {}
+for {set k 0} {$k < ($ngd - 1 - $ngc) / 4} {incr k} { lappend ends pg }
+set d $ends
+for {set k 0} {$k < $ngc / 2} {incr k} { lappend d pg vbb }
+set d [concat $d $ends [list pg]]
 set s [list vdd]
 foreach n $d { lappend s $n vdd }
-set nfp [expr {$ngd + $ngc + $ngx}]
+set s [lrange $s 0 end-1]
+set nfp [expr {$ngd + $ngc}]
 lassign [pcell xmp $xl $wp $lp $nfp $s] cx hw
 set ppp [expr {$lp + 0.38}]
 pbar pg [expr {$cx - ($nfp / 2.0 - 0.5) * $ppp}] [expr {$cx + $hw - 0.46 + 0.7}] $wp $lp
+set xl [expr {$cx + $hw + 2.0}]
+set ngx [expr {int([size lna_bias xmpx ng])}]
+set wx [expr {[size lna_bias xmpx w] / $ngx}]
+set lx [size lna_bias xmpx l]
+lassign [pcell xmpx $xl $wx $lx $ngx [alt vdd mirror $ngx]] cx hw
+pbar pg [expr {$cx - ($ngx / 2.0 - 0.5) * ($lx + 0.38)}] [expr {$cx + $hw - 0.46 + 0.7}] $wx $lx
 set xpr [expr {$cx + $hw + 1.5}]
 # vdd bus over the row
 rect metal3 [expr {$xpl - 0.5}] $yvd1 $xpr $yvd2
 
 # ================================================================ Resistors
-# Upper row: Rx (iref to m) and Rc (vc0 to vcas); lower row: Rf (vb to m)
+# Upper row: Rx (iref to mirror) and Rc (vc0 to vcas); lower row: Rf (vb to mirror)
 set yr1 -8.3
 set yr2 -11.1
-# Rx without a guard ring, which would sit 0.2 um from rsil's EXTBlock (EXTB.c); the rings
-# around tie its substrate
-res rsil xrx 40.0 $yr1 0.2 iref m 40.0 0
+res rppd xrx 40.0 $yr1 0.24 iref mirror 40.0
 res rppd xrc 90.0 $yr1 0.24 vc0 vcas 90.0
-set hf_heads [res rppd xrf 50.5 $yr2 0.24 vb m 50.5]
+set hf_heads [res rppd xrf 50.5 $yr2 0.24 vb mirror 50.5]
 
 # ================================================================ MIMs
 # Lower row: Cc_1, Cc_2 (vcas), Cbb_1, Cbb_2 (vbb), right-aligned under Cf_1..4 (vb);
@@ -391,17 +377,18 @@ drop vcas 30.0 [expr {$ylo - $tc + 1}]
 drop vbb 110.0 [expr {$ylo - $tc + 1}]
 
 # ================================================================ Buses and tracks
-rect metal4 $xvsl1 [expr {$yvsl-0.3}] $xvsl2 [expr {$yvsl+0.3}]
+# mirror, x and y run out to the left edge, the ports toward lna_core
+foreach n {mirror x y} { lappend X($n) 0.0 }
 foreach n $nets {
     set xs [lsort -real $X($n)]
     rect metal4 [expr {[lindex $xs 0] - 0.35}] [expr {$T($n)-0.25}] [expr {[lindex $xs end] + 0.35}] [expr {$T($n)+0.25}]
 }
 
 # ================================================================ Ports, on metal of this cell
-foreach n {iref en enb vb vcas vbb} {
+foreach n {iref en enb vb vcas vbb mirror x y} {
     set x0 [lindex [lsort -real $X($n)] 0]
     pin $n metal4 [expr {$x0-0.3}] [expr {$T($n)-0.2}] [expr {$x0+0.3}] [expr {$T($n)+0.2}]
 }
-pin vsl metal4 $xvsl1 [expr {$yvsl-0.2}] [expr {$xvsl1+0.6}] [expr {$yvsl+0.2}]
+foreach n {iref en enb vb vcas vbb} { puts "TRACK $n [lindex [lsort -real $X($n)] 0]" }
 pin vss metal3 0 [expr {$yss1+0.2}] 1 [expr {$yss2-0.2}]
 pin vdd metal3 $xpl [expr {$yvd1+0.2}] [expr {$xpl+1}] [expr {$yvd2-0.2}]

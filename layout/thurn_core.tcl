@@ -42,7 +42,7 @@ proc probe {name layer x y {h 0.2}} {
 }
 
 # lna_core's left edge and lna_bias's own left edge, as their scripts draw them
-set core_box {-5.685 -7.81 101.085 36.41}
+set core_box {-5.685 -40.32 101.085 36.41}
 set bias_box {-0.5 -12.09 126.8 85.8}
 
 # Placement
@@ -88,7 +88,7 @@ rect metal3 [expr {$xss - 0.3}] -6.2 [expr {$xss + 0.3}] $yv2
 rect metal3 [expr {$xss - 0.3}] $yv1 -2.5 $yv2
 
 # ---- lna_bias's Metal4 tracks out to the channel (its own x from each track's end to its edge)
-foreach {net y x0} {vsl -4.0 4.67 vb 6.8 1.91 iref 8.0 8.45 vcas 9.2 20.7 vbb 12.8 34.75 en 15.2 22.34 enb 16.4 20.62} {
+foreach {net y x0} {x 4.4 -0.35 y 5.6 -0.35 mirror 11.6 -0.35 vb 6.8 1.91 iref 8.0 5.13 vcas 9.2 19.91 vbb 12.8 33.96 en 15.2 22.34 enb 16.4 20.62} {
     set ytr($net) $y
     set xin($net) [bx [expr {$x0 + 0.3}]]
 }
@@ -97,18 +97,39 @@ set xlab [expr {$xbr + 4.0}]
 set xvbb [expr {$xbr + 6.5}]
 set xenb [expr {$xbr + 8.0}]
 set xvc  [expr {$xbr + 10.5}]
-foreach {net xend} [list vsl $xlab vb $xvb iref $xlab vcas $xvc vbb $xvbb en $xlab enb $xenb] {
+set xmx  [expr {$xbr + 1.5}]                   ;# the mirror's drains and gate, down to lna_core
+set xmy  [expr {$xbr + 3.4}]
+set xmg  [expr {$xbr + 5.2}]
+foreach {net xend} [list x $xmx y $xmy mirror $xmg vb $xvb iref $xlab vcas $xvc vbb $xvbb en $xlab enb $xenb] {
     rect metal4 $xin($net) [expr {$ytr($net) - 0.25}] [expr {$xend + 0.3}] [expr {$ytr($net) + 0.25}]
 }
 
-# ---- vb: down the channel on Metal5, under lna_core on Metal5, up to Riso's head (Metal2)
-set ybot -10.8
+# ---- vb: down the channel on Metal5, under the mirror's tracks on Metal4 between Riso and Cfol,
+# up to Riso's head (Metal2)
+set ybot -13.0
 stack 4 5 $xvb $ytr(vb) 0.2
 rect metal5 [expr {$xvb - 0.3}] [expr {$ybot - 0.3}] [expr {$xvb + 0.3}] $ytr(vb)
+stack 4 5 $xvb $ybot 0.2
 set xri 85.725
-rect metal5 [expr {$xvb - 0.3}] [expr {$ybot - 0.3}] [expr {$xri + 0.3}] [expr {$ybot + 0.3}]
-rect metal5 [expr {$xri - 0.3}] [expr {$ybot - 0.3}] [expr {$xri + 0.3}] -6.82
-stack 2 5 $xri -6.82 0.1
+set yri -11.72
+rect metal4 [expr {$xvb - 0.3}] [expr {$ybot - 0.3}] [expr {$xri + 0.3}] [expr {$ybot + 0.3}]
+rect metal4 [expr {$xri - 0.3}] [expr {$ybot - 0.3}] [expr {$xri + 0.3}] $yri
+stack 2 4 $xri $yri 0.1
+
+# ---- The mirror (lna_core's Mb and Mn): x and y on Metal3, the gate on Metal4, down the
+# channel on Metal5 to lna_core's pins at its left edge
+set xpin -5.255
+foreach {net xc yp lay} [list x $xmx -9.42 metal3 y $xmy -10.12 metal3 mirror $xmg -7.37 metal4] {
+    stack 4 5 $xc $ytr($net) 0.2
+    rect metal5 [expr {$xc - 0.3}] [expr {$yp - 0.3}] [expr {$xc + 0.3}] $ytr($net)
+    if {$lay eq "metal3"} {
+        stack 3 5 $xc $yp 0.2
+        rect metal3 [expr {$xc - 0.3}] [expr {$yp - 0.15}] $xpin [expr {$yp + 0.15}]
+    } else {
+        stack 4 5 $xc $yp 0.2
+        rect metal4 [expr {$xc - 0.3}] [expr {$yp - 0.2}] $xpin [expr {$yp + 0.2}]
+    }
+}
 
 # ---- vcas: down the channel on Metal4 to lna_core's vcas strap (Metal4, y 3.77-4.17)
 rect metal4 [expr {$xvc - 0.3}] 3.77 [expr {$xvc + 0.3}] [expr {$ytr(vcas) + 0.25}]
@@ -157,11 +178,11 @@ term out   metal5 [expr {$dxb - 2.0}] 6.21 0.5
 term rfout metal5 [expr {$dxb + [lindex $buf_out 0]}] [expr {$dyb + [lindex $buf_out 1]}] 0.5
 term iref  metal4 $xlab $ytr(iref) 0.25
 term en    metal4 $xlab $ytr(en) 0.25
-term vsl   metal4 $xlab $ytr(vsl) 0.25
 term vdd   metal4 [expr {$xbd}] [expr {$yd}] 0.5
 term vss   metal3 $xss 0.0 0.3
 
 # ---- Inner nets for probes: the nets between blocks, M1's drain (n1), the follower's source (sf)
+probe mirror metal5 $xmg 0.0
 probe vb   metal5 $xvb -2.0
 probe vcas metal4 $xvc 6.0
 probe vbb  metal5 $xvbb 30.0
