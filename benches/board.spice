@@ -3,9 +3,10 @@
 
 * Input match: a DC block Cdc then the off-chip Lg (ind_board: Q 30) into the RFIN pad.
 * Cdc is a large 0402 C0G part; its reactance at 5.9 GHz is under 3 ohm and is absorbed in Lg.
-* Lg: 3.25 nH, retuned on the extracted blocks (S11's minimum at 5.95 GHz at tt); the sizing
-* script's choice for ideal wiring is 3.28 nH (make sizing).
-.subckt board_in src rfin lg=3.25n cdc=10p
+* Lg: 3.1 nH, centred between the two bounds of the extraction (make centring: S11's minimum at
+* 6.37 and 5.46 GHz at tt on the lower and upper bound); the sizing script's choice for ideal
+* wiring is 3.28 nH (make sizing).
+.subckt board_in src rfin lg=3.1n cdc=10p
 C1 src m {cdc}
 X1 m rfin ind_board l={lg}
 .ends board_in

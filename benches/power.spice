@@ -12,8 +12,8 @@ Thurn power bench: supply power from a settled transient, the reference current 
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-* The board's reference: 220 uA, swept by `--at iref=...` for the datasheet's IREF range
-.param iref=220u
+* The board's reference: 470 uA, swept by `--at iref=...` for the datasheet's IREF range
+.param iref=470u
 Xref vdd iref iref_source iref={iref}
 Xrs rfin_s 0 source_50
 Xbrd rfin_s rfin board_in

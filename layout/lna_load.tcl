@@ -38,7 +38,9 @@ stack25 $rx [expr {-$hd}]
 stack25 $rx $hd
 rect metal5 [expr {$rx - 0.6}] [expr {$hd - 0.6}] [expr {$rx + 0.6}] [expr {$hd + 0.6}]
 rect via5 [expr {$rx - 0.31}] [expr {$hd - 0.31}] [expr {$rx + 0.31}] [expr {$hd + 0.31}]
-rect metal6 [expr {$th - 1.0}] [expr {$hd - 0.9}] [expr {$rx + 0.9}] [expr {$hd + 0.9}]
+# the TopMetal1 strap covers the top plate whatever Rp's length (hd) and Ct's side: a plate
+# under 2.04 um is narrower than TopMetal1's least width (TM1.a, 1.64 um)
+rect metal6 [expr {-$th}] [expr {-$th}] [expr {$rx + 0.9}] [expr {$hd + 0.9}]
 
 # vss: the guard ring's right side
 rect metal1 [expr {$gx - 0.08}] -1.0 [expr {$gx + 0.08}] 1.0

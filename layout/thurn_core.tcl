@@ -8,6 +8,8 @@ foreach block {lna_decap lna_core lna_load lna_buf lna_bias} {
     source [file join $root layout $block.tcl]
     # lna_buf's out pin: its Cout plates' strap, centred at (xc, yco) in its own coordinates
     if {$block eq "lna_buf"} { set buf_out [list $xc $yco] }
+    # lna_load's Rp column (rx) and its heads' height (hd), from Ct's and Rp's sizes
+    if {$block eq "lna_load"} { set load_rx $rx; set load_hd $hd }
 }
 # rect, pin and place as layout/sizes.tcl has them (the blocks' scripts redefine some)
 source [file join $root layout sizes.tcl]
@@ -68,8 +70,8 @@ foreach v {via3 via4} { rect $v [expr {$xt0 + 0.2}] [expr {$yt1 + 0.2}] 100.7 [e
 rect metal4 $xt0 $yt1 100.9 $yt2
 rect metal5 $xt0 $yt1 [expr {$dxb + 1.3}] $yt2
 # lna_load's out island (Metal5 under its TopVia1), down from the strap
-set xo [expr {$lx + 4.72}]
-rect metal5 [expr {$xo - 0.6}] [expr {$ly + 0.89}] [expr {$xo + 0.6}] $yt1
+set xo [expr {$lx + $load_rx}]
+rect metal5 [expr {$xo - 0.6}] [expr {$ly + $load_hd - 0.6}] [expr {$xo + 0.6}] $yt1
 
 # ---- vss: lna_core's substrate band (Metal1) to lna_buf's rail (Metal3) on a Metal3 strap;
 # lna_load's guard ring to the rail's Metal4; lna_bias's vss bus (Metal3) across the channel to
@@ -162,9 +164,9 @@ stack 3 4 [expr {$xbr + 0.5}] $yd 0.2
 set xbd [expr {$dxb + 30.12}]
 rect metal4 [expr {$xbr + 0.2}] [expr {$yd - 0.5}] [expr {$xbd + 1.0}] [expr {$yd + 0.5}]
 rect metal4 [expr {$xbd - 1.0}] [expr {$dyb + 13.5}] [expr {$xbd + 1.0}] [expr {$yd + 0.5}]
-set xld [expr {$lx + 2.5}]
-stack 4 5 $xld [expr {$ly - 1.49}] 0.2
-rect metal4 [expr {$xld - 0.4}] [expr {$ly - 1.89}] [expr {$xld + 0.4}] [expr {$yd + 0.5}]
+set xld [expr {$lx + $load_rx - 2.22}]
+stack 4 5 $xld [expr {$ly - $load_hd}] 0.2
+rect metal4 [expr {$xld - 0.4}] [expr {$ly - $load_hd - 0.4}] [expr {$xld + 0.4}] [expr {$yd + 0.5}]
 
 # ---- Decoupling: lna_decap above lna_core and lna_load, clear of the vbb and enb tracks
 # (Metal4, y 51.9-54.0); Crf_3 (its own x 93.6) over the drops. vdd: a 4 um TopMetal1 drop from
