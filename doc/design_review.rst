@@ -4,11 +4,10 @@ Thurn design review
 The findings of the design reviews of Thurn (R1 to R20, the two cases C1 and C2 of the review
 of the plan that followed R10, and R21 to R29 and R32 of the review of the core drawn whole), each with the case that fails without a fix, its severity, the fix,
 the test or run that covers it, and its state. "Run" names a bench or a row of a configuration in
-signoff/; `make test` runs them all in CI. Figures are from `signoff run` of every configuration on
-2026-12-24 at commit 95d5b73 and of signoff/thurn.toml at commit 2fdd82a (the runs that the
-README's Results name), on the extraction of the
-core drawn whole unless marked
-"schematic". Severity: high, a specification row fails or a figure is false; medium, a margin or
+signoff/; `make test` runs them all in CI. Figures are from `make signoff` (`signoff run` of every
+configuration) on 2026-12-24 at commit df445f4, the run that the README's Results name, on the
+extraction of the core drawn whole unless marked "schematic"; rows closed before that commit keep
+the figures of the run that closed them, where they name one. Severity: high, a specification row fails or a figure is false; medium, a margin or
 a project row; low, documentation or process.
 
 .. list-table::
@@ -65,14 +64,14 @@ a project row; low, documentation or process.
        wire loads gone; feeds to Ls and Ld estimated with geometry and resistance (cells/thurn.spice);
        Ct retuned from 4.2 to 5.0 um on it
      - every bench on the extraction of thurn_core; thurn_core.toml's row tank_c; the crossings
-     - closed: tank 331.7 fF at tt; S21's peak at 5.91 GHz; every row met
+     - closed: tank 299.2 fF at tt on the lower bound; the mean of the two bounds' S21 peaks at 5.915 GHz (R26); every row met
    * - R7
      - The mirror and the cascode track the supply differently
      - Core current moves 10-30% over the supply
      - high
      - Mb under a replica cascode on the same VCAS as M2; M4 and Mbb at L 0.5 um
      - rows core_current, iref_headroom at every corner; S21 and power rows
-     - closed: M1 5.91-6.08 mA over the corners
+     - closed: M1 5.97-6.08 mA over the corners
    * - R8
      - One log sweep cannot resolve the 75 MHz S11 band
      - One point or none in the band
@@ -86,9 +85,9 @@ a project row; low, documentation or process.
      - medium
      - A transistor two-tone bench beside the model's IIP3
      - two_tone bench, stretch row two_tone_iip3 at tt; row iip3 (model)
-     - open: the transistors give -13.57 dBm at tt (-8.98 dBm at the tank) against the stretch
-       figure of -10 dBm; the model, with the output side's third-order terms, -13.25 dBm at tt
-       and -16.14 dBm at worst (signoff/pending rows two_tone_iip3 and model_iip3,
+     - open: the transistors give -12.16 dBm at tt (-8.12 dBm at the tank) against the stretch
+       figure of -10 dBm; the model, with the output side's third-order terms, -11.76 dBm at tt
+       and -14.02 dBm at worst (signoff/pending rows two_tone_iip3 and model_iip3,
        doc/failures.md 31, 32)
    * - R10
      - The second step was overloaded
@@ -126,7 +125,7 @@ a project row; low, documentation or process.
      - Fit the model on the extracted thurn_core through its ports (model/model_bench.tcl); vb,
        vcas, vbb, enb, n1 and sf labelled in the top cell
      - row model_s21 at every corner; the fault tests/faults/model_tank_freq.patch fails it
-     - closed: 0.030-0.032 dB at the four corners
+     - closed: 0.035-0.037 dB at the four corners
    * - R12
      - Extracted RF transistors are simulated finger by finger
      - RGO/96 = 0.42 ohm, not 2.5 ohm; ng < 3 adds 40 nm to dlq
@@ -143,7 +142,7 @@ a project row; low, documentation or process.
      - Mb's source resistor taken out and VB lifted above the pin by Ix Rx (31 uA from the mirror
        in 0.87 kohm of rsil); Mb 4 fingers (IREF 220 uA)
      - rows iref_headroom_mismatch and core_current_mismatch, 20 samples at ss_cold
-     - closed: headroom 0.227 V nominal, least of 20 samples 0.2209 V
+     - closed: headroom 0.252 V at ss_cold, 0.242 V at 3 sigma over 30 samples there
    * - R14
      - LVS does not compare resistor bodies; Rp's comment named another resistor
      - A resistor drawn from a wrong comment passes LVS
@@ -158,14 +157,14 @@ a project row; low, documentation or process.
      - Feed estimates carry their series resistance (cells/thurn.spice); Mb's source returns at Ls's
        ground point (port vsl)
      - row core_current at every corner on the extraction
-     - closed: M1 5.91-6.08 mA
+     - closed: M1 5.97-6.08 mA
    * - R16
      - The input match and the tank sit low, and extraction lowers both
      - S11's minimum at 5.6 GHz, S21's peak at 5.69-5.82 GHz on the schematic
      - medium
      - The sp bench prints both frequencies; Lg on the board and Ct on chip retuned on the extraction
      - rows s11_centre and s21_centre at tt
-     - closed: S11's minimum at 5.93 GHz, S21's peak at 5.91 GHz at tt on the whole extraction
+     - closed: the two bounds' mean S11 minimum and mean S21 peak at 5.915 GHz at tt (R26)
        (Lg 3.25 nH, Ct 5.0 um)
    * - R17
      - M2's noise share is twice its budget
@@ -174,7 +173,8 @@ a project row; low, documentation or process.
      - M1's drain node drawn short (M2 straight above M1); M2's size swept 16 x 5 to 16 x 9 on the
        schematic: the share did not move (doc/failures.md)
      - the noise bench's shares on the extraction
-     - open: 0.069 at tt on the whole extraction (0.10 before), above the aim of 0.06
+     - open: 0.076 at tt on the whole extraction (0.069 at commit 95d5b73, 0.10 before), above
+       the aim of 0.06
        (signoff/pending row m2_noise_share)
    * - R18
      - Leakage at the fast, hot, low-supply crossing
@@ -182,7 +182,7 @@ a project row; low, documentation or process.
      - medium
      - A supply switch over the follower (Mhd, with Cd), off with EN low
      - row enable_i_off at -40 and 125 C at every corner; the crossings
-     - closed: 0.66 uA at ff_cold and 125 C
+     - closed: 0.72 uA at ff_cold and 125 C
    * - R19
      - No planted fault came with the circuits
      - Faults untested
@@ -202,57 +202,74 @@ a project row; low, documentation or process.
      - The LNA is stable only with ideal grounds
      - sp at tt with port 2 on the board and a ground inductance shared by chip and board: 0.1 nH
        gives K 0.76 at 6.9 GHz, 0.3 nH K -0.84 and S11 -0.07 dB; 0.5 nH on vdd moves S21's peak
-       to 5.51 GHz
+       to 5.51 GHz (doc/failures.md 33)
      - high
-     - On-chip decoupling between vdd and vss, damped against the supply's inductance; the
-       application case (port 2 and the mixer on the chip's ground, vdd through 1 nH, 0.2 nH of
-       ground shared by every ground, RFIN through a 0.5 nH bond wire) as rows; the datasheet
-       states the package
-     - rows pkg_k, pkg_b1, pkg_s11, pkg_s21 and pkg_nf at every corner; pkg_ground_limit
-     - open
+     - lna_decap in the core: 3.8 pF of MIM across vdd and vss, and 7.6 pF behind 20.6 ohm, which
+       damps the supply loop's resonance; the application case (port 2 and the mixer on the chip's
+       ground, vdd through 1 nH, 0.2 nH of ground shared by every ground, RFIN through a 0.5 nH
+       bond wire) as rows on both bounds of the extraction; the datasheet states the package
+     - rows pkg_k, pkg_b1, pkg_s11, pkg_s21, pkg_nf, pkg_nf_typ and pkg_ground_limit (benches
+       package, package_noise, package_ground); rows upper_pkg_* (bench upper_package); lna_decap's
+       own rows decap_c and decap_z
+     - closed: in the package K 2.90 or more, B1 0.658, S11 -8.68 dB (ss_cold), S21 11.82 dB
+       (ss_hot), NF 2.92 dB (ss_hot) and 1.78 dB at tt; on the upper bound S21 10.20 dB (ss_hot),
+       S11 -9.88 dB, K 2.98; K falls to 1 at 0.600 nH of shared ground at tt
    * - R23
      - The bias copies a resistance that only the fixture has
      - The lift Ix Rx matches the fixture's Q-derived 3.71 ohm in Ls, an RF loss kept at DC; with
        Ls at 2.0, 1.0 and 0.5 ohm DC, M1 runs 6.44, 6.73 and 6.88 mA at tt against 6.6 mA
      - medium
-     - M1's current independent of Ls's DC resistance (for example Mb sensing M1's own source)
-     - rows core_current_ls: M1's current with Ls's DC resistance at 0.5 and 3.7 ohm, every corner
-     - open
+     - Mb and Mn sources on M1's source (src), their gate held to src at RF by Cfol (1 pF), so M1's
+       gate-source voltage is theirs whatever Ls's resistance; the lift Ix Rx now only sets the
+       pin's compliance below the mirror's gate
+     - row core_current_ls: benches/bias_ls.spice with Ls's DC resistance at 0.5 and 3.7 ohm, every
+       corner
+     - closed: M1 5.968 to 6.095 mA (6.038 and 6.033 mA at tt). Its cost, the mirror's noise on
+       M1's source, is an open aim (signoff/pending nf_bias_cost: NF 1.73 dB at tt against 1.53 dB
+       before; doc/failures.md 38)
    * - R24
      - The follower's sink runs short at ss
      - M4 3.87 mA at tt, 3.39 and 3.43 mA at ss_cold and ss_hot against 4 mA, in triode at ss_hot
        (Vds 0.291 V, Vdsat 0.318 V), as Mbb sits at 0.59 V and M4 at 0.27 V; Mhd drops 143-198 mV
        where its comment says 40 mV
      - medium
-     - Mbb's Vds follows M4's; Mhd's comment corrected; the i_m4 crossing mended
-     - row i_m4: M4's current in the whole LNA, every corner and the crossing
-     - open
+     - Mbb under Mbf, a replica of M3 (3 fingers, gate at vcas), so Mbb's drain sits a Vgs of M3
+       under vdd as M4's does; Mnc 8 fingers and Mpd 25 (doc/failures.md 39); Mhd's comment
+       corrected (0.11 to 0.24 V)
+     - row i_m4: M4's current in the whole LNA, every corner; lna_buf's row i_m4 at the crossing
+       ss, 1.08 V, -40 C, bcs (make crossings)
+     - closed: M4 3.788 to 4.193 mA in the LNA; lna_buf's M4 4.031 mA at that crossing (3.569 mA
+       before)
    * - R25
      - The mirror is far from M1
      - Mb and Mn sit 21 um outside M1's 104 um row, 75 um from its centroid, in a different cell
        without dummies; the least M1 current of 20 samples at ss_cold (5.498 mA) suggests about
        5.3 mA at 3 sigma
      - medium
-     - Mb and Mn beside M1's centre in M1's cell type, with dummies
-     - the 30-sample rows at ss_cold with statistic 3sigma: M1's current and the IREF pin's
-       compliance
-     - open
+     - Mb (8 fingers, for its threshold spread; doc/failures.md 40) and Mn in lna_core under the
+       source bus at M1's centre, rfmode=1 cells as M1's, with dummy fingers at each end; IREF
+       470 uA
+     - rows core_current_mismatch and iref_headroom_mismatch: 30 samples at ss_cold, statistic
+       3sigma
+     - closed: M1 5.526 to 6.403 mA at 3 sigma, the pin's compliance 0.242 V at 3 sigma
    * - R26
      - The match is centred on one bound of the extraction
      - M1's gate: 204 fF on the project's extraction, 251 fF per finger, 279 fF with pre_layout=1;
        gate_cg's 'tool:' reason claimed a fault of signoff where the miss is the project's choice
-       of extraction
+       of extraction; at Lg 3.25 nH and Ct 5.0 um the upper bound's S21 read 9.87 dB at ss_hot
+       once the mirror sat on src (doc/failures.md 42)
      - high
-     - The upper bound (pre_layout=1 on every RF transistor, M1, M2 and M3, on the core's
-       extraction) as a command bench in CI with rows at every corner; Lg and Ct centred between
-       the bounds; gate_cg's pending row stated as the project's own miss
-     - bench upper of signoff/thurn.toml (benches/upper_bound.tcl): rows upper_s11, upper_s21,
-       upper_nf, upper_nf_typ, upper_k, upper_b1 at every corner; the centring study, make centring
-     - bench and rows in CI, met: at Lg 3.25 nH and Ct 5.0 um, worst S11 -10.81 dB, S21 10.38 dB,
-       NF 3.74 dB (ss_hot), NF 2.27 dB at tt, K 4.40, B1 0.621 (`signoff sim signoff/thurn.toml
-       upper --samples 0`, commit 97dba19); M1's gate 279.2 fF at tt on that bound. Open: Lg and
-       Ct; `make centring` gives 3.0 nH and 2.0 um (worst S11 -10.12 and -11.53 dB, S21 13.51 and
-       11.60 dB on the lower and upper bounds), not yet drawn (doc/failures.md 36)
+     - The upper bound (pre_layout=1 on every RF transistor, M1, M2, Mb, Mn and M3, on the core's
+       extraction) as command benches in CI with rows at every corner; Lg 3.1 nH and Ct 2.0 um
+       centred between the bounds, Rp 0.84 kohm (doc/failures.md 43); gate_cg's pending row stated
+       as the project's own miss
+     - benches upper, upper_package and centre of signoff/thurn.toml (benches/upper_bound.tcl):
+       rows upper_s11, upper_s21, upper_nf, upper_nf_typ, upper_k, upper_b1, upper_pkg_*,
+       s11_centre and s21_centre; make centring
+     - closed: on the upper bound S11 -10.82 dB (ss_cold), S21 11.41 dB and NF 3.77 dB (ss_hot),
+       NF 2.32 dB at tt, K 3.47, B1 0.622; the lower bound's S11 -8.95 dB (ss_cold) at the same
+       Lg; the two bounds' mean of S11's minimum and of S21's peak 5.915 GHz at tt. gate_cg stays
+       in signoff/pending (196.4 fF at ss_hot on the lower bound)
    * - R27
      - A newcomer cannot start it
      - `make sim` on a fresh clone failed: sim did not depend on layout, so
@@ -293,5 +310,8 @@ a project row; low, documentation or process.
      - The application case keeps port 2 and the mixer on the chip's ground with 0.2 nH shared; a
        sweep prints the shared ground inductance at which K first falls to 1; a test chip's
        output ground is a note in the datasheet, not a row
-     - rows pkg_k, pkg_b1, pkg_s11, pkg_s21, pkg_nf; pkg_ground_limit
-     - open
+     - rows pkg_k, pkg_b1, pkg_s11, pkg_s21, pkg_nf; pkg_ground_limit; the datasheet's test-chip
+       note (one run of that case)
+     - closed: K falls to 1 at 0.600 nH at tt (0.465 nH at ff_cold); a test chip with port 2's
+       return on the board's ground: K 0.387 at tt; with its own 0.5 nH output ground: K 3.81 at
+       tt, 2.76 or more elsewhere

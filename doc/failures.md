@@ -345,3 +345,49 @@ on the schematic, made while designing.
   0.52 um^2, at M1's gm/I of 6.5 per volt.
 - Fix: Mb 8 fingers at M1's density (500 uA, IREF 470 uA): 5.52 to 6.40 mA at 3 sigma. Its noise
   on M1's source grows with it: NF 1.933 dB on the schematic at tt.
+
+## 41. The power bench drove 220 uA into a mirror built for 470 uA
+- Seen: `signoff sim signoff/thurn.toml sp noise power ... --corner tt --samples 0` at commit
+  3c0901d: M1 2.85 mA, M4 1.96 mA, supply power 6.23 mW (rows core_current and i_m4 missed).
+- Cause: the power bench's IREF parameter (220 uA, for the datasheet's IREF sweep) and the bias
+  on M1's source (IREF 470 uA) came from two lines of work; the merge kept the bench's 220 uA.
+- Fix: `.param iref=470u` in benches/power.spice: M1 5.97 to 6.08 mA, M4 3.79 to 4.19 mA at the
+  four corners (the same command at every corner on the fix).
+
+## 42. The mirror on M1's source moved the match, and 3.25 nH with Ct 5.0 um missed the upper bound
+- Seen: `tclsh sizing/centring.tcl -jobs 6` (make centring's study) at commit 3c0901d with entry
+  41's fix: at Lg 3.25 nH and Ct 5.0 um the upper bound's S21 read 9.87 dB at ss_hot (row
+  upper_s21); S11's minimum at tt sat at 6.10 GHz on the lower bound (5.93 GHz before the mirror
+  moved) and 5.32 GHz on the upper; the best point, Lg 3.0 nH with Ct 2.5 um, left 1.01 dB.
+- Cause: the mirror's devices and Cfol on src add to the input network; the two bounds sit
+  0.8 to 0.9 GHz apart in S11's minimum and 0.6 GHz apart in S21's peak at tt, so a match
+  centred on the lower bound leaves the upper bound on the band's skirt.
+- Fix: Lg and Ct centred between the bounds (with entry 43's Rp: 3.1 nH and 2.0 um); rows
+  s11_centre and s21_centre read the mean of the two bounds' frequencies at tt (bench centre).
+
+## 43. The package on the upper bound lost S21 at ss_hot
+- Seen: `signoff sim` of a throwaway configuration that ran benches/upper_bound.tcl with the
+  package deck on each bound, Lg in the package 2.2 to 2.6 nH, on the extraction with Lg 3.05 nH
+  and Ct 2.0 um (commit 3c0901d's core): S21 9.81 to 9.99 dB at ss_hot on the upper bound at
+  every Lg, 11.45 dB on the lower bound.
+- Cause: the package's 0.2 nH of ground in Ls's return and vdd's 1 nH cost 1.1 to 1.5 dB of
+  gain; on the upper bound the tank peaks near 5.6 GHz, so 5.9 GHz sits on its skirt, and at
+  ss_hot the gain is least.
+- Fix: Rp 3.0 um (0.84 kohm, from 0.71 kohm): 10.20 dB there, with K's least falling from 3.3
+  to 2.9 (package, ff_cold); a second centring at that Rp (Lg 3.0 to 3.15 nH, Ct 1.5 and
+  2.0 um) gave 3.1 nH and 2.0 um (least margin 0.95 dB; 3.15 nH gives 1.06 dB but puts the
+  centre of S11's minima at 5.795 GHz, 13 MHz inside the row's floor). Rows upper_pkg_* run the
+  package on the upper bound in CI.
+
+## 44. With Ct at 2.0 um, lna_load's strap missed the top plate and the core's straps sat at Ct 5.0 um's places
+- Seen: `make layout` with Rp 3.0 um: rfregroup stopped on "extracted cap_cmim xload_XCt_C1 vdd
+  is not in the schematic"; with the core's straps moved, `signoff run
+  signoff/thurn_core.toml`: LVS "port out lacks 1 cap_cmim top plate", then TM1.b and TM1.a at
+  (105.3, 1.3) um.
+- Cause: lna_load's TopMetal1 strap from Rp's upper head reached the top plate only while the
+  plate was tall (5.0 um) or Rp short (2.5 um); a 2.0 um plate's TopMetal1 is 1.6 um wide,
+  under TM1.a's 1.64 um; layout/thurn_core.tcl placed the out island and the vdd via at fixed
+  offsets taken from Ct 5.0 um and Rp 2.5 um.
+- Fix: the strap covers the whole top plate; thurn_core.tcl takes lna_load's Rp column and head
+  height from the block's script. DRC and LVS clean (`signoff run` of lna_load.toml and
+  thurn_core.toml on the fix, commit df445f4).
