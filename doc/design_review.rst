@@ -279,9 +279,9 @@ a project row; low, documentation or process.
      - sim depends on layout; the README opens with the IP, its diagram and results, then the two
        commands with PDK_ROOT and PYTHON_EXE; the datasheet's Integration section
      - a fresh clone's `make sim` and `make test`
-     - closed: on a fresh clone with an empty HOME, make sim 18 s at commit 97dba19, every row
-       met; make test 311 s at commit 389fd48, exit 0, SIGNOFF PASS on five configurations and
-       OPEN on lna_core (gate_cg)
+     - closed: on a fresh clone of commit b63dea5 with an empty HOME, make sim 26 s, every row
+       met; .ci/run (make test) 349 s, "11 passed, 0 failed", SIGNOFF PASS on six configurations
+       and OPEN on lna_core (gate_cg)
    * - R28
      - The model's S21 agreement rests on one fitted scale
      - alpha (model/model_bench.tcl) is fitted so that the model's output matches the transistors'

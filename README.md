@@ -62,9 +62,11 @@ make sim     # the main job: layouts and extractions, then the sp, noise and pow
 make test    # the tests: sizing, layouts, rules, the model's tests, then every sign-off (as CI)
 ```
 
-On a fresh clone with an empty HOME on this machine (8 cores), `make sim` prints the three benches'
-rows at tt and `make test` exits 0 with SIGNOFF PASS on every configuration but lna_core's, which
-is SIGNOFF OPEN on gate_cg (signoff/pending); their times are under R27 of doc/design_review.rst.
+On a fresh clone of commit b63dea5 with an empty HOME on this machine (8 cores, 2026-12-24),
+`make sim` took 26 s and printed the three benches' rows at tt, all met; `.ci/run`, which runs
+`make test`, took 349 s on another fresh clone of the same commit with shared/ beside it and
+printed "11 passed, 0 failed": SIGNOFF PASS on thurn, thurn_core, lna_load, lna_buf, lna_bias and
+lna_decap, SIGNOFF OPEN on lna_core (gate_cg, in signoff/pending).
 
 State: the core (thurn_core) is drawn whole from five blocks, DRC and LVS clean, and every bench
 simulates its extraction; the LNA meets every row of the specification at the four corners and
