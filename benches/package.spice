@@ -13,7 +13,8 @@ Thurn package bench: S-parameters with the package between the board and the chi
 * lground: the shared ground inductance (rows set it with at); lg: the board's Lg in this package,
 * 2.4 nH for the bond wire and the ground's share of the input loop (a board change): of 2.4 to
 * 2.7 nH on both bounds of the extraction, the one that holds the lower bound's S11 at ss_cold
-* (-8.68 dB) and the upper bound's S21 at ss_hot (10.20 dB) together
+* (-8.68 dB) and the upper bound's S21 at ss_hot (10.20 dB) together; package_noise.spice and
+* package_ground.spice carry the same two values
 .param lground=0.2n lg=2.4n
 
 Vdd board_vdd 0 {vdd}

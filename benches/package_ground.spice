@@ -1,5 +1,5 @@
 Thurn package ground sweep: the shared ground inductance at which K first falls to 1
-* Row lground_k1. The circuit of benches/package.spice; Lground steps up from 0.2 nH by 0.1 nH
+* Row pkg_ground_limit. The circuit of benches/package.spice; Lground steps up from 0.2 nH by 0.1 nH
 * to 3 nH until the least K (0.1-20 GHz) falls under 1, then ten halvings of that step bracket
 * it (0.1 pH). Prints lgnd_k1_nh; a K already under 1 at 0.2 nH, or none by 3 nH, is an error.
 .include benches/spec_fixture.spice
@@ -8,6 +8,7 @@ Thurn package ground sweep: the shared ground inductance at which K first falls 
 .include cells/thurn_core.spice
 .include cells/thurn.spice
 
+* lground and lg as benches/package.spice has them (its comment gives Lg's basis); change the three together
 .param lground=0.2n lg=2.4n
 
 Vdd board_vdd 0 {vdd}

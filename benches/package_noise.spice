@@ -7,6 +7,7 @@ Thurn package noise bench: NF at 5.9 GHz with the package, referred to a 290 K s
 .include cells/thurn_core.spice
 .include cells/thurn.spice
 
+* lground and lg as benches/package.spice has them (its comment gives Lg's basis); change the three together
 .param lground=0.2n lg=2.4n
 
 Vdd board_vdd 0 {vdd}

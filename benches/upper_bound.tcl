@@ -1,4 +1,4 @@
-# Upper-bound bench
+# Bounds bench: the extraction's lower and upper bound
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model spice.tcl]
