@@ -18,10 +18,10 @@ sim: layout
 	$(call SIM,noise)
 	$(call SIM,power)
 
-# The sizing tests, the layouts and the rules script, then the sign-off of every configuration
-# in signoff/ (the LNA and each drawn block); only SIGNOFF PASS is signed off.
+# The sizing tests, the layouts, the rules script and rfregroup's tests, then the sign-off of every
+# configuration in signoff/ (the LNA and each drawn block); only SIGNOFF PASS is signed off.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: sizing-test rules model-test signoff
+test: sizing-test rules rfregroup-test model-test signoff
 
 signoff: layout
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status

@@ -47,7 +47,7 @@ build/extracted_own/%.spice: build/gds/%.gds cells/%.spice layout/rfregroup.py
 	  | $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) > magic.log 2>&1 || true
 	@grep -q '^EXTRACT WRITTEN' build/extracted_own/$*/magic.log && [ -s build/extracted_own/$*/flat.spice ] \
 	  || { tail -n 20 build/extracted_own/$*/magic.log; echo "extract: $* failed"; exit 1; }
-	@$(PYTHON_EXE) layout/rfregroup.py $* build/extracted_own/$*/flat.spice cells/$*.spice $@
+	@$(PYTHON_EXE) layout/rfregroup.py $* build/extracted_own/$*/flat.spice build/extracted_own/$*/$*_flat.ext cells/$*.spice $@
 
 # The project's own measure of two kit rules (LU.b, wide-line space) on every drawn block, and its tests.
 .PHONY: rules rules-test
@@ -56,3 +56,8 @@ rules: layout rules-test
 
 rules-test:
 	$(PYTHON_EXE) tests/rules_test.py
+
+# rfregroup's junction areas and its bound on a hand-written pair (tests/cases/rfregroup_*).
+.PHONY: rfregroup-test
+rfregroup-test:
+	$(PYTHON_EXE) tests/rfregroup_test.py

@@ -1,17 +1,23 @@
 # rfregroup: Magic's flat extraction with each RF transistor as its drawn instance
 # Each set of single-finger MOS devices on the same nets becomes the schematic's instances again
-# (ng fingers each, rfmode and the other parameters kept), with Magic's junction areas,
-# pre_layout=0 and every parasitic capacitor; the kit's RF model puts RGO on each instance.
+# (ng fingers each, rfmode and the other parameters kept), with the junction areas of each finger's
+# own source and drain in Magic's .ext file, pre_layout=0 and every parasitic capacitor; the kit's
+# RF model puts RGO on each instance.
 # Other devices keep Magic's sizes and take the schematic's names; a hierarchical schematic is
 # flattened as xinst.device on nets xinst.net, so that probes read the same in both.
-# Usage: $PYTHON_EXE layout/rfregroup.py CELL FLAT.spice SCHEMATIC.spice OUT.spice
+# Usage: $PYTHON_EXE layout/rfregroup.py CELL FLAT.spice FLAT.ext SCHEMATIC.spice OUT.spice
 import os
 import re
+import shlex
 import sys
 
-if len(sys.argv) != 5:
-    sys.exit("usage: rfregroup.py CELL FLAT.spice SCHEMATIC.spice OUT.spice")
-cell, flat_path, sch_path, out_path = sys.argv[1:]
+if len(sys.argv) != 6:
+    sys.exit("usage: rfregroup.py CELL FLAT.spice FLAT.ext SCHEMATIC.spice OUT.spice")
+cell, flat_path, ext_path, sch_path, out_path = sys.argv[1:]
+
+# The kit's diffusion extension: z1 of sg13_lv_* and sg13_hv_* in the kit's MOS model library,
+# the length of the source or drain region beyond a row's outer gate.
+Z1 = 0.34e-6
 
 
 def fail(msg):
@@ -87,6 +93,45 @@ def is_mos(model):
     return re.search(r"_(n|p)mos$", model) is not None
 
 
+def ext_fingers(path):
+    """MOS fingers of Magic's .ext file as (nets, model, params): nets drain, gate, source, bulk as
+    ext2spice writes them; w, l and each side's own diffusion area and perimeter. A finger with
+    both sides on one net has one terminal there, which holds one of its two regions only, and one
+    with no length and no area: that area and perimeter go half to each side. ext2spice hands the
+    empty side its node's whole area in a resistance class instead (the kit's deck gives ndiff
+    none), so flat.spice's junctions are not used."""
+    unit, sides, fingers = None, {}, []
+    for line in open(path):
+        if line.split(None, 1)[:1] not in (["scale"], ["parameters"], ["device"]):
+            continue
+        w = shlex.split(line)
+        if w[0] == "scale":
+            unit = float(w[3]) * 1e-8
+        elif w[0] == "parameters" and is_mos(w[1]):
+            sides[w[1]] = dict(p.split("=", 1) for p in w[2:])
+        elif w[0] == "device" and is_mos(w[2]):
+            model, params = w[2], {}
+            if unit is None or [sides.get(model, {}).get(k) for k in ("a1", "p1", "a2", "p2")] \
+                    != ["as", "ps", "ad", "pd"]:
+                fail(f"{path} gives no scale, or no a1=as p1=ps a2=ad p2=pd for {model}")
+            i = 7
+            while "=" in w[i]:
+                k, v = w[i].split("=", 1)
+                params[k] = f"{int(v) * unit:.6g}"
+                i += 1
+            sub, gate, t1, t2 = w[i], w[i + 1], w[i + 4:i + 7], w[i + 7:i + 10]
+            # Split a terminal that holds both sides of the finger evenly.
+            attrs = [[int(x) for x in t[2].split(",")] if t[2] != "0" else None for t in (t1, t2)]
+            if None in attrs:
+                if t1[0] != t2[0] or attrs == [None, None]:
+                    fail(f"a {model} at ({w[3]}, {w[4]}) in {path} has no diffusion area on {t1[0]}")
+                attrs = [[x / 2 for x in attrs[0] or attrs[1]]] * 2
+            for (a, p), ka, kp in zip(attrs, ("as", "ad"), ("ps", "pd")):
+                params[ka], params[kp] = f"{a * unit ** 2:.6g}", f"{p * unit:.6g}"
+            fingers.append(([t2[0], gate, t1[0], sub], model, params))
+    return fingers
+
+
 sch_ports, sch_body = subckt(sch_path, cell)
 ext_ports, ext_body = subckt(flat_path, None)
 if not set(sch_ports) <= set(ext_ports):
@@ -108,10 +153,18 @@ sch_groups = {}
 for name, nets, model, params in sch_dev:
     if is_mos(model):
         sch_groups.setdefault(mos_key(nets, model), []).append((name, nets, params))
+
+
+# Take the fingers from the .ext file; check them against flat.spice's by model, nets and size.
+def size_key(nets, model, params):
+    return model, tuple(nets), round(number(params["w"]) * 1e9), round(number(params["l"]) * 1e9)
+
+ext_fing = ext_fingers(ext_path)
+if sorted(size_key(*f) for f in ext_fing) != sorted(size_key(n, m, p) for _, n, m, p in ext_dev if is_mos(m)):
+    fail(f"the MOS fingers of {ext_path} are not those of {flat_path}")
 ext_groups = {}
-for name, nets, model, params in ext_dev:
-    if is_mos(model):
-        ext_groups.setdefault(mos_key(nets, model), []).append((nets, params))
+for nets, model, params in ext_fing:
+    ext_groups.setdefault(mos_key(nets, model), []).append((nets, params))
 
 # Net names: ports are themselves; each inner net takes the schematic's name through the
 # groups (the only unknown net of a group whose other nets agree).
@@ -124,6 +177,7 @@ for label in set(ext_ports) - set(sch_ports):
     if len(named) != 1:
         fail(f"the label {label} names {len(named)} nets of the schematic")
     netmap[label] = named[0]
+# Pair a group only when one extracted group alone fits it, with as many fingers as it has.
 pairs = {}
 changed = True
 while changed:
@@ -132,11 +186,13 @@ while changed:
         if skey in pairs:
             continue
         smodel, sg, sds, sb = skey
+        nfing = sum(int(p.get("ng", "1")) for _, _, p in sch_groups[skey])
+        fits = []
         for ekey in ext_groups:
             if ekey in pairs.values():
                 continue
             emodel, eg, eds, eb = ekey
-            if emodel != smodel:
+            if emodel != smodel or len(ext_groups[ekey]) != nfing:
                 continue
             known = [(e, s) for e, s in ((eg, sg), (eb, sb)) if e in netmap]
             if any(netmap[e] != s for e, s in known):
@@ -147,11 +203,12 @@ while changed:
                 continue
             if len(ue) != len(us) or len(ue) > 1 or eg not in netmap or eb not in netmap:
                 continue
-            for e, s in zip(ue, us):
-                netmap[e] = s
+            fits.append((ekey, list(zip(ue, us))))
+        if len(fits) == 1:
+            ekey, new = fits[0]
+            netmap.update(new)
             pairs[skey] = ekey
             changed = True
-            break
 for skey, group in sch_groups.items():
     if skey not in pairs:
         fail(f"no extracted devices match {group[0][0]} ({len(group)} instances)")
@@ -188,7 +245,15 @@ for skey, group in sch_groups.items():
         flip = net(d) != nets0[0]
         for k in area:
             side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[k] if flip else k
-            area[k] += number(p.get(side, "0"))
+            area[k] += number(p[side])
+    # Stop when as or ad exceeds what the fingers hold. Each side of a finger w/ng wide is a region
+    # z1 long beyond a row's outer gate, or one z2 = 0.38 um long between two gates that Magic
+    # halves between them (0.19 um each): at most w/ng * z1 a side, so at most w * z1 for as or ad
+    # of ng fingers (a finger with both sides on one net, at most 2 * w/ng * z1, has half a side).
+    for k in ("as", "ad"):
+        if area[k] / n > w * Z1 * 1.001:
+            fail(f"{name0} has {k}={area[k] / n * 1e12:.6g}p, more than the {w * Z1 * 1e12:.6g}p that its "
+                 f"{ng} x {w / ng * 1e6:.6g} um of fingers hold with {Z1 * 1e6:.2f} um of diffusion a side")
     junction = (f"ad={area['ad'] / n * 1e12:.6g}p as={area['as'] / n * 1e12:.6g}p "
                 f"pd={area['pd'] / n * 1e6:.6g}u ps={area['ps'] / n * 1e6:.6g}u")
     # pre_layout=0: the kit's drawn-device parameters (its overlap and fringe estimates give way

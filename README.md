@@ -178,7 +178,8 @@ signoff simulates extracted RF transistors one finger at a time, each with the k
 and, below 3 fingers, 40 nm more dlq: that is not the drawn device, which is 16 RF cells of 6
 fingers. The core, lna_core and lna_buf are therefore signed off on the project's extraction
 (`make build/extracted_own/NAME.spice`: Magic's flat extraction of the GDS with all its
-capacitance, each RF transistor written back as its schematic instance by layout/rfregroup.py,
+capacitance, each RF transistor written back as its schematic instance by layout/rfregroup.py
+with the junction areas of its fingers' own source and drain regions in Magic's .ext file,
 inner nets named as in the schematic, xcore.n1 for n1 in lna_core), named by `extracted` in
 signoff/thurn.toml and the blocks' configurations. M1's gate at 5.9 GHz (benches/lna_core_gate.spice,
 lna_core alone, `signoff sim` at tt, ss_hot and ff_cold on 2026-12-24 on commit df445f4; signoff's
@@ -225,9 +226,10 @@ The sizing script's choice (`make sizing`): M1 96 fingers (16 x 6 x 1 um) at Vod
 All run from the project's root.
 
 - `make test`: the sizing tests (tcltest on tests/cases/), the layouts (`make layout`), the rules
-  script with its tests (`make rules`), the model's tests (`make model-test`), then `signoff run`
-  on every configuration in signoff/ (the LNA, the core and each drawn block). This is what CI
-  runs (`.ci/run`).
+  script with its tests (`make rules`), rfregroup's tests (`make rfregroup-test`:
+  tests/rfregroup_test.py, the junction areas and their bound on tests/cases/rfregroup_*), the
+  model's tests (`make model-test`), then `signoff run` on every configuration in signoff/ (the
+  LNA, the core and each drawn block). This is what CI runs (`.ci/run`).
 - `make layout`: each layout/NAME.tcl drawn by Magic with the kit's generators into
   build/gds/NAME.gds (sizes read from cells/NAME.spice; thurn_core draws the four blocks in its own
   session and places them), and the project's extractions of lna_core, lna_buf and thurn_core into
@@ -269,8 +271,8 @@ signoff/pending.
   either bound of the extraction, or both with their centre), the blocks' and the core's benches,
   board.spice and the locked spec_fixture.spice.
 - crossings/: the configurations of the crossings. plots/: make plots' benches, configuration and
-  gnuplot scripts. tests/: the sizing and model tests with tests/cases/, the rules script's tests,
-  tests/faults/ (planted faults, applied by signoff's faults check).
+  gnuplot scripts. tests/: the sizing and model tests with tests/cases/, the rules script's and
+  rfregroup's tests, tests/faults/ (planted faults, applied by signoff's faults check).
 - sizing/: lna_size.tcl (the sizing script), unit_device.sp and unit_device.tcl (generate
   sg13_lv_nmos.tcl, the device table), centring.tcl (make centring: Lg and Ct on both bounds).
 - doc/datasheet.md (for the integrator, with doc/plots/), doc/design_review.rst (the review

@@ -391,3 +391,24 @@ on the schematic, made while designing.
 - Fix: the strap covers the whole top plate; thurn_core.tcl takes lna_load's Rp column and head
   height from the block's script. DRC and LVS clean (`signoff run` of lna_load.toml and
   thurn_core.toml on the fix, commit df445f4).
+
+## 45. The extraction gave the mirror's dummies all of src's Metal1 as their junctions
+- Seen: `make layout` at commit 8c8a5a4: build/extracted_own/thurn_core.spice had xcore.XMd
+  (3 x 1 um, drain and source on src) at as = 16.55 pm2 and ps = 165.8 um, and XMdy (1 um, both
+  sides on y) at as = 1.79 pm2 and ps = 17.9 um, where 1 um fingers hold at most 0.34 pm2 a side
+  each; `signoff sim signoff/thurn.toml sp --corner tt,ss_cold --samples 0 -j 2` on it: s11_db
+  -10.837 (tt) and -8.955 (ss_cold), s21_db 16.849 and 17.570; `noise --corner tt`: nf_db 1.731.
+- Cause: Magic's .ext gives a finger with both sides on one net a single terminal there, with
+  one of its regions, and a second terminal with no area; ext2spice hands that second side its
+  node's area in a resistance class instead, and the kit's deck gives ndiff none, so it took
+  src's Metal1 (y's for XMdy). layout/rfregroup.py summed ext2spice's figures.
+- Fix: rfregroup.py sums each finger's own source and drain regions from the .ext file (a shared
+  terminal half to each side) and stops when an instance's as or ad exceeds w x 0.34 um, the
+  kit's diffusion extension (tests/rfregroup_test.py); it pairs a schematic group only with
+  the one extracted group that fits it with as many fingers (in the .ext file's order XMb took
+  XMn's nets, and XMdy found no match). XMd reads as = ad = 0.435 pm2 and
+  ps = pd = 3.37 um, XMdy 0.095 pm2 and 0.69 um; every other instance as before. The shared
+  terminal holds one of the finger's two regions, so src and y still read 0.72 and 0.34 pm2 below
+  the drawing (XMd's fingers hold 1.59 pm2, XMdy's 0.53). On the fix, the same commands: s11_db
+  -11.056 and -9.129, s21_db 16.872 and 17.596, nf_db 1.713; `signoff run` PASS on
+  thurn_core.toml and lna_buf.toml, OPEN on lna_core.toml (gate_cg at ss_hot, 196.4 fF, as before).
