@@ -49,7 +49,6 @@ save @n.xc.xbuf.xm4.nsg13_lv_nmos[vds] @n.xc.xbuf.xm4.nsg13_lv_nmos[vdss]
 save @n.xc.xbias.xmbc.nsg13_lv_nmos[vds] @n.xc.xbias.xmbc.nsg13_lv_nmos[vdss]
 save @n.xc.xbias.xmbf.nsg13_lv_nmos[vds] @n.xc.xbias.xmbf.nsg13_lv_nmos[vdss]
 save @n.xc.xbias.xmbb.nsg13_lv_nmos[vds] @n.xc.xbias.xmbb.nsg13_lv_nmos[vdss]
-save @n.xc.xbias.xmbs.nsg13_lv_nmos[vds] @n.xc.xbias.xmbs.nsg13_lv_nmos[vdss]
 save @n.xc.xbias.xmpd.nsg13_lv_pmos[vds] @n.xc.xbias.xmpd.nsg13_lv_pmos[vdss]
 save @n.xc.xbias.xmpc.nsg13_lv_pmos[vds] @n.xc.xbias.xmpc.nsg13_lv_pmos[vdss]
 save @n.xc.xbias.xmpx.nsg13_lv_pmos[vds] @n.xc.xbias.xmpx.nsg13_lv_pmos[vdss]

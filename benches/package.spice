@@ -14,8 +14,9 @@ Thurn package bench: S-parameters with the package between the board and the chi
 * 2.4 nH for the bond wire and the ground's share of the input loop (a board change): of 2.4 to
 * 2.7 nH on both bounds of the extraction, the one that holds the lower bound's S11 at ss_cold
 * (-8.68 dB) and the upper bound's S21 at ss_hot (10.20 dB) together; package_noise.spice and
-* package_ground.spice carry the same two values
-.param lground=0.2n lg=2.4n
+* package_ground.spice carry the same two values; z2: port 2's impedance, 50 ohm beside the
+* mixer, or 1 Mohm for RFOUT into the mixer alone (rows app_s11 and upper_app_s11)
+.param lground=0.2n lg=2.4n z2=50
 
 Vdd board_vdd 0 {vdd}
 Xpkg board_vdd board_rfin 0 vdd rfin vss package lground={lground}
@@ -28,7 +29,7 @@ Xbrd p1 board_rfin board_in lg={lg}
 Xpad rfin vss rf_pad
 Xdut rfin rfout en iref vdd vss thurn
 * Port 2: 50 ohm at RFOUT beside the mixer, both on the chip's ground
-V2 rfout vss dc 0 ac 0 portnum 2 z0 50
+V2 rfout vss dc 0 ac 0 portnum 2 z0 {z2}
 Xmix rfout vss mixer_in
 
 .control

@@ -7,9 +7,9 @@ proc say {msg} { puts stderr "upper_bound: $msg"; flush stderr }
 proc fail {msg} { puts stderr "upper_bound: FAILED: $msg"; exit 1 }
 
 # Read the options: the bound (upper, lower, or both with their centre), the board's Lg
-# (board_in's own when empty), Ct's side (the netlist's when empty) and the decks (a list, or
-# names joined by commas)
-set opts [dict create -bound upper -lg {} -ct {} -decks {sp noise}]
+# (board_in's own when empty), Ct's side (the netlist's when empty), the decks (a list, or
+# names joined by commas) and port 2's impedance in the package deck (its own z2 when empty)
+set opts [dict create -bound upper -lg {} -ct {} -decks {sp noise} -z2 {}]
 foreach {key value} $argv {
     if {![dict exists $opts $key]} { fail "unknown option $key (known: [dict keys $opts])" }
     dict set opts $key $value
@@ -75,6 +75,9 @@ foreach bound $bounds {
         if {${-lg} ne {} && ![regsub -all -line {^(\.param\s.*\m)lg=\S+} $deck_text "\\1lg=${-lg}" deck_text]} {
             set n [regsub -all -line {^(X\S+\s+\S+\s+\S+\s+board_in)\s*$} $deck_text "\\1 lg=${-lg}" deck_text]
             if {$n != 1} { fail "benches/$deck.spice has $n board_in instances and no .param lg, not one" }
+        }
+        if {${-z2} ne {} && ![regsub -all -line {^(\.param\s.*\m)z2=\S+} $deck_text "\\1z2=${-z2}" deck_text]} {
+            fail "benches/$deck.spice has no .param z2 to set"
         }
         if {[catch {spice::run $dir ${deck}_$bound $deck_text} vals]} { fail $vals }
         if {[catch {spice::need $vals [dict get $names $deck] "$deck on the $bound bound"} got]} { fail $got }

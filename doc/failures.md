@@ -412,3 +412,43 @@ on the schematic, made while designing.
   the drawing (XMd's fingers hold 1.59 pm2, XMdy's 0.53). On the fix, the same commands: s11_db
   -11.056 and -9.129, s21_db 16.872 and 17.596, nf_db 1.713; `signoff run` PASS on
   thurn_core.toml and lna_buf.toml, OPEN on lna_core.toml (gate_cg at ss_hot, 196.4 fF, as before).
+
+## 46. M1, Mb, M4 and the bias cascodes leave saturation at some corner
+- Seen: `signoff sim signoff/thurn.toml headroom --corner tt,ss_hot,ss_cold,ff_cold` (benches/
+  headroom.spice, Ls at 2 ohm DC) on the extraction of commit 8c8a5a4's core, PSP's vds less
+  vdss: M1 8.8 mV at ss_hot and 10.0 mV at ss_cold (174.8 tt, 327.7 ff_cold); Mb -4.6 mV at
+  ss_hot; M4 -56.1 mV and Mbb -25.8 mV at ss_hot; Mbf -119.7 mV at tt and -270.1 mV at ff_cold;
+  Mbc -119.8 mV at ff_cold; Mnc (an earlier run of the same bench) -36, -62, -15 and -7 mV.
+- Cause: M1's Vds is vdd less Vgs2 less src; M4's is vdd less Ld's drop less Vgs3, against a
+  Vdsat of 0.33 V at 25 uA/um; Mbf's drain is vbb (0.41 to 0.62 V) while its source follows M4's
+  drain (0.55 V at 1.32 V); Mnc's Vds is its Vgs less Mpd's Vsg (about 0.55 V); Mbc's drain is
+  the IREF pin, fixed above src, while its source rises with vdd.
+- Fix, on the schematic (`--schematic`, same bench and the power bench): M2 16 x 12 fingers and
+  Mbc 16 (M1 47 and 42 mV at ss_hot and ss_cold, Mb 32 mV; NF 1.933 dB at tt as before); M4
+  32 x 14 um with Mbb 14 um (M4 40.7 mV at ss_hot, M4's current 3.79 to 4.33 mA); Mnc removed, Mn
+  on Mpd's diode with Mpc 15 of 26 fingers (Mn 206 mV or more). Widening M3 to 4 x 32 fingers
+  gained M4 35 mV but moved S21's peak from 6.21 to 5.92 GHz at tt, so M3 stays at 24. Not yet
+  drawn into the core; the rows sat_* and signoff/pending carry the extraction's figures.
+- Attempts for Mbf, each with M4 320 um on the schematic: a self-biased cascode (Rbf 1.3 to
+  1.8 kohm between Mbf's gate and drain, Mbf 24 fingers): Mbf and Mbb saturate within 5 mV of
+  each other's limit but M4 runs 3.54 to 4.55 mA, since Mbb's Vds no longer follows M4's; the
+  same with M4 and Mbb at L 1 um: 3.63 to 4.52 mA (Mpc's copy moves 6% and M4's ratio 15%);
+  Mbf, a replica of M3, over a level shift (Rs 4.1 to 11.6 kohm into a diode Mbs beside Mbb):
+  the shift must be 0.34 V or more at ff_cold and 0.39 V or less at ss_hot, and Mbf read -180 mV
+  at ff_cold. Mbc: the pin must sit 0.3 V over the mirror's gate at 1.32 V to saturate it, and
+  ss_cold's compliance leaves about 0.15 V (analysis; Mbc at 16 fingers reads -129 mV).
+
+## 47. The match misses where the IP is used
+- Seen: `signoff sim signoff/thurn.toml package --at z2=1e6` (the package, RFOUT into the mixer
+  alone) on the extraction with the junction areas of entry 45: worst S11 -7.88 dB at ss_cold
+  (-9.27 dB tt); bench upper_application (the upper bound, the same deck): -7.51 dB at ss_cold.
+- Cause: a deck that prints the input impedance from S11 at 5.85-5.925 GHz (the run folder's
+  netlist, ss_cold and tt): its real part at the board's side of the bond wire is 23.8 ohm at
+  ss_cold and 27.6 ohm at tt with 50 ohm beside the mixer, and 21.4 and 24.8 ohm with the mixer
+  alone; the input's real part is low at cold, and the lighter load takes 2.4 to 2.8 ohm more
+  through the follower and the cascode.
+- Fix, not yet in the design: a board shunt Csh before Lg lifts the real part. With 0.25 pF and
+  the package's Lg at 2.8 nH (package and package_noise, tt, ss_hot and ss_cold, 50 ohm beside
+  the mixer): S11 -11.6 dB at ss_cold, S21 +0.15 dB, NF 1.844 dB at tt against 1.759 dB; with
+  0.35 pF and 3.0 nH, RFOUT into the mixer alone, -13.3 dB at ss_cold. Csh and Lg wait for the
+  centring on both bounds of the core with M1's headroom.
