@@ -76,7 +76,13 @@ run` gives SIGNOFF PASS on signoff/thurn.toml, thurn_core.toml, lna_load.toml, l
 lna_bias.toml and lna_decap.toml, and SIGNOFF OPEN on lna_core.toml (its row gate_cg, missed on
 the project's extraction). Open, in signoff/pending: the IIP3 stretch figure (-12.16 dBm on the
 transistors and -11.76 dBm on the model at tt, against -10 dBm), gate_cg, one 'tool:' row, and two
-aims of the project's own: M2's noise share and the noise that the mirror on M1's source adds.
+aims of the project's own: M2's noise share and the noise that the mirror on M1's source adds. Also open
+there, on this core's extraction at commit 186de37 (`signoff sim` of benches headroom, package
+with RFOUT into the mixer alone, and upper_application at the four corners): the headroom rows
+(M1's Vds over its Vdsat 8.8 mV at ss_hot against 30 mV, M4 -56.1 mV, Mb, Mbb, Mbf and Mbc in
+triode at some corner; doc/failures.md 46 has the schematic's mend, not yet drawn) and the match
+where the IP is used (worst S11 -7.88 dB at ss_cold, -7.51 dB on the upper bound; doc/failures.md
+47).
 
 ## The project
 
