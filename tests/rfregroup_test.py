@@ -39,14 +39,14 @@ def main():
 
     with tempfile.TemporaryDirectory() as tmp:
         out = os.path.join(tmp, "pair.spice")
-        run = regroup("rfregroup_pair.ext", out)
+        run = regroup("rfregroup_pair_ext.txt", out)
         test("pair: the script exits 0", run.returncode == 0)
         test("pair: M1 sums its fingers' own regions (as 0.53, ad 0.38 pm2, ps 4.06, pd 2.76 um)",
              run.returncode == 0 and near(junctions(out, "XM1"), {"as": 0.53, "ad": 0.38, "ps": 4.06, "pd": 2.76}))
         test("pair: the dummy takes its own region, half a side, not s's Metal1 (0.17 pm2, 1.34 um)",
              run.returncode == 0 and near(junctions(out, "XMd"), {"as": 0.17, "ad": 0.17, "ps": 1.34, "pd": 1.34}))
         wide = os.path.join(tmp, "wide.spice")
-        run = regroup("rfregroup_pair_wide.ext", wide)
+        run = regroup("rfregroup_pair_wide_ext.txt", wide)
         test("wide: the script exits 1", run.returncode == 1)
         test("wide: the message names XMd, its as and the bound of 0.34 pm2",
              "XMd has as=8.2732p" in run.stderr and "0.34p" in run.stderr)

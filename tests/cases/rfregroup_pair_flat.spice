@@ -1,4 +1,4 @@
-* Case: ext2spice's netlist of rfregroup_pair.ext, with the dummy's source side given s's whole
+* Case: ext2spice's netlist of rfregroup_pair_ext.txt, with the dummy's source side given s's whole
 * Metal1 (16.5464 pm2, 165.76 um), as ext2spice does when the deck gives ndiff no resistance class.
 .subckt pair_flat d g s vss
 X0 d g s vss sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.13u
