@@ -1,13 +1,19 @@
 * Thurn application circuit: what the board puts around the IP (a board change, not a chip change).
 * Benches .include this beside spec_fixture.spice.
 
-* Input match: a DC block Cdc then the off-chip Lg (ind_board: Q 30) into the RFIN pad.
-* Cdc is a large 0402 C0G part; its reactance at 5.9 GHz is under 3 ohm and is absorbed in Lg.
-* Lg: 3.1 nH, centred between the two bounds of the extraction (make centring: S11's minimum at
-* 6.37 and 5.46 GHz at tt on the lower and upper bound); the sizing script's choice for ideal
-* wiring is 3.28 nH (make sizing).
-.subckt board_in src rfin lg=3.1n cdc=10p
+* Input match: a DC block Cdc, a shunt Csh to the board's ground, then the off-chip Lg
+* (ind_board: Q 30) into the RFIN pad. Cdc is a large 0402 C0G part; its reactance at 5.9 GHz is
+* under 3 ohm and is absorbed in Lg.
+* Csh: 0.3 pF C0G (90 ohm at 5.9 GHz). With Lg it forms an L-section that lifts the input's real
+* part, about 21 ohm at ss_cold with RFOUT into the mixer alone, towards 50 ohm: in the package
+* the worst S11 of that case goes from -7.8 to -8.5 dB on both bounds, for 0.18 dB of NF at tt
+* (0.25 pF: -7.8 dB on the upper bound, Rp at 6 um; 0.35 pF: 0.23 dB of NF).
+* Lg: 3.35 nH, centred between the two bounds of the extraction (S11's minimum 5.90 GHz at tt as
+* the mean of the two bounds); the sizing script's choice for ideal wiring and no Csh is 3.28 nH
+* (make sizing).
+.subckt board_in src rfin lg=3.35n cdc=10p csh=0.3p
 C1 src m {cdc}
+C2 m 0 {csh}
 X1 m rfin ind_board l={lg}
 .ends board_in
 

@@ -15,8 +15,8 @@ Vdb vdb 0 {vdd}
 Ibb vdb vbb 125u
 * Mbf: lna_bias's replica of M3, gate at the supply as M3's; the diode from its drain
 Xmbf vbb vdb z 0 sg13_lv_nmos w=3u l=0.13u ng=3
-* Mbb: one finger of M4's 32, 4 mA at 125 uA, its drain (z) at M4's
-Xmbb z vbb 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
+* Mbb: one 14 um finger of M4's 32, 4 mA at 125 uA, its drain (z) at M4's
+Xmbb z vbb 0 0 sg13_lv_nmos w=14u l=0.5u ng=1
 * Cbb: lna_bias's 2 x 1 pF, ideal here
 Cbb vbb 0 2p
 * Block and load

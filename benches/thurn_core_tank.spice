@@ -4,7 +4,7 @@ thurn_core tank bench: the core's admittance at out at 5.9 GHz, biased
 * mixer at RFOUT. A 1 mH feed in place of Ld carries the DC; a 1 A AC current into out, Y = 1 / V(out):
 *   c_ff   = Im(Y) / w: M2's drain, Ct, M3's gate and the wiring between them
 *   r_ohm  = 1 / Re(Y): Rp, M2's output, Ct's loss, the follower's input
-*   f0_ghz = 1 / (2 pi sqrt(Ld C)) with Ld of 2.0 nH and its 60 pH feed
+*   f0_ghz = 1 / (2 pi sqrt(Ld C)) with Ld of 1.75 nH and its 60 pH feed
 .include benches/spec_fixture.spice
 .include benches/board.spice
 .include cells/thurn_core.spice
@@ -29,7 +29,7 @@ ac lin 1 5.9e9 5.9e9
 let y = 1 / v(out)
 let c = imag(y) / (2 * pi * 5.9e9) * 1e15
 let r = 1 / real(y)
-let f0 = 1 / (2 * pi * sqrt(2.06e-9 * c * 1e-15)) / 1e9
+let f0 = 1 / (2 * pi * sqrt(1.81e-9 * c * 1e-15)) / 1e9
 echo "c_ff = $&c"
 echo "r_ohm = $&r"
 echo "f0_ghz = $&f0"

@@ -20,8 +20,8 @@ xncs vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * Reference: IREF and Ix into Mbc over Mb (lna_core, beside M1, source on M1's source); the
 * iref pin is Mbc's drain, Rx below the mirror's gate
-* Mbc: 12 of M2's fingers at 41.7 uA/um (ratio 144/12); Mb's Vds follows M1's
-xmbc iref vcas x vss sg13_lv_nmos w=12u l=0.13u ng=12
+* Mbc: 16 of M2's fingers at its 31 uA/um (ratio 192/16); Mb's Vds follows M1's
+xmbc iref vcas x vss sg13_lv_nmos w=16u l=0.13u ng=16
 * xnis: 2 um; sinks IREF to vss with EN low
 xnis iref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
@@ -43,28 +43,28 @@ xcf_4 vb vss cap_cmim w=29u l=29u
 * xnvb: 0.5 um at L 0.5 um; vb to vss with EN low, long for low leakage into Rf when off
 xnvb vb enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 
-* Copy: Mn (lna_core) under Mnc feeds the PMOS mirror
-* Mnc: 8 fingers as M2's, at 24 uA/um: a low Vgs puts Mn's drain (y) near Mb's under Mpd's
-* diode (3 fingers left Mn in triode at ss, M4 at 3.5 mA)
-xmnc pg vcas y vss sg13_lv_nmos w=8u l=0.13u ng=8
-* Mpd: PMOS diode, 25 fingers of 5 um at L 1 um, Mn's 190 uA at 1.5 uA/um; Vsg 0.50-0.60 V
-* leaves Mnc its Vds at 1.08 V; 25, not 24, centres M4's current over the corners
-xmpd pg pg vdd vdd sg13_lv_pmos w=125u l=1u ng=25
-* Mpc: 16 of Mpd's 25 fingers, 122 uA into Mbb; Vds 0.46 V at ss_cold against a Vdsat of 0.16 V
-xmpc vbb pg vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+* Copy: Mn (lna_core) feeds the PMOS mirror straight, its drain on Mpd's diode (y): a cascode
+* over Mn, gate at vcas, cannot saturate under that diode (its Vds is its Vgs less Mpd's Vsg);
+* Mn keeps 0.2 V or more over its Vdsat there, and sits 0.15 to 0.17 V over M1's Vds at every
+* corner, an offset that Mpc's ratio takes up
+* Mpd: PMOS diode, 26 fingers of 5 um at L 1 um, Mn's 190 uA at 1.5 uA/um
+xmpd y y vdd vdd sg13_lv_pmos w=130u l=1u ng=26
+* Mpc: 15 of Mpd's 26 fingers, 124 uA into Mbb at tt (Mn's copy runs over M1's density at its
+* higher Vds): M4 3.79 to 4.33 mA over the corners on the schematic
+xmpc vbb y vdd vdd sg13_lv_pmos w=75u l=1u ng=15
 * Mpx: 2 fingers of 5 um at L 0.5 um, Ix = 26 uA into Rx (Mb's 5%, so its error moves M1 little);
 * L 0.5 um, not Mpd's 1 um, for a quarter of the gate area: its induced gate noise reaches M1's
 * source through Cfol
-xmpx mirror pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xmpx mirror y vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 * xppu: 1 um; mirror gate to vdd with EN low, the PMOS off
-xppu pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xppu y en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * VBB: Mpc's copy into Mbf over Mbb; the diode from Mbf's drain
 * Mbf: replica of the follower M3, 3 of its 1 um fingers at its 42 uA/um, gate at vcas (vdd when
 * on, as M3's through Ld): Mbb's drain (z) sits a Vgs of M3 under vdd, where M4's drain (sf) does
 xmbf vbb vcas z vss sg13_lv_nmos w=3u l=0.13u ng=3
-* Mbb: one 5 um finger of M4 at L 0.5 um, 25 uA/um (ratio 32: 4 mA), at M4's Vds
-xmbb z vbb vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+* Mbb: one 14 um finger of M4 at L 0.5 um, 9 uA/um (ratio 32: 4 mA), at M4's Vds
+xmbb z vbb vss vss sg13_lv_nmos w=14u l=0.5u ng=1
 * Cbb: 2 x 1 pF MIM; M4's gate at AC ground (1/gm of Mbb ~1 kohm: 80 MHz)
 xcbb_1 vbb vss cap_cmim w=25.4u l=25.4u
 xcbb_2 vbb vss cap_cmim w=25.4u l=25.4u

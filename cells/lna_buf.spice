@@ -13,8 +13,9 @@ XM3_1 vd in sf vss sg13_lv_nmos w=24u l=0.13u ng=24 rfmode=1
 XM3_2 vd in sf vss sg13_lv_nmos w=24u l=0.13u ng=24 rfmode=1
 XM3_3 vd in sf vss sg13_lv_nmos w=24u l=0.13u ng=24 rfmode=1
 XM3_4 vd in sf vss sg13_lv_nmos w=24u l=0.13u ng=24 rfmode=1
-* M4: sink, 32 fingers of 5 um at L 0.5 um (4 mA, 32 x Mbb in lna_bias): long for output resistance
-XM4 sf vbb vss vss sg13_lv_nmos w=160u l=0.5u ng=32
+* M4: sink, 32 fingers of 14 um at L 0.5 um (4 mA, 32 x Mbb in lna_bias): long for output
+* resistance, wide for a Vdsat that leaves 41 mV of Vds - Vdsat at ss_hot (5 um fingers: -56 mV)
+XM4 sf vbb vss vss sg13_lv_nmos w=448u l=0.5u ng=32
 * Cout: 2 x 1.1 pF series MIM (26.9 um, the generator's 30 um limit): 12 ohm at 5.9 GHz, no DC out
 XCout_1 sf out cap_cmim w=26.9u l=26.9u
 XCout_2 sf out cap_cmim w=26.9u l=26.9u

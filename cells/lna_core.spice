@@ -18,24 +18,24 @@ XM1_13 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
 XM1_14 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
 XM1_15 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
 XM1_16 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
-* M2: 16 x 9 fingers at 41.7 uA/um, gate at VCAS = vdd; sparse for a low Vgs2, which keeps
-* M1's Vds at 0.26 V or more at ss_cold (1.08 V)
-XM2_01 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_02 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_03 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_04 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_05 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_06 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_07 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_08 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_09 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_10 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_11 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_12 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_13 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_14 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_15 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
-XM2_16 out vcas n1 vss sg13_lv_nmos w=9u l=0.13u ng=9 rfmode=1
+* M2: 16 x 12 fingers at 31 uA/um, gate at VCAS = vdd; sparse for a low Vgs2: M1's Vds - Vdsat
+* 46 mV at ss_hot and 41 mV at ss_cold (1.08 V, Ls at 2 ohm DC) against 9 and 10 mV at 9 fingers
+XM2_01 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_02 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_03 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_04 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_05 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_06 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_07 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_08 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_09 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_10 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_11 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_12 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_13 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_14 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_15 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2_16 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 * The bias mirror's input devices beside M1's centre, M1's own cell: their sources on M1's source
 * (src), so that M1's gate-source voltage is theirs whatever Ls's DC resistance
 * Mb: 8 of M1's 1 um fingers at 62.5 uA/um (ratio 96/8: 6 mA from 500 uA); 8, not 4, for a

@@ -1,9 +1,9 @@
 # lna_bias layout: the bias of the Thurn LNA
 # From the bottom up: Rf; Rx and Rc; vss bus (Metal3); NMOS row at y = 0; a channel of Metal4
-# tracks, one a net (mirror, x and y out to the left edge: Mb and Mn sit in lna_core); PMOS row;
-# vdd bus (Metal3); Cc and Cbb; Cf.
-# Matched cells: Mbc and Mnc as C | N | C; the PMOS mirror as drains D D (D C) x 8 D D D (Mpd,
-# Mpc) in one n-well ring, Mpx (L 0.5 um) in its own.
+# tracks, one a net and two for y (mirror, x and y out to the left edge: Mb and Mn sit in
+# lna_core); PMOS row; vdd bus (Metal3); Cc and Cbb; Cf.
+# Matched cells: the PMOS mirror as drains D D (D C) x 7 D D D D C (Mpd, Mpc) in one n-well ring,
+# Mpx (L 0.5 um) in its own; Mbb, one finger of M4, upright as M4's.
 # Every MOS but xinn has its own guard ring (LU.b); xinn and Rx lean on their neighbours'.
 # Coordinates in um.
 load lna_bias -silent
@@ -39,7 +39,8 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # ---- Heights: buses, channel tracks, rows.
-set nets {x y vb iref vcas vc0 mirror vbb pg en enb z}   ;# tracks from the bottom up
+# Tracks from the bottom up; yg is y's second track, the PMOS mirror's, joined to y's at the left edge
+set nets {x y vb iref vcas vc0 mirror vbb yg en enb z}
 set yc0 4.4
 set i 0
 foreach n $nets { set T($n) [expr {$yc0 + 1.2 * $i}]; set X($n) {}; incr i }
@@ -82,16 +83,21 @@ proc ncell {name xl w l nf nets {extra {guard 1}} {tie 1}} {
     for {set j 0} {$j <= $nf} {incr j} {
         set sx [expr {$cx + ($j - $nf / 2.0) * $p}]
         set net [lindex $nets $j]
-        rect via2 [expr {$sx-0.1}] [expr {-$st+0.06}] [expr {$sx+0.1}] [expr {$st-0.06}]
+        set lo [expr {-$st+0.06}]
+        if {$net ne "vss"} {
+            # Start a tall strip's via and riser 0.35 um over the vss bus, which the strip passes under
+            set lo [expr {max($lo, $::yss2 + 0.35)}]
+        }
+        rect via2 [expr {$sx-0.1}] $lo [expr {$sx+0.1}] [expr {$st-0.06}]
         if {$st < 0.36} {
             # Short strip: Metal2 widened outwards to its minimum area
             set o [expr {$j < $nf / 2.0 ? -1 : 1}]
             rect metal2 [expr {$sx - 0.1 * $o}] [expr {-$st}] [expr {$sx + 0.24 * $o}] $st
         }
         if {$net eq "vss"} {
-            rect metal3 [expr {$sx-0.1}] [expr {$::yss2-0.2}] [expr {$sx+0.1}] [expr {$st-0.01}]
+            rect metal3 [expr {$sx-0.1}] [expr {min($::yss2-0.2, $lo-0.05)}] [expr {$sx+0.1}] [expr {$st-0.01}]
         } else {
-            up3 $net $sx [expr {-$st+0.01}]
+            up3 $net $sx [expr {$lo-0.05}]
         }
     }
     if {[dict get $extra guard] == 0 || !$tie} { return [list $cx $hw] }
@@ -101,7 +107,8 @@ proc ncell {name xl w l nf nets {extra {guard 1}} {tie 1}} {
     via via1 $rl $rb
     rect metal2 [expr {$rl-0.2}] [expr {$rb-0.2}] [expr {$rl+0.2}] [expr {$rb+0.2}]
     via via2 $rl $rb
-    rect metal3 [expr {$rl-0.1}] [expr {$::yss2-0.2}] [expr {$rl+0.1}] [expr {$rb+0.15}]
+    # Run down (or up) to the vss bus
+    rect metal3 [expr {$rl-0.1}] [expr {min($::yss2-0.2, $rb-0.15)}] [expr {$rl+0.1}] [expr {max($::yss2-0.2, $rb+0.15)}]
     return [list $cx $hw]
 }
 # NMOS gate bar: Metal2 over the upper gate contacts, x0 (first gate) to xe, 0.21 um clear of
@@ -226,28 +233,18 @@ proc res {gen inst cx cy hd left right xt {guard 1}} {
 
 # ================================================================ NMOS row
 set xl 4.0
-# Mbc and Mnc: Mbc in two halves either side of Mnc, one gate bar over all three (vcas)
+# Mbc: one cell, source strips on x at both ends and between iref's drains, gate bar on vcas
 set ngbc [expr {int([size lna_bias xmbc ng])}]
-set ngnc [expr {int([size lna_bias xmnc ng])}]
 set wc [expr {[size lna_bias xmbc w] / $ngbc}]
 set lc [size lna_bias xmbc l]
-set ngh [expr {$ngbc / 2}]
-if {abs($wc - [size lna_bias xmnc w] / $ngnc) > 1e-6 || $ngbc % 2 != 0 || $ngh % 2 != 0 || $ngnc % 2 != 0} {
-    error "Mbc and Mnc: not one unit finger in a C | N | C pattern of even halves"
-}
+if {$ngbc % 2 != 0} { error "xmbc: $ngbc fingers, not x at both ends" }
 proc alt {a b n} { set r {}; for {set k 0} {$k <= $n} {incr k} { lappend r [expr {$k % 2 ? $b : $a}] }; return $r }
-set pc [expr {$lc + 0.38}]
-lassign [ncell xmbc_a $xl $wc $lc $ngh [alt x iref $ngh] {guard 1 conn_gates 1}] cxa hwa
-set xg0 [expr {$cxa - ($ngh / 2.0 - 0.5) * $pc}]
-lassign [ncell xmnc [expr {$cxa + $hwa}] $wc $lc $ngnc [alt y pg $ngnc] {guard 1 conn_gates 1} 0] cxn hwn
-lassign [ncell xmbc_b [expr {$cxn + $hwn}] $wc $lc $ngh [lreverse [alt x iref $ngh]] {guard 1 conn_gates 1} 0] cxb hwb
-# The three rings' lower sides joined on Metal1, under the gate bar's Metal2
-set rb2 [expr {-$wc / 2.0 - 0.59}]
-rect metal1 [expr {$cxa - $hwa + 0.38}] [expr {$rb2-0.08}] [expr {$cxb + $hwb - 0.38}] [expr {$rb2+0.08}]
-nbar vcas $xg0 [expr {$cxb + $hwb - 0.46 + 0.7}] $wc $lc
+lassign [ncell xmbc $xl $wc $lc $ngbc [alt x iref $ngbc] {guard 1 conn_gates 1}] cxb hwb
+nbar vcas [expr {$cxb - ($ngbc / 2.0 - 0.5) * ($lc + 0.38)}] [expr {$cxb + $hwb - 0.46 + 0.7}] $wc $lc
 set xl [expr {$cxb + $hwb + 1.4}]
 
-# Switches, Mbb and the EN inverter's NMOS
+# Switches, Mbb and the EN inverter's NMOS; Mbb's finger upright as M4's, its strips reaching
+# under the vss bus
 set xl [nsingle xnis iref enb $xl]
 set xl [nsingle xncs vcas enb $xl]
 set xl [nsingle xnvb vb enb $xl]
@@ -266,10 +263,12 @@ set xl [nsingle xinn enb en $xl]
 set xl 20.0
 set xpl $xl
 set xl [psingle xinp enb en $xl]
-set xl [psingle xppu pg en $xl]
+set xl [psingle xppu yg en $xl]
 set xl [psingle xpsw vc0 enb $xl]
-# Mirror: Mpd and Mpc as unit fingers of one cell, sources on every even strip, Mpd's odd finger
-# on the last strip; Mpx (a shorter L) in its own cell
+# Mirror: Mpd and Mpc as unit fingers of one cell, sources on every even strip. Each drain strip
+# holds two fingers but the last, which holds one: Mpc (odd) takes it and its other fingers' strips
+# interleaved D C among Mpd's (even), Mpd's remaining strips split either side to bring the two
+# centroids nearest; Mpx (a shorter L) in its own cell
 set ngd [expr {int([size lna_bias xmpd ng])}]
 set ngc [expr {int([size lna_bias xmpc ng])}]
 set wp  [expr {[size lna_bias xmpd w] / $ngd}]
@@ -277,27 +276,47 @@ set lp  [size lna_bias xmpd l]
 if {abs([size lna_bias xmpc w] / $ngc - $wp) > 1e-6 || [size lna_bias xmpc l] != $lp} {
     error "xmpc: not Mpd's unit finger"
 }
-if {$ngc % 2 != 0 || $ngd % 2 != 1 || ($ngd - 1 - $ngc) % 4 != 0 || $ngd - 1 < $ngc} {
-    error "mirror: no D D (D C) D D D pattern for Mpd $ngd and Mpc $ngc"
+set npair [expr {($ngc - 1) / 2}]
+set nrest [expr {$ngd / 2 - $npair}]
+if {$ngd % 2 != 0 || $ngc % 2 != 1 || $nrest < 0} {
+    error "mirror: no D (D C) D C pattern for Mpd $ngd and Mpc $ngc"
 }
-set ends {}
-for {set k 0} {$k < ($ngd - 1 - $ngc) / 4} {incr k} { lappend ends pg }
-set d $ends
-for {set k 0} {$k < $ngc / 2} {incr k} { lappend d pg vbb }
-set d [concat $d $ends [list pg]]
+proc rep {n v} { set r {}; for {set k 0} {$k < $n} {incr k} { lappend r {*}$v }; return $r }
+# Centroid offset (in fingers) of Mpc from Mpd for drain strips D: strip i holds fingers 2i+1
+# and 2i+2, the last only 2i+1
+proc offset {D} {
+    array set sum {yg 0.0 vbb 0.0}
+    array set n {yg 0 vbb 0}
+    set last [expr {[llength $D] - 1}]
+    for {set i 0} {$i <= $last} {incr i} {
+        set net [lindex $D $i]
+        set fs [expr {$i < $last ? [list [expr {2*$i+1}] [expr {2*$i+2}]] : [list [expr {2*$i+1}]]}]
+        foreach f $fs {
+            set sum($net) [expr {$sum($net) + $f}]
+            incr n($net)
+        }
+    }
+    return [expr {$sum(vbb) / $n(vbb) - $sum(yg) / $n(yg)}]
+}
+set best {}
+for {set lead 0} {$lead <= $nrest} {incr lead} {
+    set D [concat [rep $lead yg] [rep $npair {yg vbb}] [rep [expr {$nrest - $lead}] yg] vbb]
+    if {$best eq {} || abs([offset $D]) < abs([offset $best])} { set best $D }
+}
+puts "MIRROR [string map {yg D vbb C} $best] offset [format %.3f [offset $best]] fingers"
 set s [list vdd]
-foreach n $d { lappend s $n vdd }
+foreach n $best { lappend s $n vdd }
 set s [lrange $s 0 end-1]
 set nfp [expr {$ngd + $ngc}]
 lassign [pcell xmp $xl $wp $lp $nfp $s] cx hw
 set ppp [expr {$lp + 0.38}]
-pbar pg [expr {$cx - ($nfp / 2.0 - 0.5) * $ppp}] [expr {$cx + $hw - 0.46 + 0.7}] $wp $lp
+pbar yg [expr {$cx - ($nfp / 2.0 - 0.5) * $ppp}] [expr {$cx + $hw - 0.46 + 0.7}] $wp $lp
 set xl [expr {$cx + $hw + 2.0}]
 set ngx [expr {int([size lna_bias xmpx ng])}]
 set wx [expr {[size lna_bias xmpx w] / $ngx}]
 set lx [size lna_bias xmpx l]
 lassign [pcell xmpx $xl $wx $lx $ngx [alt vdd mirror $ngx]] cx hw
-pbar pg [expr {$cx - ($ngx / 2.0 - 0.5) * ($lx + 0.38)}] [expr {$cx + $hw - 0.46 + 0.7}] $wx $lx
+pbar yg [expr {$cx - ($ngx / 2.0 - 0.5) * ($lx + 0.38)}] [expr {$cx + $hw - 0.46 + 0.7}] $wx $lx
 set xpr [expr {$cx + $hw + 1.5}]
 # vdd bus over the row
 rect metal3 [expr {$xpl - 0.5}] $yvd1 $xpr $yvd2
@@ -377,8 +396,12 @@ drop vcas 30.0 [expr {$ylo - $tc + 1}]
 drop vbb 110.0 [expr {$ylo - $tc + 1}]
 
 # ================================================================ Buses and tracks
-# mirror, x and y run out to the left edge, the ports toward lna_core
+# mirror, x and y run out to the left edge, the ports toward lna_core; y's two tracks joined there
+# on Metal5
 foreach n {mirror x y} { lappend X($n) 0.0 }
+rect metal5 -0.1 [expr {$T(y)-0.15}] 0.1 [expr {$T(yg)+0.15}]
+foreach n {y yg} { via via4 0.0 $T($n) }
+lappend X(yg) 0.0
 foreach n $nets {
     set xs [lsort -real $X($n)]
     rect metal4 [expr {[lindex $xs 0] - 0.35}] [expr {$T($n)-0.25}] [expr {[lindex $xs end] + 0.35}] [expr {$T($n)+0.25}]

@@ -9,9 +9,11 @@ load lna_core -silent
 snap internal
 
 # Gencell NAME of GEN centred at (cx, cy), turned by rot degrees; returns half width and height
-# (of Magic's box: the ring's centre line is 0.46 um inside it)
+# (of Magic's box: the ring's centre line is 0.46 um inside it). Generate it at (cx, cy) itself:
+# Magic forgets a new copy that lands exactly on an identical cell, as one generated at the
+# origin would on M1's first column when M1 sits centred under M2.
 proc place {gen name cx cy params {rot 0}} {
-    box values 0 0 0 0
+    box values ${cx}um ${cy}um ${cx}um ${cy}um
     magic::gencell sg13g2::$gen $name {*}$params
     select cell $name
     if {$rot != 0} { rotate $rot }
@@ -45,7 +47,11 @@ foreach inst {XM1_01 XM2_01} ng [list $ng1 $ng2] {
 }
 set s   0.51                            ;# strip pitch
 set hs  0.43                            ;# half length of a strip's Metal1
-set dx1 [expr {($ng1 - $ng2) * $s / 2.0 + $s}] ;# M1 from its column: its strip j under M2's j+1
+# Offset M1 under M2 by o strips, the odd count nearest centring (1 at ng2 = 9, 3 at 12): M1's
+# drain strips (odd j) then sit under M2's source strips (even j + o), the shortest n1
+set o [expr {2 * int(floor(($ng2 - $ng1) / 4.0)) + 1}]
+if {$o + $ng1 > $ng2} { error "lna_core.tcl: M1's $ng1 fingers do not fit under M2's $ng2" }
+set dx1 [expr {(2 * $o + $ng1 - $ng2) * $s / 2.0}] ;# M1 from its column: its strip j under M2's j+o
 # Guard ring offsets: M2 0.55 um at the sides (room for its tap); M1 1.5 um above and below,
 # at the sides to M2's width: 1.27 fF from a cell's gate to ground, 2.95 fF at the least 0.22 um
 set g2x 0.55
@@ -61,10 +67,15 @@ proc mos {inst guard} {
     return [concat [list w [expr {[size lna_core $inst w] / $ng}] l [size lna_core $inst l] nf $ng \
         viagate 0 viasrc 0 viadrn 0] $guard]
 }
+# Place each column's cells at their own spots (the first column's M2 at the origin, then moved
+# up once the cells' heights are known)
+set pitch 0.0
+set y2 0.0
 for {set i 0} {$i < $ncol} {incr i} {
     set n [format %02d [expr {$i + 1}]]
-    lassign [place sg13_lv_rfnmos XM1_$n 0 0 [mos XM1_$n [list set_x_to_guard $g1x set_y_to_guard $g1y]]] hw1 hh1
-    lassign [place sg13_lv_rfnmos XM2_$n 0 0 [mos XM2_$n [list set_x_to_guard $g2x]]] hw2 hh2
+    set x [expr {$i * $pitch}]
+    lassign [place sg13_lv_rfnmos XM1_$n [expr {$x + $dx1}] 0 [mos XM1_$n [list set_x_to_guard $g1x set_y_to_guard $g1y]]] hw1 hh1
+    lassign [place sg13_lv_rfnmos XM2_$n $x $y2 [mos XM2_$n [list set_x_to_guard $g2x]]] hw2 hh2
     if {abs($hw1 - $hw2) > 0.001} { error "lna_core.tcl: M1's and M2's cells differ in width" }
     set pitch [expr {2 * ($hw2 - 0.46)}]
     set r1y [expr {$hh1 - 0.46}]          ;# M1's ring lines above and below
@@ -86,7 +97,7 @@ set yn1 [expr {$r1y + 0.255}]          ;# n1 bar, between the rows' rings
 for {set i 0} {$i < $ncol} {incr i} {
     set x [expr {$i * $pitch}]
     set x1 [expr {$x + $dx1}]
-    # M1: strip j; even j (sources) down to the src bus, odd j (drains) up into M2's strip j+1.
+    # M1: strip j; even j (sources) down to the src bus, odd j (drains) up into M2's strip j+o.
     for {set j 0} {$j <= $ng1} {incr j} {
         set sx [expr {$x1 + ($j - $ng1 / 2.0) * $s}]
         if {$j % 2 == 0} {
@@ -118,9 +129,11 @@ for {set i 0} {$i < $ncol} {incr i} {
     rect metal1 [expr {$x1 + $pitch / 2.0 - 0.14}] $r1y [expr {$x1 + $pitch / 2.0 + 0.14}] [expr {$r1y + 0.51}]
 }
 
-# n1 bar: Metal2 between the rows, first column's strip 0 to the last's strip ng2 - 1
+# n1 bar: Metal2 between the rows, first column's strip 0 to the last's last source strip
+# (ng2 when ng2 is even, ng2 - 1 when odd), so every M2 source strip lands on it
+set kl [expr {$ng2 - $ng2 % 2}]
 rect metal2 [expr {-$ng2 * $s / 2.0 - 0.1}] [expr {$yn1 - 0.1}] \
-    [expr {($ncol - 1) * $pitch + ($ng2 - 2) * $s / 2.0 + 0.1}] [expr {$yn1 + 0.1}]
+    [expr {($ncol - 1) * $pitch + ($kl - $ng2 / 2.0) * $s + 0.1}] [expr {$yn1 + 0.1}]
 
 # src bus: Metal2+3, 3 um, under M1's lower ring; out bus: Metal2+3, 2 um, over M2's upper ring
 foreach {ya yb} [list [expr {$ysb - 3.0}] $ysb $yob [expr {$yob + 2.0}]] {
@@ -208,9 +221,19 @@ foreach h [list $hl $hr] {
 }
 stack 2 5 $hl $ry
 rect metal5 [expr {$hl - 0.15}] [expr {$ry - 0.2}] [expr {$hl + 0.15}] 0.0
-# Riso's ring to M1's lower ring line, at four columns clear of the mirror's cells
-foreach i {0 3 12 15} {
+# Riso's ring to M1's lower ring line on four ring lines over the bar, 1 um inside its heads and
+# 1 um clear of the mirror's cells: the outermost each end and the nearest each side of the cells
+set mxa [expr {$xmb - $hwb - 1.0}]
+set mxb [expr {$xmn + $hwn + 1.0}]
+set left {}
+set right {}
+for {set i 0} {$i <= $ncol} {incr i} {
     set x [expr {$xl + $i * $pitch}]
+    if {$x < $hl + 1.0 || $x > $hr - 1.0} continue
+    if {$x < $mxa} { lappend left $x } elseif {$x > $mxb} { lappend right $x }
+}
+if {[llength $left] == 0 || [llength $right] == 0} { error "lna_core.tcl: no ring line for Riso's ring links" }
+foreach x [lsort -unique -real [list [lindex $left 0] [lindex $left end] [lindex $right 0] [lindex $right end]]] {
     rect metal1 [expr {$x - 0.14}] [expr {$ry + 0.8}] [expr {$x + 0.14}] [expr {-$r1y}]
 }
 

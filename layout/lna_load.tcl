@@ -30,8 +30,9 @@ move to [expr {$rx - $rhw}]um [expr {-$rhh}]um
 select clear
 set gx [expr {$rx + $rhw - 0.46}]      ;# centre line of the guard ring's right side
 
-# vdd: Ct's bottom plate on Metal5 to Rp's lower head
-rect metal5 [expr {$mh - 1.0}] [expr {-$hd - 0.5}] [expr {$rx + 0.5}] [expr {-$hd + 0.5}]
+# vdd: Ct's bottom plate on Metal5 to Rp's lower head, up to the plate's edge when Rp's head
+# sits below it
+rect metal5 [expr {$mh - 1.0}] [expr {-$hd - 0.5}] [expr {$rx + 0.5}] [expr {max(-$hd, -$mh) + 0.5}]
 stack25 $rx [expr {-$hd}]
 
 # out: Rp's upper head, Metal5 island, TopVia1, Ct's top plate on TopMetal1

@@ -8,6 +8,17 @@ foreach block {lna_decap lna_core lna_load lna_buf lna_bias} {
     source [file join $root layout $block.tcl]
     # lna_buf's out pin: its Cout plates' strap, centred at (xc, yco) in its own coordinates
     if {$block eq "lna_buf"} { set buf_out [list $xc $yco] }
+    # lna_buf's vbb and enb stubs (Metal3): their right ends and heights; its vdd bus's foot
+    if {$block eq "lna_buf"} {
+        set buf_vbb [list $xvb [expr {$y4 - $g4}]]
+        set buf_enb [list $xen [expr {$yh + $gh}]]
+        set buf_vdd [list $xc $yd1]
+    }
+    # lna_core's right ring line (xr), M1's centre (xm), the mirror's pins (xtrk), Riso's right
+    # head (hr, ry) and M2's gate taps (xt2)
+    if {$block eq "lna_core"} {
+        set core [dict create xr $xr xm $xm xtrk $xtrk hr $hr ry $ry xt2 $xt2]
+    }
     # lna_load's Rp column (rx) and its heads' height (hd), from Ct's and Rp's sizes
     if {$block eq "lna_load"} { set load_rx $rx; set load_hd $hd }
 }
@@ -44,7 +55,7 @@ proc probe {name layer x y {h 0.2}} {
 }
 
 # lna_core's left edge and lna_bias's own left edge, as their scripts draw them
-set core_box {-5.685 -40.32 101.085 36.41}
+set core_box {-6.45 -40.32 124.8 36.41}
 set bias_box {-0.5 -12.09 126.8 85.8}
 
 # Placement
@@ -52,9 +63,10 @@ set gap  14.0                                  ;# strap channel between lna_bias
 set xbr  [expr {[lindex $core_box 0] - $gap}]  ;# lna_bias's right edge (its own left edge)
 set bx0  [expr {$xbr + [lindex $bias_box 0]}]  ;# mirror: x' = bx0 - x
 proc bx {x} { return [expr {$::bx0 - $x}] }
-set dxb  118.085                               ;# lna_buf's shift: 13 um right of lna_core
+set xe   [dict get $core xr]                   ;# lna_core's right ring line: the tank's side
+set dxb  [expr {[lindex $core_box 2] + 17.0}]  ;# lna_buf's shift: 13 um right of lna_core
 set dyb  7.085                                 ;# lna_buf's in strap on lna_core's out bus (y 6.21)
-set lx   104.5                                 ;# lna_load's centre
+set lx   [expr {$xe + 3.6}]                    ;# lna_load's centre
 set ly   0.5
 block lna_core xcore 0 0
 block lna_bias xbias $bx0 0 1
@@ -64,10 +76,10 @@ block lna_load xload $lx $ly
 # ---- Tank: lna_core's out bus (Metal3, y 5.21-7.21) up to a Metal5 strap into lna_buf's in strap
 set yt1 5.21
 set yt2 7.21
-set xt0 99.6
-rect metal3 $xt0 $yt1 100.9 $yt2
-foreach v {via3 via4} { rect $v [expr {$xt0 + 0.2}] [expr {$yt1 + 0.2}] 100.7 [expr {$yt2 - 0.2}] }
-rect metal4 $xt0 $yt1 100.9 $yt2
+set xt0 [expr {$xe - 1.3}]
+rect metal3 $xt0 $yt1 $xe $yt2
+foreach v {via3 via4} { rect $v [expr {$xt0 + 0.2}] [expr {$yt1 + 0.2}] [expr {$xe - 0.2}] [expr {$yt2 - 0.2}] }
+rect metal4 $xt0 $yt1 $xe $yt2
 rect metal5 $xt0 $yt1 [expr {$dxb + 1.3}] $yt2
 # lna_load's out island (Metal5 under its TopVia1), down from the strap
 set xo [expr {$lx + $load_rx}]
@@ -78,8 +90,8 @@ rect metal5 [expr {$xo - 0.6}] [expr {$ly + $load_hd - 0.6}] [expr {$xo + 0.6}] 
 # lna_core's band stack (Metal3, x -2.96)
 set yv1 8.3
 set yv2 9.1
-stack 1 3 100.5 8.7 0.2
-rect metal3 100.2 $yv1 [expr {$dxb - 2.5}] $yv2
+stack 1 3 [expr {$xe - 0.4}] 8.7 0.2
+rect metal3 [expr {$xe - 0.7}] $yv1 [expr {$dxb - 2.5}] $yv2
 set xg [expr {$lx + 5.78}]
 rect metal1 [expr {$xg - 0.08}] [expr {$ly - 0.5}] [expr {$xg + 0.8}] [expr {$ly + 0.5}]
 stack 1 4 [expr {$xg + 0.45}] $ly 0.2
@@ -90,7 +102,7 @@ rect metal3 [expr {$xss - 0.3}] -6.2 [expr {$xss + 0.3}] $yv2
 rect metal3 [expr {$xss - 0.3}] $yv1 -2.5 $yv2
 
 # ---- lna_bias's Metal4 tracks out to the channel (its own x from each track's end to its edge)
-foreach {net y x0} {x 4.4 -0.35 y 5.6 -0.35 mirror 11.6 -0.35 vb 6.8 1.91 iref 8.0 5.13 vcas 9.2 19.91 vbb 12.8 33.96 en 15.2 22.34 enb 16.4 20.62} {
+foreach {net y x0} {x 4.4 -0.35 y 5.6 -0.35 mirror 11.6 -0.35 vb 6.8 1.91 iref 8.0 5.13 vcas 9.2 13.99 vbb 12.8 28.04 en 15.2 22.34 enb 16.4 17.84} {
     set ytr($net) $y
     set xin($net) [bx [expr {$x0 + 0.3}]]
 }
@@ -112,15 +124,15 @@ set ybot -13.0
 stack 4 5 $xvb $ytr(vb) 0.2
 rect metal5 [expr {$xvb - 0.3}] [expr {$ybot - 0.3}] [expr {$xvb + 0.3}] $ytr(vb)
 stack 4 5 $xvb $ybot 0.2
-set xri 85.725
-set yri -11.72
+set xri [dict get $core hr]
+set yri [dict get $core ry]
 rect metal4 [expr {$xvb - 0.3}] [expr {$ybot - 0.3}] [expr {$xri + 0.3}] [expr {$ybot + 0.3}]
 rect metal4 [expr {$xri - 0.3}] [expr {$ybot - 0.3}] [expr {$xri + 0.3}] $yri
 stack 2 4 $xri $yri 0.1
 
 # ---- The mirror (lna_core's Mb and Mn): x and y on Metal3, the gate on Metal4, down the
 # channel on Metal5 to lna_core's pins at its left edge
-set xpin -5.255
+set xpin [expr {[dict get $core xtrk] + 0.3}]
 foreach {net xc yp lay} [list x $xmx -9.42 metal3 y $xmy -10.12 metal3 mirror $xmg -7.37 metal4] {
     stack 4 5 $xc $ytr($net) 0.2
     rect metal5 [expr {$xc - 0.3}] [expr {$yp - 0.3}] [expr {$xc + 0.3}] $ytr($net)
@@ -135,7 +147,7 @@ foreach {net xc yp lay} [list x $xmx -9.42 metal3 y $xmy -10.12 metal3 mirror $x
 
 # ---- vcas: down the channel on Metal4 to lna_core's vcas strap (Metal4, y 3.77-4.17)
 rect metal4 [expr {$xvc - 0.3}] 3.77 [expr {$xvc + 0.3}] [expr {$ytr(vcas) + 0.25}]
-rect metal4 [expr {$xvc - 0.3}] 3.77 2.8 4.17
+rect metal4 [expr {$xvc - 0.3}] 3.77 [dict get $core xt2] 4.17
 
 # ---- vbb and enb: up the channel on Metal5, over the top on Metal4, down on Metal5 beside
 # lna_buf to its stubs (Metal3), which run on out to the right
@@ -143,9 +155,11 @@ set ybb 52.2
 set yeb 53.7
 set xr1 [expr {$dxb + 62.9}]
 set xr2 [expr {$dxb + 64.4}]
-set ysb [expr {$dyb - 10.225}]                 ;# vbb stub centre
-set yse [expr {$dyb + 11.27}]                  ;# enb stub centre
-foreach {net xc yt xr ys xs} [list vbb $xvbb $ybb $xr1 $ysb 46.5 enb $xenb $yeb $xr2 $yse 37.0] {
+set ysb [expr {$dyb + [lindex $buf_vbb 1]}]   ;# vbb stub centre
+set yse [expr {$dyb + [lindex $buf_enb 1]}]   ;# enb stub centre
+set xsb [expr {[lindex $buf_vbb 0] - 0.2}]
+set xse [expr {[lindex $buf_enb 0] - 0.27}]
+foreach {net xc yt xr ys xs} [list vbb $xvbb $ybb $xr1 $ysb $xsb enb $xenb $yeb $xr2 $yse $xse] {
     stack 4 5 $xc $ytr($net) 0.2
     rect metal5 [expr {$xc - 0.3}] $ytr($net) [expr {$xc + 0.3}] [expr {$yt + 0.3}]
     stack 4 5 $xc $yt 0.2
@@ -161,9 +175,9 @@ foreach {net xc yt xr ys xs} [list vbb $xvbb $ybb $xr1 $ysb 46.5 enb $xenb $yeb 
 set yd 26.25
 rect metal3 [bx 20.0] 25.5 [expr {$xbr + 0.9}] 27.0
 stack 3 4 [expr {$xbr + 0.5}] $yd 0.2
-set xbd [expr {$dxb + 30.12}]
+set xbd [expr {$dxb + [lindex $buf_vdd 0]}]
 rect metal4 [expr {$xbr + 0.2}] [expr {$yd - 0.5}] [expr {$xbd + 1.0}] [expr {$yd + 0.5}]
-rect metal4 [expr {$xbd - 1.0}] [expr {$dyb + 13.5}] [expr {$xbd + 1.0}] [expr {$yd + 0.5}]
+rect metal4 [expr {$xbd - 1.0}] [expr {$dyb + [lindex $buf_vdd 1] + 1.26}] [expr {$xbd + 1.0}] [expr {$yd + 0.5}]
 set xld [expr {$lx + $load_rx - 2.22}]
 stack 4 5 $xld [expr {$ly - $load_hd}] 0.2
 rect metal4 [expr {$xld - 0.4}] [expr {$ly - $load_hd - 0.4}] [expr {$xld + 0.4}] [expr {$yd + 0.5}]
@@ -172,24 +186,26 @@ rect metal4 [expr {$xld - 0.4}] [expr {$ly - $load_hd - 0.4}] [expr {$xld + 0.4}
 # (Metal4, y 51.9-54.0); Crf_3 (its own x 93.6) over the drops. vdd: a 4 um TopMetal1 drop from
 # its top plates to the vdd rail (Metal4, y 25.75-26.75); vss: a 4 um Metal5 drop from Crf_3's
 # bottom plate to the vss strap (Metal3, y 8.3-9.1), between lna_core and lna_buf.
-set dxd 10.0
+set dxd [expr {$xe - 90.9}]
 set dyd 70.6
 block lna_decap xdecap $dxd $dyd
 set ydb [expr {$dyd - 15.1}]                   ;# the MIMs' lower edge (Metal5)
-rect metal6 100.0 25.4 104.0 [expr {$ydb + 1.5}]
-rect metal5 100.0 25.4 104.0 27.1
-rect via5 100.2 25.6 103.8 26.9
-rect via4 100.2 25.95 103.8 26.55
-rect metal5 108.2 8.3 112.2 [expr {$ydb + 1.0}]
-rect metal4 108.2 8.3 112.2 9.1
-foreach v {via3 via4} { rect $v 108.4 8.5 112.0 8.9 }
+set xdd [expr {$xe - 0.9}]                    ;# the vdd drop's left edge
+set xds [expr {$xe + 7.3}]                    ;# the vss drop's left edge
+rect metal6 $xdd 25.4 [expr {$xdd + 4.0}] [expr {$ydb + 1.5}]
+rect metal5 $xdd 25.4 [expr {$xdd + 4.0}] 27.1
+rect via5 [expr {$xdd + 0.2}] 25.6 [expr {$xdd + 3.8}] 26.9
+rect via4 [expr {$xdd + 0.2}] 25.95 [expr {$xdd + 3.8}] 26.55
+rect metal5 $xds 8.3 [expr {$xds + 4.0}] [expr {$ydb + 1.0}]
+rect metal4 $xds 8.3 [expr {$xds + 4.0}] 9.1
+foreach v {via3 via4} { rect $v [expr {$xds + 0.2}] 8.5 [expr {$xds + 3.8}] 8.9 }
 # Label the damp node for the extraction's names, on the Metal5 bridge of Cdamp_1 and Cdamp_2
 box values [expr {$dxd + 15.4}]um [expr {$dyd + 31.0}]um [expr {$dxd + 15.8}]um [expr {$dyd + 31.4}]um
 paint metal5
 label damp c metal5
 
 # ---- Ports, on metal of this cell
-set xm 48.57
+set xm [dict get $core xm]
 proc term {name layer x y {h 0.3}} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     pin $name $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -209,5 +225,5 @@ probe vb   metal5 $xvb -2.0
 probe vcas metal4 $xvc 6.0
 probe vbb  metal5 $xvbb 30.0
 probe enb  metal5 $xenb 30.0
-probe n1   metal2 40.3 2.625 0.1
+probe n1   metal2 [expr {$xm - 8.27}] 2.625 0.1
 probe sf   metal3 [expr {$dxb + 2.0}] [expr {$dyb - 2.75}]
