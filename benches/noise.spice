@@ -10,7 +10,9 @@ Thurn noise bench: NF at 5.9 GHz referred to a 290 K source
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xref vdd iref iref_source
+* The board's reference: 470 uA, set by `at` for the rows at the ends of the IREF range
+.param iref=470u
+Xref vdd iref iref_source iref={iref}
 Vin emf 0 dc 0 ac 1
 Xrs emf p1 source_50
 Xbrd p1 rfin board_in

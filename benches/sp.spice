@@ -9,7 +9,9 @@ Thurn sp bench: S-parameters with 50 ohm ports, the mixer model in parallel at R
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xref vdd iref iref_source
+* The board's reference: 470 uA, set by `at` for the rows at the ends of the IREF range
+.param iref=470u
+Xref vdd iref iref_source iref={iref}
 * Port 1: 50 ohm source into the board's Cdc and Lg, then the RFIN pad.
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Xbrd p1 rfin board_in

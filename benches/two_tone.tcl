@@ -2,10 +2,11 @@
 #
 # A signoff command bench (cell thurn_core): the whole LNA ($SIGNOFF_NETLIST's thurn_core inside
 # cells/thurn.spice) behind the noiseless 50 ohm source, the board and the pad, into 50 ohm beside
-# the mixer model; two tones at 5.88 and 5.92 GHz, two copies 10 dB apart in one transient. IIP3 is
-# referred to each tone's available power and taken from the fundamentals and third-order products
-# at RFOUT (model/iip3.tcl, as the model bench), at the lower level; the upper checks the slope, and
-# the tank's node (out, ahead of the follower) shows where the products arise. Exits 1 when a simulation or a measurement fails,
+# the mixer model (or, with -load mixer, into the mixer model alone); two tones at 5.88 and
+# 5.92 GHz, two copies 10 dB apart in one transient. IIP3 is referred to each tone's available
+# power and taken from the fundamentals and third-order products at RFOUT (model/iip3.tcl, as the
+# model bench), at the lower level; the upper checks the slope, and the tank's node (out, ahead of
+# the follower) shows where the products arise. Exits 1 when a simulation or a measurement fails,
 # or the products do not grow at 3 dB per dB (a level past the cubic region or at the transient's
 # floor).
 
@@ -26,9 +27,19 @@ set tsettle 5e-9
 set tstop [expr {$tsettle + 1.0/($f2 - $f1)}]
 set tmax 1e-12
 
+# Read the options: -load 50 (the fixture's 50 ohm port beside the mixer) or mixer (RFOUT into
+# the mixer's input alone, as the IP is used)
+set opts [dict create -load 50]
+foreach {key value} $argv {
+    if {![dict exists $opts $key]} { fail "unknown option $key (known: [dict keys $opts])" }
+    dict set opts $key $value
+}
+set load [dict get $opts -load]
+if {$load ni {50 mixer}} { fail "-load is 50 or mixer, not $load" }
+
 if {[catch {spice::setup} setting]} { fail $setting }
 dict with setting {}
-say "corner $corner in $dir"
+say "corner $corner, RFOUT into [expr {$load eq {50} ? {50 ohm beside the mixer} : {the mixer alone}}], in $dir"
 
 set a_hi [iip3::amplitude $pin_hi $rs]
 set a_lo [iip3::amplitude $pin_lo $rs]
@@ -47,15 +58,15 @@ Vl1 tl ml dc 0 sin(0 $a_lo $f1)
 Vl2 ml 0 dc 0 sin(0 $a_lo $f2)
 "
 foreach n {h l} {
-    append deck "* Copy $n: board, pad, the LNA, 50 ohm beside the mixer model
+    append deck "* Copy $n: board, pad, the LNA, the mixer model (and 50 ohm beside it)
 Xr$n vdd iref$n iref_source
 Xs$n t$n p$n source_50
 Xb$n p$n rfin$n board_in
 Xp$n rfin$n 0 rf_pad
 Xd$n rfin$n rfout$n en iref$n vdd 0 thurn
-Xl$n rfout$n 0 load_50
 Xm$n rfout$n 0 mixer_in
 "
+    if {$load eq "50"} { append deck "Xl$n rfout$n 0 load_50\n" }
 }
 append deck "
 .control
