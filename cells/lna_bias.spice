@@ -22,8 +22,10 @@ xncs vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * iref pin is Mbc's drain, Rx below the mirror's gate
 * Mbc: 16 of M2's fingers at its 31 uA/um (ratio 192/16); Mb's Vds follows M1's
 xmbc iref vcas x vss sg13_lv_nmos w=16u l=0.13u ng=16
-* xnis: 2 um; sinks IREF to vss with EN low
-xnis iref enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* xnis: 4 um; sinks IREF to vss with EN low, and holds the pin (and through Rx the mirror's gate)
+* at 0.13 V or less at ss, 1.08 V and 125 C, so Mn, whose drain meets Mpd's diode, stays off:
+* at 2 um the pin rose to 0.9 V there and Mn drew 0.5 mA through Mpd
+xnis iref enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
 * Lift: Ix from Mpx through Rx into the pin holds the mirror's gate Ix Rx above the pin, so the
 * pin sits that much lower under vdd; VB is the mirror's gate through Rf-Cf, M1's current its
