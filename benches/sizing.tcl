@@ -1,8 +1,8 @@
 # sizing bench: the sizing script's choice against ngspice (a signoff command bench)
 # The script's choice in ideal wiring at signoff's corner ($SIGNOFF_HEADER): M1 as k instances of
-# ng fingers under an equal M2, gate biased for the script's ID, cascode for M1's Vds of 0.4 V
-# (the device table's); the fixture's rf_pad, ind_board for Lg and ind_chip for Ls; ideal DC
-# blocks, chokes and 50 ohm ports.
+# ng fingers under the script's M2 (m2_k instances of m2_ng fingers), gate biased for the script's
+# ID, cascode for M1's Vds of 0.4 V (the device table's); the fixture's rf_pad, ind_board for Lg
+# and ind_chip for Ls; ideal DC blocks, chokes and 50 ohm ports.
 #   nf_spice_db   .noise at 5.9 GHz, 10 log10(1 + inoise^2/(4k 290 K 50))
 #   f0_spice_ghz  .sp 5 to 7 GHz in 1 MHz steps: Im(Zin) = 0 nearest 5.9 GHz; s11_spice_db at 5.9
 #   rg_spice_ohm  one M1 instance, drain held: Re((V(g) - V(GP))/Ig) at 5.9 GHz over k, the
@@ -53,13 +53,14 @@ set s [dict create]
 foreach line [split $out \n] {
     if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} { dict set s $name $value }
 }
-foreach key {k ng wf_um vgs_v id_ma ls_nh lg_nh f nf_db f0_ghz rg_ohm zin_re_ohm zin_im_ohm} {
+foreach key {k ng wf_um vgs_v id_ma ls_nh lg_nh f nf_db f0_ghz rg_ohm zin_re_ohm zin_im_ohm m2_k m2_ng} {
     if {![dict exists $s $key] || ![string is double -strict [dict get $s $key]]} {
         fail "lna_size.tcl printed no readable $key"
     }
 }
 dict with s {}
 set w_um [expr {$ng * $wf_um}]
+set w2_um [expr {$m2_ng * $wf_um}]
 set id [expr {$id_ma * 1e-3}]
 
 # ------------------------------------------------------------------------------------------------
@@ -90,8 +91,8 @@ foreach c {a b} {
     for {set i 1} {$i <= $k} {incr i} {
         puts $fh "xm1$c$i d$c g$c s$c 0 sg13_lv_nmos w=${w_um}u l=0.13u ng=$ng rfmode=1"
     }
-    for {set i 1} {$i <= $k} {incr i} {
-        puts $fh "xm2$c$i o$c vcas d$c 0 sg13_lv_nmos w=${w_um}u l=0.13u ng=$ng rfmode=1"
+    for {set i 1} {$i <= $m2_k} {incr i} {
+        puts $fh "xm2$c$i o$c vcas d$c 0 sg13_lv_nmos w=${w2_um}u l=0.13u ng=$m2_ng rfmode=1"
     }
     puts $fh "xls$c s$c 0 ind_chip l=${ls_nh}n"
     puts $fh "vid$c vddn t$c 0"
@@ -159,7 +160,7 @@ foreach {name expr} [list \
     m1_igig [group m1a $k _igig] \
     m1_rgate [group m1a $k _rgate] \
     m1_sub  [group m1a $k {_rbulk _rwell _rjuns _rjund}] \
-    m2      [group m2a $k {{}}] \
+    m2      [group m2a $m2_k {{}}] \
     lg      "onoise_r.xlga.r1^2" \
     ls      "onoise_r.xlsa.r1^2"] {
     puts $fh "let n_$name = ($expr)/onoise_spectrum^2*inoise_spectrum^2/$kT0"
@@ -177,7 +178,7 @@ close $fh
 # Run and read
 
 set log [file join $dir sizing.log]
-puts stderr "sizing bench: ngspice on the script's choice (k $k, ng $ng, Ls $ls_nh nH, Lg $lg_nh nH)"
+puts stderr "sizing bench: ngspice on the script's choice (k $k, ng $ng, M2 $m2_k x $m2_ng, Ls $ls_nh nH, Lg $lg_nh nH)"
 set status [catch {exec ngspice -b $deck >& $log} msg]
 set fh [open $log]; set text [read $fh]; close $fh
 if {$status} { fail "ngspice failed ($msg); log $log" }

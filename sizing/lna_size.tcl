@@ -1,4 +1,4 @@
-# lna_size: fixed-power noise sizing of Thurn's input stage (M1, Ls, Lg)
+# lna_size: fixed-power noise sizing of Thurn's input stage (M1, Ls, Lg) and its cascode M2
 # After "A Systematical Approach for Noise in CMOS LNA" (Feng Dong and Shi Bingxue), sections 2
 # and 3, eqs. 1-13, with the fixed-power optimum found numerically. Eq. 2 read as
 # i_nd^2 = 4kT gamma gd0, eq. 3 as i_ng^2 = 4kT delta w^2 Cgs^2/(5 gd0); c = 0.395j (eq. 4),
@@ -8,6 +8,12 @@
 # Ls and Lg for Zin(w0) = Rs with the pad and Cgd's Miller load; F by eq. 6. The least F wins.
 # Beyond the reference's device: Cgd to M1's drain (held by the cascode's Yx), Cgb, gmb and Csb;
 # with them and the pad at zero every expression is the reference's.
+# Then M2: the fewest fingers (k2 instances) that leave M1 the headroom target over its saturation
+# voltage at each design corner; F and Zin are taken again at M1's Ls and Lg with M2's admittance
+# on M1's drain in Yx and M2's channel noise in F (f_m2). The match is kept from M1's sizing
+# (under an equal cascode): a wider M2 lowers M1's gain to its drain, so Cgd feeds back less and
+# Re(Zin) falls a little (zin_re_ohm; under make sizing's M2 no Ls brings it to Rs: it peaks at
+# 49.2 ohm, Lg's loss included, at Ls 1.23 nH); f_equal_cascode is F under the equal cascode.
 # Usage: tclsh sizing/lna_size.tcl [-option value ...] (-help); prints `name = value` lines, and
 # exits 1 with a message on stderr on bad input. Sourced, it defines ::lna_size and runs nothing.
 
@@ -30,8 +36,31 @@ namespace eval ::lna_size {
         qlg 30  qls 10  gamma 0.666667  delta 1.333333  c 0.395  gmratio kit  bulk ground
         ngcon 2  tempc 27  vodmin 0.10  vodmax 0.31  vodstep 0.005  idmodel table  rg kit
         rch ref  table ""  list 0
+        vcas 1.08  vsrc 13.4e-3  headroom 30e-3  vdsat1 auto  k2 16  ng2min 3  ng2max 30
+        dvgs2 {ss_hot 0.019 ss_cold 0.078}  dvdsat1 {ss_hot -0.008 ss_cold -0.047}
     }
-    variable columns {vod vgs vth id gm gds gd0 gmb gx cgs cgd cgb csb cx}
+    # M2's defaults. vcas: M2's gate at vdd, the worst case 1.08 V (the ss corners). vsrc: M1's
+    # source over ground, Ls's DC resistance of 2 ohm under 6.7 mA (M1's 6 mA and the mirror's Mb
+    # and Mn, 0.5 and 0.19 mA, whose sources share M1's). headroom: M1's vds - vdss (PSP's) at
+    # every corner. vdsat1 auto: M1's Vod in the table plus the corner's dvdsat1 (or one voltage at
+    # every corner; -vdsat1 0 with -headroom V asks for Vds1 >= V). ng2max 30: M2 at 5 times M1.
+    # dvgs2 and dvdsat1, by design corner: M2's Vgs in its place over the table's vgs2 at its
+    # current density (the table is tt, 27 C, M2's source 0.4 V over bulk), and PSP's vdss of M1
+    # less its table Vod. From make sizing-corner (sizing/cascode_corner.tcl: ngspice-45, one M1
+    # instance at 375 uA under one M2, mos_ss at 125 and -40 C, 1.08 V) at 12 fingers: ss_hot
+    # +0.0193 and -0.0079 V, ss_cold +0.0776 and -0.0466 V. Their sum grows with M2's width (its
+    # source rises, its body effect with it): 27 mV at 9 fingers to 36 mV at 16 at ss_cold, so
+    # values at the chosen width are the ones to keep. ss_cold sets the width; tt and ff_cold
+    # (1.2 and 1.32 V) keep 0.21 V or more at 12 fingers in that run.
+    # The choice (make sizing): 16 x 12 fingers, the drawn M2, with M1 39 mV over its vdss at
+    # ss_cold and 59 mV at ss_hot; 11 fingers leave 28.5 mV at ss_cold (29.9 mV in make
+    # sizing-corner's ngspice run). The headroom bench on cells/lna_core.spice's schematic
+    # (signoff sim headroom --schematic, ss_cold and ss_hot) reads 41.2 and 46.5 mV; its run deck,
+    # printing src and out as well, shows why: Ls's DC path (2 ohm and 0.21 ohm of feeds,
+    # 3.9e-3/K) drops 10.9 mV at -40 C and 20.6 mV at 125 C, not 13.4 mV, and the tank holds M2's
+    # drain at 1.05 and 1.03 V, not at vdd (Vgs2 3.6 mV more at ss_hot). Simulation of the whole
+    # LNA checks every corner.
+    variable columns {vod vgs vth id gm gds gd0 gmb gx cgs cgd cgb csb cx vgs2 gs2 cs2}
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -129,8 +158,21 @@ proc ::lna_size::options {argv} {
         if {[string index $name 0] ne "-" || ![dict exists $o $key]} { error "unknown option $name" }
         dict set o $key $value
     }
-    foreach key {power vdd f0 rs k wf cpad qlg qls gamma delta c ngcon tempc vodmin vodmax vodstep list} {
+    foreach key {power vdd f0 rs k wf cpad qlg qls gamma delta c ngcon tempc vodmin vodmax vodstep list
+                 vcas vsrc headroom k2 ng2min ng2max} {
         if {[catch {dict set o $key [number [dict get $o $key]]} msg]} { error "-$key: $msg" }
+    }
+    # Read the corner offsets: name value pairs, or one value for a single corner
+    foreach key {dvgs2 dvdsat1} {
+        set v [dict get $o $key]
+        if {[llength $v] == 1} { set v [list design $v] }
+        if {[llength $v] % 2 || ![llength $v]} { error "-$key is a list of corner offset pairs (V) or one offset" }
+        set d [dict create]
+        foreach {name x} $v {
+            if {[catch {number $x} n]} { error "-$key: $name: $n" }
+            dict set d $name $n
+        }
+        dict set o $key $d
     }
     dict with o {
         if {$power <= 0} { error "-power must be positive (got $power W)" }
@@ -152,7 +194,19 @@ proc ::lna_size::options {argv} {
         if {$idmodel ni {table eq16}} { error "-idmodel is table or eq16" }
         if {$rg ne "kit" && ([catch {number $rg} r] || $r < 0)} { error "-rg is kit or a resistance in ohm" }
         if {$rch ne "ref" && ([catch {number $rch} r] || $r < 0)} { error "-rch is ref (eq. 8) or a resistance in ohm" }
+        if {$vcas <= 0} { error "-vcas must be positive (got $vcas V)" }
+        if {$vsrc < 0} { error "-vsrc must not be negative (got $vsrc V)" }
+        if {$k2 < 1 || $k2 != int($k2)} { error "-k2 must be a whole number of instances >= 1 (got $k2)" }
+        if {$ng2min < 1 || $ng2min != int($ng2min) || $ng2max < $ng2min || $ng2max != int($ng2max)} {
+            error "-ng2min and -ng2max are whole numbers of fingers, 1 <= ng2min <= ng2max"
+        }
+        if {$vdsat1 ne "auto" && ([catch {number $vdsat1} v] || $v < 0)} { error "-vdsat1 is auto or a voltage >= 0" }
+        if {$vdsat1 eq "auto" && [lsort [dict keys $dvgs2]] ne [lsort [dict keys $dvdsat1]]} {
+            error "-dvgs2 and -dvdsat1 name different corners ([dict keys $dvgs2]; [dict keys $dvdsat1])"
+        }
     }
+    if {[dict get $o vdsat1] ne "auto"} { dict set o vdsat1 [number [dict get $o vdsat1]] }
+    foreach key {k2 ng2min ng2max} { dict set o $key [expr {int([dict get $o $key])}] }
     dict set o k [expr {int([dict get $o k])}]
     dict set o ngcon [expr {int([dict get $o ngcon])}]
     if {[dict get $o gmratio] ne "kit"} { dict set o gmratio [number [dict get $o gmratio]] }
@@ -245,6 +299,9 @@ proc ::lna_size::device {data o vod ng} {
     set d [dict create vod $vod vgs [dict get $r vgs] vth [dict get $r vth] k $k ng $ng wf $wf \
         w [expr {$wum * 1e-6}]]
     foreach q {id gm gds gd0 gmb gx cgs cgd cgb csb cx} { dict set d $q [expr {[dict get $r $q] * $wum}] }
+    # Split the equal cascode's Yx: M1's drain alone is gx - gs2 + jw (cx - cs2)
+    dict set d gd1x [expr {([dict get $r gx] - [dict get $r gs2]) * $wum}]
+    dict set d cd1x [expr {([dict get $r cx] - [dict get $r cs2]) * $wum}]
     if {[dict get $o idmodel] eq "eq16"} { dict set d id [expr {[id_per_um $data eq16 $vod] * $wum}] }
     if {[dict get $o bulk] eq "source"} {
         # Bulk tied to the source: Cgb joins Cgs, gmb and Csb drop out
@@ -259,9 +316,13 @@ proc ::lna_size::device {data o vod ng} {
     return $d
 }
 
-# Yx, the admittance that holds M1's drain X: the kit's (M2's source and M1's drain junction,
-# gx + jw cx from unit_device.sp), or gm2 = gm/gmratio
+# Yx, the admittance that holds M1's drain X: with a chosen M2 (dev's g2, c2), M1's drain
+# (gd1x + jw cd1x) and M2's source (g2 + jw c2); else the kit's equal cascode (M2's source and
+# M1's drain junction, gx + jw cx from unit_device.sp), or gm2 = gm/gmratio
 proc ::lna_size::yx {dev net w} {
+    if {[dict exists $dev g2]} {
+        return [cx [expr {[dict get $dev gd1x] + [dict get $dev g2]}] [expr {$w * ([dict get $dev cd1x] + [dict get $dev c2])}]]
+    }
     if {[dict get $net gmratio] eq "kit"} {
         return [cx [dict get $dev gx] [expr {$w * [dict get $dev cx]}]]
     }
@@ -408,6 +469,21 @@ proc ::lna_size::solve_match {dev net} {
 # source alone. i_ng runs gate to source and i_nd drain to source, the directions of c = +0.395j;
 # i_ng then reaches the output as -A i_ns, so eq. 6's correlation term enters with a minus sign.
 # Sources at the circuit's temperature T, F referred to T0 = 290 K: added terms scaled by T/T0.
+# M2 (when dev holds g2, c2 and gd02): its channel noise i_n2^2 = 4kT gamma gd02 runs inside M2
+# from out to X. With M2's gate (VCAS) and bulk at AC ground and out held by the tank, M2 passes
+# i_o = i_n2 - g2 vX to out (g2 = gm2 + gmb2 + gds2, the table's gs2), vX = hX i_n2 with hX the
+# voltage at X for a unit current into X (the node equations, Cgd's path to the gate included);
+# the source's noise reaches out as -g2 vX(i_ns). Over i_ns^2 = 4kT/Rs:
+#   F_M2 = gamma gd02 Rs |1 - g2 hX|^2 / (g2^2 |vX(i_ns)|^2)
+# Without Cgd, hX = 1/(g2 + Yn1), Yn1 = gd1x + jw Cn1 (Cn1: M1's drain, cd1x, and M2's source,
+# c2), and vX(i_ns) = -(i_d1/i_ns) hX, so
+#   F_M2 = gamma gd02 Rs |Yn1/g2|^2 / |i_d1/i_ns|^2 = gamma gd02 Rs (w0 Cn1/g2)^2 (2 w0/wT)^2
+# for gd1x = 0 at the match (i_d1/i_ns = wT/(2 w0)): the classic cascode term. With Cgd, vX also
+# reaches the resonant gate and returns through gm: make sizing's choice has F_M2 0.080, and 0.007
+# with Cgd at zero and the match solved again. ngspice's .noise of that choice (benches/sizing.tcl
+# under signoff sim at tt) gives 0.078 for M2's channel noise (its idid terms). M2's gate
+# resistance, induced gate noise and substrate network are left out: 0.008, 0.014 and 0.016 more
+# in that run.
 proc ::lna_size::noise_factor {dev net ls lg} {
     variable pi
     variable T0
@@ -432,7 +508,9 @@ proc ::lna_size::noise_factor {dev net ls lg} {
     # i_ng from G to S, i_nd from X to S
     set ing $zero; lset ing $G {-1.0 0.0}; lset ing $S {1.0 0.0}
     set ind $zero; lset ind $X {-1.0 0.0}; lset ind $S {1.0 0.0}
-    lassign [csolve $m [list $ins $vng $vls $ing $ind]] xs xg xl xn xd
+    # i_n2: a unit current into X
+    set in2 $zero; lset in2 $X {1.0 0.0}
+    lassign [csolve $m [list $ins $vng $vls $ing $ind $in2]] xs xg xl xn xd x2
     set hns [lindex $xs $X]
     set a [cscale -1.0 [cdiv [lindex $xn $X] $hns]]
     set b [cdiv [lindex $xd $X] $hns]
@@ -452,8 +530,102 @@ proc ::lna_size::noise_factor {dev net ls lg} {
     set f_ng [expr {$scale * [cabs2 $a] * $sng}]
     set f_nd [expr {$scale * [cabs2 $b] * $snd}]
     set f_c  [expr {-$scale * 2.0 * [re [cmul [cmul $a [cconj $b]] $snc]]}]
-    set f [expr {1.0 + $f_rg + $f_lg + $f_ls + $f_ng + $f_nd + $f_c}]
-    dict create f $f f_rg $f_rg f_lg $f_lg f_ls $f_ls f_ng $f_ng f_nd $f_nd f_c $f_c a $a b $b
+    set f_m2 0.0
+    if {[dict exists $dev g2]} {
+        set g2 [dict get $dev g2]
+        set t2 [csub {1.0 0.0} [cscale $g2 [lindex $x2 $X]]]
+        set f_m2 [expr {$scale * [dict get $net gamma] * [dict get $dev gd02] * $rs * [cabs2 $t2] / ($g2 * $g2 * [cabs2 $hns])}]
+    }
+    set f [expr {1.0 + $f_rg + $f_lg + $f_ls + $f_ng + $f_nd + $f_c + $f_m2}]
+    dict create f $f f_rg $f_rg f_lg $f_lg f_ls $f_ls f_ng $f_ng f_nd $f_nd f_c $f_c f_m2 $f_m2 a $a b $b
+}
+
+# ---------------------------------------------------------------------------------------------
+# The cascode M2
+
+# The table's {current density, vgs2} points (A/um, V), density rising
+proc ::lna_size::vgs2_points {data} {
+    variable columns
+    set i [lsearch $columns id]; set j [lsearch $columns vgs2]
+    lmap r [dict get $data rows] { list [lindex $r $i] [lindex $r $j] }
+}
+
+# vgs2 at current density dens (A/um), linear between points
+proc ::lna_size::vgs2_at {points dens} {
+    set first [lindex $points 0 0]; set last [lindex $points end 0]
+    if {$dens < $first || $dens > $last} {
+        error [format "M2's current density %.4g uA/um is outside the table (%.4g..%.4g uA/um)" \
+            [expr {$dens * 1e6}] [expr {$first * 1e6}] [expr {$last * 1e6}]]
+    }
+    for {set i 1} {$i < [llength $points] - 1} {incr i} {
+        if {[lindex $points $i 0] >= $dens} break
+    }
+    lassign [lindex $points [expr {$i - 1}]] d0 v0
+    lassign [lindex $points $i] d1 v1
+    expr {$v0 + ($dens - $d0) / ($d1 - $d0) * ($v1 - $v0)}
+}
+proc ::lna_size::table_vgs2 {data dens} { vgs2_at [vgs2_points $data] $dens }
+
+# Fewest fingers ng2 of M2 (k2 instances, fingers of wf m, drawing id A) for which at every corner
+#   headroom = vcas - (vgs2(id/W2) + dvgs2) - vsrc - vdsat1 >= target
+# points: {density vgs2} pairs; vdsat1 and dvgs2: dicts by corner (V). Returns a dict; no width
+# from ng2min to ng2max meeting the target is an error.
+proc ::lna_size::m2_fingers {points id k2 wf ng2min ng2max vcas vsrc vdsat1 dvgs2 target} {
+    set last ""
+    set limit "-ng2max"
+    for {set ng2 $ng2min} {$ng2 <= $ng2max} {incr ng2} {
+        set dens [expr {$id / ($k2 * $ng2 * $wf * 1e6)}]
+        # Skip a density above the table (M2 too narrow); stop below it (every wider M2 is too)
+        if {$dens > [lindex $points end 0]} continue
+        if {$dens < [lindex $points 0 0]} { set limit "the table's least current density"; break }
+        set vt [vgs2_at $points $dens]
+        set corners [dict create]
+        set least Inf; set worst ""
+        dict for {c dv} $dvgs2 {
+            set vgs2 [expr {$vt + $dv}]
+            set vd [dict get $vdsat1 $c]
+            set hr [expr {$vcas - $vgs2 - $vsrc - $vd}]
+            dict set corners $c [dict create vgs2 $vgs2 vdsat1 $vd headroom $hr]
+            if {$hr < $least} { set least $hr; set worst $c }
+        }
+        set last [dict create ng2 $ng2 dens $dens vgs2_table $vt corners $corners headroom $least worst $worst]
+        if {$least >= $target} { return $last }
+    }
+    if {$last eq ""} {
+        error [format "no M2 of %d to %d fingers an instance draws %.4g mA within the table" $ng2min $ng2max [expr {$id * 1e3}]]
+    }
+    error [format "no M2 width meets the headroom target of %.1f mV: the widest, %d x %d fingers (at %s), leaves %.1f mV at %s" \
+        [expr {$target * 1e3}] $k2 [dict get $last ng2] $limit [expr {[dict get $last headroom] * 1e3}] [dict get $last worst]]
+}
+
+# M2's small-signal values (k2 instances of ng2 fingers drawing id, the table at its density):
+# g2 + jw c2 on M1's drain, gd02 for its channel noise
+proc ::lna_size::m2_device {data o id ng2} {
+    set k2 [dict get $o k2]; set wf [dict get $o wf]
+    set w2um [expr {$k2 * $ng2 * $wf * 1e6}]
+    set vod [vod_for $data table [expr {$w2um * 1e-6}] $id]
+    if {$vod eq ""} { error "M2 of $k2 x $ng2 fingers draws [format %.4g [expr {$id * 1e3}]] mA outside the table" }
+    set r [at_vod [dict get $data rows] $vod]
+    dict create k2 $k2 ng2 $ng2 w2 [expr {$w2um * 1e-6}] \
+        g2 [expr {[dict get $r gs2] * $w2um}] c2 [expr {[dict get $r cs2] * $w2um}] \
+        gd02 [expr {[dict get $r gd0] * $w2um}]
+}
+
+# M2 for a chosen M1 (dict best): its fingers by m2_fingers from the options, then its values
+proc ::lna_size::cascode {o data best} {
+    set vdsat1 [dict create]
+    dict for {c dv} [dict get $o dvgs2] {
+        if {[dict get $o vdsat1] eq "auto"} {
+            dict set vdsat1 $c [expr {[dict get $best vod] + [dict get $o dvdsat1 $c]}]
+        } else {
+            dict set vdsat1 $c [dict get $o vdsat1]
+        }
+    }
+    set id [dict get $best id]
+    set res [m2_fingers [vgs2_points $data] $id [dict get $o k2] [dict get $o wf] \
+        [dict get $o ng2min] [dict get $o ng2max] [dict get $o vcas] [dict get $o vsrc] \
+        $vdsat1 [dict get $o dvgs2] [dict get $o headroom]]
+    dict merge $res [m2_device $data $o $id [dict get $res ng2]]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -502,6 +674,13 @@ proc ::lna_size::size {o} {
         }
         error "no width in the sweep draws [format %.4g [expr {$id * 1e3}]] mA within the table's overdrive range"
     }
+    # Choose M2 for the chosen M1; take F (and the report's Zin) with M2's Yx at M1's Ls and Lg
+    set cas [cascode $o $data $best]
+    set dev [dict merge $best [dict filter $cas key g2 c2 gd02]]
+    set nf [noise_factor $dev $net [dict get $best ls] [dict get $best lg]]
+    dict set cas f_m1 [dict get $best f]
+    set best [dict merge $dev $nf]
+    dict set best m2 $cas
     dict set best net $net
     dict set best candidates $all
     return $best
@@ -560,12 +739,34 @@ proc ::lna_size::report {o best} {
         f_ng       [dict get $best f_ng] %.4f \
         f_nd       [dict get $best f_nd] %.4f \
         f_c        [dict get $best f_c] %.4f \
+        f_m2       [dict get $best f_m2] %.4f \
         f          $f %.5f \
         nf_db      [expr {10 * log10($f)}] %.4f \
         eq9_ratio  [expr {$w0 * $tau / (5 * [dict get $best wt])}] %.3f \
     ] {
         lappend lines "$name = [format $fmt $value]"
     }
+    # Print M2: fingers, Vgs2 and headroom at each corner, its admittance on M1's drain
+    set m2 [dict get $best m2]
+    set rows [list \
+        m2_k         [dict get $m2 k2] %d \
+        m2_ng        [dict get $m2 ng2] %d \
+        m2_w_um      [expr {[dict get $m2 w2] * 1e6}] %.4g \
+        m2_ua_per_um [expr {[dict get $m2 dens] * 1e6}] %.4g \
+        m2_vgs2_table_v [dict get $m2 vgs2_table] %.4f \
+        vcas_v       [dict get $o vcas] %.4f \
+        vsrc_v       [dict get $o vsrc] %.4f]
+    dict for {c v} [dict get $m2 corners] {
+        lappend rows m2_vgs2_${c}_v [dict get $v vgs2] %.4f m1_vdsat_${c}_v [dict get $v vdsat1] %.4f \
+            headroom_${c}_v [dict get $v headroom] %.4f
+    }
+    lappend rows headroom_v [dict get $m2 headroom] %.4f headroom_corner [dict get $m2 worst] %s \
+        headroom_target_v [dict get $o headroom] %.4f \
+        f_equal_cascode [dict get $m2 f_m1] %.5f \
+        m2_g_ms [expr {[dict get $m2 g2] * 1e3}] %.4g \
+        m2_cs_ff [expr {[dict get $m2 c2] * 1e15}] %.4g \
+        cn1_ff [expr {([dict get $best cd1x] + [dict get $m2 c2]) * 1e15}] %.4g
+    foreach {name value fmt} $rows { lappend lines "$name = [format $fmt $value]" }
     join $lines \n
 }
 
@@ -575,13 +776,18 @@ proc ::lna_size::usage {} {
     set text "usage: tclsh sizing/lna_size.tcl \[-option value ...\]\noptions and defaults (SI units, SPICE suffixes allowed):\n"
     foreach {k v} $defaults {
         if {$v eq ""} { set v "(sizing/sg13_lv_nmos.tcl)" }
+        if {[llength $v] > 1} { set v "\"$v\"" }
         append text "  -$k $v\n"
     }
     append text "-power core power (W); -f0 centre (Hz); -k instances of M1; -wf finger width (m);\n"
     append text "-cpad pad capacitance at RFIN (F); -qlg, -qls inductor Q at f0 (inf: lossless);\n"
     append text "-c imaginary part of the correlation coefficient; -gmratio kit or gm1/gm2;\n"
     append text "-bulk ground|source (M1's bulk); -idmodel table|eq16 (drain current per um);\n"
-    append text "-rg kit|ohm; -rch ref|ohm; -list 1 prints every candidate as a comment."
+    append text "-rg kit|ohm; -rch ref|ohm; -list 1 prints every candidate as a comment;\n"
+    append text "-vcas M2's gate (V); -vsrc M1's source over ground (V); -headroom M1's vds - vdsat\n"
+    append text "target (V); -vdsat1 auto|V; -k2 instances of M2; -ng2min, -ng2max its fingers' range;\n"
+    append text "-dvgs2, -dvdsat1 \"corner offset ...\" (V): M2's Vgs over the table's vgs2, M1's vdsat\n"
+    append text "over its table Vod, at each design corner."
     return $text
 }
 

@@ -11,7 +11,10 @@
 *   xd: AC on the source        Ygs -> Cgs (gate to source alone)
 *   xe: AC on the bulk          Ydb -> gmb, Ysb -> Csb; Cgb = Cgg - Cgs - Cgd
 *   xp1/xp2: M1 under an equal M2, vcp set for v(x) = 0.4 V; AC current into x, M1's gate held:
-*       Yx, the admittance that holds M1's drain, gx = Re(Yx), cx = Im(Yx)/w - Cgd
+*       Yx, the admittance that holds M1's drain, gx = Re(Yx), cx = Im(Yx)/w - Cgd;
+*       vgs2 = vcp - v(x), the cascode's Vgs at M1's current density, its source 0.4 V over bulk
+*   xq: M2 alone in that place (source 0.4 V, gate at vcp, drain 1.2 V); AC on its source:
+*       Yq, the admittance that M2 puts on M1's drain, gs2 = Re(Yq), cs2 = Im(Yq)/w
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .temp 27
@@ -48,10 +51,14 @@ vtp tp 0 dc 1.2 ac 0
 xp2 tp cp x 0 sg13_lv_nmos w={wt} l={lg} ng={ng} rfmode=1
 ipx 0 x dc 0 ac 1
 
+vgq gq 0 dc 1.0 ac 0
+vsq sq 0 dc 0.4 ac 1
+xq tp gq sq 0 sg13_lv_nmos w={wt} l={lg} ng={ng} rfmode=1
+
 .control
 set noaskquit
 set numdgt=8
-* Rows per metre of width (SI): vgs vth id gm gds gd0 cgg cgd cgs gmb csb gx cx vx
+* Rows per metre of width (SI): vgs vth id gm gds gd0 cgg cgd cgs gmb csb gx cx vx vgs2 gs2 cs2
 foreach wfv 0.5u 1u 2u
   alterparam wf = $wfv
   reset
@@ -68,6 +75,8 @@ foreach wfv 0.5u 1u 2u
     dc vcp 0.5 1.6 0.005
     meas dc vcpset find v(cp) when v(x)=0.4
     alter vcp dc = $&vcpset
+    alter vgq dc = $&vcpset
+    set r_vcp = $&vcpset
     op
     let idu = -i(vda)/w
     let vthu = @n.xa.nsg13_lv_nmos[vth]
@@ -75,6 +84,8 @@ foreach wfv 0.5u 1u 2u
     set r_id = $&idu
     set r_vth = $&vthu
     set r_vx = $&vxu
+    let vgs2u = $r_vcp - v(x)
+    set r_vgs2 = $&vgs2u
     ac lin 1 1e6 1e6
     let gmu = real(-i(vda))/w
     let gdsu = real(-i(vdb))/w
@@ -86,6 +97,8 @@ foreach wfv 0.5u 1u 2u
     set r_gd0 = $&gd0u
     set r_gmb = $&gmbu
     set r_gx = $&gxu
+    let gs2u = real(-i(vsq))/w
+    set r_gs2 = $&gs2u
     ac lin 1 1e9 1e9
     let om = 2*pi*1e9
     let cggu = imag(-i(vga))/om/w
@@ -98,7 +111,9 @@ foreach wfv 0.5u 1u 2u
     set r_cgs = $&cgsu
     set r_csb = $&csbu
     set r_cx = $&cxu
-    echo row $&vg $r_vth $r_id $r_gm $r_gds $r_gd0 $r_cgg $r_cgd $r_cgs $r_gmb $r_csb $r_gx $r_cx $r_vx
+    let cs2u = imag(-i(vsq))/om/w
+    set r_cs2 = $&cs2u
+    echo row $&vg $r_vth $r_id $r_gm $r_gds $r_gd0 $r_cgg $r_cgd $r_cgs $r_gmb $r_csb $r_gx $r_cx $r_vx $r_vgs2 $r_gs2 $r_cs2
     let vg = vg + 0.01
   end
 end

@@ -118,8 +118,88 @@ test kit-rg-1 {the kit's gate resistance of 16 instances of 5 fingers} -body {
     list [near $r2 [dict get $e rg_ngcon2] $tol] [near $r1 [dict get $e rg_ngcon1] $tol]
 } -result {1 1}
 
+# M2 from the headroom target on the table's rows, its values, and its term of F
+proc m2_points {} {
+    ::lna_size::vgs2_points [::lna_size::rows_for [::lna_size::load_table ""] 1e-6]
+}
+proc m2_run {h args} {
+    dict with h {}
+    foreach {name value} $args { set $name $value }
+    ::lna_size::m2_fingers [m2_points] $id $k2 $wf $ng2min $ng2max $vcas $vsrc $vdsat1 $dvgs2 $target
+}
+
+test cascode-1 {the case's rows are the device table's, as the script reads them} -body {
+    set pts [m2_points]
+    lmap r [dict get [case sizing_cascode] rows] {
+        lassign $r d v
+        expr {[llength [lsearch -all -inline -exact -index 0 -real $pts $d]] == 1
+              && [near [lindex [lsearch -inline -exact -index 0 -real $pts $d] 1] $v 1e-9]}
+    }
+} -result {1 1 1 1 1}
+
+test cascode-2 {the fewest M2 fingers that meet the headroom target at every corner} -body {
+    set c [case sizing_cascode]
+    set e [dict get $c expect_headroom]
+    set r [m2_run [dict get $c headroom]]
+    list [dict get $r ng2] [near [dict get $r vgs2_table] [dict get $e vgs2_table] 1e-6] \
+        [near [dict get $r corners ss_hot headroom] [dict get $e ss_hot] 1e-5] \
+        [near [dict get $r corners ss_cold headroom] [dict get $e ss_cold] 1e-5] \
+        [near [dict get $r headroom] [dict get $e ss_cold] 1e-5] [dict get $r worst]
+} -result {12 1 1 1 1 ss_cold}
+
+test cascode-3 {one finger fewer misses the target, and the script says by how much} -body {
+    set c [case sizing_cascode]
+    set status [catch {m2_run [dict get $c headroom] ng2min 11 ng2max 11} msg]
+    list $status [expr {$msg eq [dict get $c expect_eleven]}]
+} -result {1 1}
+
+test cascode-4 {a target that no width in range meets is an error naming the widest's headroom} -body {
+    set c [case sizing_cascode]
+    set e [dict get $c expect_target]
+    set status [catch {m2_run [dict get $c headroom] target [dict get $e target]} msg]
+    list $status [expr {$msg eq [dict get $e message]}]
+} -result {1 1}
+
+test cascode-5 {M2's conductance, capacitance on n1 and gd0 from the table at its density} -body {
+    set c [case sizing_cascode]
+    set e [dict get $c expect_m2]
+    set data [::lna_size::rows_for [::lna_size::load_table ""] 1e-6]
+    set m [::lna_size::m2_device $data [::lna_size::options {}] 6e-3 [dict get $e ng2]]
+    list [near [dict get $m g2] [dict get $e g2] 1e-5] [near [dict get $m c2] [dict get $e c2] 1e-5] \
+        [near [dict get $m gd02] [dict get $e gd02] 1e-5]
+} -result {1 1 1}
+
+test cascode-6 {M2's term of F on the reference's device is the classic cascode term} -body {
+    set c [case sizing_cascode]
+    set dev [dict get $c input]; set net [dict get $c network]; set e [dict get $c expect]
+    lassign [lindex [::lna_size::solve_match $dev $net] 0] ls lg
+    set n [::lna_size::noise_factor $dev $net $ls $lg]
+    set tol [dict get $c tolerance]
+    list [near [dict get $n f_m2] [dict get $e f_m2] $tol] [near [dict get $n f] [dict get $e f] $tol]
+} -result {1 1}
+
+test cascode-7 {the defaults choose the case's 12 fingers and print M2, the headroom and F} -body {
+    set e [dict get [case sizing_cascode] expect_headroom]
+    lassign [run_script] status out
+    set v [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set v $name $value }
+    }
+    list $status [dict get $v m2_k] [dict get $v m2_ng] [dict get $v headroom_corner] \
+        [near [dict get $v headroom_ss_cold_v] [dict get $e ss_cold] 2e-3] \
+        [near [dict get $v headroom_ss_hot_v] [dict get $e ss_hot] 2e-3] \
+        [expr {[dict get $v f_m2] > 0 && [dict get $v cn1_ff] > [dict get $v m2_cs_ff]}] \
+        [near [dict get $v f] [expr {[dict get $v f_rg] + [dict get $v f_lg] + [dict get $v f_ls] \
+            + [dict get $v f_ng] + [dict get $v f_nd] + [dict get $v f_c] + [dict get $v f_m2] + 1}] 2e-4]
+} -result {0 16 12 ss_cold 1 1 1 1}
+
+test cascode-8 {a target that no width meets prints no choice} -body {
+    lassign [run_script -headroom 0.2] status out
+    list $status [regexp -line {^m2_ng = } $out] [regexp -line {^nf_db = } $out]
+} -result {1 0 0}
+
 # (d) bad input: a message on stderr and a non-zero exit
-foreach name {sizing_bad_power sizing_bad_f0 sizing_no_match} {
+foreach name {sizing_bad_power sizing_bad_f0 sizing_no_match sizing_no_headroom} {
     test bad-input-$name "[string map {sizing_ {}} $name]: non-zero exit with a message" -body {
         set c [case $name]
         lassign [run_script {*}[dict get $c args]] status out

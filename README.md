@@ -97,7 +97,8 @@ where the IP is used (worst S11 -7.88 dB at ss_cold, -7.51 dB on the upper bound
 | thurn | cells/thurn.spice | | thurn_core with Ls (1.0 nH) and Ld (2.0 nH) as the fixture's ind_chip, with their feeds' estimated L, C and series resistance | |
 
 The model: model/thurn_lna.va (OpenVAF), fitted at each corner by model/model_bench.tcl on the
-extracted core. The sizing: sizing/lna_size.tcl (fixed-power noise optimisation of M1, Ls and Lg).
+extracted core. The sizing: sizing/lna_size.tcl (fixed-power noise optimisation of M1, Ls and Lg;
+M2's width from M1's headroom, with M2's noise and its capacitance on n1 in F).
 
 ## Every row
 
@@ -224,7 +225,14 @@ or less; lna_buf's M4 reads 4.03 mA at ss, 1.08 V, -40 C with bcs passives, wher
 before Mbb's drain followed M4's.
 
 The sizing script's choice (`make sizing`): M1 96 fingers (16 x 6 x 1 um) at Vod 0.31 V and
-6 mA, Ls 1.00 nH, Lg 3.28 nH, F 1.247 (0.96 dB) for M1 and the input network alone.
+6 mA, Ls 1.00 nH, Lg 3.28 nH, F 1.247 (0.96 dB) for M1 and the input network under an equal
+cascode; M2 16 x 12 fingers, the drawn width, as the fewest that leave M1 30 mV over its vdss at
+1.08 V: 39 mV at ss_cold, the binding corner, and 59 mV at ss_hot by `make sizing-corner`'s
+offsets (11 fingers leave 28.5 mV). M2's noise and its capacitance on n1 (220.7 fF with M1's
+drain) add 0.080 to F: 1.327 (1.23 dB). The headroom bench on the schematic reads 41.2 and 46.5 mV
+there, as Ls's DC path follows temperature and the tank holds M2's drain under vdd. On this choice
+the sizing bench (`signoff sim signoff/thurn.toml sizing --corner tt`) reads NF 1.433 dB, a gap of
+0.206 dB (M2's share of F 0.116), and an f0 gap of 0.755 %.
 
 
 ## Commands
@@ -253,7 +261,8 @@ All run from the project's root.
 - `make crossings` and `make centring`: the runs above, outside CI (`make centring` runs
   sizing/centring.tcl's default grid, Lg 2.4 to 3.25 nH and Ct 1.5 to 5.0 um, two runs at once;
   pass -lg, -ct and -jobs to the script for another).
-- `make sizing` (the script's choice) and `make sizing-data` (regenerates the device table).
+- `make sizing` (the script's choice), `make sizing-data` (regenerates the device table) and
+  `make sizing-corner` (M1 under M2 in ngspice at each corner: the script's corner offsets for M2).
 
 The project needs **signoff** (`/usr/local/bin/signoff` on this kind of machine), the sign-off
 tool, besides ngspice 45, Magic, OpenVAF, tclsh 8.6 with tcllib, KLayout's Python module
@@ -280,6 +289,7 @@ signoff/pending.
   gnuplot scripts. tests/: the sizing and model tests with tests/cases/, the rules script's and
   rfregroup's tests, tests/faults/ (planted faults, applied by signoff's faults check).
 - sizing/: lna_size.tcl (the sizing script), unit_device.sp and unit_device.tcl (generate
-  sg13_lv_nmos.tcl, the device table), centring.tcl (make centring: Lg and Ct on both bounds).
+  sg13_lv_nmos.tcl, the device table), cascode_corner.tcl (make sizing-corner: M2's Vgs and M1's
+  margin at each corner), centring.tcl (make centring: Lg and Ct on both bounds).
 - doc/datasheet.md (for the integrator, with doc/plots/), doc/design_review.rst (the review
   table), doc/failures.md (design failures met), doc/crossings.md (the crossings' figures).
