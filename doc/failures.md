@@ -427,8 +427,11 @@ on the schematic, made while designing.
   Mbc 16 (M1 47 and 42 mV at ss_hot and ss_cold, Mb 32 mV; NF 1.933 dB at tt as before); M4
   32 x 14 um with Mbb 14 um (M4 40.7 mV at ss_hot, M4's current 3.79 to 4.33 mA); Mnc removed, Mn
   on Mpd's diode with Mpc 15 of 26 fingers (Mn 206 mV or more). Widening M3 to 4 x 32 fingers
-  gained M4 35 mV but moved S21's peak from 6.21 to 5.92 GHz at tt, so M3 stays at 24. Not yet
-  drawn into the core; the rows sat_* and signoff/pending carry the extraction's figures.
+  gained M4 35 mV but moved S21's peak from 6.21 to 5.92 GHz at tt, so M3 stays at 24. Drawn
+  (entries 48 to 50): on the extraction of the core drawn whole, `signoff run signoff/thurn.toml`
+  on commit 9828c33, bench headroom: M1 41.2 mV at ss_cold and 46.5 mV at ss_hot, M4 46.4 mV at
+  ss_hot, Mb 31.4 mV, Mbb 37.9 mV, Mn 206 mV at least; Mbc -129.3 mV at ff_cold and Mbf -8.6 to
+  -363.6 mV stay in signoff/pending with the analysis below.
 - Attempts for Mbf, each with M4 320 um on the schematic: a self-biased cascode (Rbf 1.3 to
   1.8 kohm between Mbf's gate and drain, Mbf 24 fingers): Mbf and Mbb saturate within 5 mV of
   each other's limit but M4 runs 3.54 to 4.55 mA, since Mbb's Vds no longer follows M4's; the
@@ -447,8 +450,104 @@ on the schematic, made while designing.
   ss_cold and 27.6 ohm at tt with 50 ohm beside the mixer, and 21.4 and 24.8 ohm with the mixer
   alone; the input's real part is low at cold, and the lighter load takes 2.4 to 2.8 ohm more
   through the follower and the cascode.
-- Fix, not yet in the design: a board shunt Csh before Lg lifts the real part. With 0.25 pF and
-  the package's Lg at 2.8 nH (package and package_noise, tt, ss_hot and ss_cold, 50 ohm beside
-  the mixer): S11 -11.6 dB at ss_cold, S21 +0.15 dB, NF 1.844 dB at tt against 1.759 dB; with
-  0.35 pF and 3.0 nH, RFOUT into the mixer alone, -13.3 dB at ss_cold. Csh and Lg wait for the
-  centring on both bounds of the core with M1's headroom.
+- Fix: a board shunt Csh before Lg lifts the real part (benches/board.spice). Centred on the core
+  drawn with M1's headroom (entry 49), with upper_bound.tcl on both bounds at the four corners for
+  Csh 0.2 to 0.35 pF, the fixture's Lg 3.25 to 3.7 nH and the package's 2.6 to 2.8 nH: 0.2 pF
+  leaves the upper bound at -7.7 dB; 0.25 pF meets it by 0.2 dB at Rp 5 um; 0.35 pF costs 0.23 dB
+  of NF at tt against none. Chosen: Csh 0.3 pF, Lg 3.35 nH in the fixture, 2.7 nH in the package.
+  Worst S11 with RFOUT into the mixer alone: -8.63 dB (ss_cold) on the extraction, -8.51 dB on
+  the upper bound; the package's S21 on the upper bound at ss_hot 10.43 dB; NF at tt 1.932 dB
+  against 1.750 dB without Csh (Lg 3.1 nH). The rows app_s11 and upper_app_s11 are met
+  (`signoff run signoff/thurn.toml` on commit 9828c33).
+
+## 48. lna_bias's layout stopped on Mnc's removal, and Mbb at 14 um reached the vss bus
+- Seen: `make build/gds/lna_bias.gds` at commit 51172ea (Mnc removed, Mn's drain on Mpd's diode
+  y, Mpd 26 and Mpc 15 fingers, Mbc 16, Mbb 14 um): "size: no instance xmnc in
+  cells/lna_bias.spice"; drawn anew, Mbb's finger (upright, as M4's) runs 7 um either side of
+  the NMOS row, under the vss bus, and `signoff run signoff/lna_bias.toml` failed DRC M3.c1, M3.d
+  and M3.b at (31.73, -7.59) um.
+- Cause: layout/lna_bias.tcl drew Mbc in two halves either side of Mnc and wired Mpd's drains and
+  the mirror's gates to a net pg of their own; its PMOS pattern (D D (D C) x 8 D D D) gave Mpd the
+  single-finger end strip, so its check stops on an even Mpd and an odd Mpc; NMOS strips took
+  their vias and Metal3 risers from the strip's foot and the ring's tie ran up to the bus only,
+  right for fingers shorter than the gap to the bus (5 um), not for Mbb at 14 um.
+- Fix: Mbc as one cell; the PMOS mirror on y, on a second track of y (the one pg had) joined to
+  y's at the left edge on Metal5; Mpc takes the end strip and the script sets Mpd's remaining
+  strips either side to bring the centroids nearest (D D (D C) x 7 D D D D C, Mpc 0.105 of a
+  finger from Mpd); a strip other than vss starts its via 0.35 um over the vss bus and the ring's
+  tie runs down or up to it. `signoff run signoff/lna_bias.toml`: DRC clean, LVS 25 devices and
+  11 ports, iref_headroom 0.495 / 0.334 / 0.652 V and i_bias 348.3 / 351.3 / 352.4 uA at tt /
+  ss_hot / ff_cold; the outline is as before (127.3 x 97.89 um), and the ports vcas, vbb and enb
+  sit 5.92, 5.92 and 2.78 um further left on their own tracks, which layout/thurn_core.tcl's
+  x table takes.
+
+## 49. M2 at 12 fingers detuned the tank
+- Seen: `signoff run signoff/thurn_core.toml` on the core drawn with M2 16 x 12 fingers and
+  layout/thurn_core.tcl reassembled around the wider lna_core (DRC and LVS clean): row tank_c
+  338.7 fF against 284 to 314 fF; `signoff sim signoff/thurn.toml centre --corner tt`: S21's
+  peak 5.86 GHz on the extraction and 5.27 GHz on the upper bound, their mean 5.565 GHz against
+  5.782 to 6.018 GHz.
+- Cause: M2's drain grew by a third (16 x 1.5 more drain strips and 48 um more gate width) and
+  the out bus by 24 um; Ct is at its least (2.0 um), so nothing on the tank's capacitor side is
+  left to take out.
+- Fix: Ld 1.75 nH (cells/thurn.spice, with benches bias_ls and headroom), S21's centre 5.945 GHz
+  at tt; Rp 5.0 um (1.36 kohm) for the tank's resistance that Ld's lower Q ohm took: at Rp 3.0
+  and 4.0 um the package's S21 on the upper bound at ss_hot read 9.53 and 10.0 dB. Row tank_c
+  restated for Ld 1.75 nH (330 to 359 fF), lna_load's rows for Rp's 1355 ohm.
+
+## 50. With Mnc gone, EN low let Mn draw half a milliamp at ss
+- Seen: `signoff run signoff/thurn.toml` on commit 61065c3's parent: row enable_i_off
+  515.4 uA at ss_hot and ss_cold at 125 C, 20.6 uA at -40 C, 1.07 uA at tt and 1.74 uA at
+  ff_cold at 125 C, against 1 uA.
+- Cause: an operating point of the enable deck with EN low (ss, 1.08 V, 125 C): xnis, 2 um, sinks
+  the board's 470 uA only with the IREF pin at 0.90 V; Rx carries that to the mirror's gate
+  (0.93 V), Mn conducts, and its drain is now Mpd's diode, which xppu's 1 um cannot hold at vdd.
+  Mnc (gate on vcas, at 0 V with EN low) had blocked that path.
+- Fix: xnis 4 um: the pin at 0.135 V and the mirror's gate at 0.130 V there (8 um: 0.056 V);
+  `signoff sim signoff/thurn.toml enable` at the four corners: 0.77 uA at most (ff_cold, 125 C).
+  lna_bias draws the wider switch with its script as it is (DRC and LVS clean).
+
+## 51. Rp at 4 um left lna_load's vdd strap off Ct's plate
+- Seen: `make layout` with Rp at 4.0 um: "rfregroup: extracted cap_cmim out xload_XCt_C2 is not
+  in the schematic".
+- Cause: layout/lna_load.tcl ran Ct's vdd strap (Metal5) at Rp's lower head, 0.5 um either side;
+  with Rp's head 2.24 um under the centre the strap's top (-1.74 um) fell below Ct's plate
+  (-1.6 um), and Ct's bottom plate floated.
+- Fix: the strap runs up to the plate's edge when Rp's head sits below it; `signoff run` of
+  lna_load.toml and thurn_core.toml PASS.
+
+## 52. lna_buf alone: M4's current over its limit at ff_cold
+- Seen: `signoff run signoff/lna_buf.toml` with M4 at 32 x 14 um and Mbb 14 um in the bench's
+  copy of lna_bias: i_m4 4.50 mA at ff_cold against 3.6 to 4.4 mA (4.11 mA tt); with the bench's
+  Mbb still at 5 um, 13.6 mA.
+- Cause: Mbf is in triode at ff_cold (entry 46), so Mbb's drain sits under M4's; the wider Mbb's
+  lower Vgs widens the gap. The block's bench holds Mbb's feed at 125 uA at every corner, while
+  lna_bias's Mpc delivers less at ff_cold: in the LNA drawn whole row i_m4 reads 3.80 to 4.34 mA.
+- Fix: the bench's Mbb at 14 um; the row stays in signoff/pending under sat_mbf's mend.
+
+
+## 53. The high-gain IIP3 misses -10 dBm after three attempts
+- Seen: the stretch rows iip3 (the model at every corner), two_tone_iip3 (tt) and
+  two_tone_iip3_cold (ss_cold) on the core drawn with M1's headroom. Each attempt below was run
+  with `signoff sim signoff/thurn.toml` of benches model (four corners), two_tone (tt and
+  ss_cold), sp, power and upper_package; attempts 2 and 3 on a copy of the core's extraction
+  with the one device changed in its netlist and schematic (their wiring not redrawn).
+- Attempt 1, M1's headroom (entry 46, the design as drawn, `signoff run` on commit 9828c33):
+  model -13.16 dBm tt, -11.60 ss_hot, -14.11 ss_cold, -14.13 ff_cold; two-tone -13.61 dBm at tt
+  (the tank alone -9.25 dBm) and -14.81 dBm at ss_cold (tank -11.06 dBm). The gain rose with the
+  retuned tank (S21 16.50 dB at tt against 15.6 dB before), so the figure fell 1.45 dB at tt.
+- Attempt 2, the follower's sink at 6 mA (M4 48 x 14 um, ratio 48): model -11.17, -11.87,
+  -13.84 and -12.00 dBm; two-tone -11.77 dBm at tt (+1.84 dB) and -14.43 dBm at ss_cold
+  (+0.38 dB). It costs rows: the package's S21 on the upper bound at ss_hot 9.76 dB (against
+  10 dB), power at tt 18.11 mW at the IREF range's top (564 uA), and S21 at ss_hot there
+  10.99 dB with M4 out of saturation. Not kept.
+- Attempt 3, less spread of the gain: Rp of rsil (w 0.5 um, l 97 um, 1.32 kohm, +3.1e-3 per K,
+  where rppd is flat) to offset Ld's loss, which falls at cold: S21 13.90 dB at ss_hot
+  (+0.50 dB) and 17.93 dB at ff_cold (-0.46 dB); model -13.43, -12.15, -14.19 and -13.83 dBm;
+  two-tone -13.88 dBm at tt and -14.84 dBm at ss_cold. Within 0.3 dB of attempt 1: not kept.
+- Analysis: the products arise mostly in the follower (4.4 dB between the tank and RFOUT at tt,
+  3.8 dB at ss_cold). A class-A follower of 4 mA into about 45 ohm (50 ohm beside the mixer) swings
+  0.18 V at most, an output IP3 near +3 dBm; -10 dBm at ss_cold's 17.3 dB of gain needs about
+  +7 dBm, 1.6 times the swing, so about 7 mA in M4 (power over 18 mW at the IREF range's top) or
+  a push-pull output, or 3 to 4 dB less gain at the cold corners, which ss_hot's S21 in the
+  package (10.43 dB on the upper bound) does not leave.
