@@ -2,7 +2,7 @@ Thurn design review
 ===================
 
 The findings of the design reviews of Thurn (R1 to R20, the two cases C1 and C2 of the review
-of the plan that followed R10, R21 to R29 and R32 of the review of the core drawn whole, and R22, R31 and R34 to R37 of the review of the core in its package, on this core's extraction at commit 186de37 where they name a run), each with the case that fails without a fix, its severity, the fix,
+of the plan that followed R10, R21 to R29 and R32 of the review of the core drawn whole, and R22, R31 and R34 to R37 of the review of the core in its package, whose failing cases were run on the extraction of commit 186de37 and whose states name the run of commit 5a17a36), each with the case that fails without a fix, its severity, the fix,
 the test or run that covers it, and its state. "Run" names a bench or a row of a configuration in
 signoff/; `make test` runs them all in CI. Figures are from `make signoff` (`signoff run` of every
 configuration) on 2026-12-24 at commit df445f4, the run that the README's Results name, on the
@@ -317,44 +317,55 @@ a project row; low, documentation or process.
        tt, 2.76 or more elsewhere
    * - R22
      - M1 sits at the edge of saturation at ss
-     - Bench headroom (Ls at 2 ohm DC) on this core's extraction: M1's Vds - Vdsat 8.8 mV at
-       ss_hot and 10.0 mV at ss_cold
+     - Bench headroom (Ls at 2 ohm DC) on the extraction of commit 186de37's core: M1's Vds -
+       Vdsat 8.8 mV at ss_hot and 10.0 mV at ss_cold
      - medium
-     - M2 16 x 12 fingers and Mbc 16 (47 and 42 mV on the schematic, doc/failures.md 46)
+     - M2 16 x 12 fingers and Mbc 16, drawn (doc/failures.md 46); the tank retuned for M2's drain,
+       Ld 1.75 nH and Rp 5 um (doc/failures.md 49)
      - row sat_m1 at every corner
-     - open: the wider M2 is not yet drawn (signoff/pending)
+     - closed: 41.2 mV at ss_cold, 46.5 mV at ss_hot (signoff run of signoff/thurn.toml on commit
+       5a17a36)
    * - R31
      - 30 mV of headroom for M1 needs a wider M2
-     - As R22; M2's width is not yet the sizing script's choice
+     - As R22; M2's width was not the sizing script's choice
      - medium
-     - M2 sized from the headroom target in the sizing script, its capacitance on n1 in F
-     - row sat_m1; the sizing tests
-     - open: not built (signoff/pending, sizing_cascode)
+     - The sizing script chooses M2's width from the headroom target at ss_cold and ss_hot, its
+       noise and capacitance on n1 in F; it stops when no width meets the target
+     - row sat_m1; the sizing tests (tests/cases/sizing_cascode.case worked by hand,
+       sizing_no_headroom.case), make sizing-corner
+     - closed: the script picks 16 x 12 fingers, the drawn width (39 mV at ss_cold by its offsets,
+       11 fingers 28.5 mV); F 1.327 with M2 counted
    * - R34
      - The match misses where the IP is used
      - Package, RFOUT into the mixer alone: worst S11 -7.88 dB at ss_cold on the extraction,
        -7.51 dB on the upper bound; the input's real part 21.4 ohm there (doc/failures.md 47)
      - medium
-     - A board shunt Csh before Lg (0.25 pF: -11.6 dB at ss_cold with 50 ohm beside the mixer,
-       one run), to be centred on both bounds
-     - rows app_s11 and upper_app_s11 at every corner
-     - open (signoff/pending)
+     - A board shunt Csh 0.3 pF before Lg; Lg 3.35 nH in the fixture and 2.7 nH in the package,
+       centred on both bounds (0.18 dB of NF at tt)
+     - rows app_s11 and upper_app_s11 at every corner; the package, centring and fixture rows
+     - closed: -8.62 dB and -8.48 dB at ss_cold; the upper bound's package S21 at ss_hot 10.43 dB
+       (signoff run on commit 5a17a36)
    * - R35
      - The datasheet asks for a reference the integrator cannot build
      - IREF within -2.3% and +3.1% of 470 uA
      - medium
-     - The IREF range over which every locked row holds, rows at its ends
-     - not built
-     - open (signoff/pending, iref_range)
+     - The IREF range over which every locked row holds, 376 to 564 uA (-20% to +20%), held by rows
+       at its ends; the datasheet states it
+     - rows iref_ends_s21, _s11, _k, _b1, _nf, _nf_typ (every corner) and _power (tt)
+     - closed: worst S11 -8.31 dB (ss_cold, 564 uA), power 15.51 mW at tt (564 uA); signoff run on
+       commit 5a17a36
    * - R36
      - The follower's sink and the bias cascodes leave saturation
      - Bench headroom: M4 -56.1 mV and Mbb -25.8 mV at ss_hot; Mbf -119.7 mV at tt and
        -270.1 mV at ff_cold; Mbc -119.8 mV at ff_cold; Mnc -7 to -62 mV
      - medium
-     - M4 32 x 14 um with Mbb 14 um; Mnc removed (schematic, doc/failures.md 46); Mbf and Mbc
-       after three and one recorded attempts, with the analysis of their limit
-     - rows sat_m4, sat_mb, sat_mn, sat_mbb, sat_mbc, sat_mbf at every corner
-     - open (signoff/pending)
+     - M4 32 x 14 um with Mbb 14 um; Mnc removed, Mn on Mpd's diode, xnis 4 um for the off state
+       (doc/failures.md 46, 48, 50); Mbf after three recorded attempts and Mbc after one, with the
+       analysis of their limit
+     - rows sat_m4, sat_mb, sat_mn, sat_mbb, sat_mbc, sat_mbf at every corner; enable_i_off
+     - partly closed: M4 46.4 mV, Mbb 37.9 mV, Mb 31.4 mV, Mn 206 mV at worst; open, in
+       signoff/pending: Mbc -129.3 mV at ff_cold, Mbf -8.6 to -363.6 mV, and lna_buf's i_m4 on the
+       block alone (4.50 mA at ff_cold)
    * - R37
      - The extraction put a net's whole Metal1 on one dummy
      - xcore.XMd: as 16.55 pm2, ps 165.8 um
@@ -363,4 +374,5 @@ a project row; low, documentation or process.
        when an instance's as or ad exceeds w x 0.34 um (doc/failures.md 45)
      - tests/rfregroup_test.py (make rfregroup-test); the extraction's device lines
      - closed: XMd 0.435 pm2, 3.37 um; S11 at ss_cold -8.955 to -9.129 dB, NF at tt 1.731 to
-       1.713 dB (signoff sim of sp and noise); the centring is not yet rerun on it
+       1.713 dB (signoff sim of sp and noise); the centring rerun on the core with M1's headroom
+       (sizing/centring.tcl on commit 5a17a36, Lg 3.25 to 3.45 nH)
