@@ -404,8 +404,8 @@ corners, so the stretch row on the model misses too, at every corner:
 | ff_cold | -14.14 dBm | not run | |
 
 Into the mixer alone (two_tone bench with -load mixer, bench two_tone_mixer, `signoff sim
-signoff/thurn.toml two_tone_mixer --corner tt,ss_cold` on commit 5a17a36): IIPTT_TT dBm at tt and
-IIPTT_SC dBm at ss_cold, with 19.8 and 20.3 dB of voltage gain into the mixer.
+signoff/thurn.toml two_tone_mixer --corner tt,ss_cold` on commit 5a17a36): -12.91 dBm at tt and
+-14.24 dBm at ss_cold, with 19.8 and 20.3 dB of voltage gain into the mixer.
 
 Most of the loss is in the follower: a class-A follower of 4 mA into about 45 ohm swings 0.18 V
 at most, an output IP3 near +3 dBm. Three attempts are recorded in doc/failures.md 53: M1's

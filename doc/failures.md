@@ -429,7 +429,7 @@ on the schematic, made while designing.
   on Mpd's diode with Mpc 15 of 26 fingers (Mn 206 mV or more). Widening M3 to 4 x 32 fingers
   gained M4 35 mV but moved S21's peak from 6.21 to 5.92 GHz at tt, so M3 stays at 24. Drawn
   (entries 48 to 50): on the extraction of the core drawn whole, `signoff run signoff/thurn.toml`
-  on commit 9828c33, bench headroom: M1 41.2 mV at ss_cold and 46.5 mV at ss_hot, M4 46.4 mV at
+  on commit 5a17a36, bench headroom: M1 41.2 mV at ss_cold and 46.5 mV at ss_hot, M4 46.4 mV at
   ss_hot, Mb 31.4 mV, Mbb 37.9 mV, Mn 206 mV at least; Mbc -129.3 mV at ff_cold and Mbf -8.6 to
   -363.6 mV stay in signoff/pending with the analysis below.
 - Attempts for Mbf, each with M4 320 um on the schematic: a self-biased cascode (Rbf 1.3 to
@@ -458,7 +458,7 @@ on the schematic, made while designing.
   Worst S11 with RFOUT into the mixer alone: -8.63 dB (ss_cold) on the extraction, -8.51 dB on
   the upper bound; the package's S21 on the upper bound at ss_hot 10.43 dB; NF at tt 1.932 dB
   against 1.750 dB without Csh (Lg 3.1 nH). The rows app_s11 and upper_app_s11 are met
-  (`signoff run signoff/thurn.toml` on commit 9828c33).
+  (`signoff run signoff/thurn.toml` on commit 5a17a36).
 
 ## 48. lna_bias's layout stopped on Mnc's removal, and Mbb at 14 um reached the vss bus
 - Seen: `make build/gds/lna_bias.gds` at commit 51172ea (Mnc removed, Mn's drain on Mpd's diode
@@ -496,7 +496,7 @@ on the schematic, made while designing.
   restated for Ld 1.75 nH (330 to 359 fF), lna_load's rows for Rp's 1355 ohm.
 
 ## 50. With Mnc gone, EN low let Mn draw half a milliamp at ss
-- Seen: `signoff run signoff/thurn.toml` on commit 61065c3's parent: row enable_i_off
+- Seen: `signoff run signoff/thurn.toml` on commit 7cc09e1: row enable_i_off
   515.4 uA at ss_hot and ss_cold at 125 C, 20.6 uA at -40 C, 1.07 uA at tt and 1.74 uA at
   ff_cold at 125 C, against 1 uA.
 - Cause: an operating point of the enable deck with EN low (ss, 1.08 V, 125 C): xnis, 2 um, sinks
@@ -532,10 +532,12 @@ on the schematic, made while designing.
   with `signoff sim signoff/thurn.toml` of benches model (four corners), two_tone (tt and
   ss_cold), sp, power and upper_package; attempts 2 and 3 on a copy of the core's extraction
   with the one device changed in its netlist and schematic (their wiring not redrawn).
-- Attempt 1, M1's headroom (entry 46, the design as drawn, `signoff run` on commit 9828c33):
-  model -13.16 dBm tt, -11.60 ss_hot, -14.11 ss_cold, -14.13 ff_cold; two-tone -13.61 dBm at tt
-  (the tank alone -9.25 dBm) and -14.81 dBm at ss_cold (tank -11.06 dBm). The gain rose with the
-  retuned tank (S21 16.50 dB at tt against 15.6 dB before), so the figure fell 1.45 dB at tt.
+- Attempt 1, M1's headroom (entry 46, the design as drawn, `signoff run` on commit 5a17a36):
+  model -13.17 dBm tt, -11.61 ss_hot, -14.12 ss_cold, -14.14 ff_cold; two-tone -13.62 dBm at tt
+  (the tank alone -9.26 dBm) and -14.81 dBm at ss_cold (tank -11.06 dBm). Against commit df445f4
+  (-12.16 dBm at tt, the tank -8.12 dBm, S21 16.85 dB) the figure fell 1.46 dB at tt with 0.34 dB
+  less gain: the tank's own figure fell 1.1 dB, with its resistance 12% higher (Rp 5 um, 439
+  against 394 ohm) and M2's drain a third larger; the two were not separated further.
 - Attempt 2, the follower's sink at 6 mA (M4 48 x 14 um, ratio 48): model -11.17, -11.87,
   -13.84 and -12.00 dBm; two-tone -11.77 dBm at tt (+1.84 dB) and -14.43 dBm at ss_cold
   (+0.38 dB). It costs rows: the package's S21 on the upper bound at ss_hot 9.76 dB (against
