@@ -233,10 +233,10 @@ On the core as drawn at commit 5a17a36 (run with `-lg "3.25n 3.3n 3.35n 3.4n 3.4
 the board's 3.35 nH holds both bounds by 0.94 dB (the lower bound's S11 at ss_cold, -8.94 dB); the
 upper bound's S21 at ss_hot reads 11.95 dB. The datasheet's Integration section has the table.
 
-The crossings (doc/crossings.md, `make crossings` on the whole extraction at commit df445f4,
-outside CI) hold every LNA row run there: S21 13.98 dB or more, S11 -9.32 dB or less, NF 2.68 dB
-or less; lna_buf's M4 reads 4.03 mA at ss, 1.08 V, -40 C with bcs passives, where it read 3.57 mA
-before Mbb's drain followed M4's.
+The crossings (doc/crossings.md, `make crossings` on the whole extraction at commit 5a17a36,
+outside CI) hold every LNA row run there: S21 13.72 dB or more, S11 -9.31 dB or less, NF 2.95 dB
+or less, K 2.56 or more; lna_buf's M4 on the block alone reads 4.50 mA at ff, 1.32 V, -40 C with
+wcs passives, over its 4.4 mA as at ff_cold (signoff/pending).
 
 The sizing script's choice (`make sizing`): M1 96 fingers (16 x 6 x 1 um) at Vod 0.31 V and
 6 mA, Ls 1.00 nH, Lg 3.28 nH, F 1.247 (0.96 dB) for M1 and the input network under an equal

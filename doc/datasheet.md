@@ -353,9 +353,9 @@ signoff/pending; 3.80 to 4.34 mA in the LNA drawn whole), the bias's headroom 0.
 its current 348 to 352 uA, lna_decap's capacitance 11.44 pF and its impedance 6.73 ohm at most.
 
 At the crossings outside the four corners (fast and slow with the other passives, the supply at
-both ends, doc/crossings.md, `make crossings` on commit df445f4, the signed-off extraction only),
-every row above that was run there holds: S21 13.98 dB or more, S11 -9.32 dB or less, NF 2.68 dB
-or less, K 3.11 or more, M1 5.96 to 6.09 mA, M4 3.82 to 4.20 mA.
+both ends, doc/crossings.md, `make crossings` on commit 5a17a36, the signed-off extraction only),
+every LNA row that was run there holds: S21 13.72 dB or more, S11 -9.31 dB or less, NF 2.95 dB
+or less, K 2.56 or more, M1 5.97 to 6.10 mA, M4 3.80 to 4.34 mA.
 
 ### Every device in saturation
 
