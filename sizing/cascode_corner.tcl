@@ -42,13 +42,8 @@ puts [format "M1: %d x %d fingers of %.3g um, %.4g uA an instance, table Vod %.4
     $k $ng1 [expr {$wf * 1e6}] [expr {$id1 * 1e6}] $vod1 $vsrc]
 
 # Make a run folder with the kit's OSDI models, one thread
-set run [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] cascode_corner.[pid]]
-file mkdir $run
-set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-set fh [open [file join $run .spiceinit] w]
-puts $fh "set num_threads=1"
-foreach m {psp103.osdi psp103_nqs.osdi r3_cmc.osdi} { puts $fh "osdi '[file join $osdi $m]'" }
-close $fh
+source [file join [file dirname [file normalize [info script]]] ngspice_run.tcl]
+set run [ngspice_run_folder cascode_corner]
 set lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
 
 foreach {corner section temp vdd} $corners {

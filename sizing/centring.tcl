@@ -6,8 +6,8 @@ cd $root
 # Read the options: the points of Lg (board) and Ct's side (on chip; set on the extraction's MIM,
 # its wiring as drawn), the corners, and the runs at once
 set opts [dict create \
-    -lg {2.4n 2.55n 2.7n 2.85n 3.0n 3.25n} \
-    -ct {1.5u 2.0u 2.5u 3.0u 3.5u 4.0u 5.0u} \
+    -lg {3.2n 3.25n 3.3n 3.35n 3.4n 3.45n 3.5n} \
+    -ct {2.0u 2.5u 3.0u} \
     -corners {tt ss_hot ss_cold ff_cold} \
     -jobs 2 \
     -signoff signoff]

@@ -18,13 +18,8 @@ foreach {opt val} $argv {
 if {![info exists ::env(PDK_ROOT)]} { puts stderr "unit_device.tcl: PDK_ROOT is not set"; exit 1 }
 
 # Run folder: the kit's OSDI models, one thread
-set run [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] unit_device.[pid]]
-file mkdir $run
-set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-set fh [open [file join $run .spiceinit] w]
-puts $fh "set num_threads=1"
-foreach m {psp103.osdi psp103_nqs.osdi r3_cmc.osdi} { puts $fh "osdi '[file join $osdi $m]'" }
-close $fh
+source [file join [file dirname [file normalize [info script]]] ngspice_run.tcl]
+set run [ngspice_run_folder unit_device]
 
 # Unit device sweep in ngspice
 puts stdout "unit_device: ngspice on sizing/unit_device.sp, finger widths 0.5, 1 and 2 um (about 2 minutes)"

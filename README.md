@@ -273,7 +273,7 @@ All run from the project's root.
 - `make sim`: `make layout`, then the typical figures of the sp, noise and power benches, as
   `signoff sim` prints them.
 - `make crossings` and `make centring`: the runs above, outside CI (`make centring` runs
-  sizing/centring.tcl's default grid, Lg 2.4 to 3.25 nH and Ct 1.5 to 5.0 um, two runs at once;
+  sizing/centring.tcl's default grid, Lg 3.2 to 3.5 nH and Ct 2.0 to 3.0 um, two runs at once;
   pass -lg, -ct and -jobs to the script for another).
 - `make sizing` (the script's choice), `make sizing-data` (regenerates the device table) and
   `make sizing-corner` (M1 under M2 in ngspice at each corner: the script's corner offsets for M2).
@@ -294,8 +294,9 @@ signoff/pending.
 - cells/: one block a file. layout/: one Magic script a block and thurn_core.tcl, sizes.tcl,
   extblock.py (the rppd marker that Magic leaves out of its GDS), rfregroup.py, rules.py.
 - model/: thurn_lna.va, model_bench.tcl (the model bench), fit.tcl, iip3.tcl, spice.tcl.
-- benches/: sp, noise (with noise_shares.tcl), power, enable, rnoise, sizing, two_tone.tcl,
-  bias_ls (M1's current against Ls's DC resistance), package, package_noise and package_ground
+- benches/: sp, noise (with noise_shares.tcl), power, enable, rnoise, sizing, two_tone.tcl (-load
+  mixer for RFOUT into the mixer alone), bias_ls (M1's current against Ls's DC resistance),
+  headroom (each DC device's Vds over its Vdsat, Ls at 2 ohm DC), package, package_noise and package_ground
   (with package_model.spice), mixer_only, upper_bound.tcl (the sp, noise and package decks on
   either bound of the extraction, or both with their centre), the blocks' and the core's benches,
   board.spice and the locked spec_fixture.spice.
