@@ -64,8 +64,8 @@ make sim     # the main job: layouts and extractions, then the sp, noise and pow
 make test    # the tests: sizing, layouts, rules, the model's tests, then every sign-off (as CI)
 ```
 
-On a fresh clone of commit CI_COMMIT with an empty HOME on this machine (8 cores, 2026-12-24),
-`.ci/run`, which runs `make test`, took CI_TIME s with shared/ beside it and printed "CI_COUNT":
+On a fresh clone of commit 2659593 with an empty HOME on this machine (8 cores, 2026-12-24),
+`.ci/run`, which runs `make test`, took 600 s with shared/ beside it and printed "12 passed, 0 failed":
 SIGNOFF PASS on thurn_core, lna_load, lna_bias and lna_decap, SIGNOFF OPEN on thurn (sat_mbc and
 sat_mbf), lna_core (gate_cg) and lna_buf (i_m4), each open row listed in signoff/pending.
 
