@@ -360,7 +360,7 @@ a project row; low, documentation or process.
        -270.1 mV at ff_cold; Mbc -119.8 mV at ff_cold; Mnc -7 to -62 mV
      - medium
      - M4 32 x 14 um with Mbb 14 um; Mnc removed, Mn on Mpd's diode, xnis 4 um for the off state
-       (doc/failures.md 46, 48, 50); Mbf after three recorded attempts and Mbc after one, with the
+       (doc/failures.md 46, 48, 50); Mbf and Mbc after three recorded attempts each, with the
        analysis of their limit
      - rows sat_m4, sat_mb, sat_mn, sat_mbb, sat_mbc, sat_mbf at every corner; enable_i_off
      - partly closed: M4 46.4 mV, Mbb 37.9 mV, Mb 31.4 mV, Mn 206 mV at worst; open, in

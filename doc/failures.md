@@ -440,6 +440,12 @@ on the schematic, made while designing.
   the shift must be 0.34 V or more at ff_cold and 0.39 V or less at ss_hot, and Mbf read -180 mV
   at ff_cold. Mbc: the pin must sit 0.3 V over the mirror's gate at 1.32 V to saturate it, and
   ss_cold's compliance leaves about 0.15 V (analysis; Mbc at 16 fingers reads -129 mV).
+- Attempts for Mbc on the core drawn whole (a copy of commit e7db0dc's extraction with xmbc
+  changed in it and in the schematic, `signoff sim` of benches headroom and power at the four
+  corners): 8 fingers (a higher Vgs, so a lower source): Mbc -106.3 mV at ff_cold, but Mb -70.7 mV
+  and M1 23.3 mV at ss_hot, M1's current 6.69 mA (over 6.6); L 0.2 um at 16 fingers: Mbc
+  -172.7 mV (Mb 66 mV); 24 fingers: -139.5 mV. Mbc's Vds moves only with its Vgs, and what it
+  gains Mb loses at ss_hot, as the analysis says: 16 fingers stay.
 
 ## 47. The match misses where the IP is used
 - Seen: `signoff sim signoff/thurn.toml package --at z2=1e6` (the package, RFOUT into the mixer
