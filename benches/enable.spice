@@ -26,7 +26,10 @@ xmix rfout 0 mixer_in
 * the reference from vdd into IREF, measured by a 0 V source
 xref vdd irefs iref_source
 vir irefs iref 0
-xdut rfin rfout en iref vdd 0 thurn
+* The gain mode: lowgain at 0 V (high gain, the specification's mode) or at vdd, set by `at`
+.param lowgain=0
+Vlg lowgain 0 {lowgain*vdd}
+xdut rfin rfout en lowgain iref vdd 0 thurn
 
 .control
 save v(en) v(vdd) i(vdd) i(vir)

@@ -15,7 +15,10 @@ Thurn headroom bench: each DC device's drain-source voltage over its saturation 
 
 .param rls=2
 * Top: the core, Ls as 1.0 nH and rls, the feeds and Ld as in cells/thurn.spice
-Xc rfin src out rfout iref en vdd 0 thurn_core
+* The gain mode: lowgain at 0 V (high gain, the specification's mode) or at vdd, set by `at`
+.param lowgain=0
+Vlg lowgain 0 {lowgain*vdd}
+Xc rfin src out rfout iref en lowgain vdd 0 thurn_core
 Rfs src ls_r 0.15 tc1=3.9e-3
 Lfs ls_r ls_a 60p
 Cfs ls_a 0 10f

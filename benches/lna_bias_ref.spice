@@ -14,7 +14,10 @@ Rvb vb 0 1G
 * Mb and Mn: lna_core's, rfmode=1 as there
 Xmb x mirror 0 0 sg13_lv_nmos w=8u l=0.13u ng=8 rfmode=1
 Xmn y mirror 0 0 sg13_lv_nmos w=3u l=0.13u ng=3 rfmode=1
-Xdut iref en enb vb vcas vbb mirror x y vdd 0 lna_bias
+* The gain mode: lowgain at 0 V (high gain) or at vdd, set by `at`
+.param lowgain=0
+Vlg lowgain 0 {lowgain*vdd}
+Xdut iref en lowgain enb vb vcas vcash vcasl vbb mirror x y vdd 0 lna_bias
 
 .control
 op

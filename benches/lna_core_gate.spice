@@ -14,7 +14,8 @@ Vsense vdd vdd_s 0
 Lch vdd_s out 1u
 Cac out 0 100p
 Vmx mx 0 {vdd}
-Xdut rfin 0 out vb vdd vgs mx mx 0 lna_core
+* High gain: VCASH at vdd, VCASL at 0 V (M2c off, its drain on vdd)
+Xdut rfin 0 out vb vdd vdd 0 vgs mx mx vdd 0 lna_core
 
 * Gate bias servo: vgs 0.4 to 1.2 V, up until M1 draws 6 mA; RC filter keeps the loop out of
 * the AC analysis

@@ -1,8 +1,8 @@
 # noise_shares: shares of F - 1 by block, the noise bench's post script
 # share = (group's output noise / total output noise)^2 * (F - 1), from noise_contrib.txt (the
 # deck's `print all`) and cells.spice (the run's netlist), both in $SIGNOFF_DIR. In lna_core, M1,
-# M2 and the bias mirror's Mb and Mn by gate net (rfin, vcas, mirror), since extracted netlists
-# rename the devices.
+# M2 (its three groups, gates on vcas, vcash and vcasl) and the bias mirror's Mb and Mn by gate
+# net (rfin, vcas, vcash, vcasl, mirror), since extracted netlists rename the devices.
 # Any unread line, missing vector or unclassified lna_core device exits non-zero.
 
 # Noise vectors
@@ -58,7 +58,7 @@ foreach line $lines {
         sg13_lv_nmos {
             switch -- [lindex $nodes 1] {
                 rfin { dict set role $name m1 }
-                vcas { dict set role $name m2 }
+                vcas - vcash - vcasl { dict set role $name m2 }
                 mirror { dict set role $name bias }
                 default { puts stderr "noise_shares: lna_core device $name has its gate on [lindex $nodes 1]"; exit 1 }
             }

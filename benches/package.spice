@@ -28,7 +28,10 @@ Xref vdd iref iref_source
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Xbrd p1 board_rfin board_in lg={lg}
 Xpad rfin vss rf_pad
-Xdut rfin rfout en iref vdd vss thurn
+* The gain mode: lowgain at 0 V (high gain, the specification's mode) or at vdd, set by `at`
+.param lowgain=0
+Vlg lowgain 0 {lowgain*vdd}
+Xdut rfin rfout en lowgain iref vdd vss thurn
 * Port 2: 50 ohm at RFOUT beside the mixer, both on the chip's ground
 V2 rfout vss dc 0 ac 0 portnum 2 z0 {z2}
 Xmix rfout vss mixer_in

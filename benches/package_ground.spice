@@ -18,7 +18,10 @@ Xref vdd iref iref_source
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Xbrd p1 board_rfin board_in lg={lg}
 Xpad rfin vss rf_pad
-Xdut rfin rfout en iref vdd vss thurn
+* The gain mode: lowgain at 0 V (high gain, the specification's mode) or at vdd, set by `at`
+.param lowgain=0
+Vlg lowgain 0 {lowgain*vdd}
+Xdut rfin rfout en lowgain iref vdd vss thurn
 V2 rfout vss dc 0 ac 0 portnum 2 z0 50
 Xmix rfout vss mixer_in
 

@@ -19,7 +19,10 @@ Vin emf 0 dc 0 ac 1
 Xrs emf p1 source_50
 Xbrd p1 board_rfin board_in lg={lg}
 Xpad rfin vss rf_pad
-Xdut rfin rfout en iref vdd vss thurn
+* The gain mode: lowgain at 0 V (high gain, the specification's mode) or at vdd, set by `at`
+.param lowgain=0
+Vlg lowgain 0 {lowgain*vdd}
+Xdut rfin rfout en lowgain iref vdd vss thurn
 * Load: noiseless 50 ohm beside the mixer, on the chip's ground
 Xrl rfout vss load_50
 Xmix rfout vss mixer_in

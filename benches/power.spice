@@ -18,7 +18,10 @@ Xref vdd iref iref_source iref={iref}
 Xrs rfin_s 0 source_50
 Xbrd rfin_s rfin board_in
 Xpad rfin 0 rf_pad
-Xdut rfin rfout en iref vdd 0 thurn
+* The gain mode: lowgain at 0 V (high gain, the specification's mode) or at vdd, set by `at`
+.param lowgain=0
+Vlg lowgain 0 {lowgain*vdd}
+Xdut rfin rfout en lowgain iref vdd 0 thurn
 Xrl rfout 0 load_50
 Xmix rfout 0 mixer_in
 

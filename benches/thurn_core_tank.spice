@@ -16,7 +16,10 @@ Xrs emf p1 source_50
 Vin emf 0 dc 0
 Xbrd p1 rfin board_in
 Xpad rfin 0 rf_pad
-Xdut rfin src out rfout iref en vdd 0 thurn_core
+* The gain mode: lowgain at 0 V (high gain, the specification's mode) or at vdd, set by `at`
+.param lowgain=0
+Vlg lowgain 0 {lowgain*vdd}
+Xdut rfin src out rfout iref en lowgain vdd 0 thurn_core
 XLs src lsg ind_chip l=1.06n
 Rgs lsg 0 0.06
 Lfeed vdd out 1m

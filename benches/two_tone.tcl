@@ -51,6 +51,9 @@ set deck "* Thurn two-tone bench: the transistors at $corner, $pin_hi and $pin_l
 .include \"[file join $root benches board.spice]\"
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
+* lowgain at 0 V: high gain
+.param lowgain=0
+Vlg lowgain 0 {lowgain*vdd}
 * Tones: two sine sources in series, each copy behind the noiseless 50 ohm source
 Vh1 th mh dc 0 sin(0 $a_hi $f1)
 Vh2 mh 0 dc 0 sin(0 $a_hi $f2)
@@ -63,7 +66,7 @@ Xr$n vdd iref$n iref_source
 Xs$n t$n p$n source_50
 Xb$n p$n rfin$n board_in
 Xp$n rfin$n 0 rf_pad
-Xd$n rfin$n rfout$n en iref$n vdd 0 thurn
+Xd$n rfin$n rfout$n en lowgain iref$n vdd 0 thurn
 Xm$n rfout$n 0 mixer_in
 "
     if {$load eq "50"} { append deck "Xl$n rfout$n 0 load_50\n" }

@@ -1,11 +1,41 @@
 * lna_bias: bias of the Thurn LNA
-.subckt lna_bias iref en enb vb vcas vbb mirror x y vdd vss
+.subckt lna_bias iref en lowgain enb vb vcas vcash vcasl vbb mirror x y vdd vss
 
 * EN inverter: enb for the pull-downs, the VCAS switch and the buffer's supply switch
 * xinp: 1 um at L 0.13 um; static logic, gate loads only
 xinp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * xinn: 0.5 um at L 0.13 um; static logic, gate loads only
 xinn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* The gain step's logic, static CMOS: hon_b low selects high gain (EN high, lowgain low), lon_b
+* low selects low gain (EN high, lowgain high); with EN low both stay high
+* xlgp, xlgn: lowgain's inverter to lgb; 1 um and 0.5 um at L 0.13 um, gate loads only
+xlgp lgb lowgain vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlgn lgb lowgain vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* NAND(en, lgb) to hon_b: PMOS 1 um in parallel, NMOS 1 um in series
+xhp1 hon_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xhp2 hon_b lgb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xhn1 hon_b en hs vss sg13_lv_nmos w=1u l=0.13u ng=1
+xhn2 hs lgb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* NAND(en, lowgain) to lon_b
+xlp1 lon_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlp2 lon_b lowgain vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xln1 lon_b en ls vss sg13_lv_nmos w=1u l=0.13u ng=1
+xln2 ls lowgain vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* VCASH and VCASL: each an inverter from vdd, then 10 kohm into its 1 pF in lna_core; charged
+* and discharged through the same RC, so at a lowgain edge one gate falls as the other rises
+* and n1 is held throughout (a pull-down straight on the gate would drop n1 while the other
+* group's gate is still charging); never from VCAS, whose 2 pF would share its charge with M1's
+* cascode; EN low holds both inverters' outputs, and so both gates, at 0 V
+* xdhp, xdhn: VCASH's driver, 2 um PMOS (it carries gate leakage only), 1 um NMOS
+xdhp vh0 hon_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdhn vh0 hon_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* xrh: rppd, 40 squares, 10 kohm, as VCAS's
+xrh vh0 vcash vss rppd w=0.5u l=20u b=0
+* xdlp, xdln, xrl: VCASL's, the same
+xdlp vl0 lon_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdln vl0 lon_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrl vl0 vcasl vss rppd w=0.5u l=20u b=0
 
 * VCAS: the supply through a switch and an RC low-pass
 * xpsw: 2 um; on with EN, it carries only gate leakage

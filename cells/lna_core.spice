@@ -1,5 +1,5 @@
 * lna_core: input device M1 and cascode M2
-.subckt lna_core rfin src out vb vcas mirror x y vss
+.subckt lna_core rfin src out vb vcas vcash vcasl mirror x y vdd vss
 * M1: 16 x 6 fingers of 1 um at L 0.13 um, 6 mA at Vod 0.31 V (the sizing script's choice);
 * 16 rfmode=1 instances put the kit's 40 ohm RGO at 2.5 ohm in the gate
 XM1_01 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
@@ -18,24 +18,45 @@ XM1_13 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
 XM1_14 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
 XM1_15 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
 XM1_16 n1 rfin src vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
-* M2: 16 x 12 fingers at 31 uA/um, gate at VCAS = vdd; sparse for a low Vgs2: M1's Vds - Vdsat
-* 46 mV at ss_hot and 41 mV at ss_cold (1.08 V, Ls at 2 ohm DC) against 9 and 10 mV at 9 fingers
-XM2_01 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_02 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_03 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_04 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_05 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_06 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_07 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_08 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_09 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_10 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_11 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_12 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_13 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_14 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_15 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2_16 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+* M2: 16 x 12 fingers at 31 uA/um in either mode, sparse for a low Vgs2: M1's Vds - Vdsat 46 mV
+* at ss_hot and 41 mV at ss_cold (1.08 V, Ls at 2 ohm DC) against 9 and 10 mV at 9 fingers.
+* The gain step splits it into three groups on n1, every instance M2's cell, so the same width
+* conducts in either mode and M1's current, its Vds and the match stay:
+* M2a: 3 instances, gate at VCAS, drain on the tank in both modes: at low gain 3 of the 16
+* instances' current reaches the tank, a step of 20 log(16/3) = 14.5 dB (12 to 18 dB over the
+* corners; 2 instances, 18.1 dB, leaves no room above; 4, 12.0 dB, none below)
+XM2a_1 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2a_2 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2a_3 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+* M2b: the other 13, gate at VCASH (vdd at high gain, 0 V at low gain), drain on the tank
+XM2b_01 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2b_02 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2b_03 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2b_04 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2b_05 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2b_06 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2b_07 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2b_08 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2b_09 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2b_10 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2b_11 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2b_12 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2b_13 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+* M2c: as many as M2b, gate at VCASL (0 V at high gain, vdd at low gain), drain on vdd: at low
+* gain it takes M2b's share of the signal current past the tank
+XM2c_01 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_02 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_03 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_04 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_05 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_06 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_07 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_08 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_09 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_10 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_11 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_12 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_13 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 * The bias mirror's input devices beside M1's centre, M1's own cell: their sources on M1's source
 * (src), so that M1's gate-source voltage is theirs whatever Ls's DC resistance
 * Mb: 8 of M1's 1 um fingers at 62.5 uA/um (ratio 96/8: 6 mA from 500 uA); 8, not 4, for a
@@ -55,4 +76,15 @@ XRiso vb rfin vss rppd w=0.5u l=90u b=0
 * Cvcas: 2 x 1 pF MIM (25.4 um, under the generator's 30 um) at M2's gate: 13 ohm at 5.9 GHz
 XCvcas_1 vcas vss cap_cmim w=25.4u l=25.4u
 XCvcas_2 vcas vss cap_cmim w=25.4u l=25.4u
+* Cvcash, Cvcasl: 1 pF MIM each at the switched groups' gates, with lna_bias's 10 kohm a 16 MHz
+* low-pass; here beside M2, not at the bias, since 75 um of line to lna_bias resonates with 1 pF
+* near 16 GHz
+XCvcash vcash vss cap_cmim w=25.4u l=25.4u
+XCvcasl vcasl vss cap_cmim w=25.4u l=25.4u
+* Rdc2, Cdc2: M2c's drains (vdc) from vdd through rsil, 8 ohm (1.2 squares of 5 um), with 1 pF
+* MIM to vss: the local return of the signal current that M2c takes at low gain; its 4.9 mA drops
+* 40 mV there, as M2's 6 mA drops across Ld and its feed at high gain, so n1 and M1's current
+* stay where they are and low gain draws no more power than high gain
+XRdc2 vdd vdc vss rsil w=5u l=5.7u b=0
+XCdc2 vdc vss cap_cmim w=25.4u l=25.4u
 .ends lna_core

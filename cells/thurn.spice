@@ -1,7 +1,7 @@
 * thurn: the core with the two on-chip spirals and their feeds
 * Include cells/thurn_core.spice (or the core's extraction) before this file.
-.subckt thurn rfin rfout en iref vdd vss
-Xc rfin src out rfout iref en vdd vss thurn_core
+.subckt thurn rfin rfout en lowgain iref vdd vss
+Xc rfin src out rfout iref en lowgain vdd vss thurn_core
 * Ls feed, estimated (Magic extracts no inductance): 100 um of 10 um TopMetal2 over its return,
 * ~60 pH and ~10 fF; 0.11 ohm at 11 mohm/sq and ~0.04 ohm of via stack down to M1's source strap
 Rfs src ls_r 0.15 tc1=3.9e-3

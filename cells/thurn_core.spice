@@ -6,10 +6,10 @@
 .include lna_buf.spice
 .include lna_bias.spice
 .include lna_decap.spice
-.subckt thurn_core rfin src out rfout iref en vdd vss
-Xcore rfin src out vb vcas mirror x y vss lna_core
+.subckt thurn_core rfin src out rfout iref en lowgain vdd vss
+Xcore rfin src out vb vcas vcash vcasl mirror x y vdd vss lna_core
 Xload out vdd vss lna_load
 Xbuf out rfout vbb enb vdd vss lna_buf
-Xbias iref en enb vb vcas vbb mirror x y vdd vss lna_bias
+Xbias iref en lowgain enb vb vcas vcash vcasl vbb mirror x y vdd vss lna_bias
 Xdecap vdd vss lna_decap
 .ends thurn_core

@@ -74,12 +74,15 @@ set deck [common $header $netlist $root "Thurn model bench: the transistors' blo
 append deck {
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
+* lowgain at 0 V: high gain
+.param lowgain=0
+Vlg lowgain 0 {lowgain*vdd}
 * (a) sp fixture: 50 ohm ports, board, pad, mixer model
 Xrp vdd irefp iref_source
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Xbp p1 rfinp board_in
 Xpp rfinp 0 rf_pad
-Xp rfinp rfoutp en irefp vdd 0 thurn
+Xp rfinp rfoutp en lowgain irefp vdd 0 thurn
 V2 rfoutp 0 dc 0 ac 0 portnum 2 z0 50
 Xmp rfoutp 0 mixer_in
 * (c, e, f) 1 V EMF behind the noiseless 50 ohm source; Vma measures the chip's input current
@@ -89,7 +92,7 @@ Xsa emfa p1a source_50
 Xba p1a pa board_in
 Xpa pa 0 rf_pad
 Vma pa rfina 0
-Xa rfina rfouta en irefa vdd 0 thurn
+Xa rfina rfouta en lowgain irefa vdd 0 thurn
 Xla rfouta 0 load_50
 Xma rfouta 0 mixer_in
 * (b) 1 A into out, the source at rest
@@ -97,7 +100,7 @@ Xrb vdd irefb iref_source
 Xsb 0 p1b source_50
 Xbb p1b pb board_in
 Xpb pb 0 rf_pad
-Xb pb rfoutb en irefb vdd 0 thurn
+Xb pb rfoutb en lowgain irefb vdd 0 thurn
 Xlb rfoutb 0 load_50
 Xmb rfoutb 0 mixer_in
 Ib 0 xb.out dc 0 ac 1
@@ -106,7 +109,7 @@ Xrc vdd irefc iref_source
 Xsc 0 p1c source_50
 Xbc p1c pc board_in
 Xpc pc 0 rf_pad
-Xc pc rfoutc en irefc vdd 0 thurn
+Xc pc rfoutc en lowgain irefc vdd 0 thurn
 Xlc rfoutc 0 load_50
 Xmc rfoutc 0 mixer_in
 Ic 0 rfoutc dc 0 ac 1
@@ -120,7 +123,7 @@ Egd gd 0 rfina 0 1
 Vst rfind gd dc 0
 Esd srcd 0 xa.src 0 1
 Eod outd 0 xa.out 0 1
-Xd rfind srcd outd rfoutd irefd en vdd 0 thurn_core
+Xd rfind srcd outd rfoutd irefd en lowgain vdd 0 thurn_core
 Rld rfoutd 0 50
 }
 append deck "
@@ -267,13 +270,16 @@ set tostop [expr {$tosettle + 1.0/($fo2 - $fo1)}]
 set deck [common $header $netlist $root "Thurn model bench: the core's output side at $corner, two tones at out"]
 append deck [format {Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
+* lowgain at 0 V: high gain
+.param lowgain=0
+Vlg lowgain 0 {lowgain*vdd}
 Xr vdd iref iref_source
 Vg rfin 0 dc %.9g
 Vs src 0 dc %.9g
 Vo0 o0 0 dc %.9g
 Vo1 o1 o0 dc 0 sin(0 %g %g)
 Vo2 o1 out dc 0 sin(0 %g %g)
-Xo rfin src out rfout iref en vdd 0 thurn_core
+Xo rfin src out rfout iref en lowgain vdd 0 thurn_core
 Xlo rfout 0 load_50
 Xmo rfout 0 mixer_in
 } $vin_op $vsrc_op $vout_op $ao $fo1 $ao $fo2]

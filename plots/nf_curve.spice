@@ -16,7 +16,10 @@ Vin emf 0 dc 0 ac 1
 Xrs emf p1 source_50
 Xbrd p1 rfin board_in
 Xpad rfin 0 rf_pad
-Xdut rfin rfout en iref vdd 0 thurn
+* The gain mode: lowgain at 0 V (high gain, the specification's mode) or at vdd, set by `at`
+.param lowgain=0
+Vlg lowgain 0 {lowgain*vdd}
+Xdut rfin rfout en lowgain iref vdd 0 thurn
 * Load beside the mixer's input
 Xrl rfout 0 load_50
 Xmix rfout 0 mixer_in

@@ -14,7 +14,10 @@ Xref vdd iref iref_source
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Xbrd p1 rfin board_in
 Xpad rfin 0 rf_pad
-Xdut rfin rfout en iref vdd 0 thurn
+* The gain mode: lowgain at 0 V (high gain, the specification's mode) or at vdd, set by `at`
+.param lowgain=0
+Vlg lowgain 0 {lowgain*vdd}
+Xdut rfin rfout en lowgain iref vdd 0 thurn
 * Port 2 beside the mixer's input
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 Xmix rfout 0 mixer_in

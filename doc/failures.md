@@ -559,3 +559,30 @@ on the schematic, made while designing.
   +7 dBm, 1.6 times the swing, so about 7 mA in M4 (power over 18 mW at the IREF range's top) or
   a push-pull output, or 3 to 4 dB less gain at the cold corners, which ss_hot's S21 in the
   package (10.43 dB on the upper bound) does not leave.
+
+## 54. The gain step's first cut: low gain's match, its power and the transients
+- Seen: the gain step on the schematic (M2a 3, M2b 13 and M2c 13 instances, VCASH and VCASL from
+  lna_bias's NAND and inverter drivers through 10 kohm into 1 pF each in lna_core), run on the
+  core's extraction of commit e7db0dc with the new devices added to it as their schematic lines
+  (no drawing yet: M2c's wiring on n1 is missing), `signoff sim` of benches sp, noise and
+  gain_step at the four corners, `--at lowgain=1` for low gain. High gain: S21 16.21 dB at tt
+  (16.51 dB before, M2c's capacitance on n1), 13.01 dB at ss_hot. Low gain: the step 14.63, 14.15,
+  14.59 and 14.86 dB (tt, ss_hot, ss_cold, ff_cold); NF 10.69 dB at tt and 12.99 dB at ss_hot; S11
+  -7.75 dB at tt, -7.67 dB at ss_cold and -7.58 dB at ff_cold against -8 dB, its minimum at
+  6.6 GHz where high gain's sits at 6.1 GHz; supply power 0.065 mW over high gain's at tt.
+- Causes: the tank's swing reaches M1's gate through M2 and Cgd, and at low gain it is 14.6 dB
+  smaller, so the input's resonance moves up; low gain's tank carries only M2a's 1.1 mA, so out
+  sits 33 mV nearer vdd and M4, whose mirror does not follow its Vds (Mbf in triode, entry 46),
+  draws 49 uA more (operating point of the gain_step deck: 4.040 against 3.991 mA; M1's current
+  the same to 0.1 uA). An 8 ohm rsil (Rdc2) in M2c's drain, meant to hold n1, moved the power by
+  only 7 uW.
+- Also: every transient bench (power, headroom, enable, the lowgain edge bench gain_switch) ran
+  at steps of about 0.07 ps with M2c (high gain) or M2b (low gain) off: 1 us of the power deck did
+  not end in 2 minutes, against 1.9 s with M2c's gates on an ideal 0 V source, or with M2c without
+  rfmode=1; with the 10 kohm rppd replaced by an ideal resistor it stayed slow. The off RF
+  transistors' gates on an RC node stiffen the NQS model, as M3's did with EN low (entry 26).
+- Next: the board's Lg at 3.65 nH puts both modes' S11 at -10.9 dB or better on this bound (high
+  gain -14.75 dB at ss_cold), to be centred on both bounds once M2c is drawn; the transients
+  want the switched groups' gates held stiffly when off (a switch straight to vss beside the RC,
+  with the make-before-break it must keep) or another remedy, before any transient row of the
+  gain step can run.
