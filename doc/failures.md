@@ -579,8 +579,10 @@ on the schematic, made while designing.
 - Also: every transient bench (power, headroom, enable, the lowgain edge bench gain_switch) ran
   at steps of about 0.07 ps with M2c (high gain) or M2b (low gain) off: 1 us of the power deck did
   not end in 2 minutes, against 1.9 s with M2c's gates on an ideal 0 V source, or with M2c without
-  rfmode=1; with the 10 kohm rppd replaced by an ideal resistor it stayed slow. The off RF
-  transistors' gates on an RC node stiffen the NQS model, as M3's did with EN low (entry 26).
+  rfmode=1; with the 10 kohm rppd replaced by an ideal resistor it stayed slow, and so with a
+  1 um NMOS switch from each group's gate to vss beside the RC; with the gates on an ideal source,
+  at 0 V or at 1 uV, it ran in 2.1 to 2.7 s. The off RF transistors' gates on any node of finite
+  impedance stiffen the NQS model, as M3's did with EN low (entry 26).
 - Next: the board's Lg at 3.65 nH puts both modes' S11 at -10.9 dB or better on this bound (high
   gain -14.75 dB at ss_cold), to be centred on both bounds once M2c is drawn; the transients
   want the switched groups' gates held stiffly when off (a switch straight to vss beside the RC,
