@@ -583,6 +583,12 @@ on the schematic, made while designing.
   1 um NMOS switch from each group's gate to vss beside the RC; with the gates on an ideal source,
   at 0 V or at 1 uV, it ran in 2.1 to 2.7 s. The off RF transistors' gates on any node of finite
   impedance stiffen the NQS model, as M3's did with EN low (entry 26).
+- method=trap in signoff/thurn.toml's [spice] options (this branch) ran the lowgain edge bench in
+  100 s at tt: M1's current settles within 1% in 54 ns after either edge (6.0397 mA at high gain,
+  6.0396 mA at low gain). On the core without the gain step, trap and gear agree: two-tone IIP3
+  -13.604 against -13.623 dBm at tt, the power bench's figures equal to the last digit (`signoff
+  sim` of benches two_tone and power on commit f853d82). The power bench (10 ns steps at most)
+  still stalled with trap at high gain, at 376 uA, past 18 minutes.
 - Next: the board's Lg at 3.65 nH puts both modes' S11 at -10.9 dB or better on this bound (high
   gain -14.75 dB at ss_cold), to be centred on both bounds once M2c is drawn; the transients
   want the switched groups' gates held stiffly when off (a switch straight to vss beside the RC,
