@@ -588,7 +588,10 @@ on the schematic, made while designing.
   6.0396 mA at low gain). On the core without the gain step, trap and gear agree: two-tone IIP3
   -13.604 against -13.623 dBm at tt, the power bench's figures equal to the last digit (`signoff
   sim` of benches two_tone and power on commit f853d82). The power bench (10 ns steps at most)
-  still stalled with trap at high gain, at 376 uA, past 18 minutes.
+  still ran past 18 minutes with trap at high gain and 376 uA under `signoff sim` (the netlist
+  with Rdc2); the same deck run by ngspice alone on the netlist without Rdc2 took 6.5 s at tt
+  (13.020 mW, as on the core without the gain step), 62 s at 376 uA and 5.2 s at low gain
+  (13.085 mW). Not yet understood.
 - Next: the board's Lg at 3.65 nH puts both modes' S11 at -10.9 dB or better on this bound (high
   gain -14.75 dB at ss_cold), to be centred on both bounds once M2c is drawn; the transients
   want the switched groups' gates held stiffly when off (a switch straight to vss beside the RC,
