@@ -3,7 +3,9 @@ Thurn headroom bench: each DC device's drain-source voltage over its saturation 
 * drawn 1 nH spiral's, where the fixture's ind_chip keeps its Q-derived 3.7 ohm), Ls written out
 * as in benches/bias_ls.spice. From a settled transient, PSP's vds less vdss in mV (PMOS: the
 * magnitudes), each device's name as in its cell:
-*   m1, m2       input device and cascode (lna_core); one instance of each, all share their nets
+*   m1, m2       input device and cascode (lna_core); one instance of each, all share their nets;
+*                m2 is an instance of M2a, on in both modes
+*   m2b, m2c     an instance of M2b (on at high gain) and of M2c (on at low gain)
 *   mb, mn       the mirror's devices beside M1 (lna_core)
 *   m3, m4       the follower and its sink (lna_buf)
 *   mbc          the mirror's cascode (lna_bias)
@@ -44,7 +46,9 @@ Xmix rfout 0 mixer_in
 .control
 * Save vds and vdss of every device listed above
 save @n.xc.xcore.xm1_08.nsg13_lv_nmos[vds] @n.xc.xcore.xm1_08.nsg13_lv_nmos[vdss]
-save @n.xc.xcore.xm2_08.nsg13_lv_nmos[vds] @n.xc.xcore.xm2_08.nsg13_lv_nmos[vdss]
+save @n.xc.xcore.xm2a_2.nsg13_lv_nmos[vds] @n.xc.xcore.xm2a_2.nsg13_lv_nmos[vdss]
+save @n.xc.xcore.xm2b_07.nsg13_lv_nmos[vds] @n.xc.xcore.xm2b_07.nsg13_lv_nmos[vdss]
+save @n.xc.xcore.xm2c_07.nsg13_lv_nmos[vds] @n.xc.xcore.xm2c_07.nsg13_lv_nmos[vdss]
 save @n.xc.xcore.xmb.nsg13_lv_nmos[vds] @n.xc.xcore.xmb.nsg13_lv_nmos[vdss]
 save @n.xc.xcore.xmn.nsg13_lv_nmos[vds] @n.xc.xcore.xmn.nsg13_lv_nmos[vdss]
 save @n.xc.xbuf.xm3_1.nsg13_lv_nmos[vds] @n.xc.xbuf.xm3_1.nsg13_lv_nmos[vdss]
@@ -61,10 +65,18 @@ meas tran vds_m1 avg @n.xc.xcore.xm1_08.nsg13_lv_nmos[vds] from=18u to=20u
 meas tran vdss_m1 avg @n.xc.xcore.xm1_08.nsg13_lv_nmos[vdss] from=18u to=20u
 let sat_m1 = (vds_m1 - vdss_m1) * 1000
 echo "sat_m1_mv = $&sat_m1"
-meas tran vds_m2 avg @n.xc.xcore.xm2_08.nsg13_lv_nmos[vds] from=18u to=20u
-meas tran vdss_m2 avg @n.xc.xcore.xm2_08.nsg13_lv_nmos[vdss] from=18u to=20u
+meas tran vds_m2 avg @n.xc.xcore.xm2a_2.nsg13_lv_nmos[vds] from=18u to=20u
+meas tran vdss_m2 avg @n.xc.xcore.xm2a_2.nsg13_lv_nmos[vdss] from=18u to=20u
 let sat_m2 = (vds_m2 - vdss_m2) * 1000
 echo "sat_m2_mv = $&sat_m2"
+meas tran vds_m2b avg @n.xc.xcore.xm2b_07.nsg13_lv_nmos[vds] from=18u to=20u
+meas tran vdss_m2b avg @n.xc.xcore.xm2b_07.nsg13_lv_nmos[vdss] from=18u to=20u
+let sat_m2b = (vds_m2b - vdss_m2b) * 1000
+echo "sat_m2b_mv = $&sat_m2b"
+meas tran vds_m2c avg @n.xc.xcore.xm2c_07.nsg13_lv_nmos[vds] from=18u to=20u
+meas tran vdss_m2c avg @n.xc.xcore.xm2c_07.nsg13_lv_nmos[vdss] from=18u to=20u
+let sat_m2c = (vds_m2c - vdss_m2c) * 1000
+echo "sat_m2c_mv = $&sat_m2c"
 meas tran vds_mb avg @n.xc.xcore.xmb.nsg13_lv_nmos[vds] from=18u to=20u
 meas tran vdss_mb avg @n.xc.xcore.xmb.nsg13_lv_nmos[vdss] from=18u to=20u
 let sat_mb = (vds_mb - vdss_mb) * 1000

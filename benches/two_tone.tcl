@@ -2,8 +2,10 @@
 #
 # A signoff command bench (cell thurn_core): the whole LNA ($SIGNOFF_NETLIST's thurn_core inside
 # cells/thurn.spice) behind the noiseless 50 ohm source, the board and the pad, into 50 ohm beside
-# the mixer model (or, with -load mixer, into the mixer model alone); two tones at 5.88 and
-# 5.92 GHz, two copies 10 dB apart in one transient. IIP3 is referred to each tone's available
+# the mixer model (or, with -load mixer, into the mixer model alone), at high gain (or, with
+# -lowgain 1, at low gain); two tones at 5.88 and 5.92 GHz, two copies 10 dB apart in one
+# transient, at -40 and -30 dBm a tone (at low gain -30 and -20 dBm, where its 14.5 dB less gain
+# keeps the products above the transient's floor). IIP3 is referred to each tone's available
 # power and taken from the fundamentals and third-order products at RFOUT (model/iip3.tcl, as the
 # model bench), at the lower level; the upper checks the slope, and the tank's node (out, ahead of
 # the follower) shows where the products arise. Exits 1 when a simulation or a measurement fails,
@@ -28,18 +30,25 @@ set tstop [expr {$tsettle + 1.0/($f2 - $f1)}]
 set tmax 1e-12
 
 # Read the options: -load 50 (the fixture's 50 ohm port beside the mixer) or mixer (RFOUT into
-# the mixer's input alone, as the IP is used)
-set opts [dict create -load 50]
+# the mixer's input alone, as the IP is used); -lowgain 0 (high gain) or 1 (low gain)
+set opts [dict create -load 50 -lowgain 0]
 foreach {key value} $argv {
     if {![dict exists $opts $key]} { fail "unknown option $key (known: [dict keys $opts])" }
     dict set opts $key $value
 }
 set load [dict get $opts -load]
 if {$load ni {50 mixer}} { fail "-load is 50 or mixer, not $load" }
+set lowgain [dict get $opts -lowgain]
+if {$lowgain ni {0 1}} { fail "-lowgain is 0 or 1, not $lowgain" }
+# Raise both levels by 10 dB at low gain
+if {$lowgain} {
+    set pin_hi [expr {$pin_hi + 10.0}]
+    set pin_lo [expr {$pin_lo + 10.0}]
+}
 
 if {[catch {spice::setup} setting]} { fail $setting }
 dict with setting {}
-say "corner $corner, RFOUT into [expr {$load eq {50} ? {50 ohm beside the mixer} : {the mixer alone}}], in $dir"
+say "corner $corner, [expr {$lowgain ? {low} : {high}}] gain, RFOUT into [expr {$load eq {50} ? {50 ohm beside the mixer} : {the mixer alone}}], in $dir"
 
 set a_hi [iip3::amplitude $pin_hi $rs]
 set a_lo [iip3::amplitude $pin_lo $rs]
@@ -51,9 +60,8 @@ set deck "* Thurn two-tone bench: the transistors at $corner, $pin_hi and $pin_l
 .include \"[file join $root benches board.spice]\"
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-* lowgain at 0 V: high gain
-.param lowgain=0
-Vlg lowgain 0 {lowgain*vdd}
+* lowgain: 0 V for high gain, vdd for low gain
+Vlg lowgain 0 [expr {$lowgain ? {{vdd}} : 0}]
 * Tones: two sine sources in series, each copy behind the noiseless 50 ohm source
 Vh1 th mh dc 0 sin(0 $a_hi $f1)
 Vh2 mh 0 dc 0 sin(0 $a_hi $f2)

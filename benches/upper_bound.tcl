@@ -8,8 +8,9 @@ proc fail {msg} { puts stderr "upper_bound: FAILED: $msg"; exit 1 }
 
 # Read the options: the bound (upper, lower, or both with their centre), the board's Lg
 # (board_in's own when empty), Ct's side (the netlist's when empty), the decks (a list, or
-# names joined by commas) and port 2's impedance in the package deck (its own z2 when empty)
-set opts [dict create -bound upper -lg {} -ct {} -decks {sp noise} -z2 {}]
+# names joined by commas), port 2's impedance in the package deck (its own z2 when empty) and
+# the gain mode (-lowgain 0, high gain, or 1)
+set opts [dict create -bound upper -lg {} -ct {} -decks {sp noise} -z2 {} -lowgain 0]
 foreach {key value} $argv {
     if {![dict exists $opts $key]} { fail "unknown option $key (known: [dict keys $opts])" }
     dict set opts $key $value
@@ -19,6 +20,7 @@ dict with opts {}
 set -decks [string map {, " "} ${-decks}]
 set bounds [expr {${-bound} eq "both" ? {lower upper} : [list ${-bound}]}]
 if {${-bound} ni {upper lower both}} { fail "-bound is upper, lower or both, not ${-bound}" }
+if {${-lowgain} ni {0 1}} { fail "-lowgain is 0 or 1, not ${-lowgain}" }
 
 if {[catch {spice::setup} setting]} { fail $setting }
 dict with setting {}
@@ -78,6 +80,9 @@ foreach bound $bounds {
         }
         if {${-z2} ne {} && ![regsub -all -line {^(\.param\s.*\m)z2=\S+} $deck_text "\\1z2=${-z2}" deck_text]} {
             fail "benches/$deck.spice has no .param z2 to set"
+        }
+        if {![regsub -all -line {^(\.param\s.*\m)lowgain=\S+} $deck_text "\\1lowgain=${-lowgain}" deck_text]} {
+            fail "benches/$deck.spice has no .param lowgain to set"
         }
         if {[catch {spice::run $dir ${deck}_$bound $deck_text} vals]} { fail $vals }
         if {[catch {spice::need $vals [dict get $names $deck] "$deck on the $bound bound"} got]} { fail $got }

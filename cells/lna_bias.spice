@@ -82,8 +82,15 @@ xnvb vb enb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 * Mpd: PMOS diode, 26 fingers of 5 um at L 1 um, Mn's 190 uA at 1.5 uA/um
 xmpd y y vdd vdd sg13_lv_pmos w=130u l=1u ng=26
 * Mpc: 15 of Mpd's 26 fingers, 124 uA into Mbb at tt (Mn's copy runs over M1's density at its
-* higher Vds): M4 3.79 to 4.33 mA over the corners on the schematic
-xmpc vbb y vdd vdd sg13_lv_pmos w=75u l=1u ng=15
+* higher Vds): M4 3.79 to 4.33 mA over the corners on the schematic; 14 here, the 15th is Mpcs
+xmpc vbb y vdd vdd sg13_lv_pmos w=70u l=1u ng=14
+* Mpcs: Mpc's 15th finger, into VBB through xpcs, on at high gain only: at low gain the tank
+* carries only M2a's current, out sits 33 mV nearer vdd and M4, which follows its Vds, would draw
+* 49 uA more; without this finger M4 runs 1/15 lower, and low gain draws less than high gain
+xmpcs pcs y vdd vdd sg13_lv_pmos w=5u l=1u ng=1
+* xpcs: 2 um switch, gate at VCASL's driver (0 V at high gain, vdd at low gain); 8 uA drops
+* under 10 mV across it
+xpcs vbb vl0 pcs vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * Mpx: 2 fingers of 5 um at L 0.5 um, Ix = 26 uA into Rx (Mb's 5%, so its error moves M1 little);
 * L 0.5 um, not Mpd's 1 um, for a quarter of the gate area: its induced gate noise reaches M1's
 * source through Cfol

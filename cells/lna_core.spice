@@ -82,9 +82,9 @@ XCvcas_2 vcas vss cap_cmim w=25.4u l=25.4u
 XCvcash vcash vss cap_cmim w=25.4u l=25.4u
 XCvcasl vcasl vss cap_cmim w=25.4u l=25.4u
 * Rdc2, Cdc2: M2c's drains (vdc) from vdd through rsil, 8 ohm (1.2 squares of 5 um), with 1 pF
-* MIM to vss: the local return of the signal current that M2c takes at low gain; its 4.9 mA drops
-* 40 mV there, as M2's 6 mA drops across Ld and its feed at high gain, so n1 and M1's current
-* stay where they are and low gain draws no more power than high gain
+* MIM to vss, M2c's own decoupling: the local return of the signal current that M2c takes at low
+* gain; its 4.9 mA drops 40 mV there, as M2's current drops across Ld at high gain, so M2c's Vds
+* at low gain is M2b's at high gain and n1 stays where it is
 XRdc2 vdd vdc vss rsil w=5u l=5.7u b=0
 XCdc2 vdc vss cap_cmim w=25.4u l=25.4u
 .ends lna_core
