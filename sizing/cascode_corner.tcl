@@ -20,7 +20,7 @@ foreach {opt val} $argv {
 }
 if {![info exists ::env(PDK_ROOT)]} { puts stderr "cascode_corner.tcl: PDK_ROOT is not set"; exit 1 }
 
-# Take the corners of signoff/thurn.limits.toml: name, MOS library section, temperature, vdd
+# The corners of signoff/thurn.limits.toml, written out: name, MOS library section, temperature, vdd
 set corners {
     tt      mos_tt  27  1.2
     ss_hot  mos_ss  125 1.08
@@ -42,7 +42,7 @@ puts [format "M1: %d x %d fingers of %.3g um, %.4g uA an instance, table Vod %.4
     $k $ng1 [expr {$wf * 1e6}] [expr {$id1 * 1e6}] $vod1 $vsrc]
 
 # Make a run folder with the kit's OSDI models, one thread
-source [file join [file dirname [file normalize [info script]]] ngspice_run.tcl]
+source [file join $here ngspice_run.tcl]
 set run [ngspice_run_folder cascode_corner]
 set lib [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]
 

@@ -18,7 +18,7 @@ foreach {opt val} $argv {
 if {![info exists ::env(PDK_ROOT)]} { puts stderr "unit_device.tcl: PDK_ROOT is not set"; exit 1 }
 
 # Run folder: the kit's OSDI models, one thread
-source [file join [file dirname [file normalize [info script]]] ngspice_run.tcl]
+source [file join $here ngspice_run.tcl]
 set run [ngspice_run_folder unit_device]
 
 # Unit device sweep in ngspice

@@ -372,8 +372,10 @@ drawn spiral's), on the extraction (mV):
 | Mbb (M4's mirror) | 149.0 | 37.9 | 102.1 | 186.7 | sat_mbb |
 | Mbc (Mb's cascode) | 29.3 | 180.0 | 310.4 | -129.3 | sat_mbc, missed |
 | Mbf (VBB's cascode) | -240.3 | -129.5 | -8.6 | -363.6 | sat_mbf, missed |
+| Mpd, Mpc, Mpx (the PMOS mirror) | 344.7, 602.4, 236.3 | 316.3, 414.8, 16.6 | 431.8, 438.7, 57.3 | 337.2, 777.0, 433.6 | none (the bench prints them) |
 
-M2 holds 425 mV or more and M3 315 mV or more. M1's margin comes from M2's width (16 x 12
+M2 holds 425 mV or more and M3 315 mV or more. Mpx, the lift's source, keeps the least margin of
+the PMOS mirror, 16.6 mV at ss_hot. M1's margin comes from M2's width (16 x 12
 fingers: its lower Vgs leaves M1 more of the supply; 16 x 9 fingers gave 9 mV at ss_hot) and M4's
 from its 14 um fingers (5 um: -56 mV at ss_hot); doc/failures.md 46.
 
