@@ -1,14 +1,4 @@
 # Two-tone bench: IIP3 of the transistors in the sp fixture
-#
-# A signoff command bench (cell thurn_core): the whole LNA ($SIGNOFF_NETLIST's thurn_core inside
-# cells/thurn.spice) behind the noiseless 50 ohm source, the board and the pad, into 50 ohm beside
-# the mixer model (or, with -load mixer, into the mixer model alone); two tones at 5.88 and
-# 5.92 GHz, two copies 10 dB apart in one transient. IIP3 is referred to each tone's available
-# power and taken from the fundamentals and third-order products at RFOUT (model/iip3.tcl, as the
-# model bench), at the lower level; the upper checks the slope, and the tank's node (out, ahead of
-# the follower) shows where the products arise. Exits 1 when a simulation or a measurement fails,
-# or the products do not grow at 3 dB per dB (a level past the cubic region or at the transient's
-# floor).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model spice.tcl]
@@ -37,6 +27,15 @@ foreach {key value} $argv {
 set load [dict get $opts -load]
 if {$load ni {50 mixer}} { fail "-load is 50 or mixer, not $load" }
 
+# Read signoff's setting. A signoff command bench (cell thurn_core): the whole LNA
+# ($SIGNOFF_NETLIST's thurn_core inside cells/thurn.spice) behind the noiseless 50 ohm source, the
+# board and the pad, into 50 ohm beside the mixer model (or, with -load mixer, into the mixer
+# model alone); two tones at 5.88 and 5.92 GHz, two copies 10 dB apart in one transient. IIP3 is
+# referred to each tone's available power and taken from the fundamentals and third-order products
+# at RFOUT (model/iip3.tcl, as the model bench), at the lower level; the upper checks the slope,
+# and the tank's node (out, ahead of the follower) shows where the products arise. Exits 1 when a
+# simulation or a measurement fails, or the products do not grow at 3 dB per dB (a level past the
+# cubic region or at the transient's floor).
 if {[catch {spice::setup} setting]} { fail $setting }
 dict with setting {}
 say "corner $corner, RFOUT into [expr {$load eq {50} ? {50 ohm beside the mixer} : {the mixer alone}}], in $dir"
@@ -89,8 +88,7 @@ if {[catch {
     # The same at the tank (out), ahead of the follower
     set mo [iip3::measure $ts $ol $f1 $f2 $pin_lo $tsettle $tstop]
 } msg]} { fail $msg }
-set slope [expr {([dict get $mh im3lo_db] + [dict get $mh im3hi_db] - [dict get $ml im3lo_db] \
-    - [dict get $ml im3hi_db])/2.0/($pin_hi - $pin_lo)}]
+if {[catch {iip3::slope $mh $ml $pin_hi $pin_lo} slope]} { fail $slope }
 set gain [expr {([dict get $ml fund1_db] + [dict get $ml fund2_db])/2.0 + 20*log10(2.0/$a_lo)}]
 say [format "at %.1f dBm: IIP3 %.2f dBm (IM3 %.1f dBc); at %.1f dBm: IIP3 %.2f dBm (IM3 %.1f dBc); IM3 slope %.2f" \
     $pin_hi [dict get $mh iip3_dbm] [dict get $mh dbc] $pin_lo [dict get $ml iip3_dbm] [dict get $ml dbc] $slope]

@@ -292,7 +292,12 @@ a project row; low, documentation or process.
      - The datasheet says so; S11, or S21 across the band, compared; tests with unequal IM3
        products in both orders and a garbled row that is reached
      - the model's tests; a model row off 5.9 GHz
-     - open
+     - open in part. Tests iip3-unequal (unequal products, the larger on either side), iip3-nan-row
+       (a NaN row that is read), iip3-slope and iip3-cubic (the IM3 slope and the cubic's IIP3,
+       now procedures iip3::slope and iip3::cubic that both benches call) pass, 23 of 23; with min
+       changed to max in iip3::measure, or the two products' frequencies swapped, iip3-unequal
+       fails (22 of 23, each run once by hand on a copy). Not built: the datasheet's note on alpha
+       and the S11 minimum, and a model row off 5.9 GHz
    * - R29
      - The review table's C2 claimed the wrong direction
      - Per finger the NF reads higher, not lower (1.69 against 1.53 dB at tt, 2.98 against

@@ -1,17 +1,10 @@
 # Thurn model fits
-#
-# The fits that set the Verilog-A model's parameters from block simulations:
-#   fit::read_table   a numeric table (ngspice wrdata with a header line), checked
-#   fit::polyfit      least squares polynomial; fit::cubic names its terms gm1, gm2, gm3
-#   fit::tank         parallel R, L, C from the impedance at out over frequency
-#   fit::follower     the follower's output R, L and C at 5.9 GHz
-#   fit::input_network  Rg, Cgs, Cp and the channel's lag tau from Zin and the gate-source gain
-# Complex numbers are lists {re im}. Every proc raises an error (never a default) when its input
-# is missing, garbled, too short, singular or gives a non-physical answer.
 
 package require Tcl 8.6
 package require math::linearalgebra
 
+# Raise an error, never a default, on input that is missing, garbled, short or singular, or on
+# a non-physical answer; complex numbers are lists {re im}
 namespace eval fit {
     namespace export read_table polyfit cubic tank follower input_network
 }

@@ -1,19 +1,11 @@
 # Thurn two-tone IIP3 measurement
-#
-# From a transient of two equal tones f1 < f2 (each of available power pin_dbm at the source):
-#   iip3::read_wave  the time and node columns of an ngspice wrdata file (wr_singlescale), checked
-#   iip3::tone       the complex amplitude of one frequency over a window of whole periods
-#   iip3::measure    the tones and the third-order products 2f1-f2 and 2f2-f1 at one node, and
-#                    IIP3 = pin + (P(fundamental) - P(IM3))/2 on each side; the lower side is iip3
-#   iip3::third      a cubic's complex coefficient from the two tones' and the product's amplitudes
-# Every proc raises an error when its input is missing, garbled or too short, or a figure is not finite.
 
 package require Tcl 8.6
 # The table reader and finite-number check of model/fit.tcl
 if {![namespace exists ::fit]} { source [file join [file dirname [file normalize [info script]]] fit.tcl] }
 
 namespace eval iip3 {
-    namespace export read_wave tone measure third
+    namespace export read_wave tone measure third slope cubic
 }
 
 # Columns: time, then one per node; an optional header line of names (fit::read_table's form)
@@ -105,6 +97,29 @@ proc iip3::third {v1 v2 p3} {
     set c [expr {cos($ph)}]
     set s [expr {sin($ph)}]
     list [expr {($r3*$c + $i3*$s)/$a3}] [expr {($i3*$c - $r3*$s)/$a3}]
+}
+
+# IM3's growth between the measures mh at pin_hi and ml at pin_lo (dBm): the mean of the two
+# products' rise over the input's, 3 in the cubic region
+proc iip3::slope {mh ml pin_hi pin_lo} {
+    if {$pin_hi == $pin_lo} { error "iip3: two levels at the same power ($pin_hi dBm)" }
+    foreach m [list $mh $ml] {
+        foreach key {im3lo_db im3hi_db} {
+            if {![dict exists $m $key]} { error "iip3: a measure without $key" }
+            fit::number [dict get $m $key] $key
+        }
+    }
+    expr {([dict get $mh im3lo_db] + [dict get $mh im3hi_db] - [dict get $ml im3lo_db] \
+        - [dict get $ml im3hi_db])/2.0/($pin_hi - $pin_lo)}
+}
+
+# IIP3 (dBm) of the cubic i = gm1 v + gm3 v^3: its input amplitude sqrt(4/3 |gm1/gm3|), over the
+# gain from the source's EMF to that input, as available power behind rs
+proc iip3::cubic {gm1 gm3 gain rs} {
+    foreach x [list $gm1 $gm3 $gain $rs] { fit::number $x "a cubic's term" }
+    if {$gm3 == 0.0} { error "iip3: the cubic has no third-order term" }
+    if {!($gain > 0 && $rs > 0)} { error "iip3: gain $gain and rs $rs must be positive" }
+    dbm [expr {sqrt(4.0/3.0*abs($gm1/$gm3))/$gain}] $rs
 }
 
 # Available power of a tone of EMF amplitude a behind rs, in dBm, and its inverse

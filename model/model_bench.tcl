@@ -1,18 +1,4 @@
 # Thurn model bench: the Verilog-A model fitted on the transistors and checked against them
-#
-# A signoff command bench (cell thurn_core), once per corner. Its decks include $SIGNOFF_HEADER,
-# $SIGNOFF_NETLIST (thurn_core), cells/thurn.spice and the fixture and board. The transistors' run:
-#   (a) S21 at 5.9 GHz in the sp fixture (50 ohm ports, board, pad, mixer model);
-#   (b) the impedance at out (an AC current into out, the LNA biased), fitted to R, L, C;
-#   (c) Zin at RFIN and the gate-source voltage V(rfin) - V(src) against the source EMF;
-#   (d) M1's source current against a DC step of its gate-source voltage, out held: a cubic;
-#   (e) the follower's gain from out to rfout into its load, and its output impedance;
-#   (f) .noise at 5.9 GHz: NF referred to a 290 K source;
-#   (g) the core alone, gate and source held at the operating point, out driven by two tones: the
-#       third-order current into out and the third-order voltage at rfout (the output side's cubics).
-# Then the model (openvaf into the run's folder) in the same fixture: its drain noise set to the
-# transistors' NF, its S21, NF and a two-tone transient at two levels for IIP3.
-# Prints `name = number`; exits 1 when a simulation, a fit or a measurement fails.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here spice.tcl]
@@ -39,6 +25,19 @@ set ftone2 5.92e9
 set rs 50.0
 set kb 1.380649e-23
 
+# Read signoff's setting. A signoff command bench (cell thurn_core), once per corner. Its decks
+# include $SIGNOFF_HEADER, $SIGNOFF_NETLIST (thurn_core), cells/thurn.spice and the fixture and
+# board. The transistors' run: (a) S21 at 5.9 GHz in the sp fixture (50 ohm ports, board, pad,
+# mixer model); (b) the impedance at out (an AC current into out, the LNA biased), fitted to R, L,
+# C; (c) Zin at RFIN and the gate-source voltage V(rfin) - V(src) against the source EMF; (d) M1's
+# source current against a DC step of its gate-source voltage, out held: a cubic; (e) the
+# follower's gain from out to rfout into its load, and its output impedance; (f) .noise at 5.9
+# GHz: NF referred to a 290 K source; (g) the core alone, gate and source held at the operating
+# point, out driven by two tones: the third-order current into out and the third-order voltage at
+# rfout (the output side's cubics). Then the model (openvaf into the run's folder) in the same
+# fixture: its drain noise set to the transistors' NF, its S21, NF and a two-tone transient at two
+# levels for IIP3. Prints `name = number`; exits 1 when a simulation, a fit or a measurement
+# fails.
 if {[catch {spice::setup} setting]} { fail $setting }
 dict with setting {}
 say "corner $corner in $dir"
@@ -214,12 +213,12 @@ if {[catch {
     set iin0 [lindex $iin $i0]
     set zin [fit::c/ [lindex $vin $i0] $iin0]
     set h [fit::c/ [lindex $vgs $i0] $iin0]
-    set inp [fit::input_network $w0 $zin $h $zs $gm1]
+    set input_network [fit::input_network $w0 $zin $h $zs $gm1]
 } msg]} { fail "input network: $msg" }
 set av_gs [fit::cabs [lindex $vgs $i0]]
 say [format "input network at %s: Zin %.2f%+.2fj ohm, |Vgs/EMF| %.4f; Rg %.2f ohm, Cgs %.1f fF, Cp %.1f fF, tau %.2f ps" \
-    $corner {*}$zin $av_gs [dict get $inp rg] [expr {[dict get $inp cgs]*1e15}] \
-    [expr {[dict get $inp cp]*1e15}] [expr {[dict get $inp tau]*1e12}]]
+    $corner {*}$zin $av_gs [dict get $input_network rg] [expr {[dict get $input_network cgs]*1e15}] \
+    [expr {[dict get $input_network cp]*1e15}] [expr {[dict get $input_network tau]*1e12}]]
 
 # Tank: parallel R, L, C from the impedance at out
 if {[catch {
@@ -231,7 +230,7 @@ say [format "tank fit at %s: R %.1f ohm, L %.3f nH, C %.1f fF, f0 %.3f GHz, larg
 if {[dict get $tank resid] > 0.03} { fail [format "tank fit: largest error %.2f%% (3%% allowed)" [expr {[dict get $tank resid]*100}]] }
 
 # Core's current reaching the tank: |V(out)| over the model's drain current times |Z(out)|
-set id_model [fit::c* [fit::c* [dict get $inp gm] [dict get $inp vg]] $iin0]
+set id_model [fit::c* [fit::c* [dict get $input_network gm] [dict get $input_network vg]] $iin0]
 set alpha [expr {[fit::cabs [lindex $vout $i0]] / ([fit::cabs $id_model] * [fit::cabs [lindex $zo $i0]])}]
 say [format "core at %s: drain current reaching the tank %.4f of the model's" $corner $alpha]
 
@@ -243,7 +242,7 @@ if {[catch {
     foreach zr $zrf zlo $zl {
         lappend zchip [fit::c/ {1.0 0.0} [fit::c- [fit::c/ {1.0 0.0} $zr] [fit::c/ {1.0 0.0} $zlo]]]
     }
-    set fol [fit::follower $w0 [lindex $zchip $i0] $cout_mim]
+    set follower [fit::follower $w0 [lindex $zchip $i0] $cout_mim]
     set zl0 [lindex $zl $i0]
     set ga [fit::c/ [lindex $vrf $i0] [lindex $vout $i0]]
     set af [fit::cabs [fit::c/ [fit::c* $ga [fit::c+ $zl0 [lindex $zchip $i0]]] $zl0]]
@@ -251,8 +250,8 @@ if {[catch {
 set rmin [tcl::mathfunc::min {*}[lmap z $zchip {fit::re $z}]]
 set rmax [tcl::mathfunc::max {*}[lmap z $zchip {fit::re $z}]]
 say [format "follower at %s: gain into its load %.4f, open-circuit %.4f, Rout %.2f ohm (%.1f-%.1f over the sweep), Lout %.3f nH, Cout %.3f pF" \
-    $corner [fit::cabs $ga] $af [dict get $fol r] $rmin $rmax [expr {[dict get $fol l]*1e9}] \
-    [expr {[dict get $fol c]*1e12}]]
+    $corner [fit::cabs $ga] $af [dict get $follower r] $rmin $rmax [expr {[dict get $follower l]*1e9}] \
+    [expr {[dict get $follower c]*1e12}]]
 
 # Output side: the core alone, out driven by two tones of ao about its operating point, gate and
 # source held (whole periods of both tones in 10 ns). Referred to the tones (iip3::third), the
@@ -311,10 +310,9 @@ say [format "output side at %s: %.3g A into out at 2f1 - f2, g3o %.4g A/V^3, c3o
 if {abs(sin($b3_deg*acos(-1)/180)) > 0.5} { fail [format "output side: the follower's cubic lies at %.0f deg, not near real" $b3_deg] }
 
 # IIP3 of the cubic alone, referred to the source through the model's inner gate-source gain
-set av_in [fit::cabs [fit::c* [dict get $inp vg] $iin0]]
-if {$gm3 == 0.0} { fail "gm fit: no third-order term" }
+set av_in [fit::cabs [fit::c* [dict get $input_network vg] $iin0]]
+if {[catch {iip3::cubic $gm1 $gm3 $av_in $rs} iip3_fit]} { fail "gm fit: $iip3_fit" }
 set a_gs [expr {sqrt(4.0/3.0*abs($gm1/$gm3))}]
-set iip3_fit [iip3::dbm [expr {$a_gs/$av_in}] $rs]
 say [format "cubic at %s: A_IIP3 %.3f V at the inner gate, gain to it %.4f: IIP3 %.2f dBm" $corner $a_gs $av_in $iip3_fit]
 
 # ------------------------------------------------------------------------------------------------
@@ -327,10 +325,10 @@ proc card {name params} {
     return $s
 }
 set params [dict create \
-    rg [dict get $inp rg] cgs [dict get $inp cgs] cp [dict get $inp cp] ls $ls rls $rls27 \
-    gm1 $gm1 gm2 $gm2 gm3 $gm3 tau [dict get $inp tau] alpha $alpha \
+    rg [dict get $input_network rg] cgs [dict get $input_network cgs] cp [dict get $input_network cp] ls $ls rls $rls27 \
+    gm1 $gm1 gm2 $gm2 gm3 $gm3 tau [dict get $input_network tau] alpha $alpha \
     rt [dict get $tank r] lt [dict get $tank l] ct [dict get $tank c] \
-    af $af rout [dict get $fol r] lout [dict get $fol l] cout [dict get $fol c] \
+    af $af rout [dict get $follower r] lout [dict get $follower l] cout [dict get $follower c] \
     g3o $g3o c3o $c3o f3 $f3]
 
 proc model_head {header root title} {
@@ -450,7 +448,7 @@ if {[catch {
     # The model's tank (its inner node out), ahead of the follower
     set mt [iip3::measure $ts $vt $ftone1 $ftone2 $pin_lo $tsettle $tstop]
 } msg]} { fail "two tones: $msg" }
-set slope [expr {([dict get $mh im3lo_db] + [dict get $mh im3hi_db] - [dict get $ml im3lo_db] - [dict get $ml im3hi_db])/2.0/($pin_hi - $pin_lo)}]
+if {[catch {iip3::slope $mh $ml $pin_hi $pin_lo} slope]} { fail $slope }
 say [format "two tones at %s: IIP3 %.2f dBm at %.1f dBm (IM3 %.1f dBc), %.2f dBm at %.1f dBm; IM3 slope %.2f" $corner \
     [dict get $mh iip3_dbm] $pin_hi [dict get $mh dbc] [dict get $ml iip3_dbm] $pin_lo $slope]
 if {abs($slope - 3.0) > 0.3} { fail [format "IM3 grows %.2f dB per dB: not the cubic region" $slope] }
@@ -474,10 +472,10 @@ fig im3_slope $slope %.3f
 fig gm1_ms [expr {$gm1*1e3}] %.4f
 fig gm2_a_v2 $gm2 %.5g
 fig gm3_a_v3 $gm3 %.5g
-fig rg_ohm [dict get $inp rg] %.3f
-fig cgs_ff [expr {[dict get $inp cgs]*1e15}] %.2f
-fig cp_ff [expr {[dict get $inp cp]*1e15}] %.2f
-fig tau_ps [expr {[dict get $inp tau]*1e12}] %.3f
+fig rg_ohm [dict get $input_network rg] %.3f
+fig cgs_ff [expr {[dict get $input_network cgs]*1e15}] %.2f
+fig cp_ff [expr {[dict get $input_network cp]*1e15}] %.2f
+fig tau_ps [expr {[dict get $input_network tau]*1e12}] %.3f
 fig alpha $alpha %.4f
 fig tank_r_ohm [dict get $tank r] %.2f
 fig tank_l_nh [expr {[dict get $tank l]*1e9}] %.4f
@@ -486,7 +484,7 @@ fig follower_gain $af %.4f
 fig g3o_a_v3 $g3o %.5g
 fig c3o_ff_v2 [expr {$c3o*1e15}] %.4g
 fig follower_f3_v2 $f3 %.5g
-fig rout_ohm [dict get $fol r] %.3f
-fig lout_nh [expr {[dict get $fol l]*1e9}] %.4f
-fig cout_pf [expr {[dict get $fol c]*1e12}] %.4f
+fig rout_ohm [dict get $follower r] %.3f
+fig lout_nh [expr {[dict get $follower l]*1e9}] %.4f
+fig cout_pf [expr {[dict get $follower c]*1e12}] %.4f
 fig gamma $gamma %.4f

@@ -1,7 +1,7 @@
 # Tests of the model's fits and IIP3 measurement (model/fit.tcl, model/iip3.tcl)
-# Run: make model-test, or tclsh tests/model.test (exit status 1 when any test fails).
-# Cases in tests/cases/model_*: known answers worked by hand in their comments.
 
+# Load tcltest. Run: make model-test, or tclsh tests/model.test (exit status 1 when any test
+# fails). Cases in tests/cases/model_*: known answers worked by hand in their comments.
 package require tcltest 2
 namespace import ::tcltest::*
 configure -verbose {start pass error}
@@ -121,6 +121,65 @@ test iip3-garbled {a garbled waveform file fails} -body {
 test iip3-missing {a missing waveform file fails} -body {
     iip3::read_wave [file join $root tests cases model_no_such_wave.txt] 3
 } -returnCodes error -match glob -result {*no readable waveform*}
+
+# Sum of cosines {f amplitude ...} sampled every dt over [t0, t1]
+proc tones_wave {comps t0 t1 dt} {
+    set ts {}; set vs {}
+    set n [expr {round(($t1 - $t0)/$dt)}]
+    for {set k 0} {$k <= $n} {incr k} {
+        set t [expr {$t0 + $k*$dt}]
+        set v 0.0
+        foreach {f a} $comps { set v [expr {$v + $a*cos(2*acos(-1)*$f*$t)}] }
+        lappend ts $t
+        lappend vs $v
+    }
+    list $ts $vs
+}
+
+# IIP3's sides: unequal products, the larger on either side; the worst side is the figure
+test iip3-unequal {unequal IM3 products in both orders: each side's IIP3, the worst, the dBc} -body {
+    set c [case model_iip3_unequal]
+    dict with c {}
+    dict with input {}
+    set out {}
+    foreach side {lower_big upper_big} {
+        dict with $side {}
+        set comps [list $f1 $a1 $f2 $a2 [expr {2*$f1 - $f2}] $alo [expr {2*$f2 - $f1}] $ahi]
+        lassign [tones_wave $comps $t0 $t1 0.25e-12] ts vs
+        set m [iip3::measure $ts $vs $f1 $f2 $pin $t0 $t1]
+        foreach key {iip3lo_dbm iip3hi_dbm iip3_dbm dbc} {
+            lappend out [within [dict get $m $key] [dict get $expect $side $key] $tolerance]
+        }
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1}
+
+test iip3-nan-row {a waveform whose row holds nan fails on that row} -body {
+    iip3::read_wave [file join $root tests cases model_nan_wave.txt] 3 1
+} -returnCodes error -match glob -result {*line 4 is not a finite number: 'nan'*}
+
+test iip3-slope {IM3's growth between two levels: 3 dB per dB, and 2.8 off the cubic region} -body {
+    set c [case model_iip3_slope]
+    dict with c {}
+    dict with input {}
+    list [within [iip3::slope $hi $lo $pin_hi $pin_lo] [dict get $expect slope] $tolerance] \
+        [within [iip3::slope $hi $lo_b $pin_hi $pin_lo] [dict get $expect slope_b] $tolerance]
+} -result {1 1}
+
+test iip3-slope-one-level {two measures at one level fail} -body {
+    iip3::slope {im3lo_db -60 im3hi_db -62} {im3lo_db -90 im3hi_db -92} -30.0 -30.0
+} -returnCodes error -match glob -result {*same power*}
+
+test iip3-cubic {a cubic's IIP3 referred to its source} -body {
+    set c [case model_iip3_slope]
+    dict with c {}
+    dict with input {}
+    within [iip3::cubic $gm1 $gm3 $gain $rs] [dict get $expect cubic_dbm] $tolerance
+} -result 1
+
+test iip3-cubic-linear {a cubic without its third-order term fails} -body {
+    iip3::cubic 0.04 0.0 2.0 50.0
+} -returnCodes error -match glob -result {*no third-order term*}
 
 # Output side's cubic: a known conductance and charge come back from their product at 2f1 - f2
 proc third_wave {c} {

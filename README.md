@@ -268,7 +268,8 @@ All run from the project's root.
   two layouts that it draws (tests/rules_test.py).
 - `make model`: model/thurn_lna.va compiled by OpenVAF into build/model/thurn_lna.osdi (the model
   bench compiles its own copy in its run folder). `make model-test`: tests/model.test, the fits and
-  the IIP3 measurement on hand-worked cases (tests/cases/model_*).
+  the IIP3 measurement on hand-worked cases (tests/cases/model_*): both sides of unequal IM3
+  products, a waveform with a NaN row, IM3's slope and a cubic's IIP3.
 - `make plots`: the datasheet's PNGs in doc/plots/ (needs the Debian packages gnuplot-nox and
   pngquant; outside CI).
 - `make sim`: `make layout`, then the typical figures of the sp, noise and power benches, as
