@@ -64,7 +64,8 @@ make sim     # the main job: layouts and extractions, then the sp, noise and pow
 make test    # the tests: sizing, layouts, rules, the model's tests, then every sign-off (as CI)
 ```
 
-On a fresh clone of commit 2659593 with an empty HOME on this machine (8 cores, 2026-12-24),
+On a fresh clone of commit f853d82 with an empty HOME, `make sim` took 35 s and printed its 18
+rows at tt, all met. On a fresh clone of commit 2659593 with an empty HOME on this machine (8 cores, 2026-12-24),
 `.ci/run`, which runs `make test`, took 600 s with shared/ beside it and printed "12 passed, 0 failed":
 SIGNOFF PASS on thurn_core, lna_load, lna_bias and lna_decap, SIGNOFF OPEN on thurn (sat_mbc and
 sat_mbf), lna_core (gate_cg) and lna_buf (i_m4), each open row listed in signoff/pending.
@@ -267,7 +268,8 @@ All run from the project's root.
   two layouts that it draws (tests/rules_test.py).
 - `make model`: model/thurn_lna.va compiled by OpenVAF into build/model/thurn_lna.osdi (the model
   bench compiles its own copy in its run folder). `make model-test`: tests/model.test, the fits and
-  the IIP3 measurement on hand-worked cases (tests/cases/model_*).
+  the IIP3 measurement on hand-worked cases (tests/cases/model_*): both sides of unequal IM3
+  products, a waveform with a NaN row, IM3's slope and a cubic's IIP3.
 - `make plots`: the datasheet's PNGs in doc/plots/ (needs the Debian packages gnuplot-nox and
   pngquant; outside CI).
 - `make sim`: `make layout`, then the typical figures of the sp, noise and power benches, as
