@@ -14,6 +14,9 @@
 # (under an equal cascode): a wider M2 lowers M1's gain to its drain, so Cgd feeds back less and
 # Re(Zin) falls a little (zin_re_ohm; under make sizing's M2 no Ls brings it to Rs: it peaks at
 # 49.2 ohm, Lg's loss included, at Ls 1.23 nH); f_equal_cascode is F under the equal cascode.
+# The gain step splits M2's k2 instances into groups (m2a_k on VCAS, m2b_k and m2c_k switched) for
+# the step asked; the group that is off at high gain adds its capacitance on n1 to M2's, in Yx
+# and in f_m2 (m2_off_ff): at 16 x 12 fingers, 120 fF, f_m2 0.110 against 0.080 without it.
 # Usage: tclsh sizing/lna_size.tcl [-option value ...] (-help); prints `name = value` lines, and
 # exits 1 with a message on stderr on bad input. Sourced, it defines ::lna_size and runs nothing.
 
@@ -38,7 +41,14 @@ namespace eval ::lna_size {
         rch ref  table ""  list 0
         vcas 1.08  vsrc 13.4e-3  headroom 30e-3  vdsat1 auto  k2 16  ng2min 3  ng2max 30
         dvgs2 {ss_hot 0.019 ss_cold 0.078}  dvdsat1 {ss_hot -0.008 ss_cold -0.047}
+        step 15  stepmin 12  stepmax 18  cs2off 0.768e-9
     }
+    # The gain step's defaults. M2's k2 instances split into ka on VCAS (the tank in both modes),
+    # kb = k2 - ka on VCASH and as many kc on VCASL: the step is 20 log10(k2/ka) for the nearest ka
+    # to the step asked, within stepmin..stepmax. cs2off: the capacitance on n1 of the group that
+    # is off (gate at 0 V), per metre of its width, counted in F with M2's: 9.21 fF for one 12 x
+    # 1 um instance at tt, source at 0.47 V, drain at 1.16 V (ngspice-45 .ac at 5.9 GHz, mos_tt,
+    # rfmode=1), against 9.13 fF on
     # M2's defaults. vcas: M2's gate at vdd, the worst case 1.08 V (the ss corners). vsrc: M1's
     # source over ground, Ls's DC resistance of 2 ohm under 6.7 mA (M1's 6 mA and the mirror's Mb
     # and Mn, 0.5 and 0.19 mA, whose sources share M1's). headroom: M1's vds - vdss (PSP's) at
@@ -159,7 +169,7 @@ proc ::lna_size::options {argv} {
         dict set o $key $value
     }
     foreach key {power vdd f0 rs k wf cpad qlg qls gamma delta c ngcon tempc vodmin vodmax vodstep list
-                 vcas vsrc headroom k2 ng2min ng2max} {
+                 vcas vsrc headroom k2 ng2min ng2max step stepmin stepmax cs2off} {
         if {[catch {dict set o $key [number [dict get $o $key]]} msg]} { error "-$key: $msg" }
     }
     # Read the corner offsets: name value pairs, or one value for a single corner
@@ -197,6 +207,8 @@ proc ::lna_size::options {argv} {
         if {$vcas <= 0} { error "-vcas must be positive (got $vcas V)" }
         if {$vsrc < 0} { error "-vsrc must not be negative (got $vsrc V)" }
         if {$k2 < 1 || $k2 != int($k2)} { error "-k2 must be a whole number of instances >= 1 (got $k2)" }
+        if {$stepmin <= 0 || $stepmax < $stepmin} { error "-stepmin and -stepmax need 0 < stepmin <= stepmax (dB)" }
+        if {$cs2off < 0} { error "-cs2off must not be negative (got $cs2off F/m)" }
         if {$ng2min < 1 || $ng2min != int($ng2min) || $ng2max < $ng2min || $ng2max != int($ng2max)} {
             error "-ng2min and -ng2max are whole numbers of fingers, 1 <= ng2min <= ng2max"
         }
@@ -598,6 +610,18 @@ proc ::lna_size::m2_fingers {points id k2 wf ng2min ng2max vcas vsrc vdsat1 dvgs
         [expr {$target * 1e3}] $k2 [dict get $last ng2] $limit [expr {[dict get $last headroom] * 1e3}] [dict get $last worst]]
 }
 
+# The gain step's groups of M2's k2 instances: ka on VCAS, the ka nearest k2 10^(-step/20) whose
+# step 20 log10(k2/ka) lies within stepmin..stepmax (dB); kb = kc = k2 - ka
+proc ::lna_size::m2_groups {k2 step stepmin stepmax} {
+    set ka [expr {max(1, int(round($k2 * 10**(-$step / 20.0))))}]
+    if {$ka >= $k2} { error [format "a step of %.2f dB leaves no instance to switch of %d" $step $k2] }
+    set db [expr {20 * log10(double($k2) / $ka)}]
+    if {$db < $stepmin || $db > $stepmax} {
+        error [format "%d of %d instances on VCAS step %.2f dB, outside %.4g to %.4g dB" $ka $k2 $db $stepmin $stepmax]
+    }
+    dict create ka $ka kb [expr {$k2 - $ka}] kc [expr {$k2 - $ka}] step_db $db
+}
+
 # M2's small-signal values (k2 instances of ng2 fingers drawing id, the table at its density):
 # g2 + jw c2 on M1's drain, gd02 for its channel noise
 proc ::lna_size::m2_device {data o id ng2} {
@@ -625,7 +649,12 @@ proc ::lna_size::cascode {o data best} {
     set res [m2_fingers [vgs2_points $data] $id [dict get $o k2] [dict get $o wf] \
         [dict get $o ng2min] [dict get $o ng2max] [dict get $o vcas] [dict get $o vsrc] \
         $vdsat1 [dict get $o dvgs2] [dict get $o headroom]]
-    dict merge $res [m2_device $data $o $id [dict get $res ng2]]
+    set dev [m2_device $data $o $id [dict get $res ng2]]
+    # Add the off group's capacitance on n1 (kc instances at high gain) to M2's
+    set groups [m2_groups [dict get $o k2] [dict get $o step] [dict get $o stepmin] [dict get $o stepmax]]
+    set c2off [expr {[dict get $groups kc] * [dict get $res ng2] * [dict get $o wf] * [dict get $o cs2off]}]
+    dict set dev c2 [expr {[dict get $dev c2] + $c2off}]
+    dict merge $res $dev $groups [dict create c2off $c2off]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -765,6 +794,8 @@ proc ::lna_size::report {o best} {
         f_equal_cascode [dict get $m2 f_m1] %.5f \
         m2_g_ms [expr {[dict get $m2 g2] * 1e3}] %.4g \
         m2_cs_ff [expr {[dict get $m2 c2] * 1e15}] %.4g \
+        m2a_k [dict get $m2 ka] %d m2b_k [dict get $m2 kb] %d m2c_k [dict get $m2 kc] %d \
+        step_db [dict get $m2 step_db] %.3f m2_off_ff [expr {[dict get $m2 c2off] * 1e15}] %.4g \
         cn1_ff [expr {([dict get $best cd1x] + [dict get $m2 c2]) * 1e15}] %.4g
     foreach {name value fmt} $rows { lappend lines "$name = [format $fmt $value]" }
     join $lines \n
@@ -787,7 +818,8 @@ proc ::lna_size::usage {} {
     append text "-vcas M2's gate (V); -vsrc M1's source over ground (V); -headroom M1's vds - vdsat\n"
     append text "target (V); -vdsat1 auto|V; -k2 instances of M2; -ng2min, -ng2max its fingers' range;\n"
     append text "-dvgs2, -dvdsat1 \"corner offset ...\" (V): M2's Vgs over the table's vgs2, M1's vdsat\n"
-    append text "over its table Vod, at each design corner."
+    append text "over its table Vod, at each design corner; -step, -stepmin, -stepmax the gain step and\n"
+    append text "its window (dB); -cs2off the off group's capacitance on n1 (F per m of width)."
     return $text
 }
 

@@ -198,6 +198,42 @@ test cascode-8 {a target that no width meets prints no choice} -body {
     list $status [regexp -line {^m2_ng = } $out] [regexp -line {^nf_db = } $out]
 } -result {1 0 0}
 
+# The gain step's groups (tests/cases/sizing_groups.case)
+test groups-1 {the instances on VCAS nearest the step asked, and the step they give} -body {
+    lmap g [dict get [case sizing_groups] groups] {
+        set r [::lna_size::m2_groups 16 [dict get $g step] 12 18]
+        expr {[dict get $r ka] == [dict get $g ka] && [dict get $r kb] == [dict get $g kb]
+              && [dict get $r kc] == [dict get $g kc] && [near [dict get $r step_db] [dict get $g step_db] 1e-6]}
+    }
+} -result {1 1}
+
+test groups-2 {a step whose nearest group falls outside the window is an error naming it} -body {
+    set e [dict get [case sizing_groups] expect_over]
+    set status [catch {::lna_size::m2_groups 16 [dict get $e step] 12 18} msg]
+    list $status [expr {$msg eq [dict get $e message]}]
+} -result {1 1}
+
+test groups-3 {the off group's capacitance on n1 joins M2's at the defaults} -body {
+    set e [dict get [case sizing_groups] expect_off]
+    set c [case sizing_cascode]
+    set o [::lna_size::options {}]
+    set data [::lna_size::rows_for [::lna_size::load_table ""] 1e-6]
+    set best [dict create id 6e-3 vod 0.3058]
+    set m [::lna_size::cascode $o $data $best]
+    list [dict get $m ng2] [dict get $m kc] [near [dict get $m c2off] [dict get $e c2off] 1e-5] \
+        [near [dict get $m c2] [dict get $e c2] 1e-5]
+} -result {12 13 1 1}
+
+test groups-4 {the off group's capacitance counts in M2's term of F} -body {
+    set c [case sizing_groups]
+    set n [dict get [case sizing_cascode] network]
+    set dev [dict get $c input_off]; set e [dict get $c expect_f]
+    lassign [lindex [::lna_size::solve_match $dev $n] 0] ls lg
+    set r [::lna_size::noise_factor $dev $n $ls $lg]
+    set tol [dict get $c tolerance]
+    list [near [dict get $r f_m2] [dict get $e f_m2] $tol] [near [dict get $r f] [dict get $e f] $tol]
+} -result {1 1}
+
 # (d) bad input: a message on stderr and a non-zero exit
 foreach name {sizing_bad_power sizing_bad_f0 sizing_no_match sizing_no_headroom} {
     test bad-input-$name "[string map {sizing_ {}} $name]: non-zero exit with a message" -body {
