@@ -42,8 +42,9 @@ XM2b_10 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 XM2b_11 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 XM2b_12 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 XM2b_13 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-* M2c: as many as M2b, gate at VCASL (0 V at high gain, vdd at low gain), drain on vdd: at low
-* gain it takes M2b's share of the signal current past the tank
+* M2c: as many as M2b, gate at VCASL (0 V at high gain, vdd at low gain), drain on vdd through
+* Rdc2: at low gain it takes M2b's share of the signal current past the tank; 7 drawn left of the
+* row (drains on vdc), 6 right of it (on vdcr)
 XM2c_01 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 XM2c_02 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 XM2c_03 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
@@ -51,12 +52,12 @@ XM2c_04 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 XM2c_05 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 XM2c_06 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 XM2c_07 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2c_08 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2c_09 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2c_10 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2c_11 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2c_12 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
-XM2c_13 vdc vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_08 vdcr vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_09 vdcr vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_10 vdcr vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_11 vdcr vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_12 vdcr vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
+XM2c_13 vdcr vcasl n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 * The bias mirror's input devices beside M1's centre, M1's own cell: their sources on M1's source
 * (src), so that M1's gate-source voltage is theirs whatever Ls's DC resistance
 * Mb: 8 of M1's 1 um fingers at 62.5 uA/um (ratio 96/8: 6 mA from 500 uA); 8, not 4, for a
@@ -81,10 +82,16 @@ XCvcas_2 vcas vss cap_cmim w=25.4u l=25.4u
 * near 16 GHz
 XCvcash vcash vss cap_cmim w=25.4u l=25.4u
 XCvcasl vcasl vss cap_cmim w=25.4u l=25.4u
-* Rdc2, Cdc2: M2c's drains (vdc) from vdd through rsil, 8 ohm (1.2 squares of 5 um), with 1 pF
-* MIM to vss, M2c's own decoupling: the local return of the signal current that M2c takes at low
-* gain; its 4.9 mA drops 40 mV there, as M2's current drops across Ld at high gain, so M2c's Vds
-* at low gain is M2b's at high gain and n1 stays where it is
-XRdc2 vdd vdc vss rsil w=5u l=5.7u b=0
-XCdc2 vdc vss cap_cmim w=25.4u l=25.4u
+* Rdc2, Cdc2: M2c's drains from vdd through rsil, 8 ohm in all (1.2 squares of 5 um), with 1 pF
+* MIM in all to vss, M2c's own decoupling: the local return of the signal current that M2c takes at
+* low gain; its 4.9 mA drops 40 mV there, as M2's current drops across Ld at high gain, so M2c's Vds
+* at low gain is M2b's at high gain and n1 stays where it is.
+* Drawn as one copy a side of the M2 row, each scaled to its M2c cells (7 of 13 on vdc, the left,
+* 6 on vdcr, the right): rsil width and MIM area in proportion, so each side's node is the one node
+* of 5 um and 1 pF (rsil 14.8 and 17.4 ohm, MIM 0.54 and 0.46 pF), and each side's current
+* returns through its own MIM beside its cells
+XRdc2_l vdd vdc vss rsil w=2.7u l=5.7u b=0
+XCdc2_l vdc vss cap_cmim w=18.64u l=18.64u
+XRdc2_r vdd vdcr vss rsil w=2.3u l=5.7u b=0
+XCdc2_r vdcr vss cap_cmim w=17.26u l=17.26u
 .ends lna_core

@@ -1,9 +1,13 @@
-# lna_core layout: M1, M2, the mirror's Mb and Mn, Riso, Cfol and Cvcas
-# One row of 16 columns, each an M2 cell straight above an M1 cell, sharing ring sides. Each
+# lna_core layout: M1, M2's three groups, the mirror's Mb and Mn, Riso, Rdc2 and the MIMs
+# One row of 16 columns, each an M2 cell (M2a at the three centre columns, M2b at the others)
+# straight above an M1 cell, sharing ring sides; M2c's cells continue the M2 row outward, 7 left
+# and 6 right, over the same n1 bar, their drains on a vdc bus of each side's own. Each
 # source/drain strip has one via, at one end, so no riser runs beside another net's. Gate rings
-# tapped to straps over the channels: Metal5 for rfin, Metal4 for vcas.
+# tapped to straps over the channels: Metal5 for rfin; Metal4 for M2's three gates, on three
+# tracks over the M2 row (vcasl, vcas, vcash from the bottom up).
 # From the bottom up: Cfol, Riso, the mirror's Mb and Mn at the row's centre, src bus, M1, M2,
-# out bus, vss tie band, Cvcas.
+# out and vdc buses, vss tie band, the MIMs (Cdc2 over each side's M2c, Cvcas, Cvcash and Cvcasl
+# over the row), a vdd rail; Rdc2 at each end of the row.
 # Coordinates in um; M1's row centre is y = 0, column i's M2 centre x = i * pitch.
 load lna_core -silent
 snap internal
@@ -39,11 +43,46 @@ proc topvia {x y} {
 set ncol 0
 while {![catch {size lna_core [format XM1_%02d [expr {$ncol + 1}]] ng}]} { incr ncol }
 set ng1 [expr {int([size lna_core XM1_01 ng])}]
-set ng2 [expr {int([size lna_core XM2_01 ng])}]
-foreach inst {XM1_01 XM2_01} ng [list $ng1 $ng2] {
+set ng2 [expr {int([size lna_core XM2a_1 ng])}]
+# M2's cells by column: M2a at the three centre columns (7, 8, 9 of 0 to 15, so that 7 M1 columns
+# feed the 7 M2c cells on the left at low gain and 6 the 6 on the right), M2b at the others, M2c
+# beyond the row's ends (columns -7 to -1 and 16 to 21)
+set m2a {XM2a_1 XM2a_2 XM2a_3}
+set m2b {}
+for {set k 1} {$k <= 13} {incr k} { lappend m2b [format XM2b_%02d $k] }
+set m2c {}
+for {set k 1} {$k <= 13} {incr k} { lappend m2c [format XM2c_%02d $k] }
+if {[catch {size lna_core XM2b_14 ng}] == 0 || [catch {size lna_core XM2c_14 ng}] == 0 || $ncol != 16} {
+    error "lna_core.tcl draws 16 columns of M1 under 3 M2a and 13 M2b, and 13 M2c"
+}
+set ma0 7
+set m2name [dict create]                ;# column -> instance
+set m2gate [dict create]                ;# column -> gate net
+for {set i 0} {$i < $ncol} {incr i} {
+    if {$i >= $ma0 && $i < $ma0 + 3} {
+        dict set m2name $i [lindex $m2a [expr {$i - $ma0}]]
+        dict set m2gate $i vcas
+    } else {
+        dict set m2name $i [lindex $m2b [expr {$i < $ma0 ? $i : $i - 3}]]
+        dict set m2gate $i vcash
+    }
+}
+set ncl 7                               ;# M2c cells on the left (drains on vdc), the rest right (vdcr)
+set ccols {}
+for {set k 0} {$k < 13} {incr k} {
+    set i [expr {$k < $ncl ? $k - $ncl : $ncol + $k - $ncl}]
+    dict set m2name $i [lindex $m2c $k]
+    dict set m2gate $i vcasl
+    lappend ccols $i
+}
+set icl [expr {-$ncl}]                  ;# the extended row's first and last columns
+set icr [expr {$ncol + 13 - $ncl - 1}]
+foreach inst [concat XM1_01 [dict values $m2name]] {
+    set ng [expr {int([size lna_core $inst ng])}]
     if {[size lna_core $inst w] / $ng != 1.0 || [size lna_core $inst l] != 0.13} {
         error "lna_core.tcl draws fingers of 1 um by 0.13 um; $inst differs"
     }
+    if {$inst ne "XM1_01" && $ng != $ng2} { error "lna_core.tcl: $inst is not M2's cell" }
 }
 set s   0.51                            ;# strip pitch
 set hs  0.43                            ;# half length of a strip's Metal1
@@ -75,7 +114,8 @@ for {set i 0} {$i < $ncol} {incr i} {
     set n [format %02d [expr {$i + 1}]]
     set x [expr {$i * $pitch}]
     lassign [place sg13_lv_rfnmos XM1_$n [expr {$x + $dx1}] 0 [mos XM1_$n [list set_x_to_guard $g1x set_y_to_guard $g1y]]] hw1 hh1
-    lassign [place sg13_lv_rfnmos XM2_$n $x $y2 [mos XM2_$n [list set_x_to_guard $g2x]]] hw2 hh2
+    set m2 [dict get $m2name $i]
+    lassign [place sg13_lv_rfnmos $m2 $x $y2 [mos $m2 [list set_x_to_guard $g2x]]] hw2 hh2
     if {abs($hw1 - $hw2) > 0.001} { error "lna_core.tcl: M1's and M2's cells differ in width" }
     set pitch [expr {2 * ($hw2 - 0.46)}]
     set r1y [expr {$hh1 - 0.46}]          ;# M1's ring lines above and below
@@ -84,15 +124,24 @@ for {set i 0} {$i < $ncol} {incr i} {
     set x [expr {$i * $pitch}]
     select cell XM1_$n
     move to [expr {$x + $dx1 - $hw1}]um [expr {-$hh1}]um
-    select cell XM2_$n
+    select cell $m2
     move to [expr {$x - $hw2}]um [expr {$y2 - $hh2}]um
     select clear
+}
+# M2c's cells at their columns, M2's row height
+foreach i $ccols {
+    set m2 [dict get $m2name $i]
+    place sg13_lv_rfnmos $m2 [expr {$i * $pitch}] $y2 [mos $m2 [list set_x_to_guard $g2x]]
 }
 set xl [expr {-$pitch / 2.0}]          ;# the row's outer ring lines (M2's)
 set xr [expr {($ncol - 0.5) * $pitch}]
 set ysb [expr {-$r1y - 0.15}]          ;# src bus top, at M1's lower ring
 set yob [expr {$ro2 + 0.15}]           ;# out bus bottom, at M2's upper ring
 set yn1 [expr {$r1y + 0.255}]          ;# n1 bar, between the rows' rings
+set xcl [expr {($icl - 0.5) * $pitch}] ;# the extended M2 row's outer ring lines
+set xcr [expr {($icr + 0.5) * $pitch}]
+# M2's gate tracks (Metal4, 0.4 um), centre heights: vcasl under the taps, vcas at them, vcash over
+set ytrk [dict create vcasl [expr {$y2 - 0.8}] vcas $y2 vcash [expr {$y2 + 0.8}]]
 
 for {set i 0} {$i < $ncol} {incr i} {
     set x [expr {$i * $pitch}]
@@ -108,7 +157,11 @@ for {set i 0} {$i < $ncol} {incr i} {
             rect metal2 [expr {$sx - 0.1}] [expr {$hs - 0.3}] [expr {$sx + 0.1}] [expr {$y2 - $hs + 0.3}]
         }
     }
-    # M2: strip k; even k (sources) down to the n1 bar at least, odd k (drains) up to the out bus.
+}
+# M2's cells, M2c's included: strip k; even k (sources) down to the n1 bar at least, odd k (drains)
+# up to the out bus or to their side's vdc bus, at the same height
+for {set i $icl} {$i <= $icr} {incr i} {
+    set x [expr {$i * $pitch}]
     for {set k 0} {$k <= $ng2} {incr k} {
         set sx [expr {$x + ($k - $ng2 / 2.0) * $s}]
         if {$k % 2 == 0} {
@@ -119,27 +172,55 @@ for {set i 0} {$i < $ncol} {incr i} {
             rect metal2 [expr {$sx - 0.1}] [expr {$y2 + $hs - 0.3}] [expr {$sx + 0.1}] $yob
         }
     }
-    # Gate taps: Metal1 out over the via, stack up to the strap; one a cell, as the ring joins
-    # both ends of every finger
-    foreach xc [list $x1 $x] xt [list $xt1 $xt2] yc [list 0 $y2] top {5 4} {
-        rect metal1 [expr {$xc + $xt - 0.195}] [expr {$yc - 0.15}] [expr {$xc + $xt + 0.15}] [expr {$yc + 0.15}]
-        stack 1 $top [expr {$xc + $xt}] $yc
-    }
+    # Gate tap: Metal1 out over the via, up to Metal3, then on a Metal3 stub to its gate's track
+    # (Metal4): vcasl 0.8 um under the tap, vcas at it, vcash 0.8 um over it; one a cell, as the
+    # ring joins both ends of every finger
+    set xg [expr {$x + $xt2}]
+    set yg [dict get $ytrk [dict get $m2gate $i]]
+    rect metal1 [expr {$xg - 0.195}] [expr {$y2 - 0.15}] [expr {$xg + 0.15}] [expr {$y2 + 0.15}]
+    stack 1 3 $xg $y2
+    rect metal3 [expr {$xg - 0.2}] [expr {min($y2, $yg) - 0.2}] [expr {$xg + 0.2}] [expr {max($y2, $yg) + 0.2}]
+    rect via3 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
+}
+for {set i 0} {$i < $ncol} {incr i} {
+    set x1 [expr {$i * $pitch + $dx1}]
+    # M1's gate tap, up to the rfin strap (Metal5)
+    rect metal1 [expr {$x1 + $xt1 - 0.195}] -0.15 [expr {$x1 + $xt1 + 0.15}] 0.15
+    stack 1 5 [expr {$x1 + $xt1}] 0
     # M1's ring to M2's across the gap, at M1's right ring line
     rect metal1 [expr {$x1 + $pitch / 2.0 - 0.14}] $r1y [expr {$x1 + $pitch / 2.0 + 0.14}] [expr {$r1y + 0.51}]
 }
 
-# n1 bar: Metal2 between the rows, first column's strip 0 to the last's last source strip
-# (ng2 when ng2 is even, ng2 - 1 when odd), so every M2 source strip lands on it
+# n1 bar: Metal2 between the rows, the extended row's first column's strip 0 to its last's last
+# source strip (ng2 when ng2 is even, ng2 - 1 when odd), so every M2 source strip lands on it
 set kl [expr {$ng2 - $ng2 % 2}]
-rect metal2 [expr {-$ng2 * $s / 2.0 - 0.1}] [expr {$yn1 - 0.1}] \
-    [expr {($ncol - 1) * $pitch + ($kl - $ng2 / 2.0) * $s + 0.1}] [expr {$yn1 + 0.1}]
+rect metal2 [expr {$icl * $pitch - $ng2 * $s / 2.0 - 0.1}] [expr {$yn1 - 0.1}] \
+    [expr {$icr * $pitch + ($kl - $ng2 / 2.0) * $s + 0.1}] [expr {$yn1 + 0.1}]
 
 # src bus: Metal2+3, 3 um, under M1's lower ring; out bus: Metal2+3, 2 um, over M2's upper ring
-foreach {ya yb} [list [expr {$ysb - 3.0}] $ysb $yob [expr {$yob + 2.0}]] {
-    rect metal2 $xl $ya $xr $yb
-    rect metal3 $xl $ya $xr $yb
-    rect via2 [expr {$xl + 0.1}] [expr {$ya + 0.1}] [expr {$xr - 0.1}] [expr {$yb - 0.1}]
+# vdc (left) and vdcr (right) buses: the out bus's height and metals over M2c's cells, from 0.1 um
+# beyond their inner drain strips out past the row's ends to Rdc2's heads (drawn below)
+set xdl [expr {-$pitch + ($ng2 - 1 - $ng2 / 2.0) * $s + 0.2}]  ;# left bus's inner end
+set xdr [expr {$ncol * $pitch + (1 - $ng2 / 2.0) * $s - 0.2}]  ;# right bus's inner end
+set rsl [size lna_core XRdc2_l l]
+set rhd [expr {$rsl / 2.0 + 0.2}]                               ;# rsil head from its centre (the generator's)
+set yrd [expr {$yob + 1.0 + $rhd}]                              ;# Rdc2's centre: vdc head on the bus's middle
+# Rdc2 without a guard ring: the kit's ring sits under EXTBlock's 0.31 um from pSD (EXTB.c) at
+# these widths, and the substrate under it is the row's, tied by M2c's rings
+lassign [place rsil XRdc2_l 0 $yrd [list w [size lna_core XRdc2_l w] l $rsl bar 0 guard 0]] hwl hhl
+lassign [place rsil XRdc2_r 0 $yrd [list w [size lna_core XRdc2_r w] l [size lna_core XRdc2_r l] bar 0 guard 0]] hwr hhr
+set xrl [expr {$xcl - 0.46 - 0.6 - $hwl}]                       ;# Rdc2 0.6 um beyond the cells' boxes
+set xrr [expr {$xcr + 0.46 + 0.6 + $hwr}]
+select cell XRdc2_l
+move to [expr {$xrl - $hwl}]um [expr {$yrd - $hhl}]um
+select cell XRdc2_r
+move to [expr {$xrr - $hwr}]um [expr {$yrd - $hhr}]um
+select clear
+foreach {ya yb xa xb} [list [expr {$ysb - 3.0}] $ysb $xl $xr $yob [expr {$yob + 2.0}] $xl $xr \
+        $yob [expr {$yob + 2.0}] [expr {$xrl - 0.3}] $xdl $yob [expr {$yob + 2.0}] $xdr [expr {$xrr + 0.3}]] {
+    rect metal2 $xa $ya $xb $yb
+    rect metal3 $xa $ya $xb $yb
+    rect via2 [expr {$xa + 0.1}] [expr {$ya + 0.1}] [expr {$xb - 0.1}] [expr {$yb - 0.1}]
 }
 
 # The mirror's Mb and Mn under the src bus at M1's centre, M1's cell type and finger: one cell
@@ -257,7 +338,14 @@ rect metal4 $xtrk [expr {$ybm - 0.2}] [expr {$xtv + 0.2}] [expr {$ybm + 0.2}]
 # the kit's 2.5 ohm RGO); vcas Metal4, 0.4 um, over M2's taps
 set xe1 [expr {($ncol - 1) * $pitch + $dx1 + $xt1 + 0.2}]
 rect metal5 [expr {$hl - 0.15}] -0.5 $xe1 0.5
-rect metal4 [expr {$xt2 - 0.2}] [expr {$y2 - 0.2}] [expr {($ncol - 1) * $pitch + $xt2 + 0.2}] [expr {$y2 + 0.2}]
+# M2's gate tracks: vcas and vcash from the block's left edge (their pins) to the last M2b tap,
+# vcasl on to the last M2c tap
+set xpl [expr {$xrl - $hwl}]                                    ;# the block's left edge
+foreach {net xe} [list vcas [expr {($ncol - 1) * $pitch + $xt2 + 0.2}] vcash [expr {($ncol - 1) * $pitch + $xt2 + 0.2}] \
+        vcasl [expr {$icr * $pitch + $xt2 + 0.2}]] {
+    set yg [dict get $ytrk $net]
+    rect metal4 $xpl [expr {$yg - 0.2}] $xe [expr {$yg + 0.2}]
+}
 # rfin: TopMetal1 landing for the pad's feed, at the strap's middle over a ring line
 set xm [expr {($ncol - 1) * $pitch / 2.0 + $dx1}]
 topvia $xm 0
@@ -265,28 +353,36 @@ rect metal6 [expr {$xm - 1.0}] -1.0 [expr {$xm + 1.0}] 1.0
 
 # vss band: substrate tie along the row, links from the upper ring lines
 set yv [expr {$yob + 2.5}]
-rect psd $xl $yv $xr [expr {$yv + 0.3}]
-rect psc [expr {$xl + 0.07}] [expr {$yv + 0.07}] [expr {$xr - 0.07}] [expr {$yv + 0.23}]
-rect metal1 $xl $yv $xr [expr {$yv + 1.45}]
-for {set i 0} {$i <= $ncol} {incr i} {
-    set x [expr {$xl + $i * $pitch}]
+rect psd $xcl $yv $xcr [expr {$yv + 0.3}]
+rect psc [expr {$xcl + 0.07}] [expr {$yv + 0.07}] [expr {$xcr - 0.07}] [expr {$yv + 0.23}]
+rect metal1 $xcl $yv $xcr [expr {$yv + 1.45}]
+for {set i $icl} {$i <= $icr + 1} {incr i} {
+    set x [expr {$xcl + ($i - $icl) * $pitch}]
     rect metal1 [expr {$x - 0.14}] $ro2 [expr {$x + 0.14}] [expr {$yv + 0.2}]
 }
 
-# Cvcas: two MIMs above the band; bottom plates (Metal5) down to the band, tops on vcas
-set cw [size lna_core XCvcas_1 w]
-set mh [expr {$cw / 2.0 + 0.6}]        ;# the generator's Metal5 half-width (MIM.c)
-set my [expr {$yv + 2.1 + $mh}]
+# MIMs above the band, each centred at (cx, yv + 2.1 + its Metal5 half-width): its bottom plate
+# (Metal5) down to the band on a Metal2-5 stack across its width; returns its centre height
+proc mim {name cx} {
+    set w [size lna_core $name w]
+    set h [expr {$w / 2.0 + 0.6}]      ;# the generator's Metal5 half-width (MIM.c)
+    set cy [expr {$::yv + 2.1 + $h}]
+    place cap_cmim $name $cx $cy [list w $w l [size lna_core $name l]]
+    rect metal5 [expr {$cx - $h}] [expr {$::yv + 0.55}] [expr {$cx + $h}] [expr {$::yv + 2.2}]
+    foreach v {via1 via2 via3 via4} m {metal2 metal3 metal4 metal5} {
+        rect $m [expr {$cx - $h}] [expr {$::yv + 0.55}] [expr {$cx + $h}] [expr {$::yv + 1.45}]
+        rect $v [expr {$cx - $h + 0.1}] [expr {$::yv + 0.65}] [expr {$cx + $h - 0.1}] [expr {$::yv + 1.35}]
+    }
+    return $cy
+}
+# Cvcas, Cvcash and Cvcasl over the row from its left end, 1 um apart
+set mh [expr {[size lna_core XCvcas_1 w] / 2.0 + 0.6}]
 set mx1 [expr {$xl + 0.3 + $mh}]
 set mx2 [expr {$mx1 + 2 * $mh + 1.0}]
-place cap_cmim XCvcas_1 $mx1 $my [list w $cw l [size lna_core XCvcas_1 l]]
-place cap_cmim XCvcas_2 $mx2 $my [list w [size lna_core XCvcas_2 w] l [size lna_core XCvcas_2 l]]
-set bx1 [expr {$mx1 - $mh}]
-set bx2 [expr {$mx2 + $mh}]
-rect metal5 $bx1 [expr {$yv + 0.55}] $bx2 [expr {$yv + 2.2}]
-foreach v {via1 via2 via3 via4} m {metal2 metal3 metal4 metal5} {
-    rect $m $bx1 [expr {$yv + 0.55}] $bx2 [expr {$yv + 1.45}]
-    rect $v [expr {$bx1 + 0.1}] [expr {$yv + 0.65}] [expr {$bx2 - 0.1}] [expr {$yv + 1.35}]
+set mx3 [expr {$mx2 + 2 * $mh + 1.0}]
+set mx4 [expr {$mx3 + 2 * $mh + 1.0}]
+foreach name {XCvcas_1 XCvcas_2 XCvcash XCvcasl} mx [list $mx1 $mx2 $mx3 $mx4] {
+    set my [mim $name $mx]
 }
 # vcas: 6 um TopMetal1 link from the strap to each top plate, on a ring line, three TopVias
 set xvs {}
@@ -299,6 +395,38 @@ foreach mx [list $mx1 $mx2] {
     }
     lappend xvs $xv
 }
+# vcash and vcasl: 3 um TopMetal1 link from the top plate down to the net's track, on a ring
+# line, two TopVias
+foreach mx [list $mx3 $mx4] net {vcash vcasl} {
+    set xv [expr {$xl + round(($mx - $xl) / $pitch) * $pitch}]
+    set yg [dict get $ytrk $net]
+    rect metal6 [expr {$xv - 1.5}] [expr {$yg - 0.8}] [expr {$xv + 1.5}] [expr {$my - 10.0}]
+    foreach d {-0.6 0.6} {
+        topvia [expr {$xv + $d}] $yg
+        stack 4 5 [expr {$xv + $d}] $yg
+    }
+}
+# Cdc2 over each side's M2c cells, its top plate down to its vdc bus on a 3 um TopMetal1 link
+# (two TopVias, a Metal3-5 stack each): M2c's signal current returns within the cells' width
+foreach name {XCdc2_l XCdc2_r} cx [list [expr {($icl + ($ncl - 1) / 2.0) * $pitch}] \
+        [expr {($ncol + ($icr - $ncol) / 2.0) * $pitch}]] {
+    set cy [mim $name $cx]
+    rect metal6 [expr {$cx - 1.5}] [expr {$yob + 0.2}] [expr {$cx + 1.5}] $cy
+    foreach d {-0.6 0.6} {
+        topvia [expr {$cx + $d}] [expr {$yob + 1.0}]
+        stack 3 5 [expr {$cx + $d}] [expr {$yob + 1.0}]
+    }
+}
+# vdd: each Rdc2's far head up to a Metal4 rail across the block over the MIMs (y 25.75-26.75,
+# where the top cell's vdd rail runs); the near head sits on its vdc bus
+set ydd 26.25
+foreach xh [list $xrl $xrr] {
+    set yh [expr {$yrd + $rhd}]
+    rect metal2 [expr {$xh - 0.2}] [expr {$yh - 0.2}] [expr {$xh + 0.2}] [expr {$yh + 0.2}]
+    stack 2 4 $xh $yh
+    rect metal4 [expr {$xh - 0.3}] [expr {$yh - 0.3}] [expr {$xh + 0.3}] [expr {$ydd + 0.5}]
+}
+rect metal4 [expr {$xrl - 0.3}] [expr {$ydd - 0.5}] [expr {$xrr + 0.3}] [expr {$ydd + 0.5}]
 
 # Ports, on this cell's metal
 pin rfin metal6 [expr {$xm - 0.5}] -0.5 [expr {$xm + 0.5}] 0.5
@@ -307,6 +435,9 @@ pin out  metal3 [expr {$xm - 1}] [expr {$yob + 0.5}] [expr {$xm + 1}] [expr {$yo
 pin vb   metal2 [expr {$hr - 0.1}] [expr {$ry - 0.1}] [expr {$hr + 0.1}] [expr {$ry + 0.1}]
 pin vcas metal6 [expr {[lindex $xvs 0] - 1}] [expr {$y2 + 1.0}] [expr {[lindex $xvs 0] + 1}] [expr {$y2 + 2.0}]
 pin vss  metal1 [expr {$xm - 1}] [expr {$yv + 0.6}] [expr {$xm + 1}] [expr {$yv + 1.2}]
+pin vcash metal4 $xpl [expr {[dict get $ytrk vcash] - 0.2}] [expr {$xpl + 0.6}] [expr {[dict get $ytrk vcash] + 0.2}]
+pin vcasl metal4 $xpl [expr {[dict get $ytrk vcasl] - 0.2}] [expr {$xpl + 0.6}] [expr {[dict get $ytrk vcasl] + 0.2}]
+pin vdd  metal4 [expr {$xrl - 0.3}] [expr {$ydd - 0.5}] [expr {$xrl + 0.3}] [expr {$ydd + 0.5}]
 pin mirror metal4 $xtrk [expr {$ybm - 0.2}] [expr {$xtrk + 0.6}] [expr {$ybm + 0.2}]
 pin x      metal3 $xtrk [expr {$ytx - 0.15}] [expr {$xtrk + 0.6}] [expr {$ytx + 0.15}]
 pin y      metal3 $xtrk [expr {$yty - 0.15}] [expr {$xtrk + 0.6}] [expr {$yty + 0.15}]

@@ -597,3 +597,11 @@ on the schematic, made while designing.
   want the switched groups' gates held stiffly when off (a switch straight to vss beside the RC,
   with the make-before-break it must keep) or another remedy, before any transient row of the
   gain step can run.
+
+## 55. lna_core's Rdc2: the kit's rsil ring too near its own EXTBlock
+- Drawn with the generator's guard ring (guard 1), each rsil of Rdc2 (w 2.7 and 2.3 um, l 5.7 um)
+  failed the kit's DRC: 8 of EXTB.c (EXTBlock 0.31 um from pSD), since the ring's pSD sits 0.18 um
+  from the EXTBlock that Magic writes around the body at these widths (`signoff run
+  signoff/lna_core.toml`, drc).
+- Fix: Rdc2 drawn with guard 0; its body sits on the row's substrate, tied by M2c's rings beside
+  it. The same run then passed DRC and LVS.
