@@ -1,10 +1,11 @@
 # lna_bias layout: the bias of the Thurn LNA
-# From the bottom up: Rf; Rx and Rc; vss bus (Metal3); NMOS row at y = 0; a channel of Metal4
-# tracks, one a net and two for y (mirror, x and y out to the left edge: Mb and Mn sit in
-# lna_core); PMOS row; vdd bus (Metal3); Cc and Cbb; Cf.
-# Matched cells: the PMOS mirror as drains D D (D C) x 7 D D D D C (Mpd, Mpc) in one n-well ring,
-# Mpx (L 0.5 um) in its own; Mbb, one finger of M4, upright as M4's.
-# Every MOS but xinn has its own guard ring (LU.b); xinn and Rx lean on their neighbours'.
+# From the bottom up: Rf; Rx, Rh, Rc and Rl; vss bus (Metal3); NMOS row at y = 0; a channel of
+# Metal4 tracks, one a net and two for y (mirror, x and y out to the left edge: Mb and Mn sit in
+# lna_core), the gain step's inner nets on the right ends of other nets' heights; PMOS row; vdd
+# bus (Metal3); Cc and Cbb; Cf.
+# Matched cells: the PMOS mirror as drains D D (D C) x 7 D D D D S (Mpd, Mpc, Mpcs) in one n-well
+# ring, Mpx (L 0.5 um) in its own; Mbb, one finger of M4, upright as M4's.
+# Every MOS but xinn and xlgn has its own guard ring (LU.b); they and Rx lean on their neighbours'.
 # Coordinates in um.
 load lna_bias -silent
 snap internal
@@ -40,10 +41,13 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # ---- Heights: buses, channel tracks, rows.
 # Tracks from the bottom up; yg is y's second track, the PMOS mirror's, joined to y's at the left edge
-set nets {x y vb iref vcas vc0 mirror vbb yg en enb z}
-set yc0 4.4
+set nets {vcasl vcash lowgain x y vb iref vcas vc0 mirror vbb yg en enb z}
+set yc0 0.8
 set i 0
 foreach n $nets { set T($n) [expr {$yc0 + 1.2 * $i}]; set X($n) {}; incr i }
+# Put the gain step's inner nets each on the height of a net whose track ends left of it
+set inner {hs x ls x vl0 x vh0 y pcs vb hon_b iref lon_b enb lgb z}
+foreach {n on} $inner { set T($n) $T($on); set X($n) {}; lappend nets $n }
 set yss1 -6.2          ;# vss bus (Metal3)
 set yss2 -4.8
 set yp 21.3            ;# PMOS row centre
@@ -123,14 +127,15 @@ proc nbar {gate x0 xe w l} {
     via via2 $xe $gc
     up3 $gate $xe [expr {$gc-0.15}]
 }
-# One-finger NMOS: drain (left strip) and gate up, source to vss; returns the next left edge.
+# One-finger NMOS: drain (left strip) and gate up, source to vss (or up to its track); returns
+# the next left edge.
 # Under 0.58 um at L 0.13 um the generator's gate via lands too near the strips: no gate via and
 # no ring then, the gate up on Metal1 to a via clear of the strips.
-proc nsingle {inst drain gate xl} {
+proc nsingle {inst drain gate xl {source vss}} {
     set w [size lna_bias $inst w]
     set l [size lna_bias $inst l]
     if {$w < 0.58 && $l < 0.42} {
-        lassign [ncell $inst $xl $w $l 1 [list $drain vss] {guard 0 viagate 0}] cx hw
+        lassign [ncell $inst $xl $w $l 1 [list $drain $source] {guard 0 viagate 0}] cx hw
         set xe [expr {$cx + $hw + 0.6}]
         set gy [expr {$w / 2.0 + 0.22}]
         set gv [expr {$gy + 0.45}]
@@ -143,7 +148,7 @@ proc nsingle {inst drain gate xl} {
         up3 $gate $xe [expr {$gv-0.15}]
         return [expr {$cx + $hw + 1.4}]
     }
-    lassign [ncell $inst $xl $w $l 1 [list $drain vss]] cx hw
+    lassign [ncell $inst $xl $w $l 1 [list $drain $source]] cx hw
     set xe [expr {$cx + $hw - 0.46 + 0.7}]
     nbar $gate $cx $xe $w $l
     return [expr {$cx + $hw + 1.4}]
@@ -192,11 +197,12 @@ proc pbar {gate x0 xe w l} {
     stack25 [expr {$xe-0.1}] [expr {$gc-0.1}] [expr {$xe+0.1}] [expr {$gc+0.1}] 0.1 0.1
     to5 $gate $xe [expr {$gc+0.2}]
 }
-# One-finger PMOS: drain up, gate down to its track; returns the next left edge
-proc psingle {inst drain gate xl} {
+# One-finger PMOS: drain (left strip) down, source to vdd (or down to its track), gate down to its
+# track; returns the next left edge
+proc psingle {inst drain gate xl {source vdd}} {
     set w [size lna_bias $inst w]
     set l [size lna_bias $inst l]
-    lassign [pcell $inst $xl $w $l 1 [list $drain vdd]] cx hw
+    lassign [pcell $inst $xl $w $l 1 [list $drain $source]] cx hw
     set xe [expr {$cx + $hw - 0.46 + 0.7}]
     pbar $gate $cx $xe $w $l
     return [expr {$cx + $hw + 2.0}]
@@ -258,38 +264,51 @@ lassign [ncell xmbf $xl $wf1 $lf1 $ngf [alt z vbb $ngf] {guard 1 conn_gates 1}] 
 nbar vcas [expr {$cxf - ($ngf / 2.0 - 0.5) * ($lf1 + 0.38)}] [expr {$cxf + $hwf - 0.46 + 0.7}] $wf1 $lf1
 set xl [expr {$cxf + $hwf + 1.4}]
 set xl [nsingle xinn enb en $xl]
+# Draw the gain step's NMOS: lowgain's inverter, the two NANDs' series pairs (hs, ls between),
+# the drivers of VCASH and VCASL
+set xl [nsingle xlgn lgb lowgain $xl]
+set xl [nsingle xhn1 hon_b en $xl hs]
+set xl [nsingle xhn2 hs lgb $xl]
+set xl [nsingle xln1 lon_b en $xl ls]
+set xl [nsingle xln2 ls lowgain $xl]
+set xl [nsingle xdhn vh0 hon_b $xl]
+set xl [nsingle xdln vl0 lon_b $xl]
 
 # ================================================================ PMOS row
-set xl 20.0
+# Start the row at the left edge, so that the gain step's PMOS fit at its right end
+set xl 1.5
 set xpl $xl
 set xl [psingle xinp enb en $xl]
 set xl [psingle xppu yg en $xl]
 set xl [psingle xpsw vc0 enb $xl]
-# Mirror: Mpd and Mpc as unit fingers of one cell, sources on every even strip. Each drain strip
-# holds two fingers but the last, which holds one: Mpc (odd) takes it and its other fingers' strips
-# interleaved D C among Mpd's (even), Mpd's remaining strips split either side to bring the two
-# centroids nearest; Mpx (a shorter L) in its own cell
+# Mirror: Mpd, Mpc and Mpcs as unit fingers of one cell, sources on every even strip. Each drain
+# strip holds two fingers but the last, which holds one: Mpcs takes it, Mpc (even) its strips
+# interleaved D C among Mpd's (even), Mpd's remaining strips split either side to bring Mpd's
+# centroid and that of Mpc with Mpcs nearest; Mpx (a shorter L) in its own cell
 set ngd [expr {int([size lna_bias xmpd ng])}]
 set ngc [expr {int([size lna_bias xmpc ng])}]
 set wp  [expr {[size lna_bias xmpd w] / $ngd}]
 set lp  [size lna_bias xmpd l]
-if {abs([size lna_bias xmpc w] / $ngc - $wp) > 1e-6 || [size lna_bias xmpc l] != $lp} {
-    error "xmpc: not Mpd's unit finger"
+foreach {inst ng} [list xmpc $ngc xmpcs 1] {
+    if {abs([size lna_bias $inst w] / $ng - $wp) > 1e-6 || [size lna_bias $inst l] != $lp} {
+        error "$inst: not Mpd's unit finger"
+    }
 }
-set npair [expr {($ngc - 1) / 2}]
+if {[size lna_bias xmpcs ng] != 1} { error "xmpcs: not one finger" }
+set npair [expr {$ngc / 2}]
 set nrest [expr {$ngd / 2 - $npair}]
-if {$ngd % 2 != 0 || $ngc % 2 != 1 || $nrest < 0} {
-    error "mirror: no D (D C) D C pattern for Mpd $ngd and Mpc $ngc"
+if {$ngd % 2 != 0 || $ngc % 2 != 0 || $nrest < 0} {
+    error "mirror: no D (D C) D S pattern for Mpd $ngd and Mpc $ngc"
 }
 proc rep {n v} { set r {}; for {set k 0} {$k < $n} {incr k} { lappend r {*}$v }; return $r }
-# Centroid offset (in fingers) of Mpc from Mpd for drain strips D: strip i holds fingers 2i+1
-# and 2i+2, the last only 2i+1
+# Centroid offset (in fingers) of Mpc with Mpcs from Mpd for drain strips D: strip i holds
+# fingers 2i+1 and 2i+2, the last only 2i+1
 proc offset {D} {
     array set sum {yg 0.0 vbb 0.0}
     array set n {yg 0 vbb 0}
     set last [expr {[llength $D] - 1}]
     for {set i 0} {$i <= $last} {incr i} {
-        set net [lindex $D $i]
+        set net [string map {pcs vbb} [lindex $D $i]]
         set fs [expr {$i < $last ? [list [expr {2*$i+1}] [expr {2*$i+2}]] : [list [expr {2*$i+1}]]}]
         foreach f $fs {
             set sum($net) [expr {$sum($net) + $f}]
@@ -300,24 +319,35 @@ proc offset {D} {
 }
 set best {}
 for {set lead 0} {$lead <= $nrest} {incr lead} {
-    set D [concat [rep $lead yg] [rep $npair {yg vbb}] [rep [expr {$nrest - $lead}] yg] vbb]
+    set D [concat [rep $lead yg] [rep $npair {yg vbb}] [rep [expr {$nrest - $lead}] yg] pcs]
     if {$best eq {} || abs([offset $D]) < abs([offset $best])} { set best $D }
 }
-puts "MIRROR [string map {yg D vbb C} $best] offset [format %.3f [offset $best]] fingers"
+puts "MIRROR [string map {yg D vbb C pcs S} $best] offset [format %.3f [offset $best]] fingers"
 set s [list vdd]
 foreach n $best { lappend s $n vdd }
 set s [lrange $s 0 end-1]
-set nfp [expr {$ngd + $ngc}]
+set nfp [expr {$ngd + $ngc + 1}]
 lassign [pcell xmp $xl $wp $lp $nfp $s] cx hw
 set ppp [expr {$lp + 0.38}]
 pbar yg [expr {$cx - ($nfp / 2.0 - 0.5) * $ppp}] [expr {$cx + $hw - 0.46 + 0.7}] $wp $lp
 set xl [expr {$cx + $hw + 2.0}]
+# Draw xpcs beside Mpcs: drain on vbb, source on pcs, gate on vl0
+set xl [psingle xpcs vbb vl0 $xl pcs]
 set ngx [expr {int([size lna_bias xmpx ng])}]
 set wx [expr {[size lna_bias xmpx w] / $ngx}]
 set lx [size lna_bias xmpx l]
 lassign [pcell xmpx $xl $wx $lx $ngx [alt vdd mirror $ngx]] cx hw
 pbar yg [expr {$cx - ($ngx / 2.0 - 0.5) * ($lx + 0.38)}] [expr {$cx + $hw - 0.46 + 0.7}] $wx $lx
-set xpr [expr {$cx + $hw + 1.5}]
+set xl [expr {$cx + $hw + 2.0}]
+# Draw the gain step's PMOS; order them so that xlp1, whose drain and gate go to high tracks,
+# sits over Rf's, Rc's and Rl's heads
+set xpg {}
+foreach {inst drain gate} {xdhp vh0 hon_b xdlp vl0 lon_b xhp1 hon_b en xlp1 lon_b en
+                           xhp2 hon_b lgb xlp2 lon_b lowgain xlgp lgb lowgain} {
+    lappend xpg $xl
+    set xl [psingle $inst $drain $gate $xl]
+}
+set xpr [expr {$xl - 0.5}]
 # vdd bus over the row
 rect metal3 [expr {$xpl - 0.5}] $yvd1 $xpr $yvd2
 
@@ -327,6 +357,8 @@ set yr1 -8.3
 set yr2 -11.1
 res rppd xrx 40.0 $yr1 0.24 iref mirror 40.0
 res rppd xrc 90.0 $yr1 0.24 vc0 vcas 90.0
+res rppd xrh 55.0 $yr1 0.24 vcash vh0 55.0
+res rppd xrl 113.0 $yr1 0.24 vl0 vcasl 113.0
 set hf_heads [res rppd xrf 50.5 $yr2 0.24 vb mirror 50.5]
 
 # ================================================================ MIMs
@@ -393,7 +425,8 @@ proc drop {net x ytop} {
 }
 drop vb [lindex $hf_heads 0] [expr {$yhi - $tf + 1}]
 drop vcas 30.0 [expr {$ylo - $tc + 1}]
-drop vbb 110.0 [expr {$ylo - $tc + 1}]
+# Drop vbb's between xhp2 and xlp2, where no Metal5 passes its track
+drop vbb [expr {[lindex $xpg 4] + 4.055}] [expr {$ylo - $tc + 1}]
 
 # ================================================================ Buses and tracks
 # mirror, x and y run out to the left edge, the ports toward lna_core; y's two tracks joined there
@@ -404,14 +437,28 @@ foreach n {y yg} { via via4 0.0 $T($n) }
 lappend X(yg) 0.0
 foreach n $nets {
     set xs [lsort -real $X($n)]
-    rect metal4 [expr {[lindex $xs 0] - 0.35}] [expr {$T($n)-0.25}] [expr {[lindex $xs end] + 0.35}] [expr {$T($n)+0.25}]
+    if {$xs eq {}} { error "track $n: no riser" }
+    set E($n) [list [expr {[lindex $xs 0] - 0.35}] [expr {[lindex $xs end] + 0.35}]]
+    rect metal4 [lindex $E($n) 0] [expr {$T($n)-0.25}] [lindex $E($n) 1] [expr {$T($n)+0.25}]
+}
+# Check that tracks on one height keep 1 um apart
+foreach a $nets {
+    foreach b $nets {
+        if {$a ne $b && $T($a) == $T($b) && [lindex $E($a) 0] <= [lindex $E($b) 0]
+            && [lindex $E($a) 1] + 1.0 > [lindex $E($b) 0]} {
+            error "tracks $a and $b overlap at height $T($a)"
+        }
+    }
 }
 
 # ================================================================ Ports, on metal of this cell
-foreach n {iref en enb vb vcas vbb mirror x y} {
+foreach n {iref en lowgain enb vb vcas vcash vcasl vbb mirror x y} {
     set x0 [lindex [lsort -real $X($n)] 0]
     pin $n metal4 [expr {$x0-0.3}] [expr {$T($n)-0.2}] [expr {$x0+0.3}] [expr {$T($n)+0.2}]
 }
-foreach n {iref en enb vb vcas vbb} { puts "TRACK $n [lindex [lsort -real $X($n)] 0]" }
+# Print each port track's height and left end, as layout/thurn_core.tcl lists them
+foreach n {x y mirror vb iref vcas vbb en enb lowgain vcash vcasl} {
+    puts "TRACK $n [format %.2f $T($n)] [format %.2f [lindex $E($n) 0]]"
+}
 pin vss metal3 0 [expr {$yss1+0.2}] 1 [expr {$yss2-0.2}]
 pin vdd metal3 $xpl [expr {$yvd1+0.2}] [expr {$xpl+1}] [expr {$yvd2-0.2}]
