@@ -592,11 +592,42 @@ on the schematic, made while designing.
   with Rdc2); the same deck run by ngspice alone on the netlist without Rdc2 took 6.5 s at tt
   (13.020 mW, as on the core without the gain step), 62 s at 376 uA and 5.2 s at low gain
   (13.085 mW). Not yet understood.
-- Next: the board's Lg at 3.65 nH puts both modes' S11 at -10.9 dB or better on this bound (high
-  gain -14.75 dB at ss_cold), to be centred on both bounds once M2c is drawn; the transients
-  want the switched groups' gates held stiffly when off (a switch straight to vss beside the RC,
-  with the make-before-break it must keep) or another remedy, before any transient row of the
-  gain step can run.
+- Transients, continued (standalone ngspice on the run decks of `signoff sim`, bench power at
+  376 uA and bench enable at tt, -40 C, both modes): the step is held by the local truncation
+  error, not by Newton: reltol 1e-3 ran the EN deck in 12 s, and at reltol 1e-4 trtol 50 or
+  more did too; gear was slower than trap at every trtol tried. With M2c at rfmode=0, or its gates
+  on an ideal 0 V source, the EN deck stayed slow: the stiffness is the off group's, not its gate
+  drive's. trtol 50 stopped the EN bench at -40 C on 'timestep too small' at EN's edge in both
+  modes; damping (xmu 0.3 or 0.4) or trtol 100 ran it. Damping moved the two-tone IIP3 at tt by
+  0.7 dB (-12.784 against -13.503 dBm, bench two_tone), so signoff/thurn.toml here sets trap,
+  reltol 1e-4 and trtol 100 undamped: two-tone IIP3 -13.495 (trtol 15), -13.503 (50) and -13.509
+  dBm (100) at tt. At trtol 100 every transient of the gain step ran at tt (power 19-21 s, EN
+  90-380 s, lowgain's edges 60 s), but the EN bench's settled supply current wanders by 0.48 mA
+  peak to peak at tt, -40 C, low gain, on its 1 ns steps, and t_on reads 20.5 us there (6.3 to
+  8.2 us elsewhere); at 0.2 ns steps the same deck settles to 0.03 mA (standalone, 22 us).
+- Figures at tt on this netlist (main's extraction with the gain step's lines, `signoff sim`,
+  trtol 100 unless said): supply power 13.016 mW at high gain and 12.769 mW at low gain with
+  Mpc's 15th finger (Mpcs) switched off at low gain (M4 3.79 against 3.99 mA); low-gain two-tone
+  IIP3 +0.04 dBm (-30 and -20 dBm a tone, trtol 50); M1's current within 1% 54 ns after either
+  of lowgain's edges; headroom at low gain sat_m1 207 mV, sat_m4 279 mV, M2c 447 mV (M2c's Vds
+  0.661 V against M2b's 0.668 V at high gain); off current with EN low at low gain 0.87 uA at
+  ff_cold and 125 C, the most of the four corners (limit 1 uA).
+- The match at low gain on both bounds (benches/upper_bound.tcl -lowgain 1, tt, ss_cold and
+  ff_cold): at the board's Lg 3.35 nH the lower bound's S11 is -7.66 to -7.85 dB (minimum at
+  6.62-6.68 GHz), the upper's -20.4 to -20.9 dB; at 3.5 nH -9.14 to -9.38 dB against high gain's
+  upper bound -10.78 dB at ff_cold; at 3.65 nH -11.04 to -11.37 dB against high gain's upper bound
+  -9.86 dB at ss_cold.
+- The drawing: lna_core and lna_bias are drawn with the gain step, each DRC and LVS clean alone
+  (`signoff run` of their configurations; lna_bias SIGNOFF PASS). lna_core grew from 131 to
+  241 um wide, M2c's 13 cells continuing M2's row 7 to the left and 6 to the right on an
+  extended n1 bar of 0.2 um Metal2; n1's capacitance rose from 88 to 142 fF (to vss 12 to
+  20 fF), and the bar carries 2.3 to 2.6 mA a side sideways at low gain (about 4 ohm a column,
+  which the capacitance-only extraction does not see). The right-hand cells sit where lna_load
+  and the tank strap now are: thurn_core.tcl is not yet redrawn.
+- Next: choose where M2c sits in the core (one side with a wider n1 bar, or both, with lna_load
+  and lna_buf moved and the tank strap lengthened), redraw thurn_core, extract, centre Lg on both
+  bounds in both modes (3.5 nH on this netlist), run the EN bench at finer steps, and the gain
+  step's planted fault on the drawn core.
 
 ## 55. lna_core's Rdc2: the kit's rsil ring too near its own EXTBlock
 - Drawn with the generator's guard ring (guard 1), each rsil of Rdc2 (w 2.7 and 2.3 um, l 5.7 um)
