@@ -177,7 +177,13 @@ for label in set(ext_ports) - set(sch_ports):
     if len(named) != 1:
         fail(f"the label {label} names {len(named)} nets of the schematic")
     netmap[label] = named[0]
-# Pair a group only when one extracted group alone fits it, with as many fingers as it has.
+# A finger's width and length in nm
+def finger_size(p):
+    return (round(number(p["w"]) * 1e9), round(number(p["l"]) * 1e9))
+
+
+# Pair a group only when one extracted group alone fits it, with as many fingers as it has, each
+# of the schematic's finger size.
 pairs = {}
 changed = True
 while changed:
@@ -187,12 +193,18 @@ while changed:
             continue
         smodel, sg, sds, sb = skey
         nfing = sum(int(p.get("ng", "1")) for _, _, p in sch_groups[skey])
+        p0 = sch_groups[skey][0][2]
+        sch_finger = (round(number(p0["w"]) / int(p0.get("ng", "1")) * 1e9), round(number(p0["l"]) * 1e9))
         fits = []
         for ekey in ext_groups:
             if ekey in pairs.values():
                 continue
             emodel, eg, eds, eb = ekey
             if emodel != smodel or len(ext_groups[ekey]) != nfing:
+                continue
+            # Skip a group whose fingers differ in size from the schematic's (two logic gates of
+            # one gate net are told apart by their widths)
+            if any(finger_size(fp) != sch_finger for _, fp in ext_groups[ekey]):
                 continue
             known = [(e, s) for e, s in ((eg, sg), (eb, sb)) if e in netmap]
             if any(netmap[e] != s for e, s in known):

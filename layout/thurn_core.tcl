@@ -55,7 +55,7 @@ proc probe {name layer x y {h 0.2}} {
 }
 
 # lna_core's left edge and lna_bias's own left edge, as their scripts draw them
-set core_box {-6.45 -40.32 124.8 36.41}
+set core_box {-64.24 -40.32 176.4 36.41}
 set bias_box {-0.5 -12.09 126.8 85.8}
 
 # Placement
@@ -66,7 +66,7 @@ proc bx {x} { return [expr {$::bx0 - $x}] }
 set xe   [dict get $core xr]                   ;# lna_core's right ring line: the tank's side
 set dxb  [expr {[lindex $core_box 2] + 17.0}]  ;# lna_buf's shift: 13 um right of lna_core
 set dyb  7.085                                 ;# lna_buf's in strap on lna_core's out bus (y 6.21)
-set lx   [expr {$xe + 3.6}]                    ;# lna_load's centre
+set lx   [expr {[lindex $core_box 2] + 3.4}]   ;# lna_load's centre, right of M2c's cells
 set ly   0.5
 block lna_core xcore 0 0
 block lna_bias xbias $bx0 0 1
@@ -80,7 +80,19 @@ set xt0 [expr {$xe - 1.3}]
 rect metal3 $xt0 $yt1 $xe $yt2
 foreach v {via3 via4} { rect $v [expr {$xt0 + 0.2}] [expr {$yt1 + 0.2}] [expr {$xe - 0.2}] [expr {$yt2 - 0.2}] }
 rect metal4 $xt0 $yt1 $xe $yt2
-rect metal5 $xt0 $yt1 [expr {$dxb + 1.3}] $yt2
+# Over M2c's right-hand cells (their vdcr bus and Cdc2's links carry Metal5 at this height) the
+# strap rises to TopMetal2 (xa to xb), then runs on in Metal5 over lna_load into lna_buf
+set xa [expr {$xe + 0.6}]
+set xb [expr {$lx - 4.5}]
+rect metal5 $xt0 $yt1 [expr {$xa + 1.0}] $yt2
+rect metal5 [expr {$xb - 1.0}] $yt1 [expr {$dxb + 1.3}] $yt2
+foreach x [list $xa $xb] {
+    rect via5 [expr {$x - 0.31}] [expr {$yt1 + 0.69}] [expr {$x + 0.31}] [expr {$yt2 - 0.69}]
+    rect metal6 [expr {$x - 1.2}] $yt1 [expr {$x + 1.2}] $yt2
+    # TopVia2: Magic writes one 0.9 um cut in a contact area of 1.9 um
+    rect via6 [expr {$x - 0.95}] [expr {$yt1 + 0.05}] [expr {$x + 0.95}] [expr {$yt2 - 0.05}]
+}
+rect metal7 [expr {$xa - 1.2}] $yt1 [expr {$xb + 1.2}] $yt2
 # lna_load's out island (Metal5 under its TopVia1), down from the strap
 set xo [expr {$lx + $load_rx}]
 rect metal5 [expr {$xo - 0.6}] [expr {$ly + $load_hd - 0.6}] [expr {$xo + 0.6}] $yt1
@@ -102,7 +114,7 @@ rect metal3 [expr {$xss - 0.3}] -6.2 [expr {$xss + 0.3}] $yv2
 rect metal3 [expr {$xss - 0.3}] $yv1 -2.5 $yv2
 
 # ---- lna_bias's Metal4 tracks out to the channel (its own x from each track's end to its edge)
-foreach {net y x0} {x 4.4 -0.35 y 5.6 -0.35 mirror 11.6 -0.35 vb 6.8 1.91 iref 8.0 5.13 vcas 9.2 13.99 vbb 12.8 28.04 en 15.2 22.34 enb 16.4 17.84} {
+foreach {net y x0} {x 4.4 -0.35 y 5.6 -0.35 mirror 11.6 -0.35 vb 6.8 1.91 iref 8.0 5.13 vcas 9.2 13.99 vbb 12.8 25.13 en 15.2 3.84 enb 16.4 2.12 lowgain 3.2 43.63 vcash 2.0 44.41 vcasl 0.8 122.89} {
     set ytr($net) $y
     set xin($net) [bx [expr {$x0 + 0.3}]]
 }
@@ -111,10 +123,13 @@ set xlab [expr {$xbr + 4.0}]
 set xvbb [expr {$xbr + 6.5}]
 set xenb [expr {$xbr + 8.0}]
 set xvc  [expr {$xbr + 10.5}]
+set xvh  [expr {$xbr + 11.8}]
+set xvl  [expr {$xbr + 13.0}]
 set xmx  [expr {$xbr + 1.5}]                   ;# the mirror's drains and gate, down to lna_core
 set xmy  [expr {$xbr + 3.4}]
 set xmg  [expr {$xbr + 5.2}]
-foreach {net xend} [list x $xmx y $xmy mirror $xmg vb $xvb iref $xlab vcas $xvc vbb $xvbb en $xlab enb $xenb] {
+foreach {net xend} [list x $xmx y $xmy mirror $xmg vb $xvb iref $xlab vcas $xvc vbb $xvbb en $xlab enb $xenb \
+    lowgain $xlab vcash $xvh vcasl $xvl] {
     rect metal4 $xin($net) [expr {$ytr($net) - 0.25}] [expr {$xend + 0.3}] [expr {$ytr($net) + 0.25}]
 }
 
@@ -148,6 +163,15 @@ foreach {net xc yp lay} [list x $xmx -9.42 metal3 y $xmy -10.12 metal3 mirror $x
 # ---- vcas: down the channel on Metal4 to lna_core's vcas strap (Metal4, y 3.77-4.17)
 rect metal4 [expr {$xvc - 0.3}] 3.77 [expr {$xvc + 0.3}] [expr {$ytr(vcas) + 0.25}]
 rect metal4 [expr {$xvc - 0.3}] 3.77 [dict get $core xt2] 4.17
+
+# ---- vcash and vcasl: up the channel on Metal5 from lna_bias's tracks to lna_core's gate tracks
+# (Metal4, its left edge: vcash y 4.57-4.97, vcasl y 2.97-3.37), right of vcas's column
+foreach {net xc yc y1 y2} [list vcash $xvh 4.77 4.57 4.97 vcasl $xvl 3.17 2.97 3.37] {
+    stack 4 5 $xc $ytr($net) 0.2
+    rect metal5 [expr {$xc - 0.3}] $ytr($net) [expr {$xc + 0.3}] $yc
+    stack 4 5 $xc $yc 0.2
+    rect metal4 [expr {$xc - 0.3}] $y1 [expr {[lindex $core_box 0] + 0.6}] $y2
+}
 
 # ---- vbb and enb: up the channel on Metal5, over the top on Metal4, down on Metal5 beside
 # lna_buf to its stubs (Metal3), which run on out to the right
@@ -216,6 +240,7 @@ term out   metal5 [expr {$dxb - 2.0}] 6.21 0.5
 term rfout metal5 [expr {$dxb + [lindex $buf_out 0]}] [expr {$dyb + [lindex $buf_out 1]}] 0.5
 term iref  metal4 $xlab $ytr(iref) 0.25
 term en    metal4 $xlab $ytr(en) 0.25
+term lowgain metal4 $xlab $ytr(lowgain) 0.25
 term vdd   metal4 [expr {$xbd}] [expr {$yd}] 0.5
 term vss   metal3 $xss 0.0 0.3
 
@@ -223,6 +248,8 @@ term vss   metal3 $xss 0.0 0.3
 probe mirror metal5 $xmg 0.0
 probe vb   metal5 $xvb -2.0
 probe vcas metal4 $xvc 6.0
+probe vcash metal5 $xvh 3.5
+probe vcasl metal5 $xvl 2.0
 probe vbb  metal5 $xvbb 30.0
 probe enb  metal5 $xenb 30.0
 probe n1   metal2 [expr {$xm - 8.27}] 2.625 0.1
