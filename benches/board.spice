@@ -11,7 +11,7 @@
 * Lg: 3.35 nH, centred between the two bounds of the extraction (S11's minimum 5.90 GHz at tt as
 * the mean of the two bounds); the sizing script's choice for ideal wiring and no Csh is 3.28 nH
 * (make sizing).
-.subckt board_in src rfin lg=3.35n cdc=10p csh=0.3p
+.subckt board_in src rfin lg=3.5n cdc=10p csh=0.3p
 C1 src m {cdc}
 C2 m 0 {csh}
 X1 m rfin ind_board l={lg}

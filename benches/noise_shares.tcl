@@ -54,6 +54,7 @@ foreach line $lines {
     set model [lsearch -inline -regexp [lrange $words 1 end] {^(sg13_lv_nmos|sg13_lv_pmos|rppd|rsil|cap_cmim)$}]
     set nodes [lrange $words 1 [expr {[lsearch -exact $words $model] - 1}]]
     set name [lindex $words 0]
+    # Class each device: M1 and M2 by gate net; Rdc2 (rsil, in M2c's drains) with the cascode
     switch -- $model {
         sg13_lv_nmos {
             switch -- [lindex $nodes 1] {
@@ -64,6 +65,7 @@ foreach line $lines {
             }
         }
         rppd { dict set role $name riso }
+        rsil { dict set role $name m2 }
         cap_cmim { dict set role $name cvcas }
         default { puts stderr "noise_shares: unread lna_core line: $line"; exit 1 }
     }

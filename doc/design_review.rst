@@ -306,6 +306,27 @@ a project row; low, documentation or process.
      - C2 corrected
      - reading this file
      - closed: C2 above
+   * - R30
+     - Current steering costs more low-gain NF than the plan said
+     - With M2 split 3/13/13, M2a's channel noise reaches the tank once M2c holds n1 low: low-gain
+       NF 10.69 dB at tt and 12.99 dB at ss_hot (main's extraction with the gain step's devices
+       added as schematic lines, `signoff sim` of bench noise, `--at lowgain=1`)
+     - medium
+     - Row low_nf at 14 dB at every corner (signoff/thurn.toml); the datasheet is to say that
+       low gain is for signals above about -60 dBm; no quieter scheme was tried
+     - row low_nf at every corner, on the drawn core
+     - open: the row is written; the core drawn with the gain step (commit 5505f2e) has not yet
+       run it at every corner
+   * - R33
+     - Toggling the gain shares charge with VCAS
+     - VCASH and VCASL charged from VCAS would drop M1's current by a third for 0.12 us
+     - high
+     - VCASH and VCASL each from vdd through lna_bias's inverter and 10 kohm into 1 pF in lna_core
+       beside M2 (cells/lna_bias.spice, cells/lna_core.spice); EN low holds both at 0 V
+     - rows gain_switch_up and gain_switch_down (benches/gain_switch.spice) at every corner
+     - open: at tt, on main's extraction with the gain step's lines, M1's current settles within
+       1% 54 ns after either edge (6.0397 against 6.0396 mA); the other corners and the drawn
+       core not yet run
    * - R32
      - "Each ground pin through 0.3 nH" can be neither met nor drawn
      - thurn_core has one vss, the top ties Ls's return to it, and every body sits on it: n pins

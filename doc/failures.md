@@ -624,6 +624,21 @@ on the schematic, made while designing.
   20 fF), and the bar carries 2.3 to 2.6 mA a side sideways at low gain (about 4 ohm a column,
   which the capacitance-only extraction does not see). The right-hand cells sit where lna_load
   and the tank strap now are: thurn_core.tcl is not yet redrawn.
+- The core drawn whole (commit 5505f2e, layout/thurn_core.tcl: lna_load and lna_buf right of
+  M2c's cells, the tank strap on TopMetal2 over them) is DRC and LVS clean (`signoff run
+  signoff/thurn_core.toml`); its tank reads 369.1 fF at tt against 330-359 fF, so Ld is 1.65 nH
+  (was 1.75) and the window 350-381 fF. `signoff run signoff/thurn.toml` on it with the board's Lg
+  at 3.5 nH (the corners in the order tt, ss_hot, ss_cold, ff_cold): the gain step 14.24, 13.70,
+  14.28 and 14.52 dB; low gain's power 0.250 mW under high gain's; low-gain S11 -9.24, -10.42,
+  -9.15 and -9.00 dB, K 29 or more, B1 0.45 or more; M1 within 1% 50 to 79 ns after either of
+  lowgain's edges; low-gain off current 0.87 uA at most (ff_cold, 125 C); low-gain two-tone IIP3
+  +0.047 dBm at tt; high-gain S21 15.54, 12.38, 16.54 and 17.36 dB, S11 -13.8 dB or less. Missed:
+  s11_centre 5.685 GHz at tt (at least 5.782: the low-gain match wants Lg 3.5 nH, the high-gain
+  centre 3.35 nH or less, 5.775 GHz there), upper_pkg_s21 9.07 dB at ss_hot (at least 10; 10.43
+  before the gain step), and enable_t_on 23.6 us at ss_hot, -40 C (the EN bench's chatter at
+  trtol 100); the noise bench's post script stopped on Rdc2's rsil (now counted with M2). With it
+  mended, NF at tt is 2.15 dB at high gain (1.93 before; M2's share 0.17 of F - 1 against 0.10)
+  and 10.31 dB at low gain, 3.40 and 12.62 dB at ss_hot (`signoff sim` of bench noise).
 - Next: choose where M2c sits in the core (one side with a wider n1 bar, or both, with lna_load
   and lna_buf moved and the tank strap lengthened), redraw thurn_core, extract, centre Lg on both
   bounds in both modes (3.5 nH on this netlist), run the EN bench at finer steps, and the gain
