@@ -639,6 +639,12 @@ on the schematic, made while designing.
   trtol 100); the noise bench's post script stopped on Rdc2's rsil (now counted with M2). With it
   mended, NF at tt is 2.15 dB at high gain (1.93 before; M2's share 0.17 of F - 1 against 0.10)
   and 10.31 dB at low gain, 3.40 and 12.62 dB at ss_hot (`signoff sim` of bench noise).
+- upper_pkg_s21 on the drawn core, first attempt (bench upper_package at ss_hot on copies of
+  commit e569852 with Ld changed): Ld 1.65, 1.60 and 1.55 nH read 9.07, 8.99 and 8.81 dB (the S21
+  centre 5.88, 5.975 and 6.065 GHz at tt): a smaller Ld moves the upper bound's peak towards
+  5.9 GHz but takes its Q-derived resistance (Q 10) with it. The tank's resistance (Rp beside
+  Ld's loss) or its capacitance (369 fF at tt, 24 fF more than before the gain step: out's
+  coupling to the gate tracks and vss rose by 13 fF on the drawn wiring) is what is left to try.
 - Next: choose where M2c sits in the core (one side with a wider n1 bar, or both, with lna_load
   and lna_buf moved and the tank strap lengthened), redraw thurn_core, extract, centre Lg on both
   bounds in both modes (3.5 nH on this netlist), run the EN bench at finer steps, and the gain
