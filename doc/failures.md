@@ -645,6 +645,12 @@ on the schematic, made while designing.
   5.9 GHz but takes its Q-derived resistance (Q 10) with it. The tank's resistance (Rp beside
   Ld's loss) or its capacitance (369 fF at tt, 24 fF more than before the gain step: out's
   coupling to the gate tracks and vss rose by 13 fF on the drawn wiring) is what is left to try.
+- upper_pkg_s21, second and third attempts (copies of commit 110cd6a with lna_load's Rp longer,
+  `make layout`, bench upper_package at ss_hot and tt, centre at tt, sp at ss_hot and ff_cold):
+  Rp 1 x 8 um reads 9.51 dB at ss_hot (S21 centre 5.89 GHz, fixture S21 12.88 dB at ss_hot,
+  18.11 dB at ff_cold), Rp 1 x 12 um 9.77 dB (13.18 and 18.57 dB). Neither reaches 10 dB: the
+  tank's extra 24 fF and the lower Ld cost more than its resistance returns; the capacitance is
+  what is left (the gate tracks over the drains, out's strap over M2c's cells).
 - Next: choose where M2c sits in the core (one side with a wider n1 bar, or both, with lna_load
   and lna_buf moved and the tank strap lengthened), redraw thurn_core, extract, centre Lg on both
   bounds in both modes (3.5 nH on this netlist), run the EN bench at finer steps, and the gain
