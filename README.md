@@ -65,8 +65,8 @@ make test    # the tests: sizing, layouts, rules, the model's tests, then every 
 ```
 
 On a fresh clone of commit f853d82 with an empty HOME, `make sim` took 35 s and printed its 18
-rows at tt, all met. On a fresh clone of commit 2659593 with an empty HOME on this machine (8 cores, 2026-12-24),
-`.ci/run`, which runs `make test`, took 600 s with shared/ beside it and printed "12 passed, 0 failed":
+rows at tt, all met. On a fresh clone of commit 3b97ffc with an empty HOME on this machine (8 cores, 2026-12-24),
+`.ci/run`, which runs `make test`, took 628 s with shared/ beside it and printed "12 passed, 0 failed":
 SIGNOFF PASS on thurn_core, lna_load, lna_bias and lna_decap, SIGNOFF OPEN on thurn (sat_mbc and
 sat_mbf), lna_core (gate_cg) and lna_buf (i_m4), each open row listed in signoff/pending.
 
