@@ -296,8 +296,11 @@ a project row; low, documentation or process.
        (a NaN row that is read), iip3-slope and iip3-cubic (the IM3 slope and the cubic's IIP3,
        now procedures iip3::slope and iip3::cubic that both benches call) pass, 23 of 23; with min
        changed to max in iip3::measure, or the two products' frequencies swapped, iip3-unequal
-       fails (22 of 23, each run once by hand on a copy). Not built: the datasheet's note on alpha
-       and the S11 minimum, and a model row off 5.9 GHz
+       fails (22 of 23, each run once by hand on a copy). Row model_s21_edges holds the model's S21
+       within 0.5 dB of the transistors' at 5.85 and 5.925 GHz: 0.059 to 0.070 dB at the four
+       corners (`signoff sim signoff/thurn.toml model`); the datasheet's section The model says
+       what the agreement rests on (alpha, the S11 minimum, both the review's figures, not rerun).
+       Still open: the model in both gain modes, with the gain step
    * - R29
      - The review table's C2 claimed the wrong direction
      - Per finger the NF reads higher, not lower (1.69 against 1.53 dB at tt, 2.98 against

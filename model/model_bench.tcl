@@ -457,8 +457,28 @@ set err [expr {abs($s21_model - $s21_tr)}]
 say [format "S21 at %s: transistors %.3f dB, model %.3f dB, error %.3f dB; NF %.3f against %.3f dB" $corner \
     $s21_tr $s21_model $err $nf_model $nf_tr]
 
+# Compare the two S21 sweeps at the band's edges, 5.85 and 5.925 GHz, linear between points
+proc s21_at {rows f} {
+    foreach a [lrange $rows 0 end-1] b [lrange $rows 1 end] {
+        lassign $a fa sa; lassign $b fb sb
+        if {$fa <= $f && $f <= $fb} { return [expr {$sa + ($sb - $sa) * ($f - $fa) / ($fb - $fa)}] }
+    }
+    error "no S21 at $f Hz in the sweep"
+}
+if {[catch {
+    set tr_rows [fit::read_table [file join $dir tr_s21.txt] 2 100]
+    set md_rows [fit::read_table [file join $dir model_s21.txt] 2 100]
+    set edge_err 0.0
+    foreach f {5.85e9 5.925e9} {
+        set e [expr {abs([s21_at $md_rows $f] - [s21_at $tr_rows $f])}]
+        set edge_err [expr {max($edge_err, $e)}]
+    }
+} msg]} { fail "S21 at the band's edges: $msg" }
+say [format "S21 at the band's edges at %s: the model within %.3f dB of the transistors" $corner $edge_err]
+
 # Figures
 fig s21_err_db $err %.4f
+fig s21_edge_err_db $edge_err %.4f
 fig iip3_dbm [dict get $ml iip3_dbm] %.3f
 fig iip3_tank_dbm [dict get $mt iip3_dbm] %.3f
 fig s21_tr_db $s21_tr %.4f
