@@ -451,7 +451,7 @@ alpha, the tank's current over the channel's (1.155 at tt, thurn_lna.va's defaul
 1 the design review found the model about 1.25 dB off (design review, R28; not rerun here). Off
 5.9 GHz, at the band's edges 5.85 and 5.925 GHz, the model's S21 lies within 0.059 to 0.070 dB of
 the transistors' at the four corners (row model_s21_edges; `signoff sim signoff/thurn.toml model`
-at the four corners on commit 3f03973 with this row). The model is not fitted to the match: the
+at the four corners on commit c576476). The model is not fitted to the match: the
 design review put its S11 minimum at 5.67 GHz against the transistors' 5.93 GHz (R28; not rerun
 here), so use it for gain, noise and linearity in the band, not for the input match.
 
