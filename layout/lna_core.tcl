@@ -274,12 +274,12 @@ for {set i 0} {$i <= $ncol} {incr i} {
 }
 
 # Cvcas: two MIMs above the band; bottom plates (Metal5) down to the band, tops on vcas
-set cw [size lna_core XCvcas_1 w]
-set mh [expr {$cw / 2.0 + 0.6}]        ;# the generator's Metal5 half-width (MIM.c)
+set cap_side [size lna_core XCvcas_1 w]
+set mh [expr {$cap_side / 2.0 + 0.6}]        ;# the generator's Metal5 half-width (MIM.c)
 set my [expr {$yv + 2.1 + $mh}]
 set mx1 [expr {$xl + 0.3 + $mh}]
 set mx2 [expr {$mx1 + 2 * $mh + 1.0}]
-place cap_cmim XCvcas_1 $mx1 $my [list w $cw l [size lna_core XCvcas_1 l]]
+place cap_cmim XCvcas_1 $mx1 $my [list w $cap_side l [size lna_core XCvcas_1 l]]
 place cap_cmim XCvcas_2 $mx2 $my [list w [size lna_core XCvcas_2 w] l [size lna_core XCvcas_2 l]]
 set bx1 [expr {$mx1 - $mh}]
 set bx2 [expr {$mx2 + $mh}]

@@ -15,20 +15,20 @@ proc stack25 {x y} {
 }
 
 # Devices, sized from cells/lna_load.spice
-set cw [size lna_load XCt w]
-set mh [expr {$cw / 2.0 + 0.6}]        ;# Ct's Metal5 half-width (the generator's MIM.c)
-set th [expr {$cw / 2.0 - 0.2}]        ;# Ct's TopMetal1 half-width
-place cap_cmim XCt 0 0 [list w $cw l [size lna_load XCt l]]
+set cap_side [size lna_load XCt w]
+set mh [expr {$cap_side / 2.0 + 0.6}]        ;# Ct's Metal5 half-width (the generator's MIM.c)
+set th [expr {$cap_side / 2.0 - 0.2}]        ;# Ct's TopMetal1 half-width
+place cap_cmim XCt 0 0 [list w $cap_side l [size lna_load XCt l]]
 
 set rl [size lna_load XRp l]
 set hd [expr {$rl / 2.0 + 0.24}]       ;# Rp's head centres above and below its centre
 set rp [list w [size lna_load XRp w] l $rl bar 0]
-lassign [place rppd XRp 0 0 $rp] rhw rhh   ;# half the cell's width and height
-set rx [expr {$mh + 0.5 + $rhw}]       ;# 0.5 um from Ct's Metal5
+lassign [place rppd XRp 0 0 $rp] rp_half_width rp_half_height   ;# half the cell's width and height
+set rx [expr {$mh + 0.5 + $rp_half_width}]       ;# 0.5 um from Ct's Metal5
 select cell XRp
-move to [expr {$rx - $rhw}]um [expr {-$rhh}]um
+move to [expr {$rx - $rp_half_width}]um [expr {-$rp_half_height}]um
 select clear
-set gx [expr {$rx + $rhw - 0.46}]      ;# centre line of the guard ring's right side
+set gx [expr {$rx + $rp_half_width - 0.46}]      ;# centre line of the guard ring's right side
 
 # vdd: Ct's bottom plate on Metal5 to Rp's lower head, up to the plate's edge when Rp's head
 # sits below it
