@@ -4,7 +4,7 @@
 # and 6 right, over the same n1 bar, their drains on a vdc bus of each side's own. Each
 # source/drain strip has one via, at one end, so no riser runs beside another net's. Gate rings
 # tapped to straps over the channels: Metal5 for rfin; Metal4 for M2's three gates, on three
-# tracks over the M2 row (vcasl, vcas, vcash from the bottom up).
+# tracks over the M2 row's taps (vcasl, vcash, vcas from the bottom up).
 # From the bottom up: Cfol, Riso, the mirror's Mb and Mn at the row's centre, src bus, M1, M2,
 # out and vdc buses, vss tie band, the MIMs (Cdc2 over each side's M2c, Cvcas, Cvcash and Cvcasl
 # over the row), a vdd rail; Rdc2 at each end of the row.
@@ -140,8 +140,14 @@ set yob [expr {$ro2 + 0.15}]           ;# out bus bottom, at M2's upper ring
 set yn1 [expr {$r1y + 0.255}]          ;# n1 bar, between the rows' rings
 set xcl [expr {($icl - 0.5) * $pitch}] ;# the extended M2 row's outer ring lines
 set xcr [expr {($icr + 0.5) * $pitch}]
-# M2's gate tracks (Metal4, 0.4 um), centre heights: vcasl under the taps, vcas at them, vcash over
-set ytrk [dict create vcasl [expr {$y2 - 0.8}] vcas $y2 vcash [expr {$y2 + 0.8}]]
+# M2's gate tracks (Metal4, 0.3 um at the least space, 0.21 um), centre heights: vcasl under the
+# taps, vcash at them, vcas over. Packed about the taps, the tracks keep 0.7 um from the out bus
+# above and the n1 bar below (0.24 um at 0.4 um tracks 0.8 um apart), and the one nearest the out
+# bus, vcas, runs only to M2a's last tap: out's coupling to M2's gates fell from 26.8 to 22.7 fF
+# and n1's from 45.4 to 44.4 fF (make layout, lna_core's extraction, against 0.4 um tracks at
+# -0.8, 0 and +0.8 um)
+set wtrk 0.3
+set ytrk [dict create vcasl [expr {$y2 - $wtrk - 0.21}] vcash $y2 vcas [expr {$y2 + $wtrk + 0.21}]]
 
 for {set i 0} {$i < $ncol} {incr i} {
     set x [expr {$i * $pitch}]
@@ -173,7 +179,7 @@ for {set i $icl} {$i <= $icr} {incr i} {
         }
     }
     # Gate tap: Metal1 out over the via, up to Metal3, then on a Metal3 stub to its gate's track
-    # (Metal4): vcasl 0.8 um under the tap, vcas at it, vcash 0.8 um over it; one a cell, as the
+    # (Metal4): vcasl under the tap, vcash at it, vcas over it; one a cell, as the
     # ring joins both ends of every finger
     set xg [expr {$x + $xt2}]
     set yg [dict get $ytrk [dict get $m2gate $i]]
@@ -335,16 +341,16 @@ stack 4 5 $xtv $ybm
 rect metal4 $xtrk [expr {$ybm - 0.2}] [expr {$xtv + 0.2}] [expr {$ybm + 0.2}]
 
 # Straps: rfin Metal5, 1 um, Riso's head to the last tap (0.7 ohm middle to taps, against
-# the kit's 2.5 ohm RGO); vcas Metal4, 0.4 um, over M2's taps
+# the kit's 2.5 ohm RGO)
 set xe1 [expr {($ncol - 1) * $pitch + $dx1 + $xt1 + 0.2}]
 rect metal5 [expr {$hl - 0.15}] -0.5 $xe1 0.5
-# M2's gate tracks: vcas and vcash from the block's left edge (their pins) to the last M2b tap,
-# vcasl on to the last M2c tap
+# M2's gate tracks from the block's left edge (their pins): vcas to the last M2a tap, vcash to the
+# last M2b tap, vcasl on to the last M2c tap
 set xpl [expr {$xrl - $hwl}]                                    ;# the block's left edge
-foreach {net xe} [list vcas [expr {($ncol - 1) * $pitch + $xt2 + 0.2}] vcash [expr {($ncol - 1) * $pitch + $xt2 + 0.2}] \
+foreach {net xe} [list vcas [expr {($ma0 + 2) * $pitch + $xt2 + 0.2}] vcash [expr {($ncol - 1) * $pitch + $xt2 + 0.2}] \
         vcasl [expr {$icr * $pitch + $xt2 + 0.2}]] {
     set yg [dict get $ytrk $net]
-    rect metal4 $xpl [expr {$yg - 0.2}] $xe [expr {$yg + 0.2}]
+    rect metal4 $xpl [expr {$yg - $wtrk / 2.0}] $xe [expr {$yg + $wtrk / 2.0}]
 }
 # rfin: TopMetal1 landing for the pad's feed, at the strap's middle over a ring line
 set xm [expr {($ncol - 1) * $pitch / 2.0 + $dx1}]
@@ -388,10 +394,11 @@ foreach name {XCvcas_1 XCvcas_2 XCvcash XCvcasl} mx [list $mx1 $mx2 $mx3 $mx4] {
 set xvs {}
 foreach mx [list $mx1 $mx2] {
     set xv [expr {$xl + round(($mx - $xl) / $pitch) * $pitch}]
-    rect metal6 [expr {$xv - 3.0}] [expr {$y2 - 0.9}] [expr {$xv + 3.0}] [expr {$my - 10.0}]
+    set yg [dict get $ytrk vcas]
+    rect metal6 [expr {$xv - 3.0}] [expr {$yg - 0.9}] [expr {$xv + 3.0}] [expr {$my - 10.0}]
     foreach d {-1.5 0 1.5} {
-        topvia [expr {$xv + $d}] $y2
-        stack 4 5 [expr {$xv + $d}] $y2
+        topvia [expr {$xv + $d}] $yg
+        stack 4 5 [expr {$xv + $d}] $yg
     }
     lappend xvs $xv
 }
@@ -433,10 +440,11 @@ pin rfin metal6 [expr {$xm - 0.5}] -0.5 [expr {$xm + 0.5}] 0.5
 pin src  metal3 [expr {$xm - 1}] [expr {$ysb - 2.0}] [expr {$xm + 1}] [expr {$ysb - 1.0}]
 pin out  metal3 [expr {$xm - 1}] [expr {$yob + 0.5}] [expr {$xm + 1}] [expr {$yob + 1.5}]
 pin vb   metal2 [expr {$hr - 0.1}] [expr {$ry - 0.1}] [expr {$hr + 0.1}] [expr {$ry + 0.1}]
-pin vcas metal6 [expr {[lindex $xvs 0] - 1}] [expr {$y2 + 1.0}] [expr {[lindex $xvs 0] + 1}] [expr {$y2 + 2.0}]
+pin vcas metal6 [expr {[lindex $xvs 0] - 1}] [expr {[dict get $ytrk vcas] + 1.0}] [expr {[lindex $xvs 0] + 1}] [expr {[dict get $ytrk vcas] + 2.0}]
 pin vss  metal1 [expr {$xm - 1}] [expr {$yv + 0.6}] [expr {$xm + 1}] [expr {$yv + 1.2}]
-pin vcash metal4 $xpl [expr {[dict get $ytrk vcash] - 0.2}] [expr {$xpl + 0.6}] [expr {[dict get $ytrk vcash] + 0.2}]
-pin vcasl metal4 $xpl [expr {[dict get $ytrk vcasl] - 0.2}] [expr {$xpl + 0.6}] [expr {[dict get $ytrk vcasl] + 0.2}]
+foreach net {vcash vcasl} {
+    pin $net metal4 $xpl [expr {[dict get $ytrk $net] - $wtrk / 2.0}] [expr {$xpl + 0.6}] [expr {[dict get $ytrk $net] + $wtrk / 2.0}]
+}
 pin vdd  metal4 [expr {$xrl - 0.3}] [expr {$ydd - 0.5}] [expr {$xrl + 0.3}] [expr {$ydd + 0.5}]
 pin mirror metal4 $xtrk [expr {$ybm - 0.2}] [expr {$xtrk + 0.6}] [expr {$ybm + 0.2}]
 pin x      metal3 $xtrk [expr {$ytx - 0.15}] [expr {$xtrk + 0.6}] [expr {$ytx + 0.15}]

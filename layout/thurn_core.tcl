@@ -14,10 +14,10 @@ foreach block {lna_decap lna_core lna_load lna_buf lna_bias} {
         set buf_enb [list $xen [expr {$yh + $gh}]]
         set buf_vdd [list $xc $yd1]
     }
-    # lna_core's right ring line (xr), M1's centre (xm), the mirror's pins (xtrk), Riso's right
-    # head (hr, ry) and M2's gate taps (xt2)
+    # lna_core's right ring line (xr), M1's centre (xm), the mirror's pins (xtrk) and Riso's right
+    # head (hr, ry)
     if {$block eq "lna_core"} {
-        set core [dict create xr $xr xm $xm xtrk $xtrk hr $hr ry $ry xt2 $xt2]
+        set core [dict create xr $xr xm $xm xtrk $xtrk hr $hr ry $ry]
     }
     # lna_load's Rp column (rx) and its heads' height (hd), from Ct's and Rp's sizes
     if {$block eq "lna_load"} { set load_rx $rx; set load_hd $hd }
@@ -160,16 +160,17 @@ foreach {net xc yp lay} [list x $xmx -9.42 metal3 y $xmy -10.12 metal3 mirror $x
     }
 }
 
-# ---- vcas: down the channel on Metal4 to lna_core's vcas strap (Metal4, y 3.77-4.17)
-rect metal4 [expr {$xvc - 0.3}] 3.77 [expr {$xvc + 0.3}] [expr {$ytr(vcas) + 0.25}]
-rect metal4 [expr {$xvc - 0.3}] 3.77 [dict get $core xt2] 4.17
+# ---- vcas: down the channel on Metal4 to lna_core's vcas track (Metal4, its left edge, y 4.33-4.63)
+rect metal4 [expr {$xvc - 0.3}] 4.33 [expr {$xvc + 0.3}] [expr {$ytr(vcas) + 0.25}]
+rect metal4 [expr {$xvc - 0.3}] 4.33 [expr {[lindex $core_box 0] + 0.6}] 4.63
 
 # ---- vcash and vcasl: up the channel on Metal5 from lna_bias's tracks to lna_core's gate tracks
-# (Metal4, its left edge: vcash y 4.57-4.97, vcasl y 2.97-3.37), right of vcas's column
-foreach {net xc yc y1 y2} [list vcash $xvh 4.77 4.57 4.97 vcasl $xvl 3.17 2.97 3.37] {
+# (Metal4, its left edge: vcash y 3.82-4.12, vcasl y 3.31-3.61), right of vcas's column; each
+# riser's top via 0.21 um under the track above it
+foreach {net xc yc y1 y2} [list vcash $xvh 3.87 3.82 4.12 vcasl $xvl 3.41 3.31 3.61] {
     stack 4 5 $xc $ytr($net) 0.2
     rect metal5 [expr {$xc - 0.3}] $ytr($net) [expr {$xc + 0.3}] $yc
-    stack 4 5 $xc $yc 0.2
+    stack 4 5 $xc $yc 0.1
     rect metal4 [expr {$xc - 0.3}] $y1 [expr {[lindex $core_box 0] + 0.6}] $y2
 }
 

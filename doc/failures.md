@@ -651,6 +651,14 @@ on the schematic, made while designing.
   18.11 dB at ff_cold), Rp 1 x 12 um 9.77 dB (13.18 and 18.57 dB). Neither reaches 10 dB: the
   tank's extra 24 fF and the lower Ld cost more than its resistance returns; the capacitance is
   what is left (the gate tracks over the drains, out's strap over M2c's cells).
+- upper_pkg_s21, fourth attempt (commit 3d1de73's core with M2's gate tracks packed about the
+  taps, 0.3 um wide at 0.21 um spaces, vcash at the taps, vcas over them and only as far as M2a,
+  `make layout`, `signoff run signoff/thurn_core.toml`, bench upper_package at ss_hot): out's
+  wiring in the core's extraction fell from 174.8 to 170.5 fF (vcash 20.9 to 15.0 fF, vcas 5.3 to
+  6.8 fF), n1's from 141.7 to 140.7 fF, tank_c from 369.0 to 364.4 fF, and upper_pkg_s21 rose only
+  from 9.07 to 9.21 dB. Out's coupling to M2's gates is now 1.7 fF over the gates' own (17.4 fF
+  with no track, the same extraction); the rest of out's wiring is M2's drains to n1 (29.7 fF),
+  vss (63.6 fF: the out bus over the substrate and the strap) and lna_buf's input (49.3 fF).
 - Next: choose where M2c sits in the core (one side with a wider n1 bar, or both, with lna_load
   and lna_buf moved and the tank strap lengthened), redraw thurn_core, extract, centre Lg on both
   bounds in both modes (3.5 nH on this netlist), run the EN bench at finer steps, and the gain
