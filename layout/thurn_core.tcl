@@ -166,11 +166,12 @@ rect metal4 [expr {$xvc - 0.3}] 4.33 [expr {[lindex $core_box 0] + 0.6}] 4.63
 
 # ---- vcash and vcasl: up the channel on Metal5 from lna_bias's tracks to lna_core's gate tracks
 # (Metal4, its left edge: vcash y 3.82-4.12, vcasl y 3.31-3.61), right of vcas's column; each
-# riser's top via 0.21 um under the track above it
-foreach {net xc yc y1 y2} [list vcash $xvh 3.87 3.82 4.12 vcasl $xvl 3.41 3.31 3.61] {
+# riser's top via inside its track's 0.3 um, no pad wider than the track beside the next track
+foreach {net xc y1 y2} [list vcash $xvh 3.82 4.12 vcasl $xvl 3.31 3.61] {
+    set yc [expr {($y1 + $y2) / 2.0}]
     stack 4 5 $xc $ytr($net) 0.2
-    rect metal5 [expr {$xc - 0.3}] $ytr($net) [expr {$xc + 0.3}] $yc
-    stack 4 5 $xc $yc 0.1
+    rect metal5 [expr {$xc - 0.3}] $ytr($net) [expr {$xc + 0.3}] $y2
+    rect via4 [expr {$xc - 0.1}] [expr {$yc - 0.1}] [expr {$xc + 0.1}] [expr {$yc + 0.1}]
     rect metal4 [expr {$xc - 0.3}] $y1 [expr {[lindex $core_box 0] + 0.6}] $y2
 }
 
