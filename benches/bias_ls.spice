@@ -25,7 +25,7 @@ Rgs lsg 0 0.06 tc1=3.9e-3
 Rfd out ld_r 0.15 tc1=3.9e-3
 Lfd ld_r ld_a 60p
 Cfd ld_a 0 10f
-XLd vdd ld_a ind_chip l=1.65n
+XLd vdd ld_a ind_chip l=1.70n
 
 * Supply, reference, board and loads as in the power bench
 Vdd vdd 0 {vdd}

@@ -8,10 +8,12 @@
 * part, about 21 ohm at ss_cold with RFOUT into the mixer alone, towards 50 ohm: in the package
 * the worst S11 of that case goes from -7.8 to -8.5 dB on both bounds, for 0.18 dB of NF at tt
 * (0.25 pF: -7.8 dB on the upper bound, Rp at 6 um; 0.35 pF: 0.23 dB of NF).
-* Lg: 3.35 nH, centred between the two bounds of the extraction (S11's minimum 5.90 GHz at tt as
-* the mean of the two bounds); the sizing script's choice for ideal wiring and no Csh is 3.28 nH
-* (make sizing).
-.subckt board_in src rfin lg=3.5n cdc=10p csh=0.3p
+* Lg: 3.45 nH, between the two bounds of the extraction: S11's minimum at 5.81 GHz at tt as the
+* mean of the two bounds (at least 5.782), and low gain's worst S11 -8.51 dB at ff_cold on the
+* lower bound (3.35 nH left low gain at -7.7 dB before Cvcash's 4 pF; at 3.5 nH the
+* mean falls to 5.79 GHz); the sp deck on commit 7cc463b's extraction with Cvcash at 4 pF. The
+* sizing script's choice for ideal wiring and no Csh is 3.28 nH (make sizing).
+.subckt board_in src rfin lg=3.45n cdc=10p csh=0.3p
 C1 src m {cdc}
 C2 m 0 {csh}
 X1 m rfin ind_board l={lg}

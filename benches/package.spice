@@ -11,13 +11,14 @@ Thurn package bench: S-parameters with the package between the board and the chi
 .include cells/thurn.spice
 
 * lground: the shared ground inductance (rows set it with at); lg: the board's Lg in this package,
-* 2.7 nH for the bond wire and the ground's share of the input loop (a board change): of 2.6 to
-* 2.8 nH on both bounds of the extraction, the one that holds S11 with RFOUT into the mixer
-* alone at ss_cold (-8.63 dB lower bound, -8.51 dB upper) and the upper bound's S21 at ss_hot
-* (10.43 dB) together; package_noise.spice and
+* 2.8 nH for the bond wire and the ground's share of the input loop (a board change): of 2.7 to
+* 2.85 nH on both bounds of the extraction, the one that holds S11 in both gain modes, with RFOUT
+* into the mixer alone at ss_cold (-8.75 dB, upper bound) and low gain's at ff_cold (-8.89 dB,
+* lower bound; -7.90 dB at 2.7 nH), and the upper bound's S21 at ss_hot (10.31 dB) together
+* (the package deck on commit 7cc463b's extraction with Cvcash at 4 pF); package_noise.spice and
 * package_ground.spice carry the same two values; z2: port 2's impedance, 50 ohm beside the
 * mixer, or 1 Mohm for RFOUT into the mixer alone (rows app_s11 and upper_app_s11)
-.param lground=0.2n lg=2.7n z2=50
+.param lground=0.2n lg=2.8n z2=50
 
 Vdd board_vdd 0 {vdd}
 Xpkg board_vdd board_rfin 0 vdd rfin vss package lground={lground}

@@ -9,7 +9,7 @@ Thurn package ground sweep: the shared ground inductance at which K first falls 
 .include cells/thurn.spice
 
 * lground and lg as benches/package.spice has them (its comment gives Lg's basis); change the three together
-.param lground=0.2n lg=2.7n
+.param lground=0.2n lg=2.8n
 
 Vdd board_vdd 0 {vdd}
 Xpkg board_vdd board_rfin 0 vdd rfin vss package lground={lground}

@@ -74,13 +74,19 @@ XMdy y mirror y vss sg13_lv_nmos w=1u l=0.13u ng=1 rfmode=1
 XCfol mirror src cap_cmim w=25.4u l=25.4u
 * Riso: rppd, 180 squares, 46 kohm at tt; 40 kohm or more keeps its noise under 0.015 of F
 XRiso vb rfin vss rppd w=0.5u l=90u b=0
-* Cvcas: 2 x 1 pF MIM (25.4 um, under the generator's 30 um) at M2's gate: 13 ohm at 5.9 GHz
-XCvcas_1 vcas vss cap_cmim w=25.4u l=25.4u
-XCvcas_2 vcas vss cap_cmim w=25.4u l=25.4u
-* Cvcash, Cvcasl: 1 pF MIM each at the switched groups' gates, with lna_bias's 10 kohm a 16 MHz
-* low-pass; here beside M2, not at the bias, since 75 um of line to lna_bias resonates with 1 pF
-* near 16 GHz
-XCvcash vcash vss cap_cmim w=25.4u l=25.4u
+* Cvcas: 1 pF MIM (25.4 um, under the generator's 30 um) at M2a's gate: its 3 instances' gates
+* against 1 pF hold the same ratio as M2b's 13 against Cvcash's 4 pF (a second pF: 0.01 dB of S21)
+XCvcas vcas vss cap_cmim w=25.4u l=25.4u
+* Cvcash: 4 x 1 pF MIM at M2b's gates, with lna_bias's 10 kohm a 4 MHz low-pass; M2b carries
+* 13/16 of the signal at high gain, and its gate swing, its gates' capacitance against this one,
+* drives the tank's swing back into n1: at 1 pF the upper bound's S21 in the package read 9.21 dB
+* at ss_hot, at 2, 3 and 4 pF 9.79, 10.03 and 10.17 dB (Ld 1.65 nH; the package deck on commit 7cc463b's
+* extraction with the capacitance added beside it). Cvcasl: 1 pF MIM at M2c's gates. Both sit here beside M2, not at the bias,
+* since 75 um of line to lna_bias resonates with 1 pF near 16 GHz
+XCvcash_1 vcash vss cap_cmim w=25.4u l=25.4u
+XCvcash_2 vcash vss cap_cmim w=25.4u l=25.4u
+XCvcash_3 vcash vss cap_cmim w=25.4u l=25.4u
+XCvcash_4 vcash vss cap_cmim w=25.4u l=25.4u
 XCvcasl vcasl vss cap_cmim w=25.4u l=25.4u
 * Rdc2, Cdc2: M2c's drains from vdd through rsil, 8 ohm in all (1.2 squares of 5 um), with 1 pF
 * MIM in all to vss, M2c's own decoupling: the local return of the signal current that M2c takes at

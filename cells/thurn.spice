@@ -15,8 +15,9 @@ Rgs lsg vss 0.06 tc1=3.9e-3
 Rfd out ld_r 0.15 tc1=3.9e-3
 Lfd ld_r ld_a 60p
 Cfd ld_a vss 10f
-* Ld: 1.65 nH spiral from vdd to the tank, set by the tank's capacitance (lna_load's Ct at its
-* least; 369 fF at tt with the gain step's M2c cells, 1.75 nH at 345 fF without them); its Q of
-* 10 (612 ohm in parallel) beside Rp sets the tank
-XLd vdd ld_a ind_chip l=1.65n
+* Ld: 1.70 nH spiral from vdd to the tank, set by the tank's capacitance (lna_load's Ct at its
+* least; 364 fF at tt with the gain step's drawn wiring); with Cvcash at 4 pF, 1.65 nH put the
+* upper bound's S21 in the package 0.02 dB lower at ss_hot, 1.75 nH 0.07 dB lower; its Q of 10
+* (630 ohm in parallel) beside Rp sets the tank
+XLd vdd ld_a ind_chip l=1.70n
 .ends thurn
