@@ -1,8 +1,18 @@
 # Plot data collector: a plot bench's post script
-# Copies each NAME.dat of the run's folder to build/plots/NAME_CORNER.dat, and fails when one
-# is missing, holds no data row or holds a nan; writes the corner's key title to corner_CORNER.txt.
+# Copies each NAME.dat of the run's folder to build/plots/NAME_CORNER.dat (NAME_low_CORNER.dat
+# when signoff sim ran it at lowgain=1), and fails when one is missing, holds no data row or holds
+# a nan; writes the corner's key title to corner_CORNER.txt.
 set dir $env(SIGNOFF_DIR)
 set corner $env(SIGNOFF_CORNER)
+# Take the gain mode from the run's parameter, high gain when it is not set
+set mode {}
+if {[info exists env(SIGNOFF_LOWGAIN)]} {
+    if {$env(SIGNOFF_LOWGAIN) ni {0 1}} {
+        puts stderr "collect: SIGNOFF_LOWGAIN is $env(SIGNOFF_LOWGAIN), not 0 or 1"
+        exit 1
+    }
+    if {$env(SIGNOFF_LOWGAIN) == 1} { set mode _low }
+}
 set out [file join [pwd] build plots]
 file mkdir $out
 
@@ -42,8 +52,8 @@ foreach f $files {
         exit 1
     }
     set name [file rootname [file tail $f]]
-    file copy -force $f [file join $out ${name}_$corner.dat]
-    puts "collect: ${name}_$corner.dat, $rows rows"
+    file copy -force $f [file join $out ${name}${mode}_$corner.dat]
+    puts "collect: ${name}${mode}_$corner.dat, $rows rows"
 }
 
 # Key title: the corner's name and conditions

@@ -5,14 +5,15 @@
 #   out    the PNG to write
 #   nfit   (optional, default 3) how many of the lowest-power points set the slope-1 and slope-3 lines
 #   source (optional) what made the data, for the title, e.g. 'model, tt'
+#   run    the run that made the data, for the title
 # A first line of column names is skipped; lines starting with # too.
 # The intercept is where the fitted lines meet: IIP3 = (G - C3) / 2, with fundamental = Pin + G
 # and IM3 = 3 Pin + C3 over the first nfit points.
 # gnuplot -e "data='build/plots/im3_tt.dat'; out='doc/plots/im3.png'" plots/im3.gp
 # For a datasheet PNG, pass it through pngquant 64 as make plots does.
 
-if (!exists("data") || !exists("out")) {
-    print "im3.gp: set data and out with -e"
+if (!exists("data") || !exists("out") || !exists("run")) {
+    print "im3.gp: set data, out and run with -e"
     exit status 1
 }
 if (!exists("nfit")) nfit = 3
@@ -41,7 +42,7 @@ set grid xtics ytics lc rgb "#d8d8d8" lw 1
 set key box opaque samplen 2 top left
 
 # Axes and title, reaching past the intercept
-set title (source eq "" ? "Thurn two-tone test: fundamental and IM3 against input power" : "Thurn two-tone test: fundamental and IM3 against input power, ".source)
+set title (source eq "" ? "Thurn two-tone test: fundamental and IM3 against input power" : "Thurn two-tone test: fundamental and IM3 against input power, ".source)."\n".run
 set xlabel "Input power per tone (dBm)"
 set ylabel "Output power per tone (dBm)"
 xlo = PIN_min

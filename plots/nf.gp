@@ -3,7 +3,7 @@
 load "plots/style.gp"
 
 # Axes and title
-set title "Thurn noise figure (290 K source, 50 ohm)"
+set title "Thurn noise figure, high gain (290 K source, 50 ohm)\n".run
 set xlabel "Frequency (GHz)"
 set ylabel "NF (dB)"
 set xrange [3:9]

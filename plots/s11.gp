@@ -3,7 +3,7 @@
 load "plots/style.gp"
 
 # Axes and title
-set title "Thurn input match S11 (50 ohm ports, board's Lg)"
+set title "Thurn input match S11, high gain (50 ohm ports, board's Lg)\n".run
 set xlabel "Frequency (GHz)"
 set ylabel "S11 (dB)"
 set xrange [3:9]

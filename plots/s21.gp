@@ -3,7 +3,7 @@
 load "plots/style.gp"
 
 # Axes and title
-set title "Thurn forward gain S21 (50 ohm ports, mixer load)"
+set title "Thurn forward gain S21, high gain (50 ohm ports, mixer load)\n".run
 set xlabel "Frequency (GHz)"
 set ylabel "S21 (dB)"
 set xrange [3:9]

@@ -4,12 +4,13 @@
 #   trans  data file of the extracted transistors' run, the same two columns
 #   out    the PNG to write
 #   corner (optional) the corner's name for the title, e.g. 'tt (1.2 V, 27 C)'
+#   run    the run that made the data, for the title
 # A first line of column names (wrdata with wr_vecnames) is skipped; lines starting with # too.
 # gnuplot -e "model='build/plots/model_tt.dat'; trans='build/plots/sp_tt.dat'; out='doc/plots/s21_model.png'" plots/s21_overlay.gp
 # For a datasheet PNG, pass it through pngquant 64 as make plots does.
 
-if (!exists("model") || !exists("trans") || !exists("out")) {
-    print "s21_overlay.gp: set model, trans and out with -e"
+if (!exists("model") || !exists("trans") || !exists("out") || !exists("run")) {
+    print "s21_overlay.gp: set model, trans, out and run with -e"
     exit status 1
 }
 if (!exists("corner")) corner = ""
@@ -21,7 +22,7 @@ set grid xtics ytics lc rgb "#d8d8d8" lw 1
 set key box opaque samplen 2 top right
 
 # Axes and title
-set title (corner eq "" ? "Thurn S21: model against transistors" : "Thurn S21: model against transistors, ".corner)
+set title (corner eq "" ? "Thurn S21: model against transistors" : "Thurn S21: model against transistors, ".corner)."\n".run
 set xlabel "Frequency (GHz)"
 set ylabel "S21 (dB)"
 set mxtics 2

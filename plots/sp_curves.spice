@@ -35,9 +35,9 @@ meas sp s21_5g9_db find s21_db at=5.9e9
 sp dec 100 0.1e9 20e9
 let s11m = mag(S_1_1)
 let s22m = mag(S_2_2)
-let dlt = mag(S_1_1*S_2_2 - S_1_2*S_2_1)
-let k = real((1 - s11m^2 - s22m^2 + dlt^2) / (2*mag(S_1_2*S_2_1)))
-let b1 = real(1 + s11m^2 - s22m^2 - dlt^2)
+let delta_mag = mag(S_1_1*S_2_2 - S_1_2*S_2_1)
+let k = real((1 - s11m^2 - s22m^2 + delta_mag^2) / (2*mag(S_1_2*S_2_1)))
+let b1 = real(1 + s11m^2 - s22m^2 - delta_mag^2)
 wrdata stab.dat k b1
 meas sp k_min min k
 meas sp b1_min min b1

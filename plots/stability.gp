@@ -3,7 +3,7 @@
 load "plots/style.gp"
 
 # Two panels on one frequency axis
-set multiplot title "Thurn stability: Rollett K and B1, 0.1-20 GHz (50 ohm ports)"
+set multiplot title "Thurn stability, high gain: Rollett K and B1, 0.1-20 GHz (50 ohm ports)\n".run
 set logscale x
 set xrange [0.1:20]
 set mxtics 10

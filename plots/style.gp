@@ -1,6 +1,9 @@
 # Plot style shared by the datasheet's plots
 # Set before loading: data (folder of NAME_CORNER.dat), corners (names, space-separated),
-# out (the PNG to write).
+# out (the PNG to write), run (the run that made the data, for the title).
+
+# Stop when the run is not named: every plot's title carries it
+if (!exists("run") || run eq "") { print "plots: run is not set"; exit status 1 }
 
 # Terminal: about 800 x 500, plain text (corner names hold underscores)
 set encoding utf8
