@@ -659,10 +659,23 @@ on the schematic, made while designing.
   from 9.07 to 9.21 dB. Out's coupling to M2's gates is now 1.7 fF over the gates' own (17.4 fF
   with no track, the same extraction); the rest of out's wiring is M2's drains to n1 (29.7 fF),
   vss (63.6 fF: the out bus over the substrate and the strap) and lna_buf's input (49.3 fF).
-- Next: choose where M2c sits in the core (one side with a wider n1 bar, or both, with lna_load
-  and lna_buf moved and the tank strap lengthened), redraw thurn_core, extract, centre Lg on both
-  bounds in both modes (3.5 nH on this netlist), run the EN bench at finer steps, and the gain
-  step's planted fault on the drawn core.
+- Cause found (fifth attempt, ngspice alone on the package deck of `signoff sim` bench
+  upper_package at ss_hot, commit 7cc463b's extraction with lines added or taken out): the S21
+  lost was not the tank's. DC was the same as before the gain step to 0.3 mV (n1, out, src, vb);
+  taking M2c's 13 cells out of the netlist gave back 0.43 dB (9.64 dB), and with their wiring on
+  n1 too, 9.87 dB at Ld 1.75 nH, against 10.43 dB before the gain step. The rest was VCASH's
+  1 pF: before the gain step all 16 of M2's gates sat on VCAS's 2 pF; now M2b's 13 sit on 1 pF
+  (27 ohm at 5.9 GHz against their gates' capacitance), so the cascode's gate swings with n1 and
+  the tank. 1 pF more on VCASH read 9.79 dB, 2 pF 10.03 dB, 3 pF 10.17 dB; 10 pF on VCAS and
+  VCASH with M2c out 10.91 dB; VCAS at 1 pF instead of 2 cost 0.01 dB.
+- Fix: Cvcash 4 x 1 pF and Cvcas 1 pF (cells/lna_core.spice), Rp 1 x 6 um, Ld 1.70 nH, the
+  board's Lg 3.45 nH and the package's 2.8 nH, chosen on the same netlist with the capacitance
+  added beside it, both bounds, both modes, the four corners (sp, package and application decks):
+  the upper bound's S21 in the package 10.31 dB at ss_hot; S11's minimum 5.81 GHz at tt as the
+  mean of the two bounds; low gain's worst S11 -8.51 dB (sp, ff_cold) and -8.89 dB (package,
+  ff_cold); the application's worst S11 -8.75 dB (upper bound, ss_cold); the step 14.2 to
+  15.3 dB. Rp 7 um read 10.47 dB but took the application's S11 to -8.42 dB; Rp 5 um 10.10 dB.
+  The drawn figures are the sign-off run's (datasheet).
 
 ## 55. lna_core's Rdc2: the kit's rsil ring too near its own EXTBlock
 - Drawn with the generator's guard ring (guard 1), each rsil of Rdc2 (w 2.7 and 2.3 um, l 5.7 um)
