@@ -6,8 +6,10 @@
 # tapped to straps over the channels: Metal5 for rfin; Metal4 for M2's three gates, on three
 # tracks over the M2 row's taps (vcasl, vcash, vcas from the bottom up).
 # From the bottom up: Cfol, Riso, the mirror's Mb and Mn at the row's centre, src bus, M1, M2,
-# out and vdc buses, vss tie band, the MIMs (Cdc2 over each side's M2c, Cvcas, Cvcash and Cvcasl
-# over the row), a vdd rail; Rdc2 at each end of the row.
+# out and vdc buses, vss tie band, one row of MIMs (from the left: Cdc2_l and Cvcasl over the
+# left-hand M2c cells, Cvcash_1 and _2 over M2b's left part, Cvcas, Cvcash_3 and _4 over M2b's
+# right part, each gate MIM linked down to its own track; Cdc2_r over the right-hand M2c cells),
+# a vdd rail; Rdc2 at each end of the row.
 # Coordinates in um; M1's row centre is y = 0, column i's M2 centre x = i * pitch.
 load lna_core -silent
 snap internal
@@ -368,56 +370,69 @@ for {set i $icl} {$i <= $icr + 1} {incr i} {
 }
 
 # MIMs above the band, each centred at (cx, yv + 2.1 + its Metal5 half-width): its bottom plate
-# (Metal5) down to the band on a Metal2-5 stack across its width; returns its centre height
+# (Metal5) down to the band on a Metal2-5 stack across its width where the band runs; returns its
+# centre height
 proc mim {name cx} {
     set w [size lna_core $name w]
     set h [expr {$w / 2.0 + 0.6}]      ;# the generator's Metal5 half-width (MIM.c)
     set cy [expr {$::yv + 2.1 + $h}]
     place cap_cmim $name $cx $cy [list w $w l [size lna_core $name l]]
-    rect metal5 [expr {$cx - $h}] [expr {$::yv + 0.55}] [expr {$cx + $h}] [expr {$::yv + 2.2}]
+    set xa [expr {max($cx - $h, $::xcl)}]
+    set xb [expr {min($cx + $h, $::xcr)}]
+    rect metal5 $xa [expr {$::yv + 0.55}] $xb [expr {$::yv + 2.2}]
     foreach v {via1 via2 via3 via4} m {metal2 metal3 metal4 metal5} {
-        rect $m [expr {$cx - $h}] [expr {$::yv + 0.55}] [expr {$cx + $h}] [expr {$::yv + 1.45}]
-        rect $v [expr {$cx - $h + 0.1}] [expr {$::yv + 0.65}] [expr {$cx + $h - 0.1}] [expr {$::yv + 1.35}]
+        rect $m $xa [expr {$::yv + 0.55}] $xb [expr {$::yv + 1.45}]
+        rect $v [expr {$xa + 0.1}] [expr {$::yv + 0.65}] [expr {$xb - 0.1}] [expr {$::yv + 1.35}]
     }
     return $cy
 }
-# Cvcas, Cvcash and Cvcasl over the row from its left end, 1 um apart
-set mh [expr {[size lna_core XCvcas_1 w] / 2.0 + 0.6}]
-set mx1 [expr {$xl + 0.3 + $mh}]
-set mx2 [expr {$mx1 + 2 * $mh + 1.0}]
-set mx3 [expr {$mx2 + 2 * $mh + 1.0}]
-set mx4 [expr {$mx3 + 2 * $mh + 1.0}]
-foreach name {XCvcas_1 XCvcas_2 XCvcash XCvcasl} mx [list $mx1 $mx2 $mx3 $mx4] {
-    set my [mim $name $mx]
+# Link of width w from a MIM's top plate (centred at cx, cy) down to its net's gate track, as near
+# x as the plate allows: TopMetal1 from 0.65 um under the track (TopVia1's enclosure, clear of the
+# n1 bar) up onto the plate, a Metal5 bar along the track with a row of TopVia1 cuts, and a row of
+# Via4 cuts into the track (Magic cuts both rows from one contact area each); returns its centre
+proc gatelink {net cx cy w x} {
+    set th [expr {[size lna_core XCvcas w] / 2.0 - 0.2}]   ;# the plate's TopMetal1 half-width
+    set x [expr {min(max($x, $cx - $th + $w / 2.0), $cx + $th - $w / 2.0)}]
+    set x [expr {round($x / 0.01) * 0.01}]
+    set yg [dict get $::ytrk $net]
+    set hw [expr {$w / 2.0}]
+    rect metal6 [expr {$x - $hw}] [expr {$yg - 0.65}] [expr {$x + $hw}] [expr {$cy - 10.0}]
+    rect metal5 [expr {$x - $hw + 0.25}] [expr {$yg - 0.41}] [expr {$x + $hw - 0.25}] [expr {$yg + 0.41}]
+    rect via5 [expr {$x - $hw + 0.35}] [expr {$yg - 0.31}] [expr {$x + $hw - 0.35}] [expr {$yg + 0.31}]
+    rect via4 [expr {$x - $hw + 0.35}] [expr {$yg - 0.1}] [expr {$x + $hw - 0.35}] [expr {$yg + 0.1}]
+    return $x
 }
-# vcas: 6 um TopMetal1 link from the strap to each top plate, on a ring line, three TopVias
+# Place the MIMs in one row from the block's left edge (Rdc2_l's), 1 um apart: Cdc2_l and
+# Cvcasl over the left-hand M2c cells, Cvcash_1 and Cvcash_2 over M2b's left part, Cvcas over
+# M2b's and M2a's edge, Cvcash_3 and Cvcash_4 over M2b's right part. The row ends 3 um or more
+# left of the M2 row's right ring line: thurn_core's vdd and vss drops from lna_decap pass
+# between it and Cdc2_r
+set xnext $xpl
+set mimx [dict create]                  ;# name -> centre x
+set mimy [dict create]                  ;# name -> centre height
+foreach name {XCdc2_l XCvcasl XCvcash_1 XCvcash_2 XCvcas XCvcash_3 XCvcash_4} {
+    set h [expr {[size lna_core $name w] / 2.0 + 0.6}]
+    dict set mimx $name [expr {$xnext + $h}]
+    dict set mimy $name [mim $name [expr {$xnext + $h}]]
+    set xnext [expr {$xnext + 2 * $h + 1.0}]
+}
+if {$xnext - 1.0 > $xr - 3.0} { error "lna_core.tcl: the MIM row reaches [expr {$xnext - 1.0}] um, past [expr {$xr - 3.0}]" }
+# Link each gate MIM down to its track, as near the middle tap of the cells it serves as its
+# plate allows: Cvcash_1 M2b's columns 0-2, Cvcash_2 3-6, Cvcash_3 10-12, Cvcash_4 13-15 (each
+# 6 um of TopMetal1), Cvcas M2a's middle column (6 um), Cvcasl the middle of M2c's 13 taps (3 um)
+proc tap {i} { return [expr {$i * $::pitch + $::xt2}] }
 set xvs {}
-foreach mx [list $mx1 $mx2] {
-    set xv [expr {$xl + round(($mx - $xl) / $pitch) * $pitch}]
-    set yg [dict get $ytrk vcas]
-    rect metal6 [expr {$xv - 3.0}] [expr {$yg - 0.9}] [expr {$xv + 3.0}] [expr {$my - 10.0}]
-    foreach d {-1.5 0 1.5} {
-        topvia [expr {$xv + $d}] $yg
-        stack 4 5 [expr {$xv + $d}] $yg
-    }
-    lappend xvs $xv
+foreach {name net w x} [list XCvcash_1 vcash 6.0 [tap 1] XCvcash_2 vcash 6.0 [tap 4.5] \
+        XCvcash_3 vcash 6.0 [tap 11] XCvcash_4 vcash 6.0 [tap 14] XCvcas vcas 6.0 [tap [expr {$ma0 + 1}]] \
+        XCvcasl vcasl 3.0 [expr {([tap $icl] + [tap $icr]) / 2.0}]] {
+    set xv [gatelink $net [dict get $mimx $name] [dict get $mimy $name] $w $x]
+    if {$net eq "vcas"} { lappend xvs $xv }
 }
-# vcash and vcasl: 3 um TopMetal1 link from the top plate down to the net's track, on a ring
-# line, two TopVias
-foreach mx [list $mx3 $mx4] net {vcash vcasl} {
-    set xv [expr {$xl + round(($mx - $xl) / $pitch) * $pitch}]
-    set yg [dict get $ytrk $net]
-    rect metal6 [expr {$xv - 1.5}] [expr {$yg - 0.8}] [expr {$xv + 1.5}] [expr {$my - 10.0}]
-    foreach d {-0.6 0.6} {
-        topvia [expr {$xv + $d}] $yg
-        stack 4 5 [expr {$xv + $d}] $yg
-    }
-}
-# Cdc2 over each side's M2c cells, its top plate down to its vdc bus on a 3 um TopMetal1 link
-# (two TopVias, a Metal3-5 stack each): M2c's signal current returns within the cells' width
-foreach name {XCdc2_l XCdc2_r} cx [list [expr {($icl + ($ncl - 1) / 2.0) * $pitch}] \
-        [expr {($ncol + ($icr - $ncol) / 2.0) * $pitch}]] {
-    set cy [mim $name $cx]
+# Place Cdc2_r over the right-hand M2c cells; link each Cdc2's top plate down to its vdc bus on
+# a 3 um TopMetal1 link (two TopVias, a Metal3-5 stack each): M2c's signal current returns within
+# the cells' width
+set cxr [expr {($ncol + ($icr - $ncol) / 2.0) * $pitch}]
+foreach cx [list [dict get $mimx XCdc2_l] $cxr] cy [list [dict get $mimy XCdc2_l] [mim XCdc2_r $cxr]] {
     rect metal6 [expr {$cx - 1.5}] [expr {$yob + 0.2}] [expr {$cx + 1.5}] $cy
     foreach d {-0.6 0.6} {
         topvia [expr {$cx + $d}] [expr {$yob + 1.0}]

@@ -211,7 +211,8 @@ rect metal4 [expr {$xld - 0.4}] [expr {$ly - $load_hd - 0.4}] [expr {$xld + 0.4}
 # ---- Decoupling: lna_decap above lna_core and lna_load, clear of the vbb and enb tracks
 # (Metal4, y 51.9-54.0); Crf_3 (its own x 93.6) over the drops. vdd: a 4 um TopMetal1 drop from
 # its top plates to the vdd rail (Metal4, y 25.75-26.75); vss: a 4 um Metal5 drop from Crf_3's
-# bottom plate to the vss strap (Metal3, y 8.3-9.1), between lna_core and lna_buf.
+# bottom plate to the vss strap (Metal3, y 8.3-9.1), between lna_core and lna_buf. Both pass
+# through the gap in lna_core's MIM row between Cvcash_4 and Cdc2_r (x 121.4 to 138.8).
 set dxd [expr {$xe - 90.9}]
 set dyd 70.6
 block lna_decap xdecap $dxd $dyd
