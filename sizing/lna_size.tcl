@@ -14,9 +14,9 @@
 # (under an equal cascode): a wider M2 lowers M1's gain to its drain, so Cgd feeds back less and
 # Re(Zin) falls a little (zin_re_ohm; under make sizing's M2 no Ls brings it to Rs: it peaks at
 # 49.2 ohm, Lg's loss included, at Ls 1.23 nH); f_equal_cascode is F under the equal cascode.
-# The gain step splits M2's k2 instances into groups (m2a_k on VCAS, m2b_k and m2c_k switched) for
-# the step asked; the group that is off at high gain adds its capacitance on n1 to M2's, in Yx
-# and in f_m2 (m2_off_ff): at 16 x 12 fingers, 120 fF, f_m2 0.110 against 0.080 without it.
+# The gain step splits M2's k2 instances into groups (m2a_k on VCAS, m2b_k and m2c_k switched, in
+# half instances) for the step asked; the group that is off at high gain adds its capacitance on
+# n1 to M2's, in Yx and in f_m2 (m2_off_ff): at 16 x 12 fingers, 115 fF for 12.5 instances.
 # Usage: tclsh sizing/lna_size.tcl [-option value ...] (-help); prints `name = value` lines, and
 # exits 1 with a message on stderr on bad input. Sourced, it defines ::lna_size and runs nothing.
 
@@ -41,11 +41,15 @@ namespace eval ::lna_size {
         rch ref  table ""  list 0
         vcas 1.08  vsrc 13.4e-3  headroom 30e-3  vdsat1 auto  k2 16  ng2min 3  ng2max 30
         dvgs2 {ss_hot 0.019 ss_cold 0.078}  dvdsat1 {ss_hot -0.008 ss_cold -0.047}
-        step 15  stepmin 12  stepmax 18  cs2off 0.768e-9
+        step 13  stepmin 12  stepmax 18  cs2off 0.768e-9
     }
     # The gain step's defaults. M2's k2 instances split into ka on VCAS (the tank in both modes),
-    # kb = k2 - ka on VCASH and as many kc on VCASL: the step is 20 log10(k2/ka) for the nearest ka
-    # to the step asked, within stepmin..stepmax. cs2off: the capacitance on n1 of the group that
+    # kb = k2 - ka on VCASH and as many kc on VCASL, in half instances (a 6-finger cell): the step
+    # is 20 log10(k2/ka) for the nearest ka to the step asked, within stepmin..stepmax. step 13:
+    # the least step that stays 1 dB inside the window's floor over the corners (the drawn step
+    # runs up to 0.4 dB under 20 log10(k2/ka)), since at low gain M2a's channel noise reaches the
+    # tank through M2c's share of n1: its term in F grows as (S - 1)^2 S for a step of S in
+    # voltage, 2.4 dB less at 13.2 dB (ka 3.5) than at 14.5 dB (ka 3). cs2off: the capacitance on n1 of the group that
     # is off (gate at 0 V), per metre of its width, counted in F with M2's: 9.21 fF for one 12 x
     # 1 um instance at tt, source at 0.47 V, drain at 1.16 V (ngspice-45 .ac at 5.9 GHz, mos_tt,
     # rfmode=1), against 9.13 fF on
@@ -610,14 +614,14 @@ proc ::lna_size::m2_fingers {points id k2 wf ng2min ng2max vcas vsrc vdsat1 dvgs
         [expr {$target * 1e3}] $k2 [dict get $last ng2] $limit [expr {[dict get $last headroom] * 1e3}] [dict get $last worst]]
 }
 
-# The gain step's groups of M2's k2 instances: ka on VCAS, the ka nearest k2 10^(-step/20) whose
-# step 20 log10(k2/ka) lies within stepmin..stepmax (dB); kb = kc = k2 - ka
+# The gain step's groups of M2's k2 instances: ka on VCAS, the ka nearest k2 10^(-step/20) in
+# half instances whose step 20 log10(k2/ka) lies within stepmin..stepmax (dB); kb = kc = k2 - ka
 proc ::lna_size::m2_groups {k2 step stepmin stepmax} {
-    set ka [expr {max(1, int(round($k2 * 10**(-$step / 20.0))))}]
-    if {$ka >= $k2} { error [format "a step of %.2f dB leaves no instance to switch of %d" $step $k2] }
+    set ka [expr {max(0.5, round(2 * $k2 * 10**(-$step / 20.0)) / 2.0)}]
+    if {$ka >= $k2} { error [format "a step of %.2f dB leaves no instance to switch of %g" $step $k2] }
     set db [expr {20 * log10(double($k2) / $ka)}]
     if {$db < $stepmin || $db > $stepmax} {
-        error [format "%d of %d instances on VCAS step %.2f dB, outside %.4g to %.4g dB" $ka $k2 $db $stepmin $stepmax]
+        error [format "%g of %g instances on VCAS step %.2f dB, outside %.4g to %.4g dB" $ka $k2 $db $stepmin $stepmax]
     }
     dict create ka $ka kb [expr {$k2 - $ka}] kc [expr {$k2 - $ka}] step_db $db
 }
@@ -794,7 +798,7 @@ proc ::lna_size::report {o best} {
         f_equal_cascode [dict get $m2 f_m1] %.5f \
         m2_g_ms [expr {[dict get $m2 g2] * 1e3}] %.4g \
         m2_cs_ff [expr {[dict get $m2 c2] * 1e15}] %.4g \
-        m2a_k [dict get $m2 ka] %d m2b_k [dict get $m2 kb] %d m2c_k [dict get $m2 kc] %d \
+        m2a_k [dict get $m2 ka] %g m2b_k [dict get $m2 kb] %g m2c_k [dict get $m2 kc] %g \
         step_db [dict get $m2 step_db] %.3f m2_off_ff [expr {[dict get $m2 c2off] * 1e15}] %.4g \
         cn1_ff [expr {([dict get $best cd1x] + [dict get $m2 c2]) * 1e15}] %.4g
     foreach {name value fmt} $rows { lappend lines "$name = [format $fmt $value]" }

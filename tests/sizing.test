@@ -205,7 +205,7 @@ test groups-1 {the instances on VCAS nearest the step asked, and the step they g
         expr {[dict get $r ka] == [dict get $g ka] && [dict get $r kb] == [dict get $g kb]
               && [dict get $r kc] == [dict get $g kc] && [near [dict get $r step_db] [dict get $g step_db] 1e-6]}
     }
-} -result {1 1}
+} -result {1 1 1}
 
 test groups-2 {a step whose nearest group falls outside the window is an error naming it} -body {
     set e [dict get [case sizing_groups] expect_over]
@@ -222,7 +222,7 @@ test groups-3 {the off group's capacitance on n1 joins M2's at the defaults} -bo
     set m [::lna_size::cascode $o $data $best]
     list [dict get $m ng2] [dict get $m kc] [near [dict get $m c2off] [dict get $e c2off] 1e-5] \
         [near [dict get $m c2] [dict get $e c2] 1e-5]
-} -result {12 13 1 1}
+} -result {12 12.5 1 1}
 
 test groups-4 {the off group's capacitance counts in M2's term of F} -body {
     set c [case sizing_groups]
