@@ -32,7 +32,8 @@ XM2a_1 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 XM2a_2 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 XM2a_3 out vcas n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 XM2a_4 out vcas n1 vss sg13_lv_nmos w=6u l=0.13u ng=6 rfmode=1
-* M2b: the other 12.5 (twelve cells and a half cell), gate at VCASH (vdd at high gain, 0 V at low gain), drain on the tank
+* M2b: the other 12.5 (twelve cells and a half cell), gate at VCASH (vdd at high gain, 0 V at low
+* gain), drain on the tank
 XM2b_01 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 XM2b_02 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
 XM2b_03 out vcash n1 vss sg13_lv_nmos w=12u l=0.13u ng=12 rfmode=1
