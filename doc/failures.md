@@ -684,3 +684,30 @@ on the schematic, made while designing.
   signoff/lna_core.toml`, drc).
 - Fix: Rdc2 drawn with guard 0; its body sits on the row's substrate, tied by M2c's rings beside
   it. The same run then passed DRC and LVS.
+
+## 56. Low gain's NF in the package: 15.3 dB at ss_hot against 14 dB
+- Seen: `signoff run signoff/thurn.toml` on commit 9a0fcdd's drawn core: rows low_pkg_nf
+  15.29 dB and low_upper_pkg_nf 16.27 dB at ss_hot (limit 14 dB), where the fixture's low gain
+  reads 12.58 dB (row low_nf) and high gain in the package 3.33 dB. Every other row of the gain
+  step held; the run also stopped the EN bench at tt, -40 C, low gain on 'timestep too small'.
+- Cause: two. The package takes 4.0 dB of low gain's S21 at ss_hot (-0.55 dB in the fixture,
+  -4.60 dB in the package) against 1.7 dB of high gain's: M2c's signal current, 13/16 of M1's at
+  low gain, returns through Cdc2 (1 pF, 27 ohm at 5.9 GHz) only in part; the rest flows through
+  Rdc2 (8 ohm) into vdd, whose 1 nH and decoupling put it on the tank against M2a's share. And at
+  low gain M2a's channel noise reaches the tank through M2c's share of n1 (M2's share of F - 1
+  10.8 of 17.1 at ss_hot in the fixture); for a step S (in voltage) over a fixed M2, that term
+  grows as (S - 1)^2 S.
+- Attempts (ngspice alone on the sp, noise, package and package_noise decks of `signoff sim`, both
+  bounds, on commit 9a0fcdd's extraction with lines changed; NF in the package at ss_hot, lower
+  and upper bound, and the upper bound's high-gain S21 in the package, row upper_pkg_s21):
+  1. Rdc2 20 ohm more: 14.23 and 15.24 dB, S21 10.11 dB; 40 ohm more: 13.64 and 14.67 dB, 10.05 dB;
+     40 ohm and 2 pF more a side: 13.16 and 14.19 dB, 10.02 dB. A larger Rdc2 holds the current
+     on Cdc2 but costs high gain's S21 0.2 to 0.3 dB on the upper bound.
+  2. M2a at 3.5 instances (a half cell in each group, the step 13.2 dB on paper): 13.92 and
+     14.93 dB, S21 10.37 dB; the step 13.13 to 14.14 dB over the corners.
+  3. M2a at 3.5 and Cdc2 at 5 pF (2 pF more a side): 12.81 and 13.87 dB, S21 10.24 dB; the step
+     13.33 to 14.23 dB, low gain's worst S11 -8.49 dB (ff_cold, the fixture), the application's
+     -9.36 dB (upper bound, ss_cold). With 3 pF more a side 12.65 and 13.72 dB, 10.20 dB.
+- Fix: attempt 3 (cells/lna_core.spice; the sizing script solves the groups in half instances and
+  asks for a 13 dB step, the least 1 dB inside the window); drawn and signed off as the datasheet
+  gives.
