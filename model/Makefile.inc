@@ -1,6 +1,7 @@
 # Verilog-A model targets, included by the project's Makefile (run from the project's root).
 #   make model        compiles model/thurn_lna.va with openvaf into build/model/thurn_lna.osdi
-#   make model-test   tests/model.test: the fits and the IIP3 measurement on hand-worked cases
+#   make model-test   tests/model.test: the fits, the IIP3 measurement and the lowgain pin on
+#                     hand-worked cases
 # The model bench (tclsh model/model_bench.tcl) runs under signoff and compiles its own copy.
 OPENVAF ?= /usr/local/bin/openvaf
 TCLSH ?= tclsh

@@ -6,7 +6,7 @@ package require math::linearalgebra
 # Raise an error, never a default, on input that is missing, garbled, short or singular, or on
 # a non-physical answer; complex numbers are lists {re im}
 namespace eval fit {
-    namespace export read_table polyfit cubic tank follower input_network
+    namespace export read_table polyfit cubic tank follower input_network noise_term minimum
 }
 
 # Complex arithmetic
@@ -220,4 +220,39 @@ proc fit::input_try {w s h zs gm1 rg} {
     set cgs [expr {([im $y] - [im $gm])/$w}]
     set ycp [c/ [c- {1.0 0.0} [c* [list 0.0 [expr {$w*$cgs}]] $vg]] [c+ $s $vg]]
     dict create rg $rg cgs $cgs cp [expr {[im $ycp]/$w}] tau $tau resid [re $ycp] vg $vg gm $gm
+}
+
+# A noise term that the output noise grows with linearly: n0 and n1 the input-referred noise
+# powers with the term at 0 and at unit, target the transistors'. Returns the term's value for
+# target, negative where the model without the term is already the noisier.
+proc fit::noise_term {unit n0 n1 target} {
+    foreach x [list $unit $n0 $n1 $target] { number $x "a noise term's input" }
+    if {!($unit > 0)} { error "fit: a noise term's unit $unit is not positive" }
+    if {!($n1 > $n0)} { error "fit: the noise term adds no noise ($n0 at 0, $n1 at $unit)" }
+    expr {$unit * ($target - $n0) / ($n1 - $n0)}
+}
+
+# Least point of a sampled curve, rows {x y} in rising x: the vertex of the parabola through the
+# least sample and its two neighbours, as a dict x, y. Fails where the least sample is the first
+# or the last (the minimum may lie outside the sweep).
+proc fit::minimum {rows} {
+    if {[llength $rows] < 3} { error "fit: a minimum needs 3 points, has [llength $rows]" }
+    set k 0
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        if {[lindex $rows $i 1] < [lindex $rows $k 1]} { set k $i }
+    }
+    if {$k == 0 || $k == [llength $rows] - 1} {
+        error "fit: the least point lies at the sweep's edge, x = [lindex $rows $k 0]"
+    }
+    lassign [lindex $rows [expr {$k - 1}]] x0 y0
+    lassign [lindex $rows $k] x1 y1
+    lassign [lindex $rows [expr {$k + 1}]] x2 y2
+    # Divided differences: y = y1 + d1 (x - x1) + d2 (x - x1)(x - x0), d2 > 0 about a minimum
+    set d1 [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set d2 [expr {(($y2 - $y1) / ($x2 - $x1) - $d1) / ($x2 - $x0)}]
+    if {!($d2 > 0)} { error "fit: no parabola opening upwards through the least point" }
+    # Vertex: dy/dx = d1 + d2 (2x - x1 - x0) = 0
+    set x [expr {0.5 * ($x1 + $x0 - $d1 / $d2)}]
+    set y [expr {$y1 + $d1 * ($x - $x1) + $d2 * ($x - $x1) * ($x - $x0)}]
+    dict create x $x y $y
 }

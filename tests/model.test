@@ -1,4 +1,4 @@
-# Tests of the model's fits and IIP3 measurement (model/fit.tcl, model/iip3.tcl)
+# Tests of the model: its fits, its IIP3 measurement and its lowgain pin
 
 # Load tcltest. Run: make model-test, or tclsh tests/model.test (exit status 1 when any test
 # fails). Cases in tests/cases/model_*: known answers worked by hand in their comments.
@@ -303,6 +303,84 @@ test input-network-known {a known input network's Rg, Cgs, Cp and tau come back}
     list [near [dict get $p rg] $rg 1e-6] [near [dict get $p cgs] $cgs 1e-6] \
         [near [dict get $p cp] $cp 1e-6] [near [dict get $p tau] $tau 1e-6]
 } -result {1 1 1 1}
+
+# A noise term: linear in the output noise, from two runs; a term that adds nothing fails
+test noise-term-known {a noise term from its noise at 0 and at its unit, over and under the target} -body {
+    set c [case model_noise_term]
+    dict with c {}
+    dict with input {}
+    list [within [fit::noise_term $unit $n0 $n1 $target] [dict get $expect term] $tolerance] \
+        [within [fit::noise_term $unit $n0 $n1 $target_under] [dict get $expect term_under] $tolerance]
+} -result {1 1}
+
+test noise-term-flat {a noise term that adds no noise fails} -body {
+    fit::noise_term 1e-3 2.0e-19 2.0e-19 2.5e-19
+} -returnCodes error -match glob -result {*adds no noise*}
+
+# The least point of a sweep: the parabola's vertex through the least sample and its neighbours
+test minimum-known {a parabola's vertex comes back from even and uneven samples} -body {
+    set c [case model_minimum]
+    set out {}
+    foreach key {rows uneven} {
+        set m [fit::minimum [dict get $c $key]]
+        lappend out [within [dict get $m x] [dict get $c expect x] [dict get $c tolerance]] \
+            [within [dict get $m y] [dict get $c expect y] [dict get $c tolerance]]
+    }
+    set out
+} -result {1 1 1 1}
+
+test minimum-edge {a least sample at the sweep's edge fails} -body {
+    fit::minimum [dict get [case model_minimum] edge]
+} -returnCodes error -match glob -result {*sweep's edge*}
+
+# The model's lowgain pin: openvaf compiles model/thurn_lna.va, ngspice runs three copies of one
+# card at three levels of the pin
+test model-lowgain-pin {lowgain's threshold selects the low-gain terms: a known step, no pin current} -body {
+    set c [case model_lowgain_pin]
+    dict with c {}
+    dict with input {}
+    set osdi [file join $scratch thurn_lna.osdi]
+    exec openvaf [file join $root model thurn_lna.va] -o $osdi 2>@1
+    set card ".model lna thurn_lna alpha=[dict get $alpha hi] alpha_lo=[dict get $alpha lo]"
+    dict for {k v} $terms { append card " $k=$v ${k}_lo=$v" }
+    set deck "* lowgain pin: a known step\n$card\n"
+    foreach n {a b c} pin $pins {
+        append deck "V$n e$n 0 dc 0 ac 1\nR$n e$n i$n $rs\nN$n i$n o$n l$n 0 lna\nRl$n o$n 0 $rs\nVl$n l$n 0 dc $pin\n"
+    }
+    append deck ".control
+pre_osdi $osdi
+op
+let pa = i(vla)
+let pb = i(vlb)
+let pc = i(vlc)
+echo \"pin_a = \$&pa\"
+echo \"pin_b = \$&pb\"
+echo \"pin_c = \$&pc\"
+ac lin 1 $f $f
+let step = db(mag(v(oa))/mag(v(ob)))
+let same = db(mag(v(oc))/mag(v(ob)))
+echo \"step_db = \$&step\"
+echo \"same_db = \$&same\"
+.endc
+.end"
+    set fh [open [file join $scratch pin.spice] w]
+    puts $fh $deck
+    close $fh
+    set fh [open [file join $scratch .spiceinit] w]
+    puts $fh "set num_threads=1"
+    close $fh
+    set ::env(SPICE_USERINIT_DIR) $scratch
+    set log [exec ngspice -b [file join $scratch pin.spice] 2>@1]
+    set got [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> k v]} { dict set got $k $v }
+    }
+    list [within [dict get $got step_db] [dict get $expect step_db] [dict get $tolerance db]] \
+        [within [dict get $got same_db] [dict get $expect same_db] [dict get $tolerance db]] \
+        [within [dict get $got pin_a] 0.0 [dict get $tolerance pin_a]] \
+        [within [dict get $got pin_b] 0.0 [dict get $tolerance pin_a]] \
+        [within [dict get $got pin_c] 0.0 [dict get $tolerance pin_a]]
+} -result {1 1 1 1 1}
 
 # The bench outside signoff: no figures, a non-zero exit
 test bench-alone {the model bench without signoff's setting exits 1 with a message} -body {
