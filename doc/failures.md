@@ -711,3 +711,14 @@ on the schematic, made while designing.
 - Fix: attempt 3 (cells/lna_core.spice; the sizing script solves the groups in half instances and
   asks for a 13 dB step, the least 1 dB inside the window); drawn and signed off as the datasheet
   gives.
+
+## 57. The model's low-gain noise as drain noise
+- Seen: with the model's drain noise (4kT gamma gm1) fitted to low gain's NF, gamma came out
+  37.4 at tt (`signoff sim signoff/thurn.toml model --corner tt`, the core as drawn at commit
+  7cc463b with the model bench in both modes).
+- Cause: at low gain M2a's channel noise reaches the tank directly once M2c holds n1 (entry 56);
+  as M1's drain noise it also went into M1's source and, through Ls, the input, which the
+  transistors do not do.
+- Fix: gamma is M1's in both modes, fitted at high gain, and a noise current at the tank, gc
+  (0 at high gain) and gc_lo, takes the rest at low gain: 7.5 to 8.7 mS on that core; the model's
+  NF then equals the transistors' in both modes at every corner.
