@@ -1,16 +1,21 @@
 # lna_core layout: M1, M2's three groups, the mirror's Mb and Mn, Riso, Rdc2 and the MIMs
-# One row of 16 columns, each an M2 cell (M2a at the three centre columns, M2b at the others)
-# straight above an M1 cell, sharing ring sides; M2c's cells continue the M2 row outward, 7 left
-# and 6 right, over the same n1 bar, their drains on a vdc bus of each side's own. Each
-# source/drain strip has one via, at one end, so no riser runs beside another net's. Gate rings
-# tapped to straps over the channels: Metal5 for rfin; Metal4 for M2's three gates, on three
-# tracks over the M2 row's taps (vcasl, vcash, vcas from the bottom up).
-# From the bottom up: Cfol, Riso, the mirror's Mb and Mn at the row's centre, src bus, M1, M2,
-# out and vdc buses, vss tie band, one row of MIMs (from the left: Cdc2_l and Cvcasl over the
+# One row of M2 cells over M1's 16 columns, sharing ring sides: 7 M2b cells, M2a's 3 cells, M2a's
+# and M2b's half cells side by side over one M1 column, 5 more M2b cells, each full cell straight
+# above an M1 cell. The half pair is wider than a column by one cell's rings and guard (1.92 um
+# beside 12 fingers' 6.12 um), so M1's last 5 columns sit that much right of its first 11. M2c's
+# cells continue the M2 row outward, 7 left and 5 with its half cell right, over the same n1
+# bar, their drains on a vdc bus of each side's own.
+# Each source/drain strip has one via, at one end, so no riser runs beside another net's. Gate
+# rings tapped to straps over the channels: Metal5 for rfin; Metal4 for M2's three gates, on
+# three tracks over the M2 row's taps (vcasl, vcash, vcas from the bottom up).
+# From the bottom up: Cfol, Riso, the mirror's Mb and Mn at M1's middle, src bus, M1, M2,
+# out and vdc buses, vss tie band, one row of MIMs (from the left: Cdc2_l1 and Cvcasl over the
 # left-hand M2c cells, Cvcash_1 and _2 over M2b's left part, Cvcas, Cvcash_3 and _4 over M2b's
-# right part, each gate MIM linked down to its own track; Cdc2_r over the right-hand M2c cells),
-# a vdd rail; Rdc2 at each end of the row.
-# Coordinates in um; M1's row centre is y = 0, column i's M2 centre x = i * pitch.
+# right part, each gate MIM linked down to its own track; Cdc2_r1 over the right-hand M2c cells),
+# a vdd rail; Rdc2 at each end of the row. Under each side's M2c cells, below the src bus's
+# height, a lower row of two of Cdc2's 1 pF MIMs (Cdc2_l2 and _l3, Cdc2_r2 and _r3) on a vss
+# band of their own, each linked up to its side's vdc bus.
+# Coordinates in um; M1's row centre is y = 0, M2b_01's centre x = 0.
 load lna_core -silent
 snap internal
 
@@ -46,45 +51,55 @@ set ncol 0
 while {![catch {size lna_core [format XM1_%02d [expr {$ncol + 1}]] ng}]} { incr ncol }
 set ng1 [expr {int([size lna_core XM1_01 ng])}]
 set ng2 [expr {int([size lna_core XM2a_1 ng])}]
-# M2's cells by column: M2a at the three centre columns (7, 8, 9 of 0 to 15, so that 7 M1 columns
-# feed the 7 M2c cells on the left at low gain and 6 the 6 on the right), M2b at the others, M2c
-# beyond the row's ends (columns -7 to -1 and 16 to 21)
-set m2a {XM2a_1 XM2a_2 XM2a_3}
-set m2b {}
-for {set k 1} {$k <= 13} {incr k} { lappend m2b [format XM2b_%02d $k] }
-set m2c {}
-for {set k 1} {$k <= 13} {incr k} { lappend m2c [format XM2c_%02d $k] }
-if {[catch {size lna_core XM2b_14 ng}] == 0 || [catch {size lna_core XM2c_14 ng}] == 0 || $ncol != 16} {
-    error "lna_core.tcl draws 16 columns of M1 under 3 M2a and 13 M2b, and 13 M2c"
-}
-set ma0 7
-set m2name [dict create]                ;# column -> instance
-set m2gate [dict create]                ;# column -> gate net
-for {set i 0} {$i < $ncol} {incr i} {
-    if {$i >= $ma0 && $i < $ma0 + 3} {
-        dict set m2name $i [lindex $m2a [expr {$i - $ma0}]]
-        dict set m2gate $i vcas
-    } else {
-        dict set m2name $i [lindex $m2b [expr {$i < $ma0 ? $i : $i - 3}]]
-        dict set m2gate $i vcash
+# M2's groups from the schematic, in instance order: each group's full cells (ng2 fingers) and its
+# half cell (ng2 / 2 fingers)
+proc group {fmt} {
+    set full {}
+    set half {}
+    for {set k 1} {![catch {size lna_core [format $fmt $k] ng} ng]} {incr k} {
+        set inst [format $fmt $k]
+        if {int($ng) == $::ng2} {
+            lappend full $inst
+        } elseif {2 * int($ng) == $::ng2} {
+            lappend half $inst
+        } else {
+            error "lna_core.tcl: $inst is neither M2's cell nor its half cell"
+        }
     }
+    return [list $full $half]
 }
-set ncl 7                               ;# M2c cells on the left (drains on vdc), the rest right (vdcr)
-set ccols {}
-for {set k 0} {$k < 13} {incr k} {
-    set i [expr {$k < $ncl ? $k - $ncl : $ncol + $k - $ncl}]
-    dict set m2name $i [lindex $m2c $k]
-    dict set m2gate $i vcasl
-    lappend ccols $i
+lassign [group XM2a_%d] m2a m2ah
+lassign [group XM2b_%02d] m2b m2bh
+lassign [group XM2c_%02d] m2c m2ch
+if {$ncol != 16 || [llength $m2a] != 3 || [llength $m2b] != 12 || [llength $m2c] != 12 ||
+        [llength $m2ah] != 1 || [llength $m2bh] != 1 || [llength $m2ch] != 1} {
+    error "lna_core.tcl draws 16 M1 columns, M2a's 3 cells and M2b's 12, M2c's 12, each group with a half cell"
 }
-set icl [expr {-$ncl}]                  ;# the extended row's first and last columns
-set icr [expr {$ncol + 13 - $ncl - 1}]
-foreach inst [concat XM1_01 [dict values $m2name]] {
+# M2's row from the left, each cell as {instance gate drain}: M2c's first ncl cells (drains on vdc);
+# over M1, M2b's first ma0 cells, M2a's cells and its half cell, M2b's half cell and its other
+# cells; M2c's other cells and its half cell (drains on vdcr). M2a and the half pair sit over M1's
+# columns 7 to 10, so that 7 M1 columns feed the 7 left-hand M2c cells at low gain and 5.5 the
+# right-hand 5.5
+set ma0 7                               ;# M2b's cells left of M2a
+set ncl 7                               ;# M2c's cells left of the row
+set row {}
+foreach inst [lrange $m2c 0 [expr {$ncl - 1}]] { lappend row [list $inst vcasl vdc] }
+foreach inst [lrange $m2b 0 [expr {$ma0 - 1}]] { lappend row [list $inst vcash out] }
+foreach inst [concat $m2a $m2ah] { lappend row [list $inst vcas out] }
+foreach inst [concat $m2bh [lrange $m2b $ma0 end]] { lappend row [list $inst vcash out] }
+foreach inst [concat [lrange $m2c $ncl end] $m2ch] { lappend row [list $inst vcasl vdcr] }
+set nover [expr {[llength $m2a] + [llength $m2b] + 2}]   ;# M2's cells over M1
+# Check M2's width in either mode: M2a with M2b (high gain), M2a with M2c (low gain), 16 cells each
+foreach other [list [concat $m2b $m2bh] [concat $m2c $m2ch]] {
+    set nf 0
+    foreach inst [concat $m2a $m2ah $other] { incr nf [expr {int([size lna_core $inst ng])}] }
+    if {$nf != $ncol * $ng2} { error "lna_core.tcl: M2 conducts $nf fingers in one mode, not $ncol x $ng2" }
+}
+foreach inst [concat XM1_01 $m2a $m2ah $m2b $m2bh $m2c $m2ch] {
     set ng [expr {int([size lna_core $inst ng])}]
     if {[size lna_core $inst w] / $ng != 1.0 || [size lna_core $inst l] != 0.13} {
         error "lna_core.tcl draws fingers of 1 um by 0.13 um; $inst differs"
     }
-    if {$inst ne "XM1_01" && $ng != $ng2} { error "lna_core.tcl: $inst is not M2's cell" }
 }
 set s   0.51                            ;# strip pitch
 set hs  0.43                            ;# half length of a strip's Metal1
@@ -101,6 +116,8 @@ set g1y 1.5
 # Tap offsets: via 0.035 um outside the gate ring (ng * s / 2 + 0.49), Metal1 0.2 um clear
 set xt1 [expr {$ng1 * $s / 2.0 + 0.525}]
 set xt2 [expr {$ng2 * $s / 2.0 + 0.525}]
+# An M2 cell's tap, by its fingers
+proc tap {inst} { return [expr {[cx $inst] + [dict get $::m2ng $inst] * $::s / 2.0 + 0.525}] }
 
 # Devices, sized from cells/lna_core.spice; no generator vias (no Metal2 on gate rows or strips)
 proc mos {inst guard} {
@@ -108,40 +125,68 @@ proc mos {inst guard} {
     return [concat [list w [expr {[size lna_core $inst w] / $ng}] l [size lna_core $inst l] nf $ng \
         viagate 0 viasrc 0 viadrn 0] $guard]
 }
-# Place each column's cells at their own spots (the first column's M2 at the origin, then moved
-# up once the cells' heights are known)
-set pitch 0.0
-set y2 0.0
-for {set i 0} {$i < $ncol} {incr i} {
-    set n [format %02d [expr {$i + 1}]]
-    set x [expr {$i * $pitch}]
-    lassign [place sg13_lv_rfnmos XM1_$n [expr {$x + $dx1}] 0 [mos XM1_$n [list set_x_to_guard $g1x set_y_to_guard $g1y]]] hw1 hh1
-    set m2 [dict get $m2name $i]
-    lassign [place sg13_lv_rfnmos $m2 $x $y2 [mos $m2 [list set_x_to_guard $g2x]]] hw2 hh2
-    if {abs($hw1 - $hw2) > 0.001} { error "lna_core.tcl: M1's and M2's cells differ in width" }
-    set pitch [expr {2 * ($hw2 - 0.46)}]
-    set r1y [expr {$hh1 - 0.46}]          ;# M1's ring lines above and below
-    set y2  [expr {$r1y + 0.51 + $hh2 - 0.46}] ;# M2's lower ring 0.21 um (Act.b) over M1's
-    set ro2 [expr {$y2 + $hh2 - 0.46}]    ;# M2's upper ring line
-    set x [expr {$i * $pitch}]
-    select cell XM1_$n
-    move to [expr {$x + $dx1 - $hw1}]um [expr {-$hh1}]um
-    select cell $m2
-    move to [expr {$x - $hw2}]um [expr {$y2 - $hh2}]um
-    select clear
+# Place M1's first column and M2b_01 over it at the origin, then M2b_01 up once the cells'
+# heights are known
+lassign [place sg13_lv_rfnmos XM1_01 $dx1 0 [mos XM1_01 [list set_x_to_guard $g1x set_y_to_guard $g1y]]] hw1 hh1
+set m20 [lindex $row $ncl 0]
+lassign [place sg13_lv_rfnmos $m20 0 0 [mos $m20 [list set_x_to_guard $g2x]]] hw2 hh2
+if {abs($hw1 - $hw2) > 0.001} { error "lna_core.tcl: M1's and M2's cells differ in width" }
+set pitch [expr {2 * ($hw2 - 0.46)}]    ;# a column: a full cell's ring line to ring line
+set r1y [expr {$hh1 - 0.46}]            ;# M1's ring lines above and below
+set y2  [expr {$r1y + 0.51 + $hh2 - 0.46}] ;# M2's lower ring 0.21 um (Act.b) over M1's
+set ro2 [expr {$y2 + $hh2 - 0.46}]      ;# M2's upper ring line
+select cell $m20
+move to [expr {-$hw2}]um [expr {$y2 - $hh2}]um
+select clear
+# A cell's half width between ring lines, by its fingers
+proc ringhalf {ng} { return [expr {$::pitch / 2.0 + ($ng - $::ng2) * $::s / 2.0}] }
+# Set M2's cells side by side from M2b_01 outward: each cell's centre and fingers by instance
+set m2x [dict create]
+set m2ng [dict create]
+foreach cell $row { dict set m2ng [lindex $cell 0] [expr {int([size lna_core [lindex $cell 0] ng])}] }
+dict set m2x $m20 0.0
+for {set i [expr {$ncl + 1}]} {$i < [llength $row]} {incr i} {
+    set a [lindex $row [expr {$i - 1}] 0]
+    set b [lindex $row $i 0]
+    dict set m2x $b [expr {[dict get $m2x $a] + [ringhalf [dict get $m2ng $a]] + [ringhalf [dict get $m2ng $b]]}]
 }
-# M2c's cells at their columns, M2's row height
-foreach i $ccols {
-    set m2 [dict get $m2name $i]
-    place sg13_lv_rfnmos $m2 [expr {$i * $pitch}] $y2 [mos $m2 [list set_x_to_guard $g2x]]
+for {set i [expr {$ncl - 1}]} {$i >= 0} {incr i -1} {
+    set a [lindex $row [expr {$i + 1}] 0]
+    set b [lindex $row $i 0]
+    dict set m2x $b [expr {[dict get $m2x $a] - [ringhalf [dict get $m2ng $a]] - [ringhalf [dict get $m2ng $b]]}]
 }
-set xl [expr {-$pitch / 2.0}]          ;# the row's outer ring lines (M2's)
-set xr [expr {($ncol - 0.5) * $pitch}]
+proc cx {inst} { return [dict get $::m2x $inst] }
+proc ringl {inst} { return [expr {[cx $inst] - [ringhalf [dict get $::m2ng $inst]]}] }
+proc ringr {inst} { return [expr {[cx $inst] + [ringhalf [dict get $::m2ng $inst]]}] }
+# Find M1's columns: one under each full cell over M1, and one under the half pair from its left
+# ring line, sharing the ring side of the column before (its drain strips then sit under M2a's
+# half cell's source strips, bar one); m1x lists the columns' centres
+set m1x {}
+foreach cell [lrange $row $ncl [expr {$ncl + $nover - 1}]] {
+    set inst [lindex $cell 0]
+    if {[dict get $m2ng $inst] == $ng2} {
+        lappend m1x [cx $inst]
+    } elseif {$inst in $m2ah} {
+        lappend m1x [expr {[ringl $inst] + $pitch / 2.0}]
+    }
+}
+if {[llength $m1x] != $ncol} { error "lna_core.tcl: [llength $m1x] M1 columns under M2's row, not $ncol" }
+# Place the other cells at their own spots: M1's at its columns, M2's at its row's height
+for {set i 1} {$i < $ncol} {incr i} {
+    set n [format XM1_%02d [expr {$i + 1}]]
+    place sg13_lv_rfnmos $n [expr {[lindex $m1x $i] + $dx1}] 0 [mos $n [list set_x_to_guard $g1x set_y_to_guard $g1y]]
+}
+foreach cell $row {
+    set inst [lindex $cell 0]
+    if {$inst ne $m20} { place sg13_lv_rfnmos $inst [cx $inst] $y2 [mos $inst [list set_x_to_guard $g2x]] }
+}
+set xl [ringl $m20]                     ;# the outer ring lines of M2's cells over M1
+set xr [ringr [lindex $row [expr {$ncl + $nover - 1}] 0]]
 set ysb [expr {-$r1y - 0.15}]          ;# src bus top, at M1's lower ring
 set yob [expr {$ro2 + 0.15}]           ;# out bus bottom, at M2's upper ring
 set yn1 [expr {$r1y + 0.255}]          ;# n1 bar, between the rows' rings
-set xcl [expr {($icl - 0.5) * $pitch}] ;# the extended M2 row's outer ring lines
-set xcr [expr {($icr + 0.5) * $pitch}]
+set xcl [ringl [lindex $row 0 0]]       ;# the extended M2 row's outer ring lines
+set xcr [ringr [lindex $row end 0]]
 # M2's gate tracks (Metal4, 0.3 um at the least space, 0.21 um), centre heights: vcasl under the
 # taps, vcash at them, vcas over. Packed about the taps, the tracks keep 0.7 um from the out bus
 # above and the n1 bar below (0.24 um at 0.4 um tracks 0.8 um apart), and the one nearest the out
@@ -151,27 +196,38 @@ set xcr [expr {($icr + 0.5) * $pitch}]
 set wtrk 0.3
 set ytrk [dict create vcasl [expr {$y2 - $wtrk - 0.21}] vcash $y2 vcas [expr {$y2 + $wtrk + 0.21}]]
 
-for {set i 0} {$i < $ncol} {incr i} {
-    set x [expr {$i * $pitch}]
+# Record M2's source strips (even k) by place, in 5 nm steps
+set m2src [dict create]
+foreach cell $row {
+    set ng [dict get $m2ng [lindex $cell 0]]
+    for {set k 0} {$k <= $ng} {incr k 2} {
+        dict set m2src [expr {round(([cx [lindex $cell 0]] + ($k - $ng / 2.0) * $s) / 0.005)}] 1
+    }
+}
+foreach x $m1x {
     set x1 [expr {$x + $dx1}]
-    # M1: strip j; even j (sources) down to the src bus, odd j (drains) up into M2's strip j+o.
+    # M1: strip j; even j (sources) down to the src bus, odd j (drains) up into the M2 source strip
+    # over it (j+o of a full cell), or, where none is (under the half pair's ring), onto the n1 bar
     for {set j 0} {$j <= $ng1} {incr j} {
         set sx [expr {$x1 + ($j - $ng1 / 2.0) * $s}]
         if {$j % 2 == 0} {
             rect via1 [expr {$sx - 0.1}] [expr {-$hs + 0.05}] [expr {$sx + 0.1}] [expr {-$hs + 0.25}]
             rect metal2 [expr {$sx - 0.1}] $ysb [expr {$sx + 0.1}] [expr {-$hs + 0.3}]
         } else {
+            set yt [expr {[dict exists $m2src [expr {round($sx / 0.005)}]] ? $y2 - $hs + 0.3 : $yn1 + 0.1}]
             rect via1 [expr {$sx - 0.1}] [expr {$hs - 0.25}] [expr {$sx + 0.1}] [expr {$hs - 0.05}]
-            rect metal2 [expr {$sx - 0.1}] [expr {$hs - 0.3}] [expr {$sx + 0.1}] [expr {$y2 - $hs + 0.3}]
+            rect metal2 [expr {$sx - 0.1}] [expr {$hs - 0.3}] [expr {$sx + 0.1}] $yt
         }
     }
 }
 # M2's cells, M2c's included: strip k; even k (sources) down to the n1 bar at least, odd k (drains)
 # up to the out bus or to their side's vdc bus, at the same height
-for {set i $icl} {$i <= $icr} {incr i} {
-    set x [expr {$i * $pitch}]
-    for {set k 0} {$k <= $ng2} {incr k} {
-        set sx [expr {$x + ($k - $ng2 / 2.0) * $s}]
+foreach cell $row {
+    lassign $cell inst gate
+    set x [cx $inst]
+    set ng [dict get $m2ng $inst]
+    for {set k 0} {$k <= $ng} {incr k} {
+        set sx [expr {$x + ($k - $ng / 2.0) * $s}]
         if {$k % 2 == 0} {
             rect via1 [expr {$sx - 0.1}] [expr {$y2 - $hs + 0.05}] [expr {$sx + 0.1}] [expr {$y2 - $hs + 0.25}]
             rect metal2 [expr {$sx - 0.1}] [expr {$yn1 - 0.1}] [expr {$sx + 0.1}] [expr {$y2 - $hs + 0.3}]
@@ -183,15 +239,15 @@ for {set i $icl} {$i <= $icr} {incr i} {
     # Gate tap: Metal1 out over the via, up to Metal3, then on a Metal3 stub to its gate's track
     # (Metal4): vcasl under the tap, vcash at it, vcas over it; one a cell, as the
     # ring joins both ends of every finger
-    set xg [expr {$x + $xt2}]
-    set yg [dict get $ytrk [dict get $m2gate $i]]
+    set xg [tap $inst]
+    set yg [dict get $ytrk $gate]
     rect metal1 [expr {$xg - 0.195}] [expr {$y2 - 0.15}] [expr {$xg + 0.15}] [expr {$y2 + 0.15}]
     stack 1 3 $xg $y2
     rect metal3 [expr {$xg - 0.2}] [expr {min($y2, $yg) - 0.2}] [expr {$xg + 0.2}] [expr {max($y2, $yg) + 0.2}]
     rect via3 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
 }
-for {set i 0} {$i < $ncol} {incr i} {
-    set x1 [expr {$i * $pitch + $dx1}]
+foreach x $m1x {
+    set x1 [expr {$x + $dx1}]
     # M1's gate tap, up to the rfin strap (Metal5)
     rect metal1 [expr {$x1 + $xt1 - 0.195}] -0.15 [expr {$x1 + $xt1 + 0.15}] 0.15
     stack 1 5 [expr {$x1 + $xt1}] 0
@@ -199,17 +255,21 @@ for {set i 0} {$i < $ncol} {incr i} {
     rect metal1 [expr {$x1 + $pitch / 2.0 - 0.14}] $r1y [expr {$x1 + $pitch / 2.0 + 0.14}] [expr {$r1y + 0.51}]
 }
 
-# n1 bar: Metal2 between the rows, the extended row's first column's strip 0 to its last's last
-# source strip (ng2 when ng2 is even, ng2 - 1 when odd), so every M2 source strip lands on it
-set kl [expr {$ng2 - $ng2 % 2}]
-rect metal2 [expr {$icl * $pitch - $ng2 * $s / 2.0 - 0.1}] [expr {$yn1 - 0.1}] \
-    [expr {$icr * $pitch + ($kl - $ng2 / 2.0) * $s + 0.1}] [expr {$yn1 + 0.1}]
+# n1 bar: Metal2 between the rows, the extended row's first cell's strip 0 to its last cell's last
+# source strip (ng when ng is even, ng - 1 when odd), so every M2 source strip lands on it
+set i0 [lindex $row 0 0]
+set ie [lindex $row end 0]
+set nge [dict get $m2ng $ie]
+rect metal2 [expr {[cx $i0] - [dict get $m2ng $i0] * $s / 2.0 - 0.1}] [expr {$yn1 - 0.1}] \
+    [expr {[cx $ie] + ($nge - $nge % 2 - $nge / 2.0) * $s + 0.1}] [expr {$yn1 + 0.1}]
 
 # src bus: Metal2+3, 3 um, under M1's lower ring; out bus: Metal2+3, 2 um, over M2's upper ring
 # vdc (left) and vdcr (right) buses: the out bus's height and metals over M2c's cells, from 0.1 um
 # beyond their inner drain strips out past the row's ends to Rdc2's heads (drawn below)
-set xdl [expr {-$pitch + ($ng2 - 1 - $ng2 / 2.0) * $s + 0.2}]  ;# left bus's inner end
-set xdr [expr {$ncol * $pitch + (1 - $ng2 / 2.0) * $s - 0.2}]  ;# right bus's inner end
+set il [lindex $row [expr {$ncl - 1}] 0]                        ;# M2c's inner cells, left and right
+set ir [lindex $row [expr {$ncl + $nover}] 0]
+set xdl [expr {[cx $il] + ([dict get $m2ng $il] / 2.0 - 1) * $s + 0.2}]  ;# left bus's inner end
+set xdr [expr {[cx $ir] + (1 - [dict get $m2ng $ir] / 2.0) * $s - 0.2}]  ;# right bus's inner end
 set rsl [size lna_core XRdc2_l l]
 set rhd [expr {$rsl / 2.0 + 0.2}]                               ;# rsil head from its centre (the generator's)
 set yrd [expr {$yob + 1.0 + $rhd}]                              ;# Rdc2's centre: vdc head on the bus's middle
@@ -231,10 +291,11 @@ foreach {ya yb xa xb} [list [expr {$ysb - 3.0}] $ysb $xl $xr $yob [expr {$yob + 
     rect via2 [expr {$xa + 0.1}] [expr {$ya + 0.1}] [expr {$xb - 0.1}] [expr {$yb - 0.1}]
 }
 
-# The mirror's Mb and Mn under the src bus at M1's centre, M1's cell type and finger: one cell
+# The mirror's Mb and Mn under the src bus at M1's middle, M1's cell type and finger: one cell
 # S S x S x S x S x S S (end fingers dummies on src) and one S S y S y y (dummies on src and y),
 # sources up into the bus, drains down to Metal3 tracks (x, y), gates on a Metal4 track (mirror)
-set xm [expr {($ncol - 1) * $pitch / 2.0 + $dx1}]  ;# M1's centre
+# Take M1's middle: the ring line between its columns 7 and 8, 8 of its 16 columns each side
+set xm [expr {([lindex $m1x [expr {$ncol / 2 - 1}]] + [lindex $m1x [expr {$ncol / 2}]]) / 2.0 + $dx1}]
 set ngb [expr {int([size lna_core XMb ng])}]
 set ngn [expr {int([size lna_core XMn ng])}]
 foreach inst {XMb XMn XMd XMdy} {
@@ -316,8 +377,11 @@ set mxa [expr {$xmb - $hwb - 1.0}]
 set mxb [expr {$xmn + $hwn + 1.0}]
 set left {}
 set right {}
-for {set i 0} {$i <= $ncol} {incr i} {
-    set x [expr {$xl + $i * $pitch}]
+set m1rings {}
+foreach x $m1x {
+    foreach d {-0.5 0.5} { lappend m1rings [expr {round(($x + $dx1 + $d * $pitch) / 0.005) * 0.005}] }
+}
+foreach x [lsort -unique -real $m1rings] {
     if {$x < $hl + 1.0 || $x > $hr - 1.0} continue
     if {$x < $mxa} { lappend left $x } elseif {$x > $mxb} { lappend right $x }
 }
@@ -344,18 +408,21 @@ rect metal4 $xtrk [expr {$ybm - 0.2}] [expr {$xtv + 0.2}] [expr {$ybm + 0.2}]
 
 # Straps: rfin Metal5, 1 um, Riso's head to the last tap (0.7 ohm middle to taps, against
 # the kit's 2.5 ohm RGO)
-set xe1 [expr {($ncol - 1) * $pitch + $dx1 + $xt1 + 0.2}]
+set xe1 [expr {[lindex $m1x end] + $dx1 + $xt1 + 0.2}]
 rect metal5 [expr {$hl - 0.15}] -0.5 $xe1 0.5
-# M2's gate tracks from the block's left edge (their pins): vcas to the last M2a tap, vcash to the
-# last M2b tap, vcasl on to the last M2c tap
+# M2's gate tracks from the block's left edge (their pins) to their last taps: vcas to M2a's half
+# cell's, vcash to the last M2b cell's, vcasl on to M2c's half cell's at the row's right end
 set xpl [expr {$xrl - $hwl}]                                    ;# the block's left edge
-foreach {net xe} [list vcas [expr {($ma0 + 2) * $pitch + $xt2 + 0.2}] vcash [expr {($ncol - 1) * $pitch + $xt2 + 0.2}] \
-        vcasl [expr {$icr * $pitch + $xt2 + 0.2}]] {
-    set yg [dict get $ytrk $net]
-    rect metal4 $xpl [expr {$yg - $wtrk / 2.0}] $xe [expr {$yg + $wtrk / 2.0}]
+set xend [dict create]
+foreach cell $row {
+    lassign $cell inst gate
+    if {![dict exists $xend $gate] || [tap $inst] > [dict get $xend $gate]} { dict set xend $gate [tap $inst] }
 }
-# rfin: TopMetal1 landing for the pad's feed, at the strap's middle over a ring line
-set xm [expr {($ncol - 1) * $pitch / 2.0 + $dx1}]
+foreach net {vcas vcash vcasl} {
+    set yg [dict get $ytrk $net]
+    rect metal4 $xpl [expr {$yg - $wtrk / 2.0}] [expr {[dict get $xend $net] + 0.2}] [expr {$yg + $wtrk / 2.0}]
+}
+# rfin: TopMetal1 landing for the pad's feed, at the strap's middle over M1's middle ring line
 topvia $xm 0
 rect metal6 [expr {$xm - 1.0}] -1.0 [expr {$xm + 1.0}] 1.0
 
@@ -364,8 +431,9 @@ set yv [expr {$yob + 2.5}]
 rect psd $xcl $yv $xcr [expr {$yv + 0.3}]
 rect psc [expr {$xcl + 0.07}] [expr {$yv + 0.07}] [expr {$xcr - 0.07}] [expr {$yv + 0.23}]
 rect metal1 $xcl $yv $xcr [expr {$yv + 1.45}]
-for {set i $icl} {$i <= $icr + 1} {incr i} {
-    set x [expr {$xcl + ($i - $icl) * $pitch}]
+set m2rings [list $xcl]                 ;# M2's ring lines, the row's left end to its right end
+foreach cell $row { lappend m2rings [ringr [lindex $cell 0]] }
+foreach x $m2rings {
     rect metal1 [expr {$x - 0.14}] $ro2 [expr {$x + 0.14}] [expr {$yv + 0.2}]
 }
 
@@ -402,15 +470,15 @@ proc gatelink {net cx cy w x} {
     rect via4 [expr {$x - $hw + 0.35}] [expr {$yg - 0.1}] [expr {$x + $hw - 0.35}] [expr {$yg + 0.1}]
     return $x
 }
-# Place the MIMs in one row from the block's left edge (Rdc2_l's), 1 um apart: Cdc2_l and
+# Place the MIMs in one row from the block's left edge (Rdc2_l's), 1 um apart: Cdc2_l1 and
 # Cvcasl over the left-hand M2c cells, Cvcash_1 and Cvcash_2 over M2b's left part, Cvcas over
 # M2b's and M2a's edge, Cvcash_3 and Cvcash_4 over M2b's right part. The row ends 3 um or more
 # left of the M2 row's right ring line: thurn_core's vdd and vss drops from lna_decap pass
-# between it and Cdc2_r
+# between it and Cdc2_r1
 set xnext $xpl
 set mimx [dict create]                  ;# name -> centre x
 set mimy [dict create]                  ;# name -> centre height
-foreach name {XCdc2_l XCvcasl XCvcash_1 XCvcash_2 XCvcas XCvcash_3 XCvcash_4} {
+foreach name {XCdc2_l1 XCvcasl XCvcash_1 XCvcash_2 XCvcas XCvcash_3 XCvcash_4} {
     set h [expr {[size lna_core $name w] / 2.0 + 0.6}]
     dict set mimx $name [expr {$xnext + $h}]
     dict set mimy $name [mim $name [expr {$xnext + $h}]]
@@ -418,25 +486,95 @@ foreach name {XCdc2_l XCvcasl XCvcash_1 XCvcash_2 XCvcas XCvcash_3 XCvcash_4} {
 }
 if {$xnext - 1.0 > $xr - 3.0} { error "lna_core.tcl: the MIM row reaches [expr {$xnext - 1.0}] um, past [expr {$xr - 3.0}]" }
 # Link each gate MIM down to its track, as near the middle tap of the cells it serves as its
-# plate allows: Cvcash_1 M2b's columns 0-2, Cvcash_2 3-6, Cvcash_3 10-12, Cvcash_4 13-15 (each
-# 6 um of TopMetal1), Cvcas M2a's middle column (6 um), Cvcasl the middle of M2c's 13 taps (3 um)
-proc tap {i} { return [expr {$i * $::pitch + $::xt2}] }
+# plate allows: Cvcash_1 M2b_01 to _03, Cvcash_2 _04 to _07, Cvcash_3 M2b's half cell, _08 and
+# _09, Cvcash_4 _10 to _12 (each 6 um of TopMetal1), Cvcas M2a's middle cell (6 um), Cvcasl the
+# middle of M2c's taps (3 um)
 set xvs {}
-foreach {name net w x} [list XCvcash_1 vcash 6.0 [tap 1] XCvcash_2 vcash 6.0 [tap 4.5] \
-        XCvcash_3 vcash 6.0 [tap 11] XCvcash_4 vcash 6.0 [tap 14] XCvcas vcas 6.0 [tap [expr {$ma0 + 1}]] \
-        XCvcasl vcasl 3.0 [expr {([tap $icl] + [tap $icr]) / 2.0}]] {
+set links {}                            ;# TopMetal1 links at the buses' height, as {x width}
+foreach {name net w x} [list XCvcash_1 vcash 6.0 [tap XM2b_02] XCvcash_2 vcash 6.0 [expr {([tap XM2b_05] + [tap XM2b_06]) / 2.0}] \
+        XCvcash_3 vcash 6.0 [tap XM2b_08] XCvcash_4 vcash 6.0 [tap XM2b_11] XCvcas vcas 6.0 [tap XM2a_2] \
+        XCvcasl vcasl 3.0 [expr {([tap [lindex $row 0 0]] + [tap [lindex $row end 0]]) / 2.0}]] {
     set xv [gatelink $net [dict get $mimx $name] [dict get $mimy $name] $w $x]
     if {$net eq "vcas"} { lappend xvs $xv }
+    lappend links [list $xv $w]
 }
-# Place Cdc2_r over the right-hand M2c cells; link each Cdc2's top plate down to its vdc bus on
-# a 3 um TopMetal1 link (two TopVias, a Metal3-5 stack each): M2c's signal current returns within
-# the cells' width
-set cxr [expr {($ncol + ($icr - $ncol) / 2.0) * $pitch}]
-foreach cx [list [dict get $mimx XCdc2_l] $cxr] cy [list [dict get $mimy XCdc2_l] [mim XCdc2_r $cxr]] {
-    rect metal6 [expr {$cx - 1.5}] [expr {$yob + 0.2}] [expr {$cx + 1.5}] $cy
+# Link of 3 um from a Cdc2 MIM's top plate at (x, cy) to its vdc bus: TopMetal1 from the plate to
+# the bus, two TopVias on it, a Metal3-5 stack each; M2c's signal current returns within the
+# cells' width
+proc cdclink {x cy} {
+    rect metal6 [expr {$x - 1.5}] [expr {min($cy, $::yob + 0.2)}] [expr {$x + 1.5}] [expr {max($cy, $::yob + 1.8)}]
     foreach d {-0.6 0.6} {
-        topvia [expr {$cx + $d}] [expr {$yob + 1.0}]
-        stack 3 5 [expr {$cx + $d}] [expr {$yob + 1.0}]
+        topvia [expr {$x + $d}] [expr {$::yob + 1.0}]
+        stack 3 5 [expr {$x + $d}] [expr {$::yob + 1.0}]
+    }
+    lappend ::links [list $x 3.0]
+}
+# Place Cdc2_r1 over the right-hand M2c cells; link it and Cdc2_l1 down to their vdc buses
+set cxr [expr {($xr + $xcr) / 2.0}]
+cdclink [dict get $mimx XCdc2_l1] [dict get $mimy XCdc2_l1]
+cdclink $cxr [mim XCdc2_r1 $cxr]
+
+# Cdc2's lower row: two of its 1 pF MIMs a side under that side's M2c cells, their Metal5 tops at
+# ylt, 0.5 um under the src bus (clear of M1's row and its bus, and in thurn_core of lna_load, which
+# sits right of the right-hand M2c cells at the row's height). The left pair ends 0.75 um left of
+# Riso's head (its Metal5 riser to the rfin strap), the right pair at the block's right edge
+# (Rdc2_r's). Over each pair, within its side's M2c cells, a vss band (Metal1 from ylb, a
+# substrate tie along its top) with Metal1 links up to the cells' lower ring lines; each MIM's
+# bottom plate (Metal5) up to the band on a Metal2-5 stack across its width, as the upper row's
+set ylt [expr {$ysb - 3.5}]
+set ylb [expr {$ylt + 0.65}]
+proc lowmim {name cx xa xb} {
+    set w [size lna_core $name w]
+    set h [expr {$w / 2.0 + 0.6}]      ;# the generator's Metal5 half-width (MIM.c)
+    set cy [expr {$::ylt - $h}]
+    place cap_cmim $name $cx $cy [list w $w l [size lna_core $name l]]
+    set xa [expr {max($cx - $h, $xa)}]
+    set xb [expr {min($cx + $h, $xb)}]
+    rect metal5 $xa [expr {$::ylt - 0.1}] $xb [expr {$::ylb + 0.9}]
+    foreach v {via1 via2 via3 via4} m {metal2 metal3 metal4 metal5} {
+        rect $m $xa $::ylb $xb [expr {$::ylb + 0.9}]
+        rect $v [expr {$xa + 0.1}] [expr {$::ylb + 0.1}] [expr {$xb - 0.1}] [expr {$::ylb + 0.8}]
+    }
+    return $cy
+}
+# A lower link's place: over the middle of the M2c cells above its MIM (xa to xb), moved aside
+# where it would come within 1.64 um (TopMetal1's space) of another link, to the nearer side
+proc lowlinkx {xa xb} {
+    set x [expr {round(($xa + $xb) / 2.0 / 0.01) * 0.01}]
+    foreach link $::links {
+        lassign $link xo wo
+        set d [expr {1.5 + $wo / 2.0 + 1.64}]
+        if {abs($x - $xo) < $d} { set x [expr {$x < $xo ? $xo - $d : $xo + $d}] }
+    }
+    foreach link $::links {
+        lassign $link xo wo
+        if {abs($x - $xo) < 1.5 + $wo / 2.0 + 1.64 - 0.001} { error "lna_core.tcl: no room for a lower Cdc2 link near $x" }
+    }
+    return [expr {round($x / 0.01) * 0.01}]
+}
+set xpr [expr {$xrr + $hwr}]            ;# the block's right edge
+foreach {xe xa xb first second} [list [expr {$hl - 0.75}] $xcl [expr {$hl - 0.75}] XCdc2_l2 XCdc2_l3 \
+        $xpr [expr {$xr + 0.6}] $xcr XCdc2_r2 XCdc2_r3] {
+    # Place the pair from its right end xe, the second MIM there and the first 1 um left of it;
+    # its band from xa to xb
+    set h2 [expr {[size lna_core $second w] / 2.0 + 0.6}]
+    set h1 [expr {[size lna_core $first w] / 2.0 + 0.6}]
+    set c2 [expr {$xe - $h2}]
+    set c1 [expr {$c2 - $h2 - 1.0 - $h1}]
+    set ba [expr {max($xa, $c1 - $h1)}]  ;# the band's ends
+    set bb [expr {min($xb, $xe)}]
+    rect psd $ba [expr {$ylb + 1.15}] $bb [expr {$ylb + 1.45}]
+    rect psc [expr {$ba + 0.07}] [expr {$ylb + 1.22}] [expr {$bb - 0.07}] [expr {$ylb + 1.38}]
+    rect metal1 $ba $ylb $bb [expr {$ylb + 1.45}]
+    foreach x $m2rings {
+        if {$x - 0.14 < $ba || $x + 0.14 > $bb} continue
+        rect metal1 [expr {$x - 0.14}] [expr {$ylb + 1.25}] [expr {$x + 0.14}] [expr {$r1y + 0.51}]
+    }
+    foreach n [list $first $second] c [list $c1 $c2] h [list $h1 $h2] {
+        set cy [lowmim $n $c $ba $bb]
+        set x [lowlinkx [expr {max($c - $h, $ba)}] [expr {min($c + $h, $bb)}]]
+        if {abs($x - $c) > $h - 0.8 - 1.5} { error "lna_core.tcl: $n's link at $x leaves its plate" }
+        cdclink $x $cy
     }
 }
 # vdd: each Rdc2's far head up to a Metal4 rail across the block over the MIMs (y 25.75-26.75,

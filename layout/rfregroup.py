@@ -2,7 +2,8 @@
 # Each set of single-finger MOS devices on the same nets becomes the schematic's instances again
 # (ng fingers each, rfmode and the other parameters kept), with the junction areas of each finger's
 # own source and drain in Magic's .ext file, pre_layout=0 and every parasitic capacitor; the kit's
-# RF model puts RGO on each instance.
+# RF model puts RGO on each instance. A set whose instances differ in ng (M2's cells of 12 fingers
+# and its half cells of 6) is split into its drawn cells, runs of fingers at one pitch in a row.
 # Other devices keep Magic's sizes and take the schematic's names; a hierarchical schematic is
 # flattened as xinst.device on nets xinst.net, so that probes read the same in both.
 # Usage: $PYTHON_EXE layout/rfregroup.py CELL FLAT.spice FLAT.ext SCHEMATIC.spice OUT.spice
@@ -94,8 +95,9 @@ def is_mos(model):
 
 
 def ext_fingers(path):
-    """MOS fingers of Magic's .ext file as (nets, model, params): nets drain, gate, source, bulk as
-    ext2spice writes them; w, l and each side's own diffusion area and perimeter. A finger with
+    """MOS fingers of Magic's .ext file as (nets, model, params, place): nets drain, gate, source,
+    bulk as ext2spice writes them; w, l and each side's own diffusion area and perimeter; place the
+    finger's corner (x, y) in m. A finger with
     both sides on one net has one terminal there, which holds one of its two regions only, and one
     with no length and no area: that area and perimeter go half to each side. ext2spice hands the
     empty side its node's whole area in a resistance class instead (the kit's deck gives ndiff
@@ -128,7 +130,7 @@ def ext_fingers(path):
                 attrs = [[x / 2 for x in attrs[0] or attrs[1]]] * 2
             for (a, p), ka, kp in zip(attrs, ("as", "ad"), ("ps", "pd")):
                 params[ka], params[kp] = f"{a * unit ** 2:.6g}", f"{p * unit:.6g}"
-            fingers.append(([t2[0], gate, t1[0], sub], model, params))
+            fingers.append(([t2[0], gate, t1[0], sub], model, params, (int(w[3]) * unit, int(w[4]) * unit)))
     return fingers
 
 
@@ -160,11 +162,11 @@ def size_key(nets, model, params):
     return model, tuple(nets), round(number(params["w"]) * 1e9), round(number(params["l"]) * 1e9)
 
 ext_fing = ext_fingers(ext_path)
-if sorted(size_key(*f) for f in ext_fing) != sorted(size_key(n, m, p) for _, n, m, p in ext_dev if is_mos(m)):
+if sorted(size_key(*f[:3]) for f in ext_fing) != sorted(size_key(n, m, p) for _, n, m, p in ext_dev if is_mos(m)):
     fail(f"the MOS fingers of {ext_path} are not those of {flat_path}")
 ext_groups = {}
-for nets, model, params in ext_fing:
-    ext_groups.setdefault(mos_key(nets, model), []).append((nets, params))
+for nets, model, params, place in ext_fing:
+    ext_groups.setdefault(mos_key(nets, model), []).append((nets, params, place))
 
 # Net names: ports are themselves; each inner net takes the schematic's name through the
 # groups (the only unknown net of a group whose other nets agree).
@@ -204,7 +206,7 @@ while changed:
                 continue
             # Skip a group whose fingers differ in size from the schematic's (two logic gates of
             # one gate net are told apart by their widths)
-            if any(finger_size(fp) != sch_finger for _, fp in ext_groups[ekey]):
+            if any(finger_size(fp) != sch_finger for _, fp, _ in ext_groups[ekey]):
                 continue
             known = [(e, s) for e, s in ((eg, sg), (eb, sb)) if e in netmap]
             if any(netmap[e] != s for e, s in known):
@@ -232,28 +234,27 @@ def net(n):
     return netmap.get(n, re.sub(r"[^A-Za-z0-9_]", "_", n))
 
 
-out = [f"* {cell}, extracted by Magic (capacitance); RF MOS as the schematic's instances (layout/rfregroup.py)",
-       f".subckt {cell} {' '.join(sch_ports)}"]
-for skey, group in sch_groups.items():
-    fingers = ext_groups[pairs[skey]]
-    n = len(group)
-    name0, nets0, p0 = group[0]
-    ng = int(p0.get("ng", "1"))
-    w, l = number(p0["w"]), number(p0["l"])
-    for name, nets, p in group:
-        if (number(p["w"]), number(p["l"]), p.get("ng", "1")) != (w, l, p0.get("ng", "1")):
-            fail(f"{name} differs in size from {name0}: group them apart")
-    if len(fingers) != n * ng:
-        fail(f"{len(fingers)} fingers drawn for {n} x {ng} of {name0}")
-    wsum = sum(number(p["w"]) for _, p in fingers)
-    if abs(wsum - n * w) > 0.01 * n * w:
-        fail(f"{wsum * 1e6:.3f} um drawn for {n} x {w * 1e6:.3f} um of {name0}")
-    for _, p in fingers:
-        if abs(number(p["l"]) - l) > 0.01 * l:
-            fail(f"a finger of {name0} is {p['l']} long, not {p0['l']}")
-    # Junctions: each finger's drain side on the schematic's drain net.
+def drawn_cells(fingers):
+    """The fingers of a group in drawn cells: sorted by row (y) and place along it (x), a cell
+    ends where the step to the next finger is more than the least step of the group."""
+    fingers = sorted(fingers, key=lambda f: (round(f[2][1] * 1e9), f[2][0]))
+    steps = [b[2][0] - a[2][0] for a, b in zip(fingers, fingers[1:])
+             if round(a[2][1] * 1e9) == round(b[2][1] * 1e9)]
+    pitch = min([d for d in steps if d > 0], default=0.0)
+    cells = [[fingers[0]]]
+    for a, b in zip(fingers, fingers[1:]):
+        if round(a[2][1] * 1e9) == round(b[2][1] * 1e9) and abs(b[2][0] - a[2][0] - pitch) < 1e-9:
+            cells[-1].append(b)
+        else:
+            cells.append([b])
+    return cells
+
+
+def junction(name0, nets0, fingers, n, w, ng):
+    """as, ad, ps, pd of one of n instances of width w in ng fingers that share these fingers
+    alike: each finger's drain side on the schematic's drain net."""
     area = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
-    for (d, g, s, b), p in fingers:
+    for (d, g, s, b), p, _ in fingers:
         flip = net(d) != nets0[0]
         for k in area:
             side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[k] if flip else k
@@ -266,13 +267,47 @@ for skey, group in sch_groups.items():
         if area[k] / n > w * Z1 * 1.001:
             fail(f"{name0} has {k}={area[k] / n * 1e12:.6g}p, more than the {w * Z1 * 1e12:.6g}p that its "
                  f"{ng} x {w / ng * 1e6:.6g} um of fingers hold with {Z1 * 1e6:.2f} um of diffusion a side")
-    junction = (f"ad={area['ad'] / n * 1e12:.6g}p as={area['as'] / n * 1e12:.6g}p "
-                f"pd={area['pd'] / n * 1e6:.6g}u ps={area['ps'] / n * 1e6:.6g}u")
+    return (f"ad={area['ad'] / n * 1e12:.6g}p as={area['as'] / n * 1e12:.6g}p "
+            f"pd={area['pd'] / n * 1e6:.6g}u ps={area['ps'] / n * 1e6:.6g}u")
+
+
+out = [f"* {cell}, extracted by Magic (capacitance); RF MOS as the schematic's instances (layout/rfregroup.py)",
+       f".subckt {cell} {' '.join(sch_ports)}"]
+for skey, group in sch_groups.items():
+    fingers = ext_groups[pairs[skey]]
+    name0, nets0, p0 = group[0]
+    nfing = sum(int(p.get("ng", "1")) for _, _, p in group)
+    if len(fingers) != nfing:
+        fail(f"{len(fingers)} fingers drawn for the {nfing} of {name0}'s group")
+    wsum = sum(number(p["w"]) for _, p, _ in fingers)
+    wsch = sum(number(p["w"]) for _, _, p in group)
+    if abs(wsum - wsch) > 0.01 * wsch:
+        fail(f"{wsum * 1e6:.3f} um drawn for the {wsch * 1e6:.3f} um of {name0}'s group")
+    for _, p, _ in fingers:
+        if abs(number(p["l"]) - number(p0["l"])) > 0.01 * number(p0["l"]):
+            fail(f"a finger of {name0} is {p['l']} long, not {p0['l']}")
+    # Instances of one size share their fingers' junctions alike; a group of several sizes takes
+    # each size's from the drawn cells of that many fingers.
+    sizes = {}
+    for name, nets, p in group:
+        sizes.setdefault((number(p["w"]), number(p["l"]), int(p.get("ng", "1"))), []).append(name)
+    if len(sizes) == 1:
+        share = {next(iter(sizes)): fingers}
+    else:
+        cells = drawn_cells(fingers)
+        drawn = sorted(len(c) for c in cells)
+        wanted = sorted(ng for (_, _, ng), names in sizes.items() for _ in names)
+        if drawn != wanted:
+            fail(f"{name0}'s group is drawn as cells of {drawn} fingers, not the schematic's {wanted}")
+        share = {size: [f for c in cells if len(c) == size[2] for f in c] for size in sizes}
+    junctions = {size: junction(names[0], nets0, share[size], len(names), size[0], size[2])
+                 for size, names in sizes.items()}
     # pre_layout=0: the kit's drawn-device parameters (its overlap and fringe estimates give way
     # to the extracted capacitors), as signoff's own extraction sets them.
     for name, nets, p in group:
+        size = (number(p["w"]), number(p["l"]), int(p.get("ng", "1")))
         params = " ".join(f"{k}={v}" for k, v in p.items() if k.lower() != "pre_layout")
-        out.append(f"{name} {' '.join(nets)} {skey[0]} {params} {junction} pre_layout=0")
+        out.append(f"{name} {' '.join(nets)} {skey[0]} {params} {junctions[size]} pre_layout=0")
 
 # Other devices: the schematic's names, in order, for equal model and nets.
 free = [d for d in sch_dev if not is_mos(d[2])]

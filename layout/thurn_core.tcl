@@ -55,7 +55,7 @@ proc probe {name layer x y {h 0.2}} {
 }
 
 # lna_core's left edge and lna_bias's own left edge, as their scripts draw them
-set core_box {-64.24 -40.32 176.4 36.41}
+set core_box {-64.24 -40.32 175.26 36.41}
 set bias_box {-0.5 -12.09 126.8 85.8}
 
 # Placement
@@ -212,7 +212,7 @@ rect metal4 [expr {$xld - 0.4}] [expr {$ly - $load_hd - 0.4}] [expr {$xld + 0.4}
 # (Metal4, y 51.9-54.0); Crf_3 (its own x 93.6) over the drops. vdd: a 4 um TopMetal1 drop from
 # its top plates to the vdd rail (Metal4, y 25.75-26.75); vss: a 4 um Metal5 drop from Crf_3's
 # bottom plate to the vss strap (Metal3, y 8.3-9.1), between lna_core and lna_buf. Both pass
-# through the gap in lna_core's MIM row between Cvcash_4 and Cdc2_r (x 121.4 to 138.8).
+# through the gap in lna_core's MIM row between Cvcash_4 and Cdc2_r1 (x 121.4 to 139.9).
 set dxd [expr {$xe - 90.9}]
 set dyd 70.6
 block lna_decap xdecap $dxd $dyd

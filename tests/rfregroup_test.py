@@ -1,4 +1,4 @@
-# rfregroup_test: layout/rfregroup.py's junction areas and its bound on a hand-written pair
+# rfregroup_test: layout/rfregroup.py's junction areas and its bound on hand-written cases
 # Run: $PYTHON_EXE tests/rfregroup_test.py (make rfregroup-test); exit status 1 when any test fails.
 import os
 import re
@@ -10,11 +10,11 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
-def regroup(ext, out):
-    """rfregroup.py on the pair's schematic and ext2spice netlist with the .ext file EXT."""
-    args = [sys.executable, os.path.join(ROOT, "layout", "rfregroup.py"), "pair",
-            os.path.join(CASES, "rfregroup_pair_flat.spice"), os.path.join(CASES, ext),
-            os.path.join(CASES, "rfregroup_pair.spice"), out]
+def regroup(ext, out, cell="pair"):
+    """rfregroup.py on CELL's schematic and ext2spice netlist with the .ext file EXT."""
+    args = [sys.executable, os.path.join(ROOT, "layout", "rfregroup.py"), cell,
+            os.path.join(CASES, f"rfregroup_{cell}_flat.spice"), os.path.join(CASES, ext),
+            os.path.join(CASES, f"rfregroup_{cell}.spice"), out]
     return subprocess.run(args, capture_output=True, text=True)
 
 
@@ -51,6 +51,19 @@ def main():
         test("wide: the message names XMd, its as and the bound of 0.34 pm2",
              "XMd has as=8.2732p" in run.stderr and "0.34p" in run.stderr)
         test("wide: no netlist written", not os.path.exists(wide))
+        mixed = os.path.join(tmp, "mixed.spice")
+        run = regroup("rfregroup_mixed_ext.txt", mixed, "mixed")
+        test("mixed: the script exits 0", run.returncode == 0)
+        test("mixed: Ma takes its own cell's regions (as 0.68, ad 0.38 pm2, ps 5.36, pd 2.76 um)",
+             run.returncode == 0 and near(junctions(mixed, "XMa"), {"as": 0.68, "ad": 0.38, "ps": 5.36, "pd": 2.76}))
+        test("mixed: Mb takes its own cell's regions (as 0.34, ad 0.34 pm2, ps 2.68, pd 2.68 um)",
+             run.returncode == 0 and near(junctions(mixed, "XMb"), {"as": 0.34, "ad": 0.34, "ps": 2.68, "pd": 2.68}))
+        one = os.path.join(tmp, "one.spice")
+        run = regroup("rfregroup_mixed_one_ext.txt", one, "mixed")
+        test("mixed, one cell of 3: the script exits 1", run.returncode == 1)
+        test("mixed, one cell of 3: the message names the cells drawn and the schematic's",
+             "cells of [3] fingers, not the schematic's [1, 2]" in run.stderr)
+        test("mixed, one cell of 3: no netlist written", not os.path.exists(one))
     passed = sum(results)
     print(f"rfregroup tests: {passed} passed, {len(results) - passed} failed")
     return 0 if passed == len(results) else 1
