@@ -99,9 +99,10 @@ XCvcasl vcasl vss cap_cmim w=25.4u l=25.4u
 * of MIM in all to vss, M2c's own decoupling: the local return of the signal current that M2c takes
 * at low gain; its 4.9 mA drops 40 mV there, as M2's current drops across Ld at high gain, so M2c's
 * Vds at low gain is M2b's at high gain and n1 stays where it is.
-* Drawn as one copy a side of the M2 row: rsil scaled to the side's M2c cells (7 and 6 of 13 when
-* drawn: 14.8 and 17.4 ohm), and a side's MIMs, its scaled first one (0.54 and 0.46 pF) and two
-* of 1 pF, beside its cells. 5 pF, not 1: at low gain in the package, M2c's signal current that
+* Drawn as one copy a side of the M2 row: rsil scaled to the side's M2c cells as first drawn (7
+* and 6 cells: 14.8 and 17.4 ohm; the right side now holds 5.5, its drop about 8% under the
+* left's), and a side's MIMs, its scaled first one (0.54 and 0.46 pF) over its cells and two of
+* 1 pF under them. 5 pF, not 1: at low gain in the package, M2c's signal current that
 * Cdc2 does not return flows into vdd, whose 1 nH and decoupling carry it to the tank, against
 * M2a's; with 1 pF low gain's S21 in the package read 4.0 dB under the fixture's at ss_hot and its
 * NF 15.3 dB; with 5 pF (and M2a at 3.5) 12.8 dB (13.9 dB on the upper bound). A larger Rdc2 did
