@@ -7,11 +7,13 @@ set corner $env(SIGNOFF_CORNER)
 # Take the gain mode from the run's parameter, high gain when it is not set
 set mode {}
 if {[info exists env(SIGNOFF_LOWGAIN)]} {
-    if {$env(SIGNOFF_LOWGAIN) ni {0 1}} {
-        puts stderr "collect: SIGNOFF_LOWGAIN is $env(SIGNOFF_LOWGAIN), not 0 or 1"
+    # Read it as a number: signoff passes 0.0 and 1.0
+    set lg $env(SIGNOFF_LOWGAIN)
+    if {![string is double -strict $lg] || ($lg != 0 && $lg != 1)} {
+        puts stderr "collect: SIGNOFF_LOWGAIN is $lg, not 0 or 1"
         exit 1
     }
-    if {$env(SIGNOFF_LOWGAIN) == 1} { set mode _low }
+    if {$lg == 1} { set mode _low }
 }
 set out [file join [pwd] build plots]
 file mkdir $out
