@@ -1,14 +1,22 @@
 Thurn: EN off-state supply current and turn-on time
 * EN low from 0 to 5 us (the operating point and the off state), then EN rises in 200 ns and
 * stays high to 30 us. EN's rise is taken at half the supply.
-* Time step at most 1 ns, EN's edge 200 ns: the follower M3 (rfmode=1) carries only leakage while
-* EN is low, and its NQS states diverged on faster steps and edges ('timestep too small';
-* doc/failures.md 26).
+* EN's edge 200 ns: the follower M3 (rfmode=1) carries only leakage while EN is low, and its NQS
+* states diverged on faster edges ('timestep too small'; failure 26).
+* The steps: at most 0.5 ns, trapezoidal integration damped by xmu 0.3 in this deck alone (the
+* sign-off's trap, reltol 1e-4 and trtol 100 stay). Undamped at 1 ns steps the run stopped at
+* EN's edge on 'timestep too small' at ff_cold, 125 C at high gain and at ff_cold, -40 C at low
+* gain (failure 58); damped at 0.5 ns it runs at every corner and temperature in both modes, and
+* where both ran its figures equal the undamped ones (t_on 8.2006 against 8.2002 us at ss_hot,
+* 125 C; 7.1947 against 7.1944 us at tt, -40 C, low gain). No damping where the sign-off reads RF
+* (the two-tone IIP3 moved 0.7 dB under it, failure 54).
 * The supply current is vdd's, the board's reference source included (it is fed from vdd); IREF
 * is measured at the pin. Currents come from the transient only.
 * i_off_ua: supply current less IREF, averaged over 3-5 us (EN low), in uA.
 * t_on_us: from EN rising until the supply current stays within 1% of its settled value (its
 * average over 25-30 us), in us.
+* settled_pp_pct: the supply current's peak to peak over 25-30 us, in % of its average: the
+* chatter that the 1% band must stand clear of.
 .include benches/spec_fixture.spice
 .include benches/board.spice
 .include cells/thurn_core.spice
@@ -33,11 +41,17 @@ xdut rfin rfout en lowgain iref vdd 0 thurn
 
 .control
 save v(en) v(vdd) i(vdd) i(vir)
-tran 1n 30u 0 1n
+* Damp trap (xmu 0.3) and cap the step at 0.5 ns, as the header says
+option xmu=0.3
+tran 1n 30u 0 0.5n
 let isup = -i(vdd)
 let ioff = isup - i(vir)
 meas tran ioff_avg avg ioff from=3u to=5u
 meas tran ion_avg avg isup from=25u to=30u
+* Measure the settled current's chatter
+meas tran ion_max max isup from=25u to=30u
+meas tran ion_min min isup from=25u to=30u
+let settled_pp_pct = (ion_max - ion_min) / ion_avg * 100
 let err = abs(isup - ion_avg) / ion_avg
 meas tran t_settle when err=0.01 cross=last
 let enr = v(en) / v(vdd)
@@ -46,5 +60,6 @@ let i_off_ua = ioff_avg * 1e6
 let t_on_us = (t_settle - t_en) * 1e6
 echo "i_off_ua = $&i_off_ua"
 echo "t_on_us = $&t_on_us"
+echo "settled_pp_pct = $&settled_pp_pct"
 .endc
 .end

@@ -22,8 +22,9 @@ xlp1 lon_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xlp2 lon_b lowgain vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xln1 lon_b en ls vss sg13_lv_nmos w=1u l=0.13u ng=1
 xln2 ls lowgain vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* VCASH and VCASL: each an inverter from vdd, then 10 kohm into its 1 pF in lna_core; charged
-* and discharged through the same RC, so at a lowgain edge one gate falls as the other rises
+* VCASH and VCASL: each an inverter from vdd, then 10 kohm into its capacitor in lna_core (VCASH
+* 4 pF, 40 ns; VCASL 1 pF, 10 ns); charged and discharged through the same RC, so at a lowgain
+* edge one gate falls as the other rises
 * and n1 is held throughout (a pull-down straight on the gate would drop n1 while the other
 * group's gate is still charging); never from VCAS, whose 2 pF would share its charge with M1's
 * cascode; EN low holds both inverters' outputs, and so both gates, at 0 V

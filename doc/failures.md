@@ -722,3 +722,20 @@ on the schematic, made while designing.
 - Fix: gamma is M1's in both modes, fitted at high gain, and a noise current at the tank, gc
   (0 at high gain) and gc_lo, takes the rest at low gain: 7.5 to 8.7 mS on that core; the model's
   NF then equals the transistors' in both modes at every corner.
+
+## 58. The EN bench stopped at EN's edge at ff_cold
+- Seen: the sign-off run on commit 402d475 (`.ci/run` on a clean clone): row low_i_off not
+  measured, 'timestep too small' at EN's edge (5.11 us) at ff_cold, -40 C, low gain, so SIGNOFF
+  FAIL on the LNA with every other row met or pending; `signoff sim signoff/thurn.toml enable` on
+  the same commit stopped the same way at ff_cold, 125 C, high gain, and at ff_cold, -40 C, low
+  gain, and ran the other 14 points (figures as the sign-off run's).
+- Cause: as in entries 26 and 54, the off RF transistors' NQS states (M3 while EN rises, M2c or
+  M2b, whichever group is off) stiffen the transient at EN's edge; at ff_cold undamped trap at the
+  deck's 1 ns steps could not carry them through, at trtol 100.
+- Fix: the EN deck alone damps trap (option xmu=0.3) and caps its step at 0.5 ns; the sign-off's
+  options stay undamped, where RF is read. `signoff sim signoff/thurn.toml enable` then ran all
+  16 points (four corners, -40 and 125 C, both modes) on commit 402d475's core: off current at
+  most 0.860 uA at high gain and 0.871 uA at low gain (ff_cold, 125 C), t_on at most 8.20 us
+  (ss_hot, 125 C; 8.25 us at low gain), the settled current's peak to peak under 0.001% of it.
+  Where the undamped deck also ran, the figures agree to 0.4 ns (t_on 8.2006 against 8.2002 us at
+  ss_hot, 125 C).
