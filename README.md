@@ -71,7 +71,7 @@ at high gain less S21 at low gain is 13.33 dB (ss_hot) to 14.22 dB (ff_cold), ag
 window of 12 to 18 dB. At low gain NF is 9.65 dB at tt and 11.94 dB at worst (ss_hot), against
 14 dB; the worst S11 is -8.49 dB (ff_cold), K 26.7 or more and B1 0.447 or more; IIP3 on the
 transistors (two tones) is -1.63 dBm at tt and on the model -2.50 dBm (ss_cold) to -0.41 dBm
-(ss_hot), against -5 dBm (aim 0 dBm), and the model holds S21 to 0.043 dB of the transistors at
+(ss_hot), against -5 dBm (the stretch figure of 0 dBm missed, pending), and the model holds S21 to 0.043 dB of the transistors at
 5.9 GHz and 0.071 dB at the band's edges. Low gain draws 0.25 mW less than high gain at tt (the
 row's limit: no more than high gain). After either edge of lowgain, M1's current settles within 1%
 in 0.25 us at most (0.084 us after a rise, 0.249 us after a fall, against 1 us). In the package at
@@ -79,8 +79,8 @@ low gain: S11 -8.84 dB at worst (-8.76 dB with RFOUT into the mixer alone, both 
 or more, B1 0.447 or more, NF 12.82 dB at worst (ss_hot). On the upper bound at low gain: S11
 -23.15 dB at worst, K 27.8 or more, B1 0.423 or more, NF 13.04 dB at worst (ss_hot); there in the
 package, NF 13.88 dB at ss_hot (0.12 dB inside 14 dB), S11 -21.37 dB (-20.17 dB into the mixer
-alone), K 8.66 or more, B1 0.423 or more. The supply current with EN low at low gain: see the
-datasheet (TODO-EN).
+alone), K 8.66 or more, B1 0.423 or more. The supply current with EN low at low gain is 0.871 uA
+at most (ff_cold, 125 C; `signoff sim signoff/thurn.toml enable` with the EN deck of commit e233a1e on the same core).
 
 ## Two commands
 
@@ -108,16 +108,17 @@ in both modes, holds S21 within 0.047 dB of the transistors at every corner (0.0
 gain). The gain step is built, drawn and modelled, and its rows (the step, low gain's match,
 stability, NF and IIP3, the power against high gain, the settling after lowgain's edges, the
 headroom of M1, M4 and M2's groups) are met at every corner on both bounds and in the package,
-save low_i_off, the supply current with EN low at low gain, which this run did not measure
-(TODO-EN), and the two bias cascodes' low-gain saturation rows low_sat_mbc and low_sat_mbf, open in
-signoff/pending for the reasons of sat_mbc and sat_mbf. M1, the conducting groups of M2, M4 and
+save the two bias cascodes' low-gain saturation rows low_sat_mbc and low_sat_mbf, open in
+signoff/pending for the reasons of sat_mbc and sat_mbf; low_i_off, which this run did not measure,
+reads 0.871 uA at most on the EN deck as it now stands (damped at 0.5 ns steps, design failures'
+entry 'The EN bench stopped at EN's edge at ff_cold'; `signoff sim signoff/thurn.toml enable` with the EN deck of commit e233a1e on the same core, all 16 points). M1, the conducting groups of M2, M4 and
 the mirror's Mb, Mn and Mbb are in saturation at every corner in both modes (rows sat_* and
 low_sat_*; M1 and M4 with 30 mV or more over Vdsat, Ls at 2 ohm DC); the headroom bench prints M3
 at 289 mV or more, with no row. In that run `signoff run` gave SIGNOFF PASS on
 signoff/thurn_core.toml, lna_load.toml, lna_bias.toml and lna_decap.toml, SIGNOFF OPEN on
 lna_core.toml (gate_cg) and lna_buf.toml (i_m4), and SIGNOFF FAIL on thurn.toml, for one reason
 alone: row low_i_off gave no value at ff_cold, -40 C, low gain, where ngspice stopped on 'timestep
-too small' (TODO-EN). Open, in signoff/pending, with this run's figures: the two bias cascodes
+too small'; the EN deck has been damped since (above). Open, in signoff/pending, with this run's figures: the two bias cascodes
 out of saturation in both modes (Mbc -129.3 mV at ff_cold; Mbf -363.7 mV at ff_cold at high gain
 and -368.2 mV at low gain, under 0 at every corner; analysed in the design failures' entry 'M1,
 Mb, M4 and the bias cascodes leave saturation at some corner'); lna_buf's M4 current on the block
@@ -178,8 +179,8 @@ schematic is not signed off and not run for this table.
 | sizing script's NF against ngspice, ideal wiring | <= 0.5 dB | 0.113 dB | tt | 0.387 dB | met (ideal wiring) |
 | sizing script's f0 against ngspice | <= 2 % | 0.755 % | tt | 1.25 % | met (ideal wiring) |
 | sizing script's Rg against the kit's | <= 10 % | 0.008 % | tt | 9.99 % | met (ideal wiring) |
-| supply current with EN low, less IREF (-40 and 125 C) | <= 1 uA | see the datasheet (TODO-EN) | TODO-EN | TODO-EN | TODO-EN |
-| EN rising to supply current within 1% (-40 and 125 C) | <= 10 us | see the datasheet (TODO-EN) | TODO-EN | TODO-EN | TODO-EN |
+| supply current with EN low, less IREF (-40 and 125 C) | <= 1 uA | 0.860 uA | ff_cold, 125 C | 0.140 uA | met, extracted (EN deck of e233a1e) |
+| EN rising to supply current within 1% (-40 and 125 C) | <= 10 us | 8.20 us | ss_hot, 125 C | 1.80 us | met, extracted (EN deck of e233a1e) |
 | rppd of Riso's size over 4kTR | 0.9 to 1.1 | 1.00 | every corner | 0.10 | met (one resistor) |
 | M1's drain current | 5.4 to 6.6 mA | 6.094 mA | ff_cold | 0.51 mA | met, extracted |
 | IREF pin's compliance, vdd less the pin | >= 0.2 V | 0.258 V | ss_cold | 58 mV | met, extracted |
@@ -193,6 +194,7 @@ schematic is not signed off and not run for this table.
 | low gain: model S21 against the transistors | <= 0.5 dB | 0.043 dB | ss_cold | 0.457 dB | met, model on the extraction |
 | low gain: model S21 against the transistors, 5.85 and 5.925 GHz | <= 0.5 dB | 0.071 dB | ss_hot | 0.429 dB | met, model on the extraction |
 | low gain: IIP3 of the model (aim 0 dBm) | >= -5 dBm | -2.50 dBm | ss_cold | 2.50 dB | met, model on the extraction |
+| low gain: IIP3 of the model (stretch) | >= 0 dBm | -2.50 dBm | ss_cold | -2.50 dB | missed (pending, row model_iip3_low_stretch, added after the run) |
 | transistors' IIP3, two tones (stretch) | >= -10 dBm | -14.46 dBm | tt | -4.46 dB | missed (pending) |
 | transistors' IIP3, two tones, ss_cold (stretch) | >= -10 dBm | -15.77 dBm | ss_cold | -5.77 dB | missed (pending) |
 | package: least K | >= 1 | 2.77 | ff_cold | 1.77 | met, extracted |
@@ -239,9 +241,10 @@ schematic is not signed off and not run for this table.
 | low gain: least B1 | >= 0 | 0.447 | ss_hot | 0.447 | met, extracted |
 | low gain: NF, every corner | <= 14 dB | 11.94 dB | ss_hot | 2.06 dB | met, extracted |
 | low gain: transistors' IIP3, two tones (aim 0 dBm) | >= -5 dBm | -1.63 dBm | tt | 3.38 dB | met, extracted |
+| low gain: transistors' IIP3, two tones (stretch) | >= 0 dBm | -1.63 dBm | tt | -1.63 dB | missed (pending, row low_iip3_stretch, added after the run) |
 | lowgain rising: M1's current within 1% of its low-gain value | <= 1 us | 0.084 us | ss_cold | 0.916 us | met, extracted |
 | lowgain falling: M1's current within 1% of its high-gain value | <= 1 us | 0.249 us | ss_hot | 0.751 us | met, extracted |
-| low gain: supply current with EN low, less IREF (-40 and 125 C) | <= 1 uA | see the datasheet (TODO-EN) | TODO-EN | TODO-EN | not measured in this run (TODO-EN) |
+| low gain: supply current with EN low, less IREF (-40 and 125 C) | <= 1 uA | 0.871 uA | ff_cold, 125 C | 0.129 uA | met, extracted (EN deck of e233a1e); not measured in the sign-off run |
 | low gain: M1's Vds less Vdsat, Ls at 2 ohm DC | >= 30 mV | 41.1 mV | ss_cold | 11.1 mV | met, extracted |
 | low gain: M4's Vds less Vdsat | >= 30 mV | 94.1 mV | ss_hot | 64.1 mV | met, extracted |
 | low gain: an M2c instance's Vds less Vdsat | >= 0 | 411.7 mV | ss_hot | 411.7 mV | met, extracted |
