@@ -125,7 +125,8 @@ Mb, M4 and the bias cascodes leave saturation at some corner'); lna_buf's M4 cur
 alone at ff_cold (4.50 mA with a fixed feed against 4.4 mA; 3.80 to 4.34 mA in the LNA); the IIP3
 stretch figures after three recorded attempts (the transistors' -14.46 dBm at tt and -15.77 dBm at
 ss_cold, the model's -12.10 to -15.34 dBm, against -10 dBm; the design failures' entry 'The
-high-gain IIP3 misses -10 dBm after three attempts'); gate_cg (M1's gate 194.2 fF at ss_hot on the
+high-gain IIP3 misses -10 dBm after three attempts'); low gain's IIP3 stretch figure of 0 dBm (the
+transistors' -1.63 dBm at tt, the model's -2.50 to -0.41 dBm; no attempt recorded); gate_cg (M1's gate 194.2 fF at ss_hot on the
 project's extraction against 200 fF); one 'tool:' row (resistor bodies in LVS); and two aims of
 the project's own: M2's noise share (0.165 of F - 1 at tt, against 0.06) and the noise that the
 mirror on M1's source adds (the bias share 0.072 at tt).
