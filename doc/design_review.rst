@@ -2,7 +2,7 @@ Thurn design review
 ===================
 
 The findings of the design reviews of Thurn (R1 to R20, the two cases C1 and C2 of the review
-of the plan that followed R10, R21 to R29 and R32 of the review of the core drawn whole, and R22, R31 and R34 to R37 of the review of the core in its package, whose failing cases were run on the extraction of commit 186de37 and whose states name the run of commit 5a17a36), each with the case that fails without a fix, its severity, the fix,
+of the plan that followed R10, R21 to R29 and R32 of the review of the core drawn whole, and R22, R31 and R34 to R37 of the review of the core in its package, whose failing cases were run on the extraction of commit 186de37 and whose states name the run of commit 5a17a36, and R30 and R33 of the review of the gain step, whose states, with R28's, name the sign-off run of commit 402d475), each with the case that fails without a fix, its severity, the fix,
 the test or run that covers it, and its state. "Run" names a bench or a row of a configuration in
 signoff/; `make test` runs them all in CI. Figures are from `make signoff` (`signoff run` of every
 configuration) on 2026-12-24 at commit df445f4, the run that the README's Results name, on the
@@ -292,7 +292,7 @@ a project row; low, documentation or process.
      - The datasheet says so; S11, or S21 across the band, compared; tests with unequal IM3
        products in both orders and a garbled row that is reached
      - the model's tests; a model row off 5.9 GHz
-     - open in part. Tests iip3-unequal (unequal products, the larger on either side), iip3-nan-row
+     - closed. Tests iip3-unequal (unequal products, the larger on either side), iip3-nan-row
        (a NaN row that is read), iip3-slope and iip3-cubic (the IM3 slope and the cubic's IIP3,
        now procedures iip3::slope and iip3::cubic that both benches call) pass, 23 of 23; with min
        changed to max in iip3::measure, or the two products' frequencies swapped, iip3-unequal
@@ -300,7 +300,12 @@ a project row; low, documentation or process.
        within 0.5 dB of the transistors' at 5.85 and 5.925 GHz: 0.059 to 0.070 dB at the four
        corners (`signoff sim signoff/thurn.toml model`); the datasheet's section The model says
        what the agreement rests on (alpha, the S11 minimum, both the review's figures, not rerun).
-       Still open: the model in both gain modes, with the gain step
+       With the gain step the model has the lowgain pin and a parameter set a mode, fitted at
+       every corner (model/model_bench.tcl); rows model_s21_low and model_s21_edges_low hold it
+       within 0.043 and 0.071 dB of the transistors at 5.9 GHz and at the band's edges, and its
+       S11 minimum now sits within 12 to 31 MHz of the transistors' in either mode (6.169 against
+       6.145 GHz at tt, high gain), the sign-off run of commit 402d475; 28 of 28 model tests pass.
+       Closed
    * - R29
      - The review table's C2 claimed the wrong direction
      - Per finger the NF reads higher, not lower (1.69 against 1.53 dB at tt, 2.98 against
@@ -315,11 +320,16 @@ a project row; low, documentation or process.
        NF 10.69 dB at tt and 12.99 dB at ss_hot (main's extraction with the gain step's devices
        added as schematic lines, `signoff sim` of bench noise, `--at lowgain=1`)
      - medium
-     - Row low_nf at 14 dB at every corner (signoff/thurn.toml); the datasheet is to say that
-       low gain is for signals above about -60 dBm; no quieter scheme was tried
-     - row low_nf at every corner, on the drawn core
-     - open: the row is written; the core drawn with the gain step (commit 5505f2e) has not yet
-       run it at every corner
+     - Row low_nf at 14 dB at every corner (signoff/thurn.toml), and low_pkg_nf, low_upper_nf and
+       low_upper_pkg_nf in the package and on the upper bound; M2a at 3.5 instances (a 6-finger
+       half cell in each group) and Cdc2 at 5 pF, since the package's low-gain NF read 15.3 dB at
+       ss_hot with M2a at 3 and Cdc2 at 1 pF (doc/failures.md 56); the datasheet says that low
+       gain is for signals above about -60 dBm. No quieter scheme than current steering was tried
+     - rows low_nf, low_pkg_nf, low_upper_nf and low_upper_pkg_nf at every corner, on the drawn
+       core
+     - closed: on the sign-off run of commit 402d475 low-gain NF is 9.65 dB at tt and 11.94 dB at
+       ss_hot in the fixture, 12.82 dB in the package and 13.88 dB there on the upper bound (ss_hot,
+       0.12 dB inside 14 dB); the step 13.33 to 14.22 dB
    * - R33
      - Toggling the gain shares charge with VCAS
      - VCASH and VCASL charged from VCAS would drop M1's current by a third for 0.12 us
