@@ -332,14 +332,22 @@ a project row; low, documentation or process.
        0.12 dB inside 14 dB); the step 13.33 to 14.22 dB
    * - R33
      - Toggling the gain shares charge with VCAS
-     - VCASH and VCASL charged from VCAS would drop M1's current by a third for 0.12 us
+     - VCASH and VCASL charged from VCAS (planted fault tests/faults/vcash_from_vcas.patch, the
+       drivers' sources on vcas in schematic and layout, LVS clean): after lowgain falls VCAS sags
+       from 1.200 to 0.841 V and n1 from 0.492 to 0.089 V at tt, M1's current dips to 2.95 mA
+       (1.55 mA at ss_cold) and settles within 1% only after 1.49, 2.88 and 3.10 us at tt, ss_hot
+       and ss_cold (0.63 us at ff_cold); `signoff sim signoff/thurn.toml gain_switch` on the
+       patched copy of commit 402d475
      - high
-     - VCASH and VCASL each from vdd through lna_bias's inverter and 10 kohm into 1 pF in lna_core
-       beside M2 (cells/lna_bias.spice, cells/lna_core.spice); EN low holds both at 0 V
-     - rows gain_switch_up and gain_switch_down (benches/gain_switch.spice) at every corner
-     - open: at tt, on main's extraction with the gain step's lines, M1's current settles within
-       1% 54 ns after either edge (6.0397 against 6.0396 mA); the other corners and the drawn
-       core not yet run
+     - VCASH and VCASL each from vdd through lna_bias's inverter and 10 kohm into their capacitors
+       in lna_core beside M2 (Cvcash 4 pF, Cvcasl 1 pF; cells/lna_bias.spice,
+       cells/lna_core.spice); EN low holds both at 0 V
+     - rows gain_switch_up and gain_switch_down (benches/gain_switch.spice) at every corner; the
+       planted fault vcash_from_vcas, which row gain_switch_down must catch (signoff/thurn.toml)
+     - closed: on the sign-off run of commit 402d475 M1's current settles within 1% 0.053 to
+       0.084 us after lowgain's rise and 0.140 to 0.249 us after its fall, at the four corners,
+       against 1 us; the planted fault is caught at tt, ss_hot and ss_cold (signoff's faults check
+       run on a configuration holding only that fault and the two rows, 3.10 us at ss_cold)
    * - R32
      - "Each ground pin through 0.3 nH" can be neither met nor drawn
      - thurn_core has one vss, the top ties Ls's return to it, and every body sits on it: n pins
