@@ -207,7 +207,23 @@ alone, for low gain's worst S11 of -8.49 dB at ff_cold (row low_s11) against -7.
 (benches/board.spice gives that study, on commit 7cc463b's core). The cost is high gain's S11
 centre, 5.81 GHz against the row's floor of 5.782 GHz.
 
-CENTRING_TABLE
+From `make centring`'s script (sizing/centring.tcl, both bounds at tt, ss_hot, ss_cold and
+ff_cold, high gain), run as `tclsh sizing/centring.tcl -jobs 3 -lg "3.35n 3.4n 3.45n 3.5n 3.55n"
+-ct "2.0u"` on commit e233a1e (the circuits and layout of the sign-off run):
+
+| Lg | worst S11, signed off | worst S11, upper bound | worst S21, signed off | worst S21, upper bound | S11's minimum at tt, lower / upper bound |
+|---|---|---|---|---|---|
+| 3.35 nH | -9.55 dB | -14.78 dB | 13.68 dB | 11.59 dB | 6.21 / 5.53 GHz |
+| 3.40 nH | -10.12 dB | -14.58 dB | 13.71 dB | 11.57 dB | 6.18 / 5.51 GHz |
+| 3.45 nH (the board's) | -10.71 dB | -14.29 dB | 13.74 dB | 11.54 dB | 6.14 / 5.48 GHz |
+| 3.50 nH | -11.31 dB | -13.82 dB | 13.76 dB | 11.51 dB | 6.11 / 5.45 GHz |
+| 3.55 nH | -11.91 dB | -13.08 dB | 13.77 dB | 11.47 dB | 6.07 / 5.42 GHz |
+
+At high gain every point holds S11 <= -8 dB and S21 >= 10 dB on both bounds at every corner, by
+1.47 dB or more (the upper bound's S21 at ss_hot); S21's peak sits at 6.18 and 5.58 GHz at tt on
+the two bounds whatever Lg. Low gain's match decides Lg: at 3.35 nH its lower bound read -7.7 dB
+(benches/board.spice), so the board takes 3.45 nH. In the package the board's Lg is 2.8 nH (its
+note in benches/package.spice gives the study: 2.7 to 2.85 nH on both bounds, in both modes).
 
 ### Into the mixer alone
 
