@@ -338,10 +338,11 @@ transients').
 `make centring` (sizing/centring.tcl) runs both bounds at tt, ss_hot, ss_cold and ff_cold over a
 list of Lg and Ct (set on the extraction's MIM, the wiring as drawn), and prints each point's worst
 S11, S21 and NF on each bound and its least margin to the specification's S11 and S21, at high gain.
-It was not rerun on the gain step's core: its figures here are those of the core before the gain
-step, at commit 5a17a36 (run with `-lg "3.25n 3.3n 3.35n 3.4n 3.45n" -ct "2.0u"`, Ld 1.75 nH), where
-the board's 3.35 nH held both bounds by 0.94 dB (the lower bound's S11 at ss_cold, -8.94 dB) and the
-upper bound's S21 at ss_hot read 11.95 dB. The datasheet's Integration section has that table. The
+Run as `tclsh sizing/centring.tcl -jobs 3 -lg "3.35n 3.4n 3.45n 3.5n 3.55n" -ct "2.0u"` on
+commit e233a1e (the circuits and layout of the run above), every point from 3.35 to 3.55 nH holds
+both bounds at every corner by 1.47 dB or more (the upper bound's S21 at ss_hot); at the board's
+3.45 nH the worst S11 reads -10.71 dB on the lower bound and -14.29 dB on the upper. The
+datasheet's Integration section has the table. The
 gain step's Lg, Ld and Rp were chosen on commit 7cc463b's extraction with the sp, package and
 application decks, both bounds, both modes and the four corners (the design failures' entry above);
 with them the run above meets every row of the match, the gain, the noise and stability, on both
