@@ -3,13 +3,14 @@ Thurn: EN off-state supply current and turn-on time
 * stays high to 30 us. EN's rise is taken at half the supply.
 * EN's edge 200 ns: the follower M3 (rfmode=1) carries only leakage while EN is low, and its NQS
 * states diverged on faster edges ('timestep too small'; failure 26).
-* The steps: at most 0.5 ns, trapezoidal integration damped by xmu 0.3 in this deck alone (the
-* sign-off's trap, reltol 1e-4 and trtol 100 stay). Undamped at 1 ns steps the run stopped at
-* EN's edge on 'timestep too small' at ff_cold, 125 C at high gain and at ff_cold, -40 C at low
-* gain (failure 58); damped at 0.5 ns it runs at every corner and temperature in both modes, and
-* where both ran its figures equal the undamped ones (t_on 8.2006 against 8.2002 us at ss_hot,
-* 125 C; 7.1947 against 7.1944 us at tt, -40 C, low gain). No damping where the sign-off reads RF
-* (the two-tone IIP3 moved 0.7 dB under it, failure 54).
+* The steps: at most 0.5 ns, backward Euler (option xmu=0) in this deck alone (the sign-off's
+* reltol 1e-4 and trtol 100 stay). Undamped trap at 1 ns steps stopped at EN's edge on 'timestep
+* too small' at ff_cold in both modes (failure 58); trap damped by xmu 0.3 at 0.5 ns steps still
+* stopped there at ff_cold, -40 C, high gain on the same core, and Gear's runs at tt and ss at
+* -40 C ended without a figure after 30 minutes each (failure 59). Backward Euler damps the
+* board's and the tank's GHz ringing, which this deck does not read; its t_on is within 0.7 ns of
+* the damped trap's at every point where both ran. No damping where the sign-off reads RF (the
+* two-tone IIP3 moved 0.7 dB under it, failure 54).
 * The supply current is vdd's, the board's reference source included (it is fed from vdd); IREF
 * is measured at the pin. Currents come from the transient only.
 * i_off_ua: supply current less IREF, averaged over 3-5 us (EN low), in uA.
@@ -41,8 +42,8 @@ xdut rfin rfout en lowgain iref vdd 0 thurn
 
 .control
 save v(en) v(vdd) i(vdd) i(vir)
-* Damp trap (xmu 0.3) and cap the step at 0.5 ns, as the header says
-option xmu=0.3
+* Integrate by backward Euler and cap the step at 0.5 ns, as the header says
+option xmu=0
 tran 1n 30u 0 0.5n
 let isup = -i(vdd)
 let ioff = isup - i(vir)

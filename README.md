@@ -110,8 +110,10 @@ stability, NF and IIP3, the power against high gain, the settling after lowgain'
 headroom of M1, M4 and M2's groups) are met at every corner on both bounds and in the package,
 save the two bias cascodes' low-gain saturation rows low_sat_mbc and low_sat_mbf, open in
 signoff/pending for the reasons of sat_mbc and sat_mbf; low_i_off, which this run did not measure,
-reads 0.871 uA at most on the EN deck as it now stands (damped at 0.5 ns steps, design failures'
-entry 'The EN bench stopped at EN's edge at ff_cold'; `signoff sim signoff/thurn.toml enable` with the EN deck of commit e233a1e on the same core, all 16 points). M1, the conducting groups of M2, M4 and
+reads 0.871 uA at most on the EN deck as it now stands (backward Euler at 0.5 ns steps, design
+failures' entry 'The damped EN bench stopped at ff_cold, -40 C, high gain'; `signoff sim
+signoff/thurn.toml enable` on commit d93f1ba, whose circuit and layout are this run's, all 16
+points). M1, the conducting groups of M2, M4 and
 the mirror's Mb, Mn and Mbb are in saturation at every corner in both modes (rows sat_* and
 low_sat_*; M1 and M4 with 30 mV or more over Vdsat, Ls at 2 ohm DC); the headroom bench prints M3
 at 289 mV or more, with no row. In that run `signoff run` gave SIGNOFF PASS on

@@ -739,3 +739,21 @@ on the schematic, made while designing.
   (ss_hot, 125 C; 8.25 us at low gain), the settled current's peak to peak under 0.001% of it.
   Where the undamped deck also ran, the figures agree to 0.4 ns (t_on 8.2006 against 8.2002 us at
   ss_hot, 125 C).
+
+## 59. The damped EN bench stopped at ff_cold, -40 C, high gain
+- Seen: `.ci/run` on a clean clone of commit d93f1ba (2026-12-25): rows enable_i_off and
+  enable_t_on gave no value at ff_cold, -40 C, high gain ('timestep too small' at 5.117 us, on
+  EN's edge, trouble at the source node gen), so SIGNOFF FAIL on the LNA; the deck was trap
+  damped by xmu 0.3 at 0.5 ns steps (entry 58), and had run all 16 points on the same core under
+  `signoff sim`. Run alone, the same deck stopped at the same time, so the point sits on the edge
+  of what damped trap carries through.
+- Cause: as in entry 58, the off RF transistors' NQS states stiffen the transient at EN's edge,
+  and the board's input network rings at GHz beside them; trap, damped or not, keeps that ringing.
+- Tried: Gear in the EN deck ran the failing point (t_on 6.268 us) but its runs at tt and ss at
+  -40 C ended without a figure after 30 minutes each (`signoff sim signoff/thurn.toml enable`);
+  xmu 0.1 and xmu 0 (backward Euler) each ran all 16 points in 22 minutes.
+- Fix: the EN deck integrates by backward Euler (option xmu=0) at 0.5 ns steps. `signoff sim
+  signoff/thurn.toml enable` on commit d93f1ba's core with it: off current at most 0.860 uA at
+  high gain and 0.871 uA at low gain (ff_cold, 125 C), t_on at most 8.20 us at high gain and
+  8.25 us at low gain (ss_hot, 125 C); t_on within 0.7 ns of the xmu 0.3 deck's at the 15 points
+  where that ran.
