@@ -3,14 +3,15 @@ Thurn: EN off-state supply current and turn-on time
 * stays high to 30 us. EN's rise is taken at half the supply.
 * EN's edge 200 ns: the follower M3 (rfmode=1) carries only leakage while EN is low, and its NQS
 * states diverged on faster edges ('timestep too small'; failure 26).
-* The steps: at most 0.5 ns, backward Euler (option xmu=0) in this deck alone (the sign-off's
-* reltol 1e-4 and trtol 100 stay). Undamped trap at 1 ns steps stopped at EN's edge on 'timestep
-* too small' at ff_cold in both modes (failure 58); trap damped by xmu 0.3 at 0.5 ns steps still
-* stopped there at ff_cold, -40 C, high gain on the same core, and Gear's runs at tt and ss at
-* -40 C ended without a figure after 30 minutes each (failure 59). Backward Euler damps the
-* board's and the tank's GHz ringing, which this deck does not read; its t_on is within 0.7 ns of
-* the damped trap's at every point where both ran. No damping where the sign-off reads RF (the
-* two-tone IIP3 moved 0.7 dB under it, failure 54).
+* The steps: at most 0.25 ns, backward Euler (option xmu=0), in this deck alone (the sign-off's
+* reltol 1e-4 and trtol 100 stay). At EN's edge (5.117 us, EN near 0.77 V) the run stopped on
+* 'timestep too small' at some corner at -40 C whenever the step was 0.5 ns or more: undamped
+* trap at 1 ns (failure 58), trap damped by xmu 0.3 and backward Euler at 0.5 ns (failure 59),
+* each on another ordering of the extraction's capacitors, which Magic writes afresh each run.
+* At 0.25 ns backward Euler ran both points that had stopped; Gear and itl4 100 did not serve
+* (failure 59). Backward Euler damps the board's and the tank's GHz ringing, which this deck
+* does not read. No damping where the sign-off reads RF (the two-tone IIP3 moved 0.7 dB under
+* it, failure 54).
 * The supply current is vdd's, the board's reference source included (it is fed from vdd); IREF
 * is measured at the pin. Currents come from the transient only.
 * i_off_ua: supply current less IREF, averaged over 3-5 us (EN low), in uA.
@@ -42,9 +43,9 @@ xdut rfin rfout en lowgain iref vdd 0 thurn
 
 .control
 save v(en) v(vdd) i(vdd) i(vir)
-* Integrate by backward Euler and cap the step at 0.5 ns, as the header says
+* Integrate by backward Euler and cap the step at 0.25 ns, as the header says
 option xmu=0
-tran 1n 30u 0 0.5n
+tran 1n 30u 0 0.25n
 let isup = -i(vdd)
 let ioff = isup - i(vir)
 meas tran ioff_avg avg ioff from=3u to=5u
