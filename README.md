@@ -80,7 +80,7 @@ or more, B1 0.447 or more, NF 12.82 dB at worst (ss_hot). On the upper bound at 
 -23.15 dB at worst, K 27.8 or more, B1 0.423 or more, NF 13.04 dB at worst (ss_hot); there in the
 package, NF 13.88 dB at ss_hot (0.12 dB inside 14 dB), S11 -21.37 dB (-20.17 dB into the mixer
 alone), K 8.66 or more, B1 0.423 or more. The supply current with EN low at low gain is 0.871 uA
-at most (ff_cold, 125 C; `signoff sim signoff/thurn.toml enable` with the EN deck of commit e233a1e on the same core).
+at most (ff_cold, 125 C; the CI run of commit 8656e1d, whose circuit and layout are this run's).
 
 ## Two commands
 
@@ -93,11 +93,17 @@ make sim     # the main job: layouts and extractions, then the sp, noise and pow
 make test    # the tests: sizing, layouts, rules, the model's tests, then every sign-off (as CI)
 ```
 
-On a fresh clone of commit f853d82 with an empty HOME, `make sim` took 35 s and printed its 18
-rows at tt, all met. TODO-CI: On a fresh clone of commit 3b97ffc with an empty HOME on this machine (8 cores, 2026-12-24),
-`.ci/run`, which runs `make test`, took 628 s with shared/ beside it and printed "12 passed, 0 failed":
-SIGNOFF PASS on thurn_core, lna_load, lna_bias and lna_decap, SIGNOFF OPEN on thurn (sat_mbc and
-sat_mbf), lna_core (gate_cg) and lna_buf (i_m4), each open row listed in signoff/pending.
+On a fresh clone of commit d93f1ba with an empty HOME, `make sim` took 46 s and printed its 22 rows
+at tt, all met. On a fresh clone of commit 8656e1d with an empty HOME on this machine (8 cores,
+2026-12-25), `.ci/run`, which runs `make test`, took 61 min with shared/ beside it (a `signoff sim`
+of the EN bench, at lower priority, shared the machine for about 30 of them) and printed "12
+passed, 0 failed": SIGNOFF PASS on thurn_core, lna_load, lna_bias and lna_decap, SIGNOFF OPEN on
+thurn (sat_mbc, sat_mbf, low_sat_mbc and low_sat_mbf), lna_core (gate_cg) and lna_buf (i_m4), each
+open row listed in signoff/pending. The rows of its table set beside the run of commit 402d475
+below (NF, S21, S11, K, B1, power, the IIP3 rows, the gain step, low gain's S11, the package's
+upper-bound S21, M1's current over mismatch) read the same, on that commit's circuit and layout;
+its EN bench measured all 16 points: off current at most 0.860 uA at high gain and 0.871 uA at low
+gain (ff_cold, 125 C), t_on at most 8.20 us at high gain and 8.25 us at low gain (ss_hot, 125 C).
 
 State, from the run of commit 402d475 (`.ci/run` on a clean clone, 2026-12-25): the core
 (thurn_core) is drawn whole from five blocks with the gain step, DRC and LVS clean, and every bench
@@ -110,10 +116,9 @@ stability, NF and IIP3, the power against high gain, the settling after lowgain'
 headroom of M1, M4 and M2's groups) are met at every corner on both bounds and in the package,
 save the two bias cascodes' low-gain saturation rows low_sat_mbc and low_sat_mbf, open in
 signoff/pending for the reasons of sat_mbc and sat_mbf; low_i_off, which this run did not measure,
-reads 0.871 uA at most on the EN deck as it now stands (backward Euler at 0.5 ns steps, design
-failures' entry 'The damped EN bench stopped at ff_cold, -40 C, high gain'; `signoff sim
-signoff/thurn.toml enable` on commit d93f1ba, whose circuit and layout are this run's, all 16
-points). M1, the conducting groups of M2, M4 and
+reads 0.871 uA at most on the EN deck as it now stands (backward Euler at 0.25 ns steps, design
+failures' entry 'The damped EN bench stopped at -40 C, on another extraction ordering'; the CI
+run of commit 8656e1d above, whose circuit and layout are this run's). M1, the conducting groups of M2, M4 and
 the mirror's Mb, Mn and Mbb are in saturation at every corner in both modes (rows sat_* and
 low_sat_*; M1 and M4 with 30 mV or more over Vdsat, Ls at 2 ohm DC); the headroom bench prints M3
 at 289 mV or more, with no row. In that run `signoff run` gave SIGNOFF PASS on
@@ -182,8 +187,8 @@ schematic is not signed off and not run for this table.
 | sizing script's NF against ngspice, ideal wiring | <= 0.5 dB | 0.113 dB | tt | 0.387 dB | met (ideal wiring) |
 | sizing script's f0 against ngspice | <= 2 % | 0.755 % | tt | 1.25 % | met (ideal wiring) |
 | sizing script's Rg against the kit's | <= 10 % | 0.008 % | tt | 9.99 % | met (ideal wiring) |
-| supply current with EN low, less IREF (-40 and 125 C) | <= 1 uA | 0.860 uA | ff_cold, 125 C | 0.140 uA | met, extracted (EN deck of e233a1e) |
-| EN rising to supply current within 1% (-40 and 125 C) | <= 10 us | 8.20 us | ss_hot, 125 C | 1.80 us | met, extracted (EN deck of e233a1e) |
+| supply current with EN low, less IREF (-40 and 125 C) | <= 1 uA | 0.860 uA | ff_cold, 125 C | 0.140 uA | met, extracted (the CI run of 8656e1d) |
+| EN rising to supply current within 1% (-40 and 125 C) | <= 10 us | 8.20 us | ss_hot, 125 C | 1.80 us | met, extracted (the CI run of 8656e1d) |
 | rppd of Riso's size over 4kTR | 0.9 to 1.1 | 1.00 | every corner | 0.10 | met (one resistor) |
 | M1's drain current | 5.4 to 6.6 mA | 6.094 mA | ff_cold | 0.51 mA | met, extracted |
 | IREF pin's compliance, vdd less the pin | >= 0.2 V | 0.258 V | ss_cold | 58 mV | met, extracted |
@@ -247,7 +252,7 @@ schematic is not signed off and not run for this table.
 | low gain: transistors' IIP3, two tones (stretch) | >= 0 dBm | -1.63 dBm | tt | -1.63 dB | missed (pending, row low_iip3_stretch, added after the run) |
 | lowgain rising: M1's current within 1% of its low-gain value | <= 1 us | 0.084 us | ss_cold | 0.916 us | met, extracted |
 | lowgain falling: M1's current within 1% of its high-gain value | <= 1 us | 0.249 us | ss_hot | 0.751 us | met, extracted |
-| low gain: supply current with EN low, less IREF (-40 and 125 C) | <= 1 uA | 0.871 uA | ff_cold, 125 C | 0.129 uA | met, extracted (EN deck of e233a1e); not measured in the sign-off run |
+| low gain: supply current with EN low, less IREF (-40 and 125 C) | <= 1 uA | 0.871 uA | ff_cold, 125 C | 0.129 uA | met, extracted (the CI run of 8656e1d); not measured in the sign-off run |
 | low gain: M1's Vds less Vdsat, Ls at 2 ohm DC | >= 30 mV | 41.1 mV | ss_cold | 11.1 mV | met, extracted |
 | low gain: M4's Vds less Vdsat | >= 30 mV | 94.1 mV | ss_hot | 64.1 mV | met, extracted |
 | low gain: an M2c instance's Vds less Vdsat | >= 0 | 411.7 mV | ss_hot | 411.7 mV | met, extracted |

@@ -259,7 +259,7 @@ opens the follower's supply switch. The supply current then is the reference's o
 gate, at 0.13 V or less at ss and 125 C, so the mirror's copy Mn stays off (doc/failures.md 50).
 From EN rising, the supply current settles within 1% in at most 8.20 us at high gain and 8.25 us at low gain (ss_hot at 125 C). EN is a static pin: drive
 it from your 1.2 V logic (the enable bench drives it with a 200 ns edge).
-The figures of this section are from `signoff sim signoff/thurn.toml enable` at the four corners, -40 and 125 C, in both modes, with the EN deck as it now stands (backward Euler at 0.5 ns steps; doc/failures.md 59) on commit d93f1ba, whose circuit and layout are commit 402d475's.
+The figures of this section are from the CI run of commit 8656e1d (`.ci/run` on a clean clone, 2026-12-25; all 16 points of the enable bench: the four corners, -40 and 125 C, both modes), with the EN deck as it now stands (backward Euler at 0.25 ns steps; doc/failures.md 59), on the circuit and layout of commit 402d475.
 
 ## Layout
 

@@ -740,20 +740,31 @@ on the schematic, made while designing.
   Where the undamped deck also ran, the figures agree to 0.4 ns (t_on 8.2006 against 8.2002 us at
   ss_hot, 125 C).
 
-## 59. The damped EN bench stopped at ff_cold, -40 C, high gain
+## 59. The damped EN bench stopped at -40 C, on another extraction ordering
 - Seen: `.ci/run` on a clean clone of commit d93f1ba (2026-12-25): rows enable_i_off and
   enable_t_on gave no value at ff_cold, -40 C, high gain ('timestep too small' at 5.117 us, on
-  EN's edge, trouble at the source node gen), so SIGNOFF FAIL on the LNA; the deck was trap
-  damped by xmu 0.3 at 0.5 ns steps (entry 58), and had run all 16 points on the same core under
-  `signoff sim`. Run alone, the same deck stopped at the same time, so the point sits on the edge
-  of what damped trap carries through.
-- Cause: as in entry 58, the off RF transistors' NQS states stiffen the transient at EN's edge,
-  and the board's input network rings at GHz beside them; trap, damped or not, keeps that ringing.
-- Tried: Gear in the EN deck ran the failing point (t_on 6.268 us) but its runs at tt and ss at
-  -40 C ended without a figure after 30 minutes each (`signoff sim signoff/thurn.toml enable`);
-  xmu 0.1 and xmu 0 (backward Euler) each ran all 16 points in 22 minutes.
-- Fix: the EN deck integrates by backward Euler (option xmu=0) at 0.5 ns steps. `signoff sim
-  signoff/thurn.toml enable` on commit d93f1ba's core with it: off current at most 0.860 uA at
-  high gain and 0.871 uA at low gain (ff_cold, 125 C), t_on at most 8.20 us at high gain and
-  8.25 us at low gain (ss_hot, 125 C); t_on within 0.7 ns of the xmu 0.3 deck's at the 15 points
-  where that ran.
+  EN's edge with EN near 0.77 V, trouble at the source node gen), so SIGNOFF FAIL on the LNA; the
+  deck was trap damped by xmu 0.3 at 0.5 ns steps (entry 58) and had run all 16 points on the
+  same circuit under `signoff sim`. Run alone on that run's netlist, the deck stopped at the same
+  time. Then with backward Euler at 0.5 ns, which had run all 16 points on d93f1ba's extraction,
+  `.ci/run` on a clean clone of commit 6f7803b stopped the same way at tt, -40 C, low gain
+  (5.119 us, trouble at the board inductor's node xbin.x1.m), row low_i_off.
+- Cause: the two runs' extractions hold the same elements, the capacitors in another order and
+  numbering (build/extracted_own/thurn_core.spice: lines 134 to 443 differ; with the names
+  dropped and the lines sorted the two files are equal), so the solver takes another path
+  through EN's edge, where the off RF transistors' NQS states (entries 26 and 58) and the
+  board's input network make the transient stiff. At 0.5 ns steps a point at -40 C stopped on
+  one ordering or the other.
+- Tried, each on the two stopped points, run alone (ngspice on the runs' own netlists): Gear ran
+  the first (t_on 6.268 us), but its runs at tt and ss at -40 C ended without a figure after 30
+  minutes each (`signoff sim signoff/thurn.toml enable`); itl4 100 stopped at the same time
+  (with xmu 0.3 on the first, with backward Euler on the second); trtol 7 crept through the edge at under 1 ns a minute and was
+  stopped; backward Euler at 0.25 ns steps ran both (t_on 6.2686 us at ff_cold, -40 C, high gain;
+  7.1949 us at tt, -40 C, low gain, against 7.1948 us from the xmu 0.3 deck on the first run's
+  netlist).
+- Fix: the EN deck integrates by backward Euler (option xmu=0) at steps of at most 0.25 ns.
+  `.ci/run` on a clean clone of commit 8656e1d, on a third ordering of the extraction, measured
+  all 16 points: off current at most 0.860 uA at high gain and 0.871 uA at low gain (ff_cold,
+  125 C), t_on at most 8.20 us at high gain and 8.25 us at low gain (ss_hot, 125 C), each t_on
+  within 0.2 ns of the xmu 0.3 deck's on d93f1ba's extraction where that ran. Each point took 15
+  to 20 minutes in that run, against signoff's 30-minute limit a run.
