@@ -767,4 +767,5 @@ on the schematic, made while designing.
   all 16 points: off current at most 0.860 uA at high gain and 0.871 uA at low gain (ff_cold,
   125 C), t_on at most 8.20 us at high gain and 8.25 us at low gain (ss_hot, 125 C), each t_on
   within 0.2 ns of the xmu 0.3 deck's on d93f1ba's extraction where that ran. Each point took 15
-  to 20 minutes in that run, against signoff's 30-minute limit a run.
+  to 20 minutes in that run, against the 30 minutes after which Gear's runs ended without a
+  figure.
