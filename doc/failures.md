@@ -769,3 +769,6 @@ on the schematic, made while designing.
   within 0.2 ns of the xmu 0.3 deck's on d93f1ba's extraction where that ran. Each point took 15
   to 20 minutes in that run, against the 30 minutes after which Gear's runs ended without a
   figure.
+  `signoff sim signoff/thurn.toml enable` on commit 8656e1d with the second run's extraction
+  (the ordering on which the 0.5 ns deck stopped) then ran all 16 points in 21 minutes, each
+  figure as the CI run's to 0.02 ns and 1e-6 uA.
