@@ -4,14 +4,14 @@ Thurn: EN off-state supply current and turn-on time
 * EN's edge 200 ns: the follower M3 (rfmode=1) carries only leakage while EN is low, and its NQS
 * states diverged on faster edges ('timestep too small'; failure 26).
 * The steps: at most 0.25 ns, backward Euler (option xmu=0), in this deck alone (the sign-off's
-* reltol 1e-4 and trtol 100 stay). At EN's edge (5.117 us, EN near 0.77 V) the run stopped on
-* 'timestep too small' at some corner at -40 C whenever the step was 0.5 ns or more: undamped
-* trap at 1 ns (failure 58), trap damped by xmu 0.3 and backward Euler at 0.5 ns (failure 59),
-* each on another ordering of the extraction's capacitors, which Magic writes afresh each run.
-* At 0.25 ns backward Euler ran both points that had stopped; Gear and itl4 100 did not serve
-* (failure 59). Backward Euler damps the board's and the tank's GHz ringing, which this deck
-* does not read. No damping where the sign-off reads RF (the two-tone IIP3 moved 0.7 dB under
-* it, failure 54).
+* reltol 1e-4 and trtol 100 stay). Coarser decks each stopped on 'timestep too small' at EN's
+* edge (near 5.12 us, EN about 0.77 V) at one point of some run: undamped trap at 1 ns steps at
+* ff_cold (failure 58); trap damped by xmu 0.3, and backward Euler, at 0.5 ns steps at -40 C
+* (failure 59), each on another ordering of the extraction's capacitors, which Magic writes
+* afresh each run. At 0.25 ns backward Euler ran both points that had stopped and all 16 on two
+* orderings; Gear and itl4 100 did not serve (failure 59). Backward Euler damps the board's and
+* the tank's GHz ringing, which this deck does not read. No damping where the sign-off reads RF
+* (the two-tone IIP3 moved 0.7 dB under it, failure 54).
 * The supply current is vdd's, the board's reference source included (it is fed from vdd); IREF
 * is measured at the pin. Currents come from the transient only.
 * i_off_ua: supply current less IREF, averaged over 3-5 us (EN low), in uA.

@@ -107,36 +107,36 @@ gain (ff_cold, 125 C), t_on at most 8.20 us at high gain and 8.25 us at low gain
 
 State, from the run of commit 402d475 (`.ci/run` on a clean clone, 2026-12-25): the core
 (thurn_core) is drawn whole from five blocks with the gain step, DRC and LVS clean, and every bench
-simulates its extraction; the LNA meets every row of the specification at the four corners and
-over the mismatch samples on the extraction, on its upper bound too, in the project's package on
-both, and there with RFOUT into the mixer alone; the Verilog-A model, with its lowgain pin fitted
-in both modes, holds S21 within 0.047 dB of the transistors at every corner (0.043 dB at low
-gain). The gain step is built, drawn and modelled, and its rows (the step, low gain's match,
-stability, NF and IIP3, the power against high gain, the settling after lowgain's edges, the
-headroom of M1, M4 and M2's groups) are met at every corner on both bounds and in the package,
-save the two bias cascodes' low-gain saturation rows low_sat_mbc and low_sat_mbf, open in
-signoff/pending for the reasons of sat_mbc and sat_mbf; low_i_off, which this run did not measure,
-reads 0.871 uA at most on the EN deck as it now stands (backward Euler at 0.25 ns steps, design
-failures' entry 'The damped EN bench stopped at -40 C, on another extraction ordering'; the CI
-run of commit 8656e1d above, whose circuit and layout are this run's). M1, the conducting groups of M2, M4 and
-the mirror's Mb, Mn and Mbb are in saturation at every corner in both modes (rows sat_* and
-low_sat_*; M1 and M4 with 30 mV or more over Vdsat, Ls at 2 ohm DC); the headroom bench prints M3
-at 289 mV or more, with no row. In that run `signoff run` gave SIGNOFF PASS on
-signoff/thurn_core.toml, lna_load.toml, lna_bias.toml and lna_decap.toml, SIGNOFF OPEN on
-lna_core.toml (gate_cg) and lna_buf.toml (i_m4), and SIGNOFF FAIL on thurn.toml, for one reason
-alone: row low_i_off gave no value at ff_cold, -40 C, low gain, where ngspice stopped on 'timestep
-too small'; the EN deck has been damped since (above). Open, in signoff/pending, with this run's figures: the two bias cascodes
-out of saturation in both modes (Mbc -129.3 mV at ff_cold; Mbf -363.7 mV at ff_cold at high gain
-and -368.2 mV at low gain, under 0 at every corner; analysed in the design failures' entry 'M1,
-Mb, M4 and the bias cascodes leave saturation at some corner'); lna_buf's M4 current on the block
-alone at ff_cold (4.50 mA with a fixed feed against 4.4 mA; 3.80 to 4.34 mA in the LNA); the IIP3
-stretch figures after three recorded attempts (the transistors' -14.46 dBm at tt and -15.77 dBm at
-ss_cold, the model's -12.10 to -15.34 dBm, against -10 dBm; the design failures' entry 'The
-high-gain IIP3 misses -10 dBm after three attempts'); low gain's IIP3 stretch figure of 0 dBm (the
-transistors' -1.63 dBm at tt, the model's -2.50 to -0.41 dBm; no attempt recorded); gate_cg (M1's gate 194.2 fF at ss_hot on the
-project's extraction against 200 fF); one 'tool:' row (resistor bodies in LVS); and two aims of
-the project's own: M2's noise share (0.165 of F - 1 at tt, against 0.06) and the noise that the
-mirror on M1's source adds (the bias share 0.072 at tt).
+simulates its extraction; the LNA meets every row of the specification at the four corners and over
+the mismatch samples on the extraction, on its upper bound too, in the project's package on both,
+and there with RFOUT into the mixer alone; the Verilog-A model, with its lowgain pin fitted in both
+modes, holds S21 within 0.047 dB of the transistors at every corner (0.043 dB at low gain). The
+gain step is built, drawn and modelled, and its rows (the step, low gain's match, stability, NF and
+IIP3, the power against high gain, the settling after lowgain's edges, the headroom of M1, M4 and
+M2's groups) are met at every corner on both bounds and in the package, save the two bias cascodes'
+low-gain saturation rows low_sat_mbc and low_sat_mbf, open in signoff/pending for the reasons of
+sat_mbc and sat_mbf; low_i_off, which this run did not measure, reads 0.871 uA at most on the EN
+deck as it now stands (backward Euler at 0.25 ns steps, design failures' entry 'The damped EN bench
+stopped at -40 C, on another extraction ordering'; the CI run of commit 8656e1d above, whose
+circuit and layout are this run's). M1, the conducting groups of M2, M4 and the mirror's Mb, Mn and
+Mbb are in saturation at every corner in both modes (rows sat_* and low_sat_*; M1 and M4 with 30 mV
+or more over Vdsat, Ls at 2 ohm DC); the headroom bench prints M3 at 289 mV or more, with no row.
+In that run `signoff run` gave SIGNOFF PASS on signoff/thurn_core.toml, lna_load.toml,
+lna_bias.toml and lna_decap.toml, SIGNOFF OPEN on lna_core.toml (gate_cg) and lna_buf.toml (i_m4),
+and SIGNOFF FAIL on thurn.toml, for one reason alone: row low_i_off gave no value at ff_cold, -40
+C, low gain, where ngspice stopped on 'timestep too small'; the EN deck has been damped since
+(above). Open, in signoff/pending, with this run's figures: the two bias cascodes out of saturation
+in both modes (Mbc -129.3 mV at ff_cold; Mbf -363.7 mV at ff_cold at high gain and -368.2 mV at low
+gain, under 0 at every corner; analysed in the design failures' entry 'M1, Mb, M4 and the bias
+cascodes leave saturation at some corner'); lna_buf's M4 current on the block alone at ff_cold
+(4.50 mA with a fixed feed against 4.4 mA; 3.80 to 4.34 mA in the LNA); the IIP3 stretch figures
+after three recorded attempts (the transistors' -14.46 dBm at tt and -15.77 dBm at ss_cold, the
+model's -12.10 to -15.34 dBm, against -10 dBm; the design failures' entry 'The high-gain IIP3
+misses -10 dBm after three attempts'); low gain's IIP3 stretch figure of 0 dBm (the transistors'
+-1.63 dBm at tt, the model's -2.50 to -0.41 dBm; no attempt recorded); gate_cg (M1's gate 194.2 fF
+at ss_hot on the project's extraction against 200 fF); one 'tool:' row (resistor bodies in LVS);
+and two aims of the project's own: M2's noise share (0.165 of F - 1 at tt, against 0.06) and the
+noise that the mirror on M1's source adds (the bias share 0.072 at tt).
 
 ## The project
 

@@ -752,9 +752,10 @@ on the schematic, made while designing.
 - Cause: the two runs' extractions hold the same elements, the capacitors in another order and
   numbering (build/extracted_own/thurn_core.spice: lines 134 to 443 differ; with the names
   dropped and the lines sorted the two files are equal), so the solver takes another path
-  through EN's edge, where the off RF transistors' NQS states (entries 26 and 58) and the
-  board's input network make the transient stiff. At 0.5 ns steps a point at -40 C stopped on
-  one ordering or the other.
+  through EN's edge, where the transient is stiff: ngspice names the board's input nodes (gen,
+  xbin.x1.m) as the trouble, and entries 26 and 58 trace the stiffness to the off RF
+  transistors' NQS states; that trace was not repeated here. At 0.5 ns steps a point at -40 C
+  stopped on one ordering or the other.
 - Tried, each on the two stopped points, run alone (ngspice on the runs' own netlists): Gear ran
   the first (t_on 6.268 us), but its runs at tt and ss at -40 C ended without a figure after 30
   minutes each (`signoff sim signoff/thurn.toml enable`); itl4 100 stopped at the same time
