@@ -6,9 +6,10 @@ inductively source-degenerated cascode: an input device M1 and its cascode M2, a
 mirror fed from a reference current through an RC filter, and a source-follower buffer into the
 mixer. M2 is split into three groups on M1's drain for a switched gain step: a static pin,
 lowgain (1.2 V logic, high selects low gain), steers most of M1's signal current past the tank to
-vdd, 13.3 to 14.2 dB less gain over the corners (Results). Lg is on your board; Ls and the load
-inductor Ld are on-chip spirals outside the drawn core. Enable is a static pin. If you integrate
-it, read doc/datasheet.md: pins, application circuit, integration, power-down, layout, the figures
+vdd, 13.3 to 14.2 dB less gain over the corners on the signed-off extraction and under 12 dB on
+its upper bound (Results). Lg is on your board; Ls and the load inductor Ld are on-chip spirals
+outside the drawn core. Enable is a static pin. If you integrate it, read doc/datasheet.md: pins,
+application circuit, integration (the largest input among it), power-down, layout, the figures
 at every corner and the Verilog-A model.
 
 ## Block diagram
@@ -113,9 +114,12 @@ and there with RFOUT into the mixer alone; the Verilog-A model, with its lowgain
 modes, holds S21 within 0.047 dB of the transistors at every corner (0.043 dB at low gain). The
 gain step is built, drawn and modelled, and its rows (the step, low gain's match, stability, NF and
 IIP3, the power against high gain, the settling after lowgain's edges, the headroom of M1, M4 and
-M2's groups) are met at every corner on both bounds and in the package, save the two bias cascodes'
+M2's groups) are met at every corner on the signed-off extraction, save the two bias cascodes'
 low-gain saturation rows low_sat_mbc and low_sat_mbf, open in signoff/pending for the reasons of
-sat_mbc and sat_mbf; low_i_off, which this run did not measure, reads 0.871 uA at most on the EN
+sat_mbc and sat_mbf. On the upper bound of the extraction the step itself falls under 12 dB at
+every corner (no row sets S21 at low gain there against S21 at high gain; signoff/pending), so the
+step on silicon may be under 12 dB, while low gain's S11, K, B1 and NF hold there and in the
+package; low_i_off, which this run did not measure, reads 0.871 uA at most on the EN
 deck as it now stands (backward Euler at 0.25 ns steps, design failures' entry 'The damped EN bench
 stopped at -40 C, on another extraction ordering'; the CI run of commit 8656e1d above, whose
 circuit and layout are this run's). M1, the conducting groups of M2, M4 and the mirror's Mb, Mn and
@@ -134,7 +138,8 @@ after three recorded attempts (the transistors' -14.46 dBm at tt and -15.77 dBm 
 model's -12.10 to -15.34 dBm, against -10 dBm; the design failures' entry 'The high-gain IIP3
 misses -10 dBm after three attempts'); low gain's IIP3 stretch figure of 0 dBm (the transistors'
 -1.63 dBm at tt, the model's -2.50 to -0.41 dBm; no attempt recorded); gate_cg (M1's gate 194.2 fF
-at ss_hot on the project's extraction against 200 fF); one 'tool:' row (resistor bodies in LVS);
+at ss_hot on the project's extraction against 200 fF); the gain step on the upper bound of the
+extraction (under 12 dB at every corner, above); one 'tool:' row (resistor bodies in LVS);
 and two aims of the project's own: M2's noise share (0.165 of F - 1 at tt, against 0.06) and the
 noise that the mirror on M1's source adds (the bias share 0.072 at tt).
 

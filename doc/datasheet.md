@@ -6,10 +6,15 @@ Thurn is the low-noise amplifier of a V2X receiver at 5.9 GHz, delivered as hard
 IHP SG13G2 with sg13_lv MOS on one 1.2 V supply and works from 1.08 to 1.32 V and -40 to 125 C.
 At typical it gives 17.1 dB of gain and 2.10 dB of noise figure for 13.0 mW on the extraction
 that is signed off, and 15.0 dB and 2.68 dB on the upper bound of that extraction (Lg and Ct for
-both bounds of the extraction, below). A static pin, lowgain, switches in a gain step of 13.3 to
-14.2 dB for strong signals and nearby transmitters (The gain step, below). Every transistor that
-carries the signal or sets its bias stays in saturation at every corner in both gain modes, with
-two bias cascodes as the exceptions listed under Open items.
+both bounds of the extraction, below). A static pin, lowgain, switches in a gain step for strong
+signals and nearby transmitters: 13.3 to 14.2 dB over the corners on the signed-off extraction,
+while on the upper bound of that extraction the step falls under 12 dB at every corner, so the
+step on silicon may be under 12 dB (The gain step, below). Limit a tone at RFIN to -16 dBm at
+high gain and -13 dBm at low gain, where every transistor keeps Vgs, Vgd and Vds within the kit's
+1.6 V (-27 and -14 dBm with the substrate's pairs too; The largest input, below): a -10 dBm tone
+exceeds them in either mode. Every transistor that carries the signal or sets its bias stays in
+saturation at every corner in both gain modes, with two bias cascodes as the exceptions listed
+under Open items.
 
 This page tells you how to connect it, what it needs around it (package, decoupling, reference,
 Lg), what it does at each corner in either gain mode and how to simulate it, in your own netlist
@@ -251,6 +256,37 @@ is how the IP is used, S11 with RFOUT into the mixer alone is held at every corn
 and in both gain modes (rows app_s11, upper_app_s11, low_app_s11 and low_upper_app_s11: -9.49 dB
 at worst at high gain, upper bound at ss_cold, and -8.76 dB at low gain, lower bound at ff_cold).
 
+### The largest input
+
+Keep a tone at RFIN under the levels below: above them some transistor passes the 1.6 V that the
+kit's sg13_lv cards allow between two of its terminals (VGS_MAX, VGD_MAX and VDS_MAX, and
+VGB_MAX, VDB_MAX and VSB_MAX for the pairs with the substrate). The level is a CW tone at
+5.9 GHz's available power from 50 ohm through the application circuit, at every corner:
+
+| gain mode | largest input, Vgs, Vgd and Vds within 1.6 V | worst device there | largest input, all six pairs within 1.6 V | worst there |
+|---|---|---|---|---|
+| high gain | -16 dBm | an M2b instance's Vds, 1.547 V at ss_cold (1.611 V at -15 dBm) | -27 dBm | out against the substrate (M2's drains' Vdb, M3's Vgb), 1.587 V at ff_cold (1.624 V at -26 dBm) |
+| low gain | -13 dBm | the off M2b's Vgd, 1.596 V at ff_cold (1.630 V at -12 dBm) | -14 dBm | out against the substrate, 1.571 V at ff_cold (1.602 V at -13 dBm) |
+
+A -10 dBm tone exceeds these in either mode: at ff_cold it takes M2b's Vds to 1.887 V and M3's
+Vgs to 1.553 V at high gain, and the off M2b's Vgd to 1.709 V at low gain. Limit a stronger
+signal ahead of the LNA. The tank swings about VDD and above it while n1 stays low, so M2's
+drain-source voltage (at low gain, the off M2b's drain-gate voltage) takes the swing; against
+the substrate, out's DC at VDD leaves only 0.28 V of swing at 1.32 V, so at high gain the
+substrate pairs bind first.
+
+The run: one transient run of 2026-12-25, outside the sign-off, on the extraction of commit
+b8618f7 (`make layout`; its circuits and layout are those of commit 402d475): the two-tone
+bench's circuit (benches/two_tone.tcl: the noiseless 50 ohm source, the board's input, the 80 fF
+pad, thurn, the mixer model with the 50 ohm port beside it, EN at VDD, lowgain static) driven
+by one tone at 5.9 GHz whose envelope rises over 2 ns, 10 ns at steps of 1 ps at most, with
+the peak of each terminal pair's voltage of each of the extraction's 86 MOS instances taken from
+5 to 10 ns. It ran at ff_cold from -40 to -10 dBm in both modes (1 dB steps near each level
+above), and at tt, ss_hot and ss_cold at -15 and -27 dBm at high gain (-16 and -17 dBm too at
+ss_cold) and -13 and -14 dBm at low gain; at tt and ss_hot -15 dBm reads 1.448 and 1.233 V on
+Vgs, Vgd and Vds at high gain, under the limit, and the peaks grow with the level. Not run: the
+upper bound of the extraction, the package, RFOUT into the mixer alone and mismatch.
+
 ## Power-down
 
 EN low pulls VB, VCAS, VCASH and VCASL to ground, whatever lowgain is, sinks IREF to ground and
@@ -332,8 +368,9 @@ layout; plots/plots.toml), on the same extraction; at 5.9 GHz they read the tabl
 
 ### The gain step
 
-Drive lowgain high to take about 14 dB of gain out when the wanted signal is strong or a
-transmitter nearby drives the input: low gain keeps the match, the stability and M1's operating
+Drive lowgain high to take 13.3 to 14.2 dB of gain out (on the signed-off extraction; on its
+upper bound the step falls under 12 dB at every corner, so on silicon it may be under 12 dB) when
+the wanted signal is strong or a transmitter nearby drives the input: low gain keeps the match, the stability and M1's operating
 point, costs no power, and raises IIP3 to about -1.6 dBm (on the transistors at tt), but its
 noise figure is 8 to 14 dB. Use low gain for signals above about -60 dBm at the input: there, in
 a 10 MHz V2X channel, the noise floor at low gain's worst NF in the package (12.82 dB at ss_hot)
@@ -397,8 +434,8 @@ The tightest margins at low gain are the upper bound's NF in the package at ss_h
 channel noise reaches the tank directly once M2c holds n1 (design review R30): at tt M2's share of
 F - 1 is 5.82 of 8.23 at low gain against 0.165 of 0.620 at high gain (bench noise). The half cell
 in each group (3.5 cells in M2a, not 3) and Cdc2 at 5 pF (not 1 pF) bring the package's low-gain NF
-at ss_hot from 15.3 to 12.8 dB (doc/failures.md 56); the step then is 13.3 dB at its least, 1.3 dB
-inside the row's 12 dB floor.
+at ss_hot from 15.3 to 12.8 dB (doc/failures.md 56); the step then is 13.3 dB at its least on the
+signed-off extraction, 1.3 dB inside the row's 12 dB floor.
 
 ![S21 at low gain](plots/s21_low.png)
 ![NF at low gain](plots/nf_low.png)
@@ -553,7 +590,7 @@ How well it agrees (the sign-off run): S21 at 5.9 GHz within 0.047 dB at every c
 gain and 0.043 dB at low gain; at the band's edges, 5.85 and 5.925 GHz, within 0.075 dB at high
 gain and 0.071 dB at low gain (rows model_s21, model_s21_edges, model_s21_low and
 model_s21_edges_low). Its NF equals the transistors' at 5.9 GHz in both modes by construction
-(gamma and gc_lo are fitted to it). Its IIP3 is within 0.42 dB of the transistors' two-tone at tt
+(gamma and gc_lo are fitted to it), when its `.noise` runs as step 4 of To use it says. Its IIP3 is within 0.42 dB of the transistors' two-tone at tt
 and 0.61 dB at ss_cold at high gain, and 0.45 dB at tt at low gain (-1.18 against -1.63 dBm); at
 ss_hot and ff_cold the model's IIP3 stands unchecked against the transistors. Its S11 minimum sits
 within 12 to 31 MHz of the transistors' at the four corners in either mode (6.169 against
@@ -589,6 +626,11 @@ To use it:
 + cout_lo=2.2e-12 gc_lo=0.0090845007
 ```
 
+4. Run the model's `.noise` in a deck of its own, or from `.control`: in ngspice 45 a `.ac` card
+   over the band (for example `.ac lin 21 5.85G 5.95G`) ahead of `.noise` in the same batch deck
+   makes the compiled model's noise analysis read a gain twice its AC gain, and the model's NF
+   then reads low in both modes, while the transistors' NF in that deck is unchanged.
+
 The model stands for the chip between the RFIN pad and RFOUT: put your board (Cdc, Lg) and the
 pad's capacitance in front of it, as benches/board.spice and the fixture's rf_pad do. Its
 voltages are deviations from the operating point: it has no supply, bias or EN pin, and its
@@ -597,6 +639,9 @@ lowgain input switches the mode at once, with none of the 0.25 us that the chip'
 ## Open items
 
 signoff/pending lists what is not met, printed by CI:
+- The gain step on the upper bound of the extraction: under the project's 12 dB floor at every
+  corner there, against 13.3 to 14.2 dB on the signed-off extraction (The gain step). No row
+  sets low gain's S21 on that bound against high gain's, and the cause is not traced.
 - Two bias cascodes out of saturation, in both gain modes: Mbc (Mb's cascode, its drain the IREF
   pin) at ff_cold, -129 mV, and Mbf (VBB's cascode) at every corner, -8.8 to -368 mV. Both are
   analysed in doc/failures.md 46: Mbc's drain is fixed a Vgs above src while its source rises with

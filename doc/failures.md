@@ -773,3 +773,14 @@ on the schematic, made while designing.
   `signoff sim signoff/thurn.toml enable` on commit 8656e1d with the second run's extraction
   (the ordering on which the 0.5 ns deck stopped) then ran all 16 points in 21 minutes, each
   figure as the CI run's to 0.02 ns and 1e-6 uA.
+
+## 60. The gain step under 12 dB on the upper bound of the extraction
+- Seen: the sp fixture on the upper bound (pre_layout=1 on every RF transistor of the core's
+  extraction, as benches upper and upper_low run it) in both gain modes at the four corners, on
+  the core of commit 402d475: S21 at high gain less S21 at low gain falls under the project's
+  12 dB floor at every corner, where row gain_step_db reads 13.33 to 14.22 dB on the signed-off
+  extraction. No row set the two bounds' S21 against each other, so the sign-off passed.
+- Cause: not traced. Likely: at low gain the off M2b cells still couple n1 to the tank through
+  their overlap capacitance, which the upper bound keeps and the lower bound drops.
+- Fix: none yet; open in signoff/pending (gain_step_upper), and the README and the datasheet give
+  the step on each bound.
