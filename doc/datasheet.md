@@ -260,8 +260,8 @@ at worst at high gain, upper bound at ss_cold, and -8.76 dB at low gain, lower b
 
 Keep a tone at RFIN under the levels below: above them some transistor passes the 1.6 V that the
 kit's sg13_lv cards allow between two of its terminals (VGS_MAX, VGD_MAX and VDS_MAX, and
-VGB_MAX, VDB_MAX and VSB_MAX for the pairs with the substrate). The level is a CW tone at
-5.9 GHz's available power from 50 ohm through the application circuit, at every corner:
+VGB_MAX, VDB_MAX and VSB_MAX for the pairs with the substrate). The level is a CW tone's
+available power at 5.9 GHz from 50 ohm through the application circuit, at every corner:
 
 | gain mode | largest input, Vgs, Vgd and Vds within 1.6 V | worst device there | largest input, all six pairs within 1.6 V | worst there |
 |---|---|---|---|---|
