@@ -9,12 +9,11 @@ that is signed off, and 15.0 dB and 2.68 dB on the upper bound of that extractio
 both bounds of the extraction, below). A static pin, lowgain, switches in a gain step for strong
 signals and nearby transmitters: 13.3 to 14.2 dB over the corners on the signed-off extraction,
 while on the upper bound of that extraction the step falls under 12 dB at every corner, so the
-step on silicon may be under 12 dB (The gain step, below). Limit a tone at RFIN to -16 dBm at
-high gain and -13 dBm at low gain, where every transistor keeps Vgs, Vgd and Vds within the kit's
-1.6 V (-27 and -14 dBm with the substrate's pairs too; The largest input, below): a -10 dBm tone
-exceeds them in either mode. Every transistor that carries the signal or sets its bias stays in
-saturation at every corner in both gain modes, with two bias cascodes as the exceptions listed
-under Open items.
+step on silicon may be under 12 dB (The gain step, below). A tone at RFIN stronger than the
+largest input that the transistors take within the kit's 1.6 V (The largest input, below) must be
+limited ahead of the LNA; -10 dBm exceeds it in either mode. Every transistor that carries the
+signal or sets its bias stays in saturation at every corner in both gain modes, with two bias
+cascodes as the exceptions listed under Open items.
 
 This page tells you how to connect it, what it needs around it (package, decoupling, reference,
 Lg), what it does at each corner in either gain mode and how to simulate it, in your own netlist
